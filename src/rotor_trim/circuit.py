@@ -1,0 +1,244 @@
+"""Trim array circuit data"""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+ARRAY_NAMES = {"n": "trim_ia", "p": "trim_ib"}
+MIN_BITS, MAX_BITS = 1, 5
+
+# Smallest drawn sizes of nfet_01v8 and pfet_01v8 in um
+MIN_WIDTH = {"n": 0.42, "p": 0.42}
+MIN_LENGTH = 0.15
+
+
+class CircuitError(ValueError):
+    """A request that no trim array can be built from."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+
+    @property
+    def model(self) -> str:
+        return MODELS[self.polarity]
+
+    @property
+    def terminals(self) -> tuple[str, str, str, str]:
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Unit:
+    """A mirror device in series with its switch, on one diffusion."""
+
+    name: str
+    group: str
+    bit: int | None
+    mirror: Device
+    switch: Device
+
+    @property
+    def devices(self) -> tuple[Device, Device]:
+        return (self.mirror, self.switch)
+
+    @property
+    def output(self) -> str:
+        return self.switch.drain
+
+    @property
+    def control(self) -> str:
+        return self.switch.gate
+
+
+@dataclass(frozen=True)
+class Inverter:
+    name: str
+    bit: int
+    nfet: Device
+    pfet: Device
+
+    @property
+    def devices(self) -> tuple[Device, Device]:
+        return (self.nfet, self.pfet)
+
+
+@dataclass(frozen=True)
+class UnitSize:
+    mirror_w: float
+    mirror_l: float
+    switch_w: float
+    switch_l: float
+    inverter_nfet_w: float = 0.42
+    inverter_pfet_w: float = 0.84
+    inverter_l: float = 0.15
+
+
+@dataclass(frozen=True)
+class TrimArray:
+    name: str
+    polarity: str
+    bits: int
+    reference_units: int
+    base_units: int
+    size: UnitSize
+    units: tuple[Unit, ...]
+    inverters: tuple[Inverter, ...] = ()
+    dummies: tuple[Unit, ...] = field(default=())
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("VDD", "VSS", "IBIAS", "IOUT") + tuple(f"B{bit}" for bit in range(self.bits))
+
+    @property
+    def rail(self) -> str:
+        """The supply that the units' sources, bulks and dummies sit on."""
+        return "VSS" if self.polarity == "n" else "VDD"
+
+    @property
+    def always_on(self) -> str:
+        """The switch gate level that keeps a unit on."""
+        return "VDD" if self.polarity == "n" else "VSS"
+
+    def group(self, name: str) -> tuple[Unit, ...]:
+        return tuple(unit for unit in self.units if unit.group == name)
+
+    def bit_units(self, bit: int) -> tuple[Unit, ...]:
+        return tuple(unit for unit in self.units if unit.bit == bit)
+
+    def devices(self) -> list[Device]:
+        found = [device for unit in self.units + self.dummies for device in unit.devices]
+        found += [device for inverter in self.inverters for device in inverter.devices]
+        return found
+
+    def output_units(self, code: int) -> int:
+        """Units that drive IOUT at a trim code."""
+        if not 0 <= code < 2**self.bits:
+            raise CircuitError(f"code {code} is outside 0..{2**self.bits - 1}")
+        return self.base_units + code
+
+    def with_dummies(self, count: int) -> TrimArray:
+        made = tuple(_dummy(self, index) for index in range(count))
+        return TrimArray(self.name, self.polarity, self.bits, self.reference_units, self.base_units,
+                         self.size, self.units, self.inverters, made)
+
+
+def _check_whole(value, what: str, low: int, high: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CircuitError(f"{what} must be a whole number, not {value!r}")
+    if not low <= value <= high:
+        raise CircuitError(f"{what} must lie between {low} and {high}, not {value}")
+    return value
+
+
+def _check_size(value, what: str, least: float) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CircuitError(f"{what} must be a number in um, not {value!r}")
+    if not least <= value <= 100:
+        raise CircuitError(f"{what} = {value} um is outside {least}..100 um")
+    return float(value)
+
+
+def _unit(polarity: str, name: str, group: str, bit: int | None, drain: str, control: str,
+          size: UnitSize) -> Unit:
+    rail = "VSS" if polarity == "n" else "VDD"
+    middle = f"{name}_mid"
+    mirror = Device(f"{name}_mirror", polarity, middle, "IBIAS", rail, rail, size.mirror_w, size.mirror_l)
+    switch = Device(f"{name}_switch", polarity, drain, control, middle, rail, size.switch_w, size.switch_l)
+    return Unit(name, group, bit, mirror, switch)
+
+
+def _dummy(array: TrimArray, index: int) -> Unit:
+    rail = array.rail
+    name = f"dummy{index}"
+    size = array.size
+    mirror = Device(f"{name}_mirror", array.polarity, rail, rail, rail, rail, size.mirror_w, size.mirror_l)
+    switch = Device(f"{name}_switch", array.polarity, rail, rail, rail, rail, size.switch_w, size.switch_l)
+    return Unit(name, "dummy", None, mirror, switch)
+
+
+def trim_array(polarity: str, bits: int, size: UnitSize, reference_units: int = 4,
+               base_units: int | None = None) -> TrimArray:
+    """Build the units, devices and nets of one binary-weighted trim array."""
+    if polarity not in MODELS:
+        raise CircuitError(f"polarity must be 'n' or 'p', not {polarity!r}")
+    bits = _check_whole(bits, "bits", MIN_BITS, MAX_BITS)
+    reference_units = _check_whole(reference_units, "reference_units", 2, 64)
+    base_units = 2**bits if base_units is None else _check_whole(base_units, "base_units", 2, 256)
+
+    # Only bit 0 may take the centre slot of a common-centroid grid, so the other groups pair up
+    for what, count in (("reference_units", reference_units), ("base_units", base_units)):
+        if count % 2:
+            raise CircuitError(f"{what} must be even for a common-centroid placement, not {count}")
+    for what in ("mirror_w", "switch_w", "inverter_nfet_w", "inverter_pfet_w"):
+        _check_size(getattr(size, what), what, MIN_WIDTH[polarity])
+    for what in ("mirror_l", "switch_l", "inverter_l"):
+        _check_size(getattr(size, what), what, MIN_LENGTH)
+    if size.mirror_w != size.switch_w:
+        raise CircuitError("mirror_w and switch_w must be equal, because both share one diffusion")
+
+    # Reference stack, diode-connected across both devices
+    units = [_unit(polarity, f"ref{index}", "ref", None, "IBIAS", "VDD" if polarity == "n" else "VSS", size)
+             for index in range(reference_units)]
+
+    # Base segment, always on
+    on = "VDD" if polarity == "n" else "VSS"
+    units += [_unit(polarity, f"base{index}", "base", None, "IOUT", on, size) for index in range(base_units)]
+
+    # Binary-weighted bits; a pfet switch turns on with its gate low, so it takes the inverted bit
+    inverters = []
+    for bit in range(bits):
+        control = f"B{bit}" if polarity == "n" else f"B{bit}_N"
+        units += [_unit(polarity, f"b{bit}_{index}", "bit", bit, "IOUT", control, size)
+                  for index in range(2**bit)]
+        if polarity == "p":
+            name = f"inv{bit}"
+            nfet = Device(f"{name}_n", "n", f"B{bit}_N", f"B{bit}", "VSS", "VSS",
+                          size.inverter_nfet_w, size.inverter_l)
+            pfet = Device(f"{name}_p", "p", f"B{bit}_N", f"B{bit}", "VDD", "VDD",
+                          size.inverter_pfet_w, size.inverter_l)
+            inverters.append(Inverter(name, bit, nfet, pfet))
+
+    name = f"{ARRAY_NAMES[polarity]}_b{bits}"
+    return TrimArray(name, polarity, bits, reference_units, base_units, size, tuple(units), tuple(inverters))
+
+
+def load_spec(path: str | Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise CircuitError(f"{path}: no such specification file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CircuitError(f"{path}: not valid TOML ({error})") from None
+
+
+def arrays_from_spec(spec: dict) -> list[TrimArray]:
+    """Every array of the default design, 1 to 5 bits of each polarity."""
+    made = []
+    for table in ("trim_ia", "trim_ib"):
+        if table not in spec:
+            raise CircuitError(f"the specification has no [{table}] table")
+        entry = dict(spec[table])
+        polarity = entry.pop("polarity", None)
+        reference_units = entry.pop("reference_units", 4)
+        known = set(UnitSize.__dataclass_fields__)
+        if unknown := set(entry) - known:
+            raise CircuitError(f"[{table}] has unknown keys: {', '.join(sorted(unknown))}")
+        if missing := {"mirror_w", "mirror_l", "switch_w", "switch_l"} - set(entry):
+            raise CircuitError(f"[{table}] lacks {', '.join(sorted(missing))}")
+        size = UnitSize(**entry)
+        for bits in range(MIN_BITS, MAX_BITS + 1):
+            made.append(trim_array(polarity, bits, size, reference_units))
+    return made
