@@ -1,0 +1,68 @@
+"""Trim code direction of both arrays, in ngspice"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rotor_trim.circuit import UnitSize, trim_array
+from rotor_trim.netlist import subcircuit
+from rotor_trim.placement import place
+
+SIZE = UnitSize(mirror_w=1.0, mirror_l=2.0, switch_w=1.0, switch_l=0.15)
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+REFERENCE_UA = 4.0
+OUTPUT_V = 0.9
+
+
+def deck(array) -> str:
+    """An op per code, printing the current that the array delivers at IOUT."""
+    bits = array.bits
+    sources = [f"VB{bit} B{bit} 0 0" for bit in range(bits)]
+    if array.polarity == "n":
+        reference = f"IREF VDD IBIAS {REFERENCE_UA}u"
+    else:
+        reference = f"IREF IBIAS 0 {REFERENCE_UA}u"
+    ports = " ".join(array.ports)
+    lines = [f"* {array.name} code sweep", f".lib {LIBRARY} tt", subcircuit(array),
+             "VDD VDD 0 1.8", "VSS VSS 0 0", reference, f"VOUT IOUT 0 {OUTPUT_V}", *sources,
+             f"XDUT {ports} {array.name}", ".control", "set num_threads=1"]
+    for code in range(2**bits):
+        for bit in range(bits):
+            lines.append(f"alter VB{bit} dc = {1.8 if code >> bit & 1 else 0}")
+        lines += ["op", f"print {code} i(VOUT)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delivered(array, folder: Path) -> list[float]:
+    """Current into IOUT for a sink, out of IOUT for a source, in uA, by code."""
+    path = folder / f"{array.name}.sp"
+    path.write_text(deck(array))
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=folder)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found = re.findall(r"^i\(vout\)\s*=\s*(\S+)", run.stdout, re.MULTILINE | re.IGNORECASE)
+    assert len(found) == 2**array.bits, run.stdout[-2000:]
+
+    # ngspice's i(VOUT) flows into IOUT's node through the source, so a sink reads negative
+    sign = -1 if array.polarity == "n" else 1
+    return [sign * float(value) * 1e6 for value in found]
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_code_raises_current(polarity, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing"
+    array = place(trim_array(polarity, 3, SIZE)).array
+    currents = delivered(array, tmp_path)
+    print(f"{array.name}: " + " ".join(f"{value:.3f}" for value in currents) + " uA")
+    assert all(value > 0 for value in currents)
+    steps = [after - before for before, after in zip(currents, currents[1:])]
+    assert min(steps) > 0, f"a code step is not positive: {steps}"
+
+    # Code 0 is the base segment alone, code 7 adds seven LSB units
+    unit = currents[0] / array.base_units
+    assert currents[-1] / unit == pytest.approx(array.base_units + 7, rel=0.05)

@@ -1,0 +1,101 @@
+"""Trim array circuit data"""
+
+import pytest
+
+from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, load_spec, trim_array
+
+SIZE = UnitSize(mirror_w=1.0, mirror_l=2.0, switch_w=1.0, switch_l=0.15)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("bits", [1, 2, 3, 4, 5])
+def test_units_per_bit(polarity, bits):
+    array = trim_array(polarity, bits, SIZE)
+    print(f"{array.name}: {len(array.units)} units")
+    for bit in range(bits):
+        assert len(array.bit_units(bit)) == 2**bit
+    assert len(array.group("base")) == 2**bits
+    assert len(array.group("ref")) == 4
+    assert array.ports == ("VDD", "VSS", "IBIAS", "IOUT") + tuple(f"B{bit}" for bit in range(bits))
+
+
+def test_code_range():
+    array = trim_array("n", 5, SIZE)
+    assert array.output_units(0) == 32
+    assert array.output_units(31) == 63
+    for code in (-1, 32):
+        with pytest.raises(CircuitError, match="outside 0..31"):
+            array.output_units(code)
+
+
+def test_nets_of_nfet_units():
+    array = trim_array("n", 2, SIZE)
+    reference = array.group("ref")[0]
+    assert reference.switch.drain == "IBIAS" and reference.mirror.gate == "IBIAS"
+    assert reference.switch.gate == "VDD"
+    assert array.group("base")[0].switch.gate == "VDD"
+    assert array.bit_units(1)[0].switch.gate == "B1"
+    assert {device.bulk for device in array.devices()} == {"VSS"}
+    assert not array.inverters
+
+
+def test_pfet_bits_are_inverted():
+    array = trim_array("p", 3, SIZE)
+    assert array.group("base")[0].switch.gate == "VSS"
+    assert [inverter.bit for inverter in array.inverters] == [0, 1, 2]
+    for inverter in array.inverters:
+        assert inverter.nfet.gate == inverter.pfet.gate == f"B{inverter.bit}"
+        assert inverter.nfet.drain == inverter.pfet.drain == f"B{inverter.bit}_N"
+    assert array.bit_units(2)[0].switch.gate == "B2_N"
+
+
+@pytest.mark.parametrize("bits", [0, 6, 2.5, "3", True])
+def test_bad_bits(bits):
+    print(f"bits = {bits!r}")
+    with pytest.raises(CircuitError, match="bits"):
+        trim_array("n", bits, SIZE)
+
+
+@pytest.mark.parametrize("polarity", ["x", "N", "", None, "nokit"])
+def test_bad_polarity(polarity):
+    with pytest.raises(CircuitError, match="polarity must be 'n' or 'p'"):
+        trim_array(polarity, 3, SIZE)
+
+
+def test_bad_sizes():
+    with pytest.raises(CircuitError, match="mirror_l"):
+        trim_array("n", 3, UnitSize(1.0, 0.149, 1.0, 0.15))
+    with pytest.raises(CircuitError, match="switch_w"):
+        trim_array("n", 3, UnitSize(1.0, 2.0, 0.41, 0.15))
+    with pytest.raises(CircuitError, match="share one diffusion"):
+        trim_array("n", 3, UnitSize(1.0, 2.0, 2.0, 0.15))
+    trim_array("n", 3, UnitSize(0.42, 0.15, 0.42, 0.15))
+
+
+def test_odd_groups_refused():
+    with pytest.raises(CircuitError, match="reference_units must be even"):
+        trim_array("n", 3, SIZE, reference_units=3)
+    with pytest.raises(CircuitError, match="base_units must be even"):
+        trim_array("n", 3, SIZE, base_units=7)
+
+
+def test_default_spec():
+    arrays = arrays_from_spec(load_spec("specs/cccta.toml"))
+    names = [array.name for array in arrays]
+    print(names)
+    assert names == [f"trim_i{kind}_b{bits}" for kind in "ab" for bits in range(1, 6)]
+
+
+def test_missing_and_garbled_spec(tmp_path):
+    with pytest.raises(CircuitError, match="no such specification"):
+        load_spec(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[trim_ia\npolarity = n\n")
+    with pytest.raises(CircuitError, match="not valid TOML"):
+        load_spec(garbled)
+    with pytest.raises(CircuitError, match=r"no \[trim_ib\] table"):
+        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1, "switch_l": 0.15}})
+    with pytest.raises(CircuitError, match="unknown keys: mirror_width"):
+        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_width": 1}, "trim_ib": {}})
+    with pytest.raises(CircuitError, match="lacks switch_l"):
+        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1}, "trim_ib": {}})
