@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from .circuit import TrimArray
 
 # Unit slot height over width, as drawn; it only steers the choice of rows
-UNIT_ASPECT = 3.5
+UNIT_ASPECT = 1.8
 
 
 @dataclass(frozen=True)

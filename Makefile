@@ -1,0 +1,51 @@
+# rotor-trim build
+
+# Call the pyenv interpreter by its own path, because the shim on PATH needs a HOME.
+BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) /usr/bin/python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy scipy klayout matplotlib pytest
+STAMP := $(VENV)/.installed
+
+SPEC := specs/cccta.toml
+BUILD := build
+CONFIG := signoff/cccta.toml
+
+# Run from src and never install the package, because signoff points PYTHONPATH at a
+# patched copy of the project.
+ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
+
+.PHONY: all venv test signoff views clean
+
+all: $(STAMP)
+	$(ROTOR_TRIM) compile --spec $(SPEC) --out $(BUILD)
+
+# Virtual environment
+venv: $(STAMP)
+
+$(STAMP):
+	@echo "making $(VENV) from $(BASE_PYTHON)"
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --progress-bar off $(PACKAGES)
+	touch $@
+
+# Unit tests, layout check and sign-off
+test: all
+	PYTHONPATH=src $(PYTHON) -m pytest tests
+	PYTHONPATH=src $(PYTHON) -m rotor_trim.layout_check $(BUILD)/gds/*.gds
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+signoff:
+	signoff run $(CONFIG)
+
+# Committed small views
+views: all
+	mkdir -p netlists lef
+	cp $(BUILD)/netlists/*.spice netlists/
+	cp $(BUILD)/lef/*.lef lef/
+
+clean:
+	rm -rf $(BUILD) .pytest_cache
+	find src tests -name __pycache__ -prune -exec rm -rf {} +

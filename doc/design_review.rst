@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan of the CCCTA was reviewed once before design work started ("Design review of the
+architecture", findings DR1 to DR12). A second review of the plan added the cases S1 to
+S6. This table holds every finding with its failing case, the fix, the test or run that
+covers it, and its status. A finding stays open until the part that covers it is built
+and passes, and each open part stands in signoff/pending under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - high
+     - A pair sized for 0.86 % at gm/ID 13 (tt, 27 C) is trimmed at tt -40 C. IB falls
+       from 148 to 118 uA to hold gm, gm/ID rises to 16.2 and the nonlinearity reaches
+       1.42 %.
+     - Nonlinearity is sized at tt -40 C after trim, and the sizing predicts it at every
+       corner at the trimmed IB.
+     - nl_op and nl_on at five corners, a sizing test
+     - open (``cccta:spec:nl_op``, ``cccta:spec:nl_on``, ``unbuilt:module:sizing``)
+   * - DR2
+     - high
+     - A plain pair then needs IB = 177 uA for each full-gm output. Two class-A outputs,
+       the x stage and the bias branches add up to 355 uA or more against 300 uA.
+     - A line-item current table at tt. The transconductor serves both outputs from much
+       less than two tail currents. Every attempt is simulated at -40 C, and three
+       recorded attempts are needed before the row is called out of reach.
+     - idd at tt, the topology study in doc/studies
+     - open (``cccta:spec:idd``, ``unbuilt:cell:cccta``)
+   * - DR3
+     - high
+     - The pfet VSG rises 138 mV at -40 C. A pfet input stage forces REF to 0.33 V or
+       less, which leaves the nfet z copy at 0.30 V VDS and 1.5 to 2.5 uA of systematic z
+       offset. An nfet input at REF 1.0 V puts a pfet mirror in the signal path, near
+       9 MHz.
+     - A node-by-node headroom table at tt -40 C, ss and 125 C with one REF. Signal
+       mirrors are folded nfets and pfets carry DC only. Fold currents join the current
+       table and the VDS error of each mirror joins the offset budget.
+     - bw_izix, offset_z, make crossings
+     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``)
+   * - DR4
+     - medium
+     - With 0.5 % mismatch per mirror pair, 3 sigma of the z offset is 0.79 uA at
+       IA = 40 uA and 0.89 uA at 44.8 uA. A sigma from 40 samples spreads by 11 %, and the
+       400-sample run must pass as well.
+     - The design target is 0.8 uA on 40 samples (about 0.4 % per mirror pair), and the
+       mirror pole is checked again after the resize.
+     - offset_z with 40 samples, make mc with 400
+     - open (``cccta:spec:offset_z``, ``unbuilt:target:mc``)
+   * - DR5
+     - medium
+     - With every current counted into its terminal, dio-/dvz is -0.96 mA/V and fails the
+       gm window at every corner.
+     - gm_on is taken as -dio-/dvz, so swapped outputs give a negative gm that fails the
+       row instead of stopping the testbench.
+     - gm_on, a cal bench test with the outputs swapped
+     - open (``cccta:spec:gm_on``, ``unbuilt:bench:cal``)
+   * - DR6
+     - medium
+     - The DNL and trim-step rows ran without mismatch and would print a DNL near 0 LSB.
+       A 2 um2 pfet unit at gm/ID 8 gives about 0.19 LSB sigma at mid-scale.
+     - Both rows run 40 fixed-seed samples, as set in the locked specification.
+     - dnl_a, dnl_b, trim_step_a, trim_step_b
+     - open (``cccta:spec:trim_step_a``, ``cccta:spec:trim_step_b``, ``unbuilt:bench:dac``)
+   * - DR7
+     - medium
+     - No run covered the process and temperature crossings that the specification
+       allows, and DR1 to DR3 are worst at ss and -40 C.
+     - make crossings runs the cal bench at the crossings at 1.8 V, outside CI. A miss
+       becomes a row or a listed item. S3 widens it to all four crossings.
+     - make crossings, doc/studies
+     - open (``unbuilt:target:crossings``)
+   * - DR8
+     - medium
+     - A 2x trim range centred on the nominal code can run out at tt 125 C, where gm
+       needs 1.33x the current once extraction and mirror VDS loss are added.
+     - The range is derived from the gm/ID tables at five corners with 10 % added at each
+       end, and the predicted code of every corner lies between 3 and 28.
+     - a sizing test with cases just past codes 3 and 28
+     - open (``unbuilt:module:sizing``)
+   * - DR9
+     - high
+     - One fault entry that names both lvs and a spec row is refused. A source patch
+       with no build step is judged on the clean GDS. Swapping bits 2 and 3 breaks the
+       build of the 1- to 3-bit arrays, which is no catch.
+     - Two named faults, lsb_dropped_lvs and lsb_dropped_step, ``build = "make all"`` on
+       every source patch, and the bit swap moved to bits 0 and 1 of arrays with two bits
+       or more.
+     - the faults check of ``signoff run`` (trim_bits_swapped and lsb_dropped_lvs)
+     - covered for lvs, with lsb_dropped_step open (``unbuilt:fault:lsb_dropped_step``)
+   * - DR10
+     - medium
+     - Rows of later releases stand in signoff/pending at every release, and
+       ``signoff run --release`` does not judge rows under other names.
+     - The list keeps every unbuilt part, and make release refuses while any row other
+       than an out-of-reach one stands.
+     - a test of the release target
+     - open (``unbuilt:target:release``)
+   * - DR11
+     - high
+     - One non-monotonic code table makes the cal command exit non-zero, and every cal
+       row is left with no value.
+     - The calibration refuses only a missing or garbled table. A non-monotonic table
+       still gives the best code and every figure, and the count of bad steps is
+       printed.
+     - calibration tests of both cases
+     - open (``unbuilt:module:calibration``)
+   * - DR12
+     - medium
+     - One ngspice process per code point would take about 7 CPU-hours in CI, because
+       each process spends 4 to 5 s loading models.
+     - Every bench runs one ngspice process per corner and sample, with the code sweep in
+       its control loop (about 7 s a sample).
+     - CI time
+     - open (``unbuilt:bench:dac``, ``unbuilt:bench:cal``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - high
+     - The sign of iz/ix is never checked, because bw_izix reads only its magnitude. A z
+       output of the wrong sign passes.
+     - A row holds iz/ix at 10 kHz near +1 at every corner.
+     - the cal bench
+     - open, not built (``unbuilt:row:izix_sign``)
+   * - S2
+     - high
+     - A standing current at OP and ON with vz = 0 is supplied through the signal pins
+       and escapes idd.
+     - A row bounds io+ and io- at vz = 0, and idd counts current supplied through the
+       signal pins.
+     - the cal bench
+     - open, not built (``unbuilt:row:standing_current``)
+   * - S3
+     - medium
+     - The planned crossings (ss -40 C and ff 125 C) are those where process and
+       temperature cancel. The extremes are ff -40 C and ss 125 C.
+     - make crossings runs all four crossings of ss and ff with -40 C and 125 C.
+     - make crossings
+     - open, not built (``unbuilt:run:crossings_four``)
+   * - S4
+     - high
+     - An array that works backwards passes the trim-step rows, because each step is
+       divided by a mean step of the same sign.
+     - The pfet array has one inverter per bit, so code 31 gives the most current in
+       both arrays. The dac bench will divide the signed step by the magnitude of the
+       mean step.
+     - tests/test_array_direction.py (ngspice on both arrays' schematics), the dac bench
+     - direction tested, signed step open and not built (``unbuilt:rule:dac_signed_step``)
+   * - S5
+     - medium
+     - The sampled rows were planned at tt only, although the specification holds them
+       at every corner.
+     - The 40-sample offset and trim-step runs, and make mc, cover all five corners.
+     - offset_z, trim_step_a, trim_step_b, make mc
+     - open, not built (``unbuilt:run:sampled_corners``)
+   * - S6
+     - medium
+     - The direction of the IBIAS current can be read both ways.
+     - You source the reference current into IBIAS, which sinks it into an nfet diode.
+       The standalone trim_ib arrays source current out of their IBIAS pin from a pfet
+       diode. idd counts the VDD current plus the IBIAS current once. This is set down in
+       "rotor-trim design", section "Terminals of the block".
+     - review of the terminal table
+     - fixed

@@ -1,0 +1,71 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO trim_ia_b2
+  CLASS BLOCK ;
+  FOREIGN trim_ia_b2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 20.865 BY 15.005 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met3 ;
+        RECT 19.255 14.405 19.585 15.005 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met3 ;
+        RECT 17.365 14.405 17.695 15.005 ;
+    END
+  END VSS
+  PIN IBIAS
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 17.995 14.405 18.325 15.005 ;
+    END
+  END IBIAS
+  PIN IOUT
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 18.625 14.405 18.955 15.005 ;
+    END
+  END IOUT
+  PIN B0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 19.885 14.405 20.215 15.005 ;
+    END
+  END B0
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 20.515 14.405 20.845 15.005 ;
+    END
+  END B1
+  OBS
+    LAYER li1 ;
+      RECT 0.210 0.210 16.720 13.320 ;
+    LAYER met1 ;
+      RECT 0.165 0.165 16.765 13.365 ;
+    LAYER met2 ;
+      RECT 0.135 0.945 20.865 11.325 ;
+    LAYER met3 ;
+      RECT 17.365 0.920 20.845 14.405 ;
+  END
+END trim_ia_b2
+
+END LIBRARY

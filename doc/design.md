@@ -77,10 +77,13 @@ terminals are all on the rail (VSS for nfet units, VDD for pfet units).
 
 | cell | rows | slots a row (with the end dummies) | dummies |
 |---|---|---|---|
-| trim_ia_b1, trim_ib_b1 | 1 | 9 | 2 |
+| trim_ia_b1, trim_ib_b1 | 3 | 5 | 8 |
 | trim_ia_b2, trim_ib_b2 | 3 | 7 | 10 |
-| trim_ia_b3, trim_ib_b3 | 3 | 9 | 8 |
-| trim_ia_b4, trim_ib_b4 | 3 | 15 | 10 |
-| trim_ia_b5, trim_ib_b5 | 5 | 17 | 18 |
+| trim_ia_b3, trim_ib_b3 | 5 | 7 | 16 |
+| trim_ia_b4, trim_ib_b4 | 5 | 9 | 10 |
+| trim_ia_b5, trim_ib_b5 | 7 | 13 | 24 |
+
+The number of rows is chosen for a near-square array at the drawn slot of 2.2 um by
+4.0 um, with few fill dummies.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
