@@ -63,6 +63,11 @@ def test_code_raises_current(polarity, tmp_path):
     steps = [after - before for before, after in zip(currents, currents[1:])]
     assert min(steps) > 0, f"a code step is not positive: {steps}"
 
-    # Code 0 is the base segment alone, code 7 adds seven LSB units
+    # Hand figure: code 0 is the base segment alone, each unit carrying IBIAS over the reference count
+    expected = array.base_units * REFERENCE_UA / array.reference_units
+    print(f"code 0: {currents[0]:.3f} uA, by hand {expected:.3f} uA")
+    assert currents[0] == pytest.approx(expected, rel=0.05)
+
+    # Code 7 adds seven LSB units
     unit = currents[0] / array.base_units
     assert currents[-1] / unit == pytest.approx(array.base_units + 7, rel=0.05)

@@ -25,15 +25,37 @@ def simulate(process: str, folder: Path) -> None:
         sys.exit(f"ngspice failed on {process}: {run.stdout[-1000:]}{run.stderr[-1000:]}")
 
 
-def current_for_gm(path: Path) -> float:
-    """Drain current at which the device reaches the target gm, interpolated."""
+def bias_for_gm(path: Path) -> tuple[float, float]:
+    """Gate voltage and drain current at which the device reaches the target gm, interpolated."""
     data = np.loadtxt(path)
-    current, gm = data[:, 1], data[:, 3]
+    gate, current, gm = data[:, 0], data[:, 1], data[:, 3]
     rising = np.nonzero(gm >= GM_TARGET)[0]
-    if not len(rising):
-        sys.exit(f"{path.name}: gm never reaches {GM_TARGET * 1e3} mA/V")
-    index = rising[0]
-    return float(np.interp(GM_TARGET, gm[index - 1:index + 1], current[index - 1:index + 1]))
+    if not len(rising) or rising[0] == 0:
+        sys.exit(f"{path.name}: gm does not cross {GM_TARGET * 1e3} mA/V inside the sweep")
+    pick = slice(rising[0] - 1, rising[0] + 1)
+    return (float(np.interp(GM_TARGET, gm[pick], gate[pick])),
+            float(np.interp(GM_TARGET, gm[pick], current[pick])))
+
+
+def cross_check(gate: float, current: float, folder: Path) -> None:
+    """Compare the swept figure with the model's own gm in an operating point at that bias."""
+    deck = (HERE / "crossings_gm_op.sp.in").read_text()
+    deck = deck.replace("@LIBRARY@", str(LIBRARY)).replace("@VGS@", f"{gate:.6f}")
+    path = folder / "crossings_op.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    found = {}
+    for line in run.stdout.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in ("-i(vd)", "@m.xm.msky130_fd_pr__nfet_01v8[gm]"):
+            found[name.strip()] = float(value.split()[0])
+    if run.returncode or len(found) != 2:
+        sys.exit(f"the operating point did not print both figures: {run.stdout[-1000:]}")
+    model_current, model_gm = found["-i(vd)"], found["@m.xm.msky130_fd_pr__nfet_01v8[gm]"]
+    print(f"cross-check at tt 27 C, VGS {gate:.4f} V: id {model_current * 1e6:.2f} uA (sweep {current * 1e6:.2f}), "
+          f"model gm {model_gm * 1e3:.4f} mA/V (target {GM_TARGET * 1e3:.2f})")
+    if abs(model_gm / GM_TARGET - 1) > 0.02 or abs(model_current / current - 1) > 0.02:
+        sys.exit("the operating point disagrees with the sweep by more than 2 %")
 
 
 def main() -> None:
@@ -44,8 +66,10 @@ def main() -> None:
         list(pool.map(lambda process: simulate(process, folder), PROCESSES))
 
     # IB is twice the device current; ratio to tt 27 C
-    needed = {(process, temp): 2 * current_for_gm(folder / f"{process}_{temp}.txt")
-              for process in PROCESSES for temp in TEMPERATURES}
+    bias = {(process, temp): bias_for_gm(folder / f"{process}_{temp}.txt")
+            for process in PROCESSES for temp in TEMPERATURES}
+    needed = {key: 2 * current for key, (_, current) in bias.items()}
+    cross_check(*bias[("tt", 27)], folder)
     typical = needed[("tt", 27)]
     print("| process | -40 C | 27 C | 125 C |")
     print("|---|---|---|---|")
