@@ -19,5 +19,9 @@ of the specification. The crossings ss at -40 C and ff at 125 C lie inside that 
 they do not bound the trim range or the linearity margin. `make crossings` must therefore
 run all four crossings of ss and ff with -40 and 125 C.
 
+The swept figure is checked at tt and 27 C against the model's own gm in an operating
+point at the found gate voltage (deck crossings_gm_op.sp.in), which gave 0.9637 mA/V
+against the 0.96 mA/V target and the same drain current.
+
 The table was made by `python3 doc/studies/crossings_gm.py` (deck crossings_gm.sp.in,
-ngspice 45, sky130A combined models) at commit 22455a3 on 2026-12-24.
+ngspice 45, sky130A combined models) at commit 8712de9 on 2026-12-24.
