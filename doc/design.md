@@ -87,3 +87,39 @@ The number of rows is chosen for a near-square array at the drawn slot of 2.2 um
 4.0 um, with few fill dummies.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
+
+## Layout
+
+The layout is drawn with klayout.db from the same placement, with rule values taken from
+the PDK's KLayout and Magic decks (src/rotor_trim/layout/rules.py names each rule). Every
+slot is 2.2 um wide and 4.0 um tall, and every unit is drawn the same way, so the units
+match. A unit is one vertical diffusion stripe crossed by the mirror gate and the switch
+gate. The mirror gate is contacted on the left, the switch gate on the right, and the node
+between them is left uncontacted except in dummies, where it is tied to the rail.
+
+Each row has horizontal met2 tracks for IOUT, IBIAS, every bit net and the always-on
+level, and met1 stubs drop from each unit's contacts to its tracks. Vertical met3 straps
+at the side of the array join the rows, and every port is a met3 pin at the top edge. The
+nfet arrays sit in a p-tap ring on VSS. The pfet arrays sit in an n-well with an n-tap
+ring on VDD, and their bit inverters are placed outside that ring in a strip with their
+own n-well, n-tap and p-tap. The LEF is a CLASS BLOCK macro with one met3 pin a port and
+an obstruction over all other metal.
+
+| cell | area (um2) | cell | area (um2) |
+|---|---|---|---|
+| trim_ia_b1 | 237.6 | trim_ib_b1 | 314.3 |
+| trim_ia_b2 | 313.1 | trim_ib_b2 | 422.6 |
+| trim_ia_b3 | 494.5 | trim_ib_b3 | 616.8 |
+| trim_ia_b4 | 610.2 | trim_ib_b4 | 771.9 |
+| trim_ia_b5 | 1114.8 | trim_ib_b5 | 1348.9 |
+
+The areas are the figures of `signoff run signoff/cccta.toml` (commit COMMIT,
+2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF check.
+`make test` also runs `python -m rotor_trim.layout_check`, which confirms a closed tap
+ring of the right kind around the units and a dummy at each row end, since extraction
+sees neither.
+
+After extraction with resistance and capacitance, the 3-bit arrays give the same code
+sweep as their schematics to within 1 nA (`python3 doc/studies/extracted_codes.py`,
+commit COMMIT, 2026-12-24): 8.127 uA to 15.238 uA for trim_ia_b3 and 7.994 uA to
+14.988 uA for trim_ib_b3 in steps of about 1 uA.
