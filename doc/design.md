@@ -113,7 +113,7 @@ an obstruction over all other metal.
 | trim_ia_b4 | 610.2 | trim_ib_b4 | 771.9 |
 | trim_ia_b5 | 1114.8 | trim_ib_b5 | 1348.9 |
 
-The areas are the figures of `signoff run signoff/cccta.toml` (commit COMMIT,
+The areas are the figures of `signoff run signoff/cccta.toml` (commit 583f15f,
 2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF check.
 `make test` also runs `python -m rotor_trim.layout_check`, which confirms a closed tap
 ring of the right kind around the units and a dummy at each row end, since extraction
@@ -121,5 +121,5 @@ sees neither.
 
 After extraction with resistance and capacitance, the 3-bit arrays give the same code
 sweep as their schematics to within 1 nA (`python3 doc/studies/extracted_codes.py`,
-commit COMMIT, 2026-12-24): 8.127 uA to 15.238 uA for trim_ia_b3 and 7.994 uA to
+commit 583f15f, 2026-12-24): 8.127 uA to 15.238 uA for trim_ia_b3 and 7.994 uA to
 14.988 uA for trim_ib_b3 in steps of about 1 uA.
