@@ -157,8 +157,11 @@ Second review
      - medium
      - The planned crossings (ss -40 C and ff 125 C) are those where process and
        temperature cancel. The extremes are ff -40 C and ss 125 C.
-     - make crossings runs all four crossings of ss and ff with -40 C and 125 C.
-     - make crossings
+     - make crossings runs all four crossings of ss and ff with -40 C and 125 C. The
+       study "IB over the process and temperature crossings" confirms the case for one
+       pair device: the IB that holds gm spans 1.906x from ff -40 C to ss 125 C, against
+       1.827x over the five corners.
+     - make crossings, the crossings study
      - open, not built (``unbuilt:run:crossings_four``)
    * - S4
      - high
@@ -167,7 +170,8 @@ Second review
      - The pfet array has one inverter per bit, so code 31 gives the most current in
        both arrays. The dac bench will divide the signed step by the magnitude of the
        mean step.
-     - tests/test_array_direction.py (ngspice on both arrays' schematics), the dac bench
+     - tests/test_array_direction.py (ngspice on both arrays' schematics), the dac bench;
+       the extracted 3-bit arrays rise at every code too (doc/studies/extracted_codes.py)
      - direction tested, signed step open and not built (``unbuilt:rule:dac_signed_step``)
    * - S5
      - medium
@@ -183,5 +187,6 @@ Second review
        The standalone trim_ib arrays source current out of their IBIAS pin from a pfet
        diode. idd counts the VDD current plus the IBIAS current once. This is set down in
        "rotor-trim design", section "Terminals of the block".
-     - review of the terminal table
-     - fixed
+     - the terminal table of "rotor-trim design"; idd is measured by the cal bench,
+       which is not built yet
+     - fixed in the definition
