@@ -37,6 +37,8 @@ FAULTS = {
     "ring_well_flipped": "no closed",
     "three_gates": "more than two gates",
     "renamed": "unknown kind",
+    "rail_unlabelled": "label on metal in the top cell",
+    "rail_label_moved": "ring is not on",
     "garbled": "unreadable GDS",
     "truncated": "unreadable GDS",
     "missing": "no such file",
@@ -50,13 +52,8 @@ def polarity_of(path: Path) -> str:
 @pytest.fixture(scope="session")
 def built(tmp_path_factory) -> Path:
     """Every trim array as the compiler draws it."""
-    try:
-        from rotor_trim.cli import compile_arrays
-        import rotor_trim.layout  # noqa: F401
-    except ModuleNotFoundError as error:
-        if not (error.name or "").startswith("rotor_trim.layout"):
-            raise
-        pytest.skip(f"the layout package is not importable yet ({error})")
+    from rotor_trim.cli import compile_arrays
+
     out = tmp_path_factory.mktemp("build")
     print(f"compiling {len(CELLS)} arrays into {out}", flush=True)
     started = time.monotonic()

@@ -18,6 +18,10 @@ CONNECTIONS = [
     ("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
     ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
 ]
+# Label and pin purposes of each metal, as (metal, layer, datatype)
+LABELS = [("li1", 67, 5), ("li1", 67, 16), ("met1", 68, 5), ("met1", 68, 16), ("met2", 69, 5), ("met2", 69, 16),
+          ("met3", 70, 5), ("met3", 70, 16)]
+RAILS = {"n": "VSS", "p": "VDD"}
 KINDS = {"trim_ia_": "n", "trim_ib_": "p"}
 RING_NAMES = {"n": "p-tap", "p": "n-tap"}
 
@@ -149,6 +153,25 @@ class Array:
         return net is not None and net.cluster_id == cluster
 
 
+def check_rail(array: Array, ring_net: int) -> list[str]:
+    """The ring must be the net that carries the rail's label in the top cell."""
+    rail = RAILS[array.polarity]
+    found = False
+    for metal, layer, datatype in LABELS:
+        index = array.layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in array.top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string != rail:
+                continue
+            found = True
+            if array.on_net(metal, shape.text_pos, ring_net):
+                return []
+    if not found:
+        return [f"no {rail} label on metal in the top cell, so the ring's net is unknown"]
+    return [f"the {RING_NAMES[array.polarity]} ring is not on {rail}: no {rail} label lies on its net"]
+
+
 def check_dummies(array: Array, units: db.Region, ring_net: int) -> list[str]:
     """Every row's outermost islands must tie both gates and both ends to the ring net."""
     layout, poly, sd = array.layout, array.region["poly"], array.region["sd"]
@@ -250,6 +273,7 @@ def check_gds(path: str | Path, polarity: str | None = None) -> list[str]:
     ring_net = array.netlist.probe_net(array.made["tap"], inner_point(ring))
     if ring_net is None:
         return faults + ["the ring has no net, so the dummies are not checked"]
+    faults += check_rail(array, ring_net.cluster_id)
     faults += check_dummies(array, units, ring_net.cluster_id)
     return faults
 

@@ -198,6 +198,31 @@ def no_ring(flat: Flat):
     flat.replace("tap", db.Region())
 
 
+def _rail_labels(flat: Flat):
+    rail = "VSS" if flat.top.name.startswith("trim_ia") else "VDD"
+    for layer, datatype in ((67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16)):
+        index = flat.layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in flat.top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string == rail:
+                yield shape
+
+
+def rail_unlabelled(flat: Flat):
+    for shape in list(_rail_labels(flat)):
+        shape.text_string = "RAIL"
+
+
+def rail_label_moved(flat: Flat):
+    # Move every rail label 1 um outside the drawing, so it lands on no net at all
+    box = flat.top.bbox()
+    for shape in list(_rail_labels(flat)):
+        text = shape.text
+        text.x, text.y = box.right + 1000, box.top + 1000
+        shape.text = text
+
+
 def renamed(flat: Flat):
     flat.top.name = "mystery_array"
 
@@ -207,7 +232,7 @@ VARIANTS = {
     "ring_well_flipped": ring_well_flipped, "split_ring": split_ring, "stray_unit": stray_unit,
     "missing_dummy": missing_dummy, "dummy_gate_open": dummy_gate_open,
     "dummy_diffusion_open": dummy_diffusion_open, "gate_short": gate_short, "three_gates": three_gates,
-    "renamed": renamed,
+    "renamed": renamed, "rail_unlabelled": rail_unlabelled, "rail_label_moved": rail_label_moved,
 }
 
 

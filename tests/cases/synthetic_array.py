@@ -125,6 +125,9 @@ def write_array(path: str | Path, polarity: str = "n", rows: int = 3, columns: i
     for row in range(rows):
         y = row * PITCH_Y
         drawing.box(top, "met3", outer.left, y + SOURCE[1] - 0.15, outer.right, y + SOURCE[1] + 0.15)
+        if row == 0:
+            rail = "VSS" if polarity == "n" else "VDD"
+            top.shapes(drawing.layout.layer(70, 5)).insert(db.DText(rail, outer.left + RING_WIDTH / 2, y + SOURCE[1]))
         for x in (outer.left + RING_WIDTH / 2, outer.right - RING_WIDTH / 2):
             drawing.stack(x, y + SOURCE[1], "met1", "met3")
         for column in range(1, slots - 1):
