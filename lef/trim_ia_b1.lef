@@ -6,14 +6,14 @@ MACRO trim_ia_b1
   CLASS BLOCK ;
   FOREIGN trim_ia_b1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.835 BY 15.005 ;
+  SIZE 15.835 BY 19.205 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 14.855 14.405 15.185 15.005 ;
+        RECT 14.855 18.605 15.185 19.205 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b1
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 12.965 14.405 13.295 15.005 ;
+        RECT 12.965 18.605 13.295 19.205 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 13.595 14.405 13.925 15.005 ;
+        RECT 13.595 18.605 13.925 19.205 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.225 14.405 14.555 15.005 ;
+        RECT 14.225 18.605 14.555 19.205 ;
     END
   END IOUT
   PIN B0
@@ -45,18 +45,18 @@ MACRO trim_ia_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 15.485 14.405 15.815 15.005 ;
+        RECT 15.485 18.605 15.815 19.205 ;
     END
   END B0
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 12.320 13.320 ;
+      RECT 0.210 0.210 12.320 17.520 ;
     LAYER met1 ;
-      RECT 0.165 0.165 12.365 13.365 ;
+      RECT 0.165 0.165 12.365 17.565 ;
     LAYER met2 ;
-      RECT 0.135 0.945 15.835 10.905 ;
+      RECT 0.135 0.945 15.835 13.705 ;
     LAYER met3 ;
-      RECT 12.965 0.920 15.815 14.405 ;
+      RECT 12.965 0.920 15.815 18.605 ;
   END
 END trim_ia_b1
 

@@ -6,14 +6,14 @@ MACRO trim_ia_b2
   CLASS BLOCK ;
   FOREIGN trim_ia_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 20.865 BY 15.005 ;
+  SIZE 20.865 BY 19.205 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 19.255 14.405 19.585 15.005 ;
+        RECT 19.255 18.605 19.585 19.205 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 17.365 14.405 17.695 15.005 ;
+        RECT 17.365 18.605 17.695 19.205 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.995 14.405 18.325 15.005 ;
+        RECT 17.995 18.605 18.325 19.205 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.625 14.405 18.955 15.005 ;
+        RECT 18.625 18.605 18.955 19.205 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 19.885 14.405 20.215 15.005 ;
+        RECT 19.885 18.605 20.215 19.205 ;
     END
   END B0
   PIN B1
@@ -53,18 +53,18 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 20.515 14.405 20.845 15.005 ;
+        RECT 20.515 18.605 20.845 19.205 ;
     END
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 16.720 13.320 ;
+      RECT 0.210 0.210 16.720 17.520 ;
     LAYER met1 ;
-      RECT 0.165 0.165 16.765 13.365 ;
+      RECT 0.165 0.165 16.765 17.565 ;
     LAYER met2 ;
-      RECT 0.135 0.945 20.865 11.325 ;
+      RECT 0.135 0.945 20.865 14.125 ;
     LAYER met3 ;
-      RECT 17.365 0.920 20.845 14.405 ;
+      RECT 17.365 0.920 20.845 18.605 ;
   END
 END trim_ia_b2
 

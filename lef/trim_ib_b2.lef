@@ -6,14 +6,14 @@ MACRO trim_ib_b2
   CLASS BLOCK ;
   FOREIGN trim_ib_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 20.920 BY 20.200 ;
+  SIZE 16.520 BY 20.200 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 17.420 19.600 17.750 20.200 ;
+        RECT 13.020 19.600 13.350 20.200 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 19.310 19.600 19.640 20.200 ;
+        RECT 14.910 19.600 15.240 20.200 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.050 19.600 18.380 20.200 ;
+        RECT 13.650 19.600 13.980 20.200 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.680 19.600 19.010 20.200 ;
+        RECT 14.280 19.600 14.610 20.200 ;
     END
   END IOUT
   PIN B0
@@ -58,13 +58,13 @@ MACRO trim_ib_b2
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 19.560 18.635 ;
+      RECT 0.265 0.265 15.160 18.635 ;
     LAYER met1 ;
-      RECT 0.220 0.220 19.605 18.720 ;
+      RECT 0.220 0.220 15.205 18.720 ;
     LAYER met2 ;
-      RECT 0.190 1.000 20.920 18.740 ;
+      RECT 0.190 1.000 16.520 18.740 ;
     LAYER met3 ;
-      RECT 1.255 0.975 20.900 19.600 ;
+      RECT 1.255 0.975 16.500 19.600 ;
   END
 END trim_ib_b2
 

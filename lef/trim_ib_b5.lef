@@ -6,14 +6,14 @@ MACRO trim_ib_b5
   CLASS BLOCK ;
   FOREIGN trim_ib_b5 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 36.010 BY 37.460 ;
+  SIZE 31.610 BY 37.460 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 30.620 36.860 30.950 37.460 ;
+        RECT 26.220 36.860 26.550 37.460 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b5
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 32.510 36.860 32.840 37.460 ;
+        RECT 28.110 36.860 28.440 37.460 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.250 36.860 31.580 37.460 ;
+        RECT 26.850 36.860 27.180 37.460 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.880 36.860 32.210 37.460 ;
+        RECT 27.480 36.860 27.810 37.460 ;
     END
   END IOUT
   PIN B0
@@ -82,13 +82,13 @@ MACRO trim_ib_b5
   END B4
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 32.760 35.895 ;
+      RECT 0.265 0.265 28.360 35.895 ;
     LAYER met1 ;
-      RECT 0.220 0.220 32.805 35.980 ;
+      RECT 0.220 0.220 28.405 35.980 ;
     LAYER met2 ;
-      RECT 0.190 1.000 36.010 36.000 ;
+      RECT 0.190 1.000 31.610 36.000 ;
     LAYER met3 ;
-      RECT 1.255 0.975 35.990 36.860 ;
+      RECT 1.255 0.975 31.590 36.860 ;
   END
 END trim_ib_b5
 

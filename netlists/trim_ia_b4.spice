@@ -1,93 +1,93 @@
 * trim_ia_b4: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
 .subckt trim_ia_b4 VDD VSS IBIAS IOUT B0 B1 B2 B3
-Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xref1_mirror ref1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xref1_mirror ref1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref1_switch IBIAS VDD ref1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xref2_mirror ref2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xref2_mirror ref2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref2_switch IBIAS VDD ref2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xref3_mirror ref3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xref3_mirror ref3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref3_switch IBIAS VDD ref3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase0_mirror base0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase0_mirror base0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase0_switch IOUT VDD base0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase1_mirror base1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase1_mirror base1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase1_switch IOUT VDD base1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase2_mirror base2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase2_mirror base2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase2_switch IOUT VDD base2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase3_mirror base3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase3_mirror base3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase3_switch IOUT VDD base3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase4_mirror base4_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase4_mirror base4_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase4_switch IOUT VDD base4_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase5_mirror base5_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase5_mirror base5_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase5_switch IOUT VDD base5_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase6_mirror base6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase6_mirror base6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase6_switch IOUT VDD base6_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase7_mirror base7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase7_mirror base7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase7_switch IOUT VDD base7_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase8_mirror base8_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase8_mirror base8_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase8_switch IOUT VDD base8_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase9_mirror base9_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase9_mirror base9_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase9_switch IOUT VDD base9_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase10_mirror base10_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase10_mirror base10_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase10_switch IOUT VDD base10_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase11_mirror base11_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase11_mirror base11_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase11_switch IOUT VDD base11_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase12_mirror base12_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase12_mirror base12_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase12_switch IOUT VDD base12_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase13_mirror base13_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase13_mirror base13_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase13_switch IOUT VDD base13_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase14_mirror base14_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase14_mirror base14_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase14_switch IOUT VDD base14_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase15_mirror base15_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xbase15_mirror base15_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase15_switch IOUT VDD base15_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0 b0_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb1_0_switch IOUT B1 b1_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb1_1_mirror b1_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb1_1_mirror b1_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb1_1_switch IOUT B1 b1_1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb2_0_mirror b2_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb2_0_mirror b2_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb2_0_switch IOUT B2 b2_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb2_1_mirror b2_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb2_1_mirror b2_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb2_1_switch IOUT B2 b2_1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb2_2_mirror b2_2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb2_2_mirror b2_2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb2_2_switch IOUT B2 b2_2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb2_3_mirror b2_3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb2_3_mirror b2_3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb2_3_switch IOUT B2 b2_3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_0_mirror b3_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_0_mirror b3_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_0_switch IOUT B3 b3_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_1_mirror b3_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_1_mirror b3_1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_1_switch IOUT B3 b3_1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_2_mirror b3_2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_2_mirror b3_2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_2_switch IOUT B3 b3_2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_3_mirror b3_3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_3_mirror b3_3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_3_switch IOUT B3 b3_3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_4_mirror b3_4_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_4_mirror b3_4_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_4_switch IOUT B3 b3_4_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_5_mirror b3_5_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_5_mirror b3_5_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_5_switch IOUT B3 b3_5_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_6_mirror b3_6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_6_mirror b3_6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_6_switch IOUT B3 b3_6_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xb3_7_mirror b3_7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xb3_7_mirror b3_7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb3_7_switch IOUT B3 b3_7_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy0_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy0_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy0_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy1_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy1_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy1_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy2_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy2_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy2_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy3_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy3_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy3_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy4_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy4_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy4_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy5_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy5_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy5_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy6_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy6_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy6_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy7_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy7_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy7_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy8_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy8_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy8_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy9_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Xdummy9_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy9_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b4

@@ -12,10 +12,6 @@ Xbase0_mirror base0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase0_switch IOUT VSS base0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase1_mirror base1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase1_switch IOUT VSS base1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase2_mirror base2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase2_switch IOUT VSS base2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase3_mirror base3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase3_switch IOUT VSS base3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -38,12 +34,4 @@ Xdummy4_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy4_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy5_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy5_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy6_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy6_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy7_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy7_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy8_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy8_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy9_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy9_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b2

@@ -20,10 +20,6 @@ Xbase4_mirror base4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase4_switch IOUT VSS base4_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase5_mirror base5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase5_switch IOUT VSS base5_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase6_mirror base6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase6_switch IOUT VSS base6_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase7_mirror base7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase7_switch IOUT VSS base7_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -76,4 +72,8 @@ Xdummy14_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy14_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy15_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy15_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy16_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy16_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy17_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy17_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b3

@@ -28,18 +28,6 @@ Xbase8_mirror base8_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase8_switch IOUT VSS base8_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase9_mirror base9_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase9_switch IOUT VSS base9_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase10_mirror base10_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase10_switch IOUT VSS base10_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase11_mirror base11_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase11_switch IOUT VSS base11_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase12_mirror base12_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase12_switch IOUT VSS base12_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase13_mirror base13_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase13_switch IOUT VSS base13_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase14_mirror base14_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase14_switch IOUT VSS base14_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase15_mirror base15_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase15_switch IOUT VSS base15_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -98,4 +86,16 @@ Xdummy8_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy8_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy9_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy9_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy10_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy10_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy11_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy11_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy12_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy12_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy13_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy13_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy14_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy14_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy15_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy15_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b4

@@ -48,30 +48,6 @@ Xbase18_mirror base18_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase18_switch IOUT VSS base18_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase19_mirror base19_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase19_switch IOUT VSS base19_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase20_mirror base20_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase20_switch IOUT VSS base20_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase21_mirror base21_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase21_switch IOUT VSS base21_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase22_mirror base22_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase22_switch IOUT VSS base22_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase23_mirror base23_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase23_switch IOUT VSS base23_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase24_mirror base24_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase24_switch IOUT VSS base24_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase25_mirror base25_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase25_switch IOUT VSS base25_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase26_mirror base26_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase26_switch IOUT VSS base26_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase27_mirror base27_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase27_switch IOUT VSS base27_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase28_mirror base28_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase28_switch IOUT VSS base28_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase29_mirror base29_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase29_switch IOUT VSS base29_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase30_mirror base30_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase30_switch IOUT VSS base30_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase31_mirror base31_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase31_switch IOUT VSS base31_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -188,8 +164,4 @@ Xdummy20_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy20_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy21_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy21_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy22_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy22_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy23_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy23_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b5

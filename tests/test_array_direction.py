@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from rotor_trim.circuit import UnitSize, trim_array
+from rotor_trim.circuit import arrays_from_spec, load_spec
 from rotor_trim.netlist import subcircuit
 from rotor_trim.placement import place
 
-SIZE = UnitSize(mirror_w=1.0, mirror_l=2.0, switch_w=1.0, switch_l=0.15)
+ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 REFERENCE_UA = 4.0
 OUTPUT_V = 0.9
@@ -56,7 +56,8 @@ def delivered(array, folder: Path) -> list[float]:
 def test_code_raises_current(polarity, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert LIBRARY.is_file(), f"{LIBRARY} is missing"
-    array = place(trim_array(polarity, 3, SIZE)).array
+    arrays = arrays_from_spec(load_spec(ROOT / "specs/cccta.toml"))
+    array = place(next(array for array in arrays if array.polarity == polarity and array.bits == 3)).array
     currents = delivered(array, tmp_path)
     print(f"{array.name}: " + " ".join(f"{value:.3f}" for value in currents) + " uA")
     assert all(value > 0 for value in currents)

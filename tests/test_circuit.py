@@ -2,7 +2,7 @@
 
 import pytest
 
-from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, load_spec, trim_array
+from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, base_for, load_spec, trim_array
 
 SIZE = UnitSize(mirror_w=1.0, mirror_l=2.0, switch_w=1.0, switch_l=0.15)
 
@@ -99,3 +99,19 @@ def test_missing_and_garbled_spec(tmp_path):
         arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_width": 1}, "trim_ib": {}})
     with pytest.raises(CircuitError, match="lacks switch_l"):
         arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1}, "trim_ib": {}})
+
+
+def test_base_fraction():
+    assert [base_for(bits, 1.0) for bits in range(1, 6)] == [2, 4, 8, 16, 32]
+    assert [base_for(bits, 0.625) for bits in range(1, 6)] == [2, 2, 6, 10, 20]
+    assert base_for(5, 0.25) == 8 and base_for(5, 4) == 128
+    for fraction in (0.249, 4.01, True, "0.5", None):
+        print(f"base_fraction = {fraction!r}")
+        with pytest.raises(CircuitError, match="base_fraction"):
+            base_for(5, fraction)
+
+
+def test_default_spec_bases():
+    arrays = {array.name: array for array in arrays_from_spec(load_spec("specs/cccta.toml"))}
+    assert arrays["trim_ia_b5"].base_units == 32
+    assert arrays["trim_ib_b5"].base_units == 20

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -224,6 +225,13 @@ def load_spec(path: str | Path) -> dict:
         raise CircuitError(f"{path}: not valid TOML ({error})") from None
 
 
+def base_for(bits: int, fraction: float) -> int:
+    """Base units of an array: fraction of 2^bits, rounded to an even count of at least 2."""
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0.25 <= fraction <= 4:
+        raise CircuitError(f"base_fraction must be a number from 0.25 to 4, not {fraction!r}")
+    return max(2, 2 * math.floor(fraction * 2**bits / 2 + 0.5))
+
+
 def arrays_from_spec(spec: dict) -> list[TrimArray]:
     """Every array of the default design, 1 to 5 bits of each polarity."""
     made = []
@@ -233,6 +241,7 @@ def arrays_from_spec(spec: dict) -> list[TrimArray]:
         entry = dict(spec[table])
         polarity = entry.pop("polarity", None)
         reference_units = entry.pop("reference_units", 4)
+        fraction = entry.pop("base_fraction", 1.0)
         known = set(UnitSize.__dataclass_fields__)
         if unknown := set(entry) - known:
             raise CircuitError(f"[{table}] has unknown keys: {', '.join(sorted(unknown))}")
@@ -240,5 +249,5 @@ def arrays_from_spec(spec: dict) -> list[TrimArray]:
             raise CircuitError(f"[{table}] lacks {', '.join(sorted(missing))}")
         size = UnitSize(**entry)
         for bits in range(MIN_BITS, MAX_BITS + 1):
-            made.append(trim_array(polarity, bits, size, reference_units))
+            made.append(trim_array(polarity, bits, size, reference_units, base_for(bits, fraction)))
     return made
