@@ -46,24 +46,66 @@ The pfet array has one inverter per bit, because a pfet switch is on with its ga
 high level on Bk therefore turns bit k's units on in both arrays, so a higher code always
 gives more current.
 
-| quantity | value |
-|---|---|
-| sizes | 1 to 5 bits of each polarity |
-| reference group | 4 units |
-| base segment | 2^N units, so code 0 to code 2^N - 1 spans about 2:1 |
-| output at code c | (2^N + c) units of current, each IBIAS / 4 |
-| mirror device | W 1 um, L 2 um |
-| switch device | W 1 um, L 0.15 um |
-| inverter | nfet W 0.42 um, pfet W 0.84 um, L 0.15 um |
+| quantity | trim_ia_bN | trim_ib_bN |
+|---|---|---|
+| reference group | 4 units | 4 units |
+| base segment | 2^N units | 0.625 x 2^N units, rounded to an even count |
+| output at code c | (base + c) units, each IBIAS / 4 | (base + c) units, each IBIAS / 4 |
+| mirror device | W 1 um, L 4 um | W 1 um, L 2 um |
+| switch device | W 1 um, L 0.15 um | W 1 um, L 0.15 um |
+| inverter | none | nfet W 0.42 um, pfet W 0.84 um, L 0.15 um |
 
-The unit sizes and the reference count are read from specs/cccta.toml, and the sizing
-module will set them once it exists. The reference and base counts must be even, because
-only bit 0 can take the centre slot of the placement.
+The base segment sets the span of the trim, which is the current at the highest code over
+the current at code 0.
+
+| bits | trim_ia base | trim_ia span | trim_ib base | trim_ib span |
+|---|---|---|---|---|
+| 1 | 2 | 1.500 | 2 | 1.500 |
+| 2 | 4 | 1.750 | 2 | 2.500 |
+| 3 | 8 | 1.875 | 6 | 2.167 |
+| 4 | 16 | 1.938 | 10 | 2.500 |
+| 5 | 32 | 1.969 | 20 | 2.550 |
+
+The IB array has the shorter base because the IB that holds gm spans 1.827x over the five
+corners of the specification (see the study "IB over the process and temperature
+crossings"). With a base of 32 units, codes 3 to 28 would span only 1.714x. With 20 units
+they span 2.087x and the whole code range 2.550x, at the cost of a coarser LSB (4.3 % of IB
+at code 3). The sizing module will derive both bases from the gm/ID tables once it exists.
+The 1- and 2-bit arrays span less than IA needs (1.53x over the corners), so they are
+compiled and signed off as sizes of the array, not as the block's trims.
+
+The nfet unit is 4 um long because a 2 um unit, at 1 uA on W/L 0.5, gave a worst DNL of
+0.525 LSB at tt and -40 C over 40 mismatch samples, above the 0.5 LSB stretch row. The
+pfet unit stays at 2 um.
+
+The unit sizes, the reference count and the base fraction are read from specs/cccta.toml.
+The reference and base counts must be even, because only bit 0 can take the centre slot of
+the placement.
 
 A short ngspice run of both 3-bit schematics at tt and 27 C, with IBIAS at 4 uA and IOUT
 held at 0.9 V, gives a rising output at every code step (`pytest -s
-tests/test_array_direction.py`, commit 0d3caf5, 2026-12-24). The nfet array
-delivers 8.13 uA at code 0 and 15.24 uA at code 7, the pfet array 7.99 uA and 14.99 uA.
+tests/test_array_direction.py`, commit 183e758, 2026-12-24). The nfet array delivers
+8.045 uA at code 0 (8 units) and 15.085 uA at code 7, the pfet array 5.995 uA (6 units)
+and 12.989 uA.
+
+### Mismatch
+
+Both 5-bit arrays were swept over every code in 40 mismatch samples (section tt_mm of the
+models, seeds 1 to 40, IBIAS 4 uA for trim_ia_b5 and 16 uA for trim_ib_b5, IOUT at 0.9 V).
+A step is the signed current change between neighbouring codes over the magnitude of the
+mean step, so an array that works backwards would read negative.
+
+| array | temp | code 16 (uA) | least step (LSB) | worst DNL (LSB) | sigma of the 15 to 16 step (LSB) |
+|---|---|---|---|---|---|
+| trim_ia_b5 | 27 C | 48.21 | 0.754 | 0.246 | 0.099 |
+| trim_ib_b5 | 27 C | 143.96 | 0.753 | 0.247 | 0.103 |
+| trim_ia_b5 | -40 C | 48.17 | 0.722 | 0.278 | 0.112 |
+| trim_ib_b5 | -40 C | 143.99 | 0.723 | 0.277 | 0.115 |
+
+Both arrays keep the 0.25 LSB least step and the 0.5 LSB DNL of the specification with
+margin. The table was made by `python3 doc/studies/trim_mismatch.py --jobs 6` at commit
+183e758 on 2026-12-24. The sign-off's own dac bench, which is not built yet, will measure the
+rows.
 
 ## Placement
 
@@ -78,13 +120,17 @@ terminals are all on the rail (VSS for nfet units, VDD for pfet units).
 | cell | rows | slots a row (with the end dummies) | dummies |
 |---|---|---|---|
 | trim_ia_b1, trim_ib_b1 | 3 | 5 | 8 |
-| trim_ia_b2, trim_ib_b2 | 3 | 7 | 10 |
-| trim_ia_b3, trim_ib_b3 | 5 | 7 | 16 |
-| trim_ia_b4, trim_ib_b4 | 5 | 9 | 10 |
-| trim_ia_b5, trim_ib_b5 | 7 | 13 | 24 |
+| trim_ia_b2 | 3 | 7 | 10 |
+| trim_ib_b2 | 3 | 5 | 6 |
+| trim_ia_b3 | 5 | 7 | 16 |
+| trim_ib_b3 | 5 | 7 | 18 |
+| trim_ia_b4 | 5 | 9 | 10 |
+| trim_ib_b4 | 5 | 9 | 16 |
+| trim_ia_b5 | 7 | 13 | 24 |
+| trim_ib_b5 | 7 | 11 | 22 |
 
-The number of rows is chosen for a near-square array at the drawn slot of 2.2 um by
-4.0 um, with few fill dummies.
+The number of rows is chosen for a near-square array with few fill dummies, taking the
+drawn slot as 1.8 times as tall as it is wide.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
 
@@ -92,8 +138,8 @@ The netlist and the layout are both written from this placement by `rotor-trim c
 
 The layout is drawn with klayout.db from the same placement, with rule values taken from
 the PDK's KLayout and Magic decks (src/rotor_trim/layout/rules.py names each rule). Every
-slot is 2.2 um wide and 4.0 um tall, and every unit is drawn the same way, so the units
-match. A unit is one vertical diffusion stripe crossed by the mirror gate and the switch
+slot is 2.2 um wide and 5.4 um (nfet) or 4.0 um (pfet) tall, and every unit is drawn the
+same way, so the units match. A unit is one vertical diffusion stripe crossed by the mirror gate and the switch
 gate. The mirror gate is contacted on the left, the switch gate on the right, and the node
 between them is left uncontacted except in dummies, where it is tied to the rail.
 
@@ -107,13 +153,13 @@ an obstruction over all other metal.
 
 | cell | area (um2) | cell | area (um2) |
 |---|---|---|---|
-| trim_ia_b1 | 237.6 | trim_ib_b1 | 314.3 |
-| trim_ia_b2 | 313.1 | trim_ib_b2 | 422.6 |
-| trim_ia_b3 | 494.5 | trim_ib_b3 | 616.8 |
-| trim_ia_b4 | 610.2 | trim_ib_b4 | 771.9 |
-| trim_ia_b5 | 1114.8 | trim_ib_b5 | 1348.9 |
+| trim_ia_b1 | 304.1 | trim_ib_b1 | 314.3 |
+| trim_ia_b2 | 400.7 | trim_ib_b2 | 333.7 |
+| trim_ia_b3 | 645.0 | trim_ib_b3 | 616.8 |
+| trim_ia_b4 | 795.9 | trim_ib_b4 | 771.9 |
+| trim_ia_b5 | 1467.1 | trim_ib_b5 | 1184.1 |
 
-The areas are the figures of `signoff run signoff/cccta.toml` (commit 583f15f,
+The areas are the figures of `signoff run signoff/cccta.toml` (commit 183e758,
 2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF check.
 `make test` also runs `python -m rotor_trim.layout_check`, which confirms a closed tap
 ring of the right kind around the units and a dummy at each row end, since extraction
@@ -121,5 +167,5 @@ sees neither.
 
 After extraction with resistance and capacitance, the 3-bit arrays give the same code
 sweep as their schematics to within 1 nA (`python3 doc/studies/extracted_codes.py`,
-commit 583f15f, 2026-12-24): 8.127 uA to 15.238 uA for trim_ia_b3 and 7.994 uA to
-14.988 uA for trim_ib_b3 in steps of about 1 uA.
+commit 183e758, 2026-12-24): 8.046 uA to 15.085 uA for trim_ia_b3 and 5.996 uA to
+12.990 uA for trim_ib_b3 in steps of about 1 uA.
