@@ -190,3 +190,98 @@ Second review
      - the terminal table of "rotor-trim design"; idd is measured by the cal bench,
        which is not built yet
      - fixed in the definition
+
+Trim array review
+-----------------
+
+The trim arrays, as first built, were reviewed by one reviewer with no part in them. The
+figures below are from the reviewer's ngspice 45 runs on the committed 5-bit netlists
+(one thread, seeds 1 to 40, tt_mm for mismatch). Where a finding was fixed, the fix was
+measured again by the project's own study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - high
+     - With a base of 2^N units the IB array spans 1.969x over all codes and 1.714x over
+       codes 3 to 28, against the 1.827x that IB needs over the five corners (2.21x with
+       10 % at each end).
+     - The base segment is a fraction of 2^N set in specs/cccta.toml. The IB array uses
+       0.625 (20 units at 5 bits), which spans 2.087x over codes 3 to 28 and 2.550x over
+       all codes. The sizing module will derive the base from the gm/ID tables.
+     - ``test_base_fraction``, ``test_default_spec_bases``; DR8's sizing test
+     - fixed for the arrays, DR8 open (``unbuilt:module:sizing``)
+   * - R2
+     - medium
+     - The nfet unit (W 1 um, L 2 um at 1 uA) gives a worst DNL of 0.525 LSB at tt
+       -40 C over 40 samples, above the 0.5 LSB stretch row.
+     - The nfet unit is 4 um long. The study "Code step and DNL of the 5-bit arrays"
+       gives 0.278 LSB and a least step of 0.722 LSB at tt -40 C.
+     - doc/studies/trim_mismatch.py; the dac bench
+     - fixed, dac bench open (``unbuilt:bench:dac``)
+   * - R3
+     - medium
+     - The nfet switch is in triode, so the output mirror VDS follows V(IOUT) while the
+       reference sits at V(IBIAS), 0.61 to 0.75 V. At V(IOUT) = 0.3 V the code-16
+       current is 3.2 to 4.8 % low, at 0.15 V 8.5 to 12.4 % low, and the spread over
+       corners grows from 1.0 % to 4 %, which eats into the trim range.
+     - Hold the IA tail at 0.3 V or more in the headroom table (REF of about 1.07 V or
+       more for an nfet x pair at -40 C), or bias the switch gates at a cascode level.
+     - the topology study's headroom table
+     - open (``unbuilt:rule:trim_headroom``)
+   * - R4
+     - medium
+     - The pfet reference at 4 uA a unit leaves V(IBIAS) at 0.28 V at ss -40 C, and at
+       6 uA a unit 0.17 V, so the nfet mirror that feeds it inside the block loses 5 to
+       7 %. The pfet output needs V(IOUT) at or below 1.15 to 1.28 V.
+     - A wider pfet unit or a cascoded feeding mirror. V(IBIAS) and the output
+       compliance join the headroom table.
+     - the topology study's headroom table
+     - open (``unbuilt:rule:trim_headroom``)
+   * - R5
+     - medium
+     - The 4-unit references take about 21 uA at tt (4.2 uA for IA and 17.6 uA for IB),
+       7 % of the 300 uA idd row.
+     - A 2-unit reference halves it, at the cost of a reference error of about 1.4 times
+       as much, which the trim range must absorb. The choice is made with the current
+       table.
+     - the topology study's current table, idd
+     - open (``unbuilt:module:sizing``, ``cccta:spec:idd``)
+   * - R6
+     - low
+     - A bit at mid level gives a partial bit in the nfet array and 11.5 to 20.1 uA of
+       crowbar current in each inverter of the pfet array. An open trim pin leaves the
+       code undefined.
+     - The block drives TA and TB rail to rail and holds an open pin low.
+     - the CCCTA cell
+     - open (``unbuilt:rule:trim_bits_driven``)
+   * - R7
+     - low
+     - "About 2:1" is not true of the small arrays. The 1- and 2-bit nfet arrays span 1.5x
+       and 1.75x, less than the 1.53x to 2.21x that IA and IB need.
+     - "rotor-trim design" gives the span of every size, and says that the small sizes
+       are sizes of the array, not trims of the block.
+     - the design document
+     - fixed
+   * - R8
+     - low
+     - Trapezoidal integration shows a false slow tail after a code step (204 uA at 3 us
+       where DC gives 191.7 uA). Gear settles to the DC value within 4.5 ns.
+     - Transient benches use gear, or are held to the operating point.
+     - the dac and cal benches
+     - open (``unbuilt:rule:gear_transients``)
+
+The reviewer found these sound: the code direction of both arrays, the match of the pfet
+reference to its outputs (within 0.23 % from 0.3 to 0.9 V at nine process and
+temperature points), the trim steps at all five corners, the centroids, leakage at
+125 C, the code-change glitch and the four crossings. Layout effects of the edge rows,
+beta mismatch (the models carry VT mismatch only), 400 samples and mismatch at the
+crossings were not checked.
