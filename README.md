@@ -109,9 +109,8 @@ alters them. GDS files are never committed.
 | signoff/cccta.limits.toml | the locked specification (corners and rows), never edited |
 | signoff/pending | every open item |
 | netlists/, lef/ | committed small views |
-| benches/ | ngspice testbenches |
 | tests/ | pytest tests, with tests/cases (inputs written here), tests/fixtures and tests/faults (deliberate test bugs as patches) |
-| doc/ | design.md, design_review.rst and studies |
+| doc/ | design.md, design_review.rst, and studies/ with their decks and scripts |
 | .ci/run | the CI script, which calls `make test` |
 
 ## Open items
