@@ -64,9 +64,9 @@ def test_code_raises_current(polarity, tmp_path):
     steps = [after - before for before, after in zip(currents, currents[1:])]
     assert min(steps) > 0, f"a code step is not positive: {steps}"
 
-    # Hand figure: code 0 is the base segment alone, each unit carrying IBIAS over the reference count
+    # Expect code 0 to be the base segment alone, each unit carrying IBIAS over the reference count
     expected = array.base_units * REFERENCE_UA / array.reference_units
-    print(f"code 0: {currents[0]:.3f} uA, by hand {expected:.3f} uA")
+    print(f"code 0: {currents[0]:.3f} uA, {expected:.3f} uA expected from the unit count")
     assert currents[0] == pytest.approx(expected, rel=0.05)
 
     # Code 7 adds seven LSB units
