@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from .circuit import TrimArray
 
-# Unit slot height over width, as drawn; it only steers the choice of rows
+# Assumed slot height over width (the nfet slot is drawn at 2.45, the pfet slot at 1.8);
+# it only steers the choice of rows
 UNIT_ASPECT = 1.8
 
 
