@@ -13,9 +13,18 @@ from rotor_trim.netlist import subcircuit
 from rotor_trim.placement import place
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 REFERENCE_UA = 4.0
 OUTPUT_V = 0.9
+
+
+def library() -> Path:
+    """The kit's combined model library under PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set, so the sky130A models can't be found")
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing")
+    return path
 
 
 def deck(array) -> str:
@@ -27,7 +36,7 @@ def deck(array) -> str:
     else:
         reference = f"IREF IBIAS 0 {REFERENCE_UA}u"
     ports = " ".join(array.ports)
-    lines = [f"* {array.name} code sweep", f".lib {LIBRARY} tt", subcircuit(array),
+    lines = [f"* {array.name} code sweep", f".lib {library()} tt", subcircuit(array),
              "VDD VDD 0 1.8", "VSS VSS 0 0", reference, f"VOUT IOUT 0 {OUTPUT_V}", *sources,
              f"XDUT {ports} {array.name}", ".control", "set num_threads=1"]
     for code in range(2**bits):
@@ -55,7 +64,6 @@ def delivered(array, folder: Path) -> list[float]:
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_code_raises_current(polarity, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert LIBRARY.is_file(), f"{LIBRARY} is missing"
     arrays = arrays_from_spec(load_spec(ROOT / "specs/cccta.toml"))
     array = place(next(array for array in arrays if array.polarity == polarity and array.bits == 3)).array
     currents = delivered(array, tmp_path)
@@ -72,3 +80,15 @@ def test_code_raises_current(polarity, tmp_path):
     # Code 7 adds seven LSB units
     unit = currents[0] / array.base_units
     assert currents[-1] / unit == pytest.approx(array.base_units + 7, rel=0.05)
+
+
+def test_kit_must_be_named(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    print("PDK_ROOT unset")
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        library()
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    print(f"PDK_ROOT at {tmp_path / 'nokit'}")
+    with pytest.raises(RuntimeError, match="is missing"):
+        library()

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set, so the sky130A models can't be found")
+LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
 GM_TARGET = 0.96e-3

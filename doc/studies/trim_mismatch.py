@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set, so the sky130A models can't be found")
+LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CODES = 32
 REFERENCE_UA = {"trim_ia_b5": 4.0, "trim_ib_b5": 16.0}
 OUTPUT_V = 0.9
