@@ -1,0 +1,100 @@
+"""ngspice output and inputs for the trim pin study tests"""
+
+# Lines as the study's decks print them, at tt 27 C, then cut or spoiled
+PINS_GOOD = """\
+Circuit: * 5-bit trim array pins, tt (tt 27 C)
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+PIN 0 0.740911 -3.21806E-05 0.350758 7.98742E-05
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+PIN 31 0.740911 -6.33556E-05 0.350758 0.000203676
+"""
+
+PINS_NO_CODE_31 = """\
+Circuit: * 5-bit trim array pins, tt (tt 27 C)
+PIN 0 0.740911 -3.21806E-05 0.350758 7.98742E-05
+Error: no such vector v(ibias_ia)
+"""
+
+PINS_SHORT_LINE = """\
+PIN 0 0.740911 -3.21806E-05 0.350758 7.98742E-05
+PIN 31 0.740911 -6.33556E-05 0.350758
+"""
+
+PINS_TEXT = """\
+PIN 0 0.740911 -3.21806E-05 0.350758 7.98742E-05
+PIN 31 0.740911 -6.33556E-05 v(ibias_ib) 0.000203676
+"""
+
+PINS_NAN = """\
+PIN 0 0.740911 -3.21806E-05 0.350758 7.98742E-05
+PIN 31 nan -6.33556E-05 0.350758 0.000203676
+"""
+
+SWEEP_GOOD = """\
+ 0.00000000e+00  2.82282961e-134 
+ 4.50000000e-01 -6.21787811e-05 
+ 9.00000000e-01 -6.33555779e-05 
+ 1.35000000e+00 -6.35960512e-05 
+ 1.80000000e+00 -6.36571023e-05 
+"""
+
+SWEEP_SHORT = """\
+ 0.00000000e+00  2.82282961e-134 
+ 4.50000000e-01 -6.21787811e-05 
+ 9.00000000e-01 -6.33555779e-05 
+ 1.35000000e+00 -6.35960512e-05 
+"""
+
+SWEEP_MISSING_VALUE = """\
+ 0.00000000e+00  2.82282961e-134 
+ 4.50000000e-01 -6.21787811e-05 
+ 9.00000000e-01
+ 1.35000000e+00 -6.35960512e-05 
+ 1.80000000e+00 -6.36571023e-05 
+"""
+
+SWEEP_TEXT = """\
+ 0.00000000e+00  2.82282961e-134 
+ 4.50000000e-01 -6.21787811e-05 
+ 9.00000000e-01 timestep
+ 1.35000000e+00 -6.35960512e-05 
+ 1.80000000e+00 -6.36571023e-05 
+"""
+
+SWEEP_WRONG_SPAN = """\
+ 0.00000000e+00  2.82282961e-134 
+ 4.00000000e-01 -6.21787811e-05 
+ 8.00000000e-01 -6.33555779e-05 
+ 1.20000000e+00 -6.35960512e-05 
+ 1.60000000e+00 -6.36571023e-05 
+"""
+
+UNIT_GOOD = """\
+UNIT 0.740911 -1.00564E-06 0.887666 1.00564E-06 3.64899E-08 0.178463 0.54768 0.350758 3.99366E-06 1.01588 3.99365E-06 8.90358E-08 0.43089 0.96925
+"""
+
+UNIT_SHORT_LINE = """\
+UNIT 0.740911 -1.00564E-06 0.887666 1.00564E-06 3.64899E-08 0.178463
+"""
+
+BAD_DECK = """\
+* deck with a resistor of no value, which ngspice refuses
+V1 a 0 1
+R1 a 0 foo
+.control
+set num_threads=1
+op
+.endc
+.end
+"""
+
+CORNERS_NO_TEMP = """\
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+"""
