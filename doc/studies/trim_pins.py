@@ -231,6 +231,7 @@ def run_ngspice(path: Path, executable: str = "ngspice") -> str:
         raise StudyError(f"{executable} is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise StudyError(f"{path.name}: {executable} ran past {TIMEOUT_S} s") from None
+    path.with_suffix(".out").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise StudyError(f"{path.name}: {executable} exited with {run.returncode}: "
                          f"{run.stdout[-800:]}{run.stderr[-800:]}")
@@ -359,7 +360,9 @@ def unit_findings(array: Array, found: dict, unit: dict[str, float], references:
     current_error = found["code31"] / current - 1
     line = (f"{array.name}: V(IBIAS) {found['bias31']:.4f} V in the array, {unit['bias']:.4f} V in one reference "
             f"unit at {array.reference_ua / references:g} uA ({bias_error * 1e3:+.3f} mV); code 31 "
-            f"{found['code31'] * 1e6:.2f} uA, {outputs} x one unit {current * 1e6:.2f} uA ({current_error * 100:+.3f} %)")
+            f"{found['code31'] * 1e6:.2f} uA, {outputs} x one unit {current * 1e6:.2f} uA "
+            f"({current_error * 100:+.3f} %); output unit at {REFERENCE_V} V: switch drop "
+            f"{abs(REFERENCE_V - unit['mid']) * 1e3:.1f} mV, mirror vdsat {abs(unit['vdsat']):.3f} V")
     failures = []
     if not all(abs(error) <= UNIT_BIAS_V for error in bias_errors):
         failures.append(f"{array.name} V(IBIAS) is {bias_error * 1e3:+.3f} mV from its unit stack")
