@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
-          "poly": (66, 20), "licon": (66, 44)}
+          "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44)}
+LABELS = ((67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16))
 
 
 class Flat:
@@ -36,19 +37,51 @@ class Flat:
         self.layout.write(str(path))
         return path
 
+    def units(self) -> list[db.Polygon]:
+        poly = self.region("poly")
+        return [island for island in self.region("diff").each() if (db.Region(island) & poly).count() == 2]
+
+    def rings(self) -> list[tuple[db.Polygon, db.Region]]:
+        """Every closed tap ring with its first hole."""
+        found = []
+        for polygon in self.region("tap").merged(True, 0).each():
+            if polygon.holes():
+                found.append((polygon, db.Region(db.Polygon(list(polygon.each_point_hole(0))))))
+        return found
+
     def ring(self) -> db.Polygon:
-        """The tap polygon with a hole that spans the most area."""
-        rings = [polygon for polygon in self.region("tap").each() if polygon.holes()]
-        if not rings:
-            raise ValueError("the clean GDS has no closed tap ring")
-        return max(rings, key=lambda polygon: polygon.bbox().area())
+        """The tap ring whose hole holds the most two-gate islands, the tightest of them."""
+        units = db.Region()
+        for island in self.units():
+            units.insert(island)
+        held = [(units.inside(hole).count(), -hole.area(), polygon) for polygon, hole in self.rings()]
+        held = [item for item in held if item[0]]
+        if not held:
+            raise ValueError("the clean GDS has no closed tap ring around its units")
+        return max(held, key=lambda item: item[:2])[2]
 
     def hole(self) -> db.Box:
         return db.Polygon(list(self.ring().each_point_hole(0))).bbox()
 
-    def units(self) -> list[db.Polygon]:
-        poly = self.region("poly")
-        return [island for island in self.region("diff").each() if (db.Region(island) & poly).count() == 2]
+    def guard(self) -> db.Polygon:
+        """The tightest tap ring around the units' ring."""
+        inner = db.Region(self.ring())
+        around = [(hole.area(), polygon) for polygon, hole in self.rings() if (inner - hole).is_empty()]
+        if not around:
+            raise ValueError("the clean GDS has no p-tap guard ring around its n-tap ring")
+        return min(around, key=lambda item: item[0])[1]
+
+    def rows(self) -> list[list[db.Polygon]]:
+        """Diffusion islands inside the ring, in rows of overlapping y ranges from the bottom, each from the left."""
+        hole = db.Region(self.hole())
+        islands = sorted(self.region("diff").inside(hole).each(), key=lambda island: island.bbox().bottom)
+        rows = []
+        for island in islands:
+            if rows and island.bbox().bottom < max(other.bbox().top for other in rows[-1]):
+                rows[-1].append(island)
+            else:
+                rows.append([island])
+        return [sorted(row, key=lambda island: island.bbox().left) for row in rows]
 
     def middle_row(self) -> list[db.Polygon]:
         """Units whose y range overlaps that of the unit nearest the array centre."""
@@ -60,6 +93,65 @@ class Flat:
         row = [island for island in units
                if island.bbox().bottom < middle.top and island.bbox().top > middle.bottom]
         return sorted(row, key=lambda island: island.bbox().left)
+
+    def parts(self, island: db.Polygon) -> dict[str, db.Polygon]:
+        """Gates and pieces of a two-gate stack, taking the longer gate as the mirror."""
+        poly = self.region("poly")
+        gates = list((db.Region(island) & poly).each())
+        if len(gates) != 2:
+            raise ValueError(f"the island at {island.bbox().p1} has {len(gates)} gates, not 2")
+        first, second = (gate.bbox() for gate in gates)
+        stacked_up = min(first.right, second.right) > max(first.left, second.left)
+        mirror, switch = sorted(gates, key=lambda gate: gate.bbox().height() if stacked_up else gate.bbox().width(),
+                                reverse=True)
+        found = {"mirror": mirror, "switch": switch}
+        for piece in (db.Region(island) - poly).each():
+            touches = [name for name, gate in (("mirror", mirror), ("switch", switch))
+                       if not db.Region(piece).interacting(db.Region(gate)).is_empty()]
+            found[{("mirror",): "source", ("switch",): "drain", ("mirror", "switch"): "middle"}[tuple(touches)]] = piece
+        return found
+
+    def contacted(self, piece: db.Polygon) -> bool:
+        return not self.region("licon").interacting(db.Region(piece)).is_empty()
+
+    def remove_islands(self, islands: list[db.Polygon]):
+        """Delete islands together with the poly that crosses them."""
+        gone = db.Region()
+        for island in islands:
+            gone.insert(island)
+        poly = self.region("poly")
+        self.replace("poly", poly - poly.interacting(gone))
+        self.replace("diff", self.region("diff") - gone)
+
+    def delete_gate(self, island: db.Polygon, which: str):
+        """Delete the poly of one gate of an island, contact pad and all."""
+        poly = self.region("poly")
+        self.replace("poly", poly - poly.interacting(db.Region(self.parts(island)[which])))
+
+    def fill_dummy(self) -> db.Polygon:
+        """The first island inside a unit row, off its ends, with its middle node contacted."""
+        for row in self.rows():
+            parts = [self.parts(island) for island in row]
+            if all(self.contacted(found["middle"]) for found in parts):
+                continue
+            for island, found in list(zip(row, parts))[1:-1]:
+                if self.contacted(found["middle"]):
+                    return island
+        raise ValueError("the clean GDS has no fill dummy inside a unit row")
+
+    def centre_unit(self) -> db.Polygon:
+        row = self.middle_row()
+        return row[len(row) // 2]
+
+    def rail_labels(self):
+        rail = "VSS" if self.top.name.startswith("trim_ia") else "VDD"
+        for layer, datatype in LABELS:
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            for shape in self.top.shapes(index).each(db.Shapes.STexts):
+                if shape.text_string == rail:
+                    yield shape
 
 
 def ring_gap(flat: Flat):
@@ -198,33 +290,142 @@ def no_ring(flat: Flat):
     flat.replace("tap", db.Region())
 
 
-def _rail_labels(flat: Flat):
-    rail = "VSS" if flat.top.name.startswith("trim_ia") else "VDD"
-    for layer, datatype in ((67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16)):
-        index = flat.layout.find_layer(layer, datatype)
-        if index is None:
-            continue
-        for shape in flat.top.shapes(index).each(db.Shapes.STexts):
-            if shape.text_string == rail:
-                yield shape
-
-
 def rail_unlabelled(flat: Flat):
-    for shape in list(_rail_labels(flat)):
+    for shape in list(flat.rail_labels()):
         shape.text_string = "RAIL"
 
 
 def rail_label_moved(flat: Flat):
     # Move every rail label 1 um outside the drawing, so it lands on no net at all
     box = flat.top.bbox()
-    for shape in list(_rail_labels(flat)):
+    for shape in list(flat.rail_labels()):
         text = shape.text
         text.x, text.y = box.right + 1000, box.top + 1000
         shape.text = text
 
 
+def labels_shorted(flat: Flat):
+    """Put the always-on level's name beside every rail label, as a short of the two nets would."""
+    other = "VDD" if flat.top.name.startswith("trim_ia") else "VSS"
+    for shape in list(flat.rail_labels()):
+        text = shape.text.dup()
+        text.string = other
+        shape.shapes().insert(text)
+
+
 def renamed(flat: Flat):
     flat.top.name = "mystery_array"
+
+
+def no_poly_layer(flat: Flat):
+    flat.layout.delete_layer(flat.index["poly"])
+
+
+def no_top_row(flat: Flat):
+    flat.remove_islands(flat.rows()[-1])
+
+
+def no_bottom_row(flat: Flat):
+    flat.remove_islands(flat.rows()[0])
+
+
+def top_row_gap(flat: Flat):
+    """Delete the island in the middle of the top row, so the unit below it has no dummy above."""
+    row = flat.rows()[-1]
+    flat.remove_islands([row[len(row) // 2]])
+
+
+def end_mirror_gate_gone(flat: Flat):
+    flat.delete_gate(flat.rows()[2][0], "mirror")
+
+
+def end_switch_gate_gone(flat: Flat):
+    flat.delete_gate(flat.rows()[2][0], "switch")
+
+
+def fill_mirror_gate_gone(flat: Flat):
+    flat.delete_gate(flat.fill_dummy(), "mirror")
+
+
+def fill_switch_gate_gone(flat: Flat):
+    flat.delete_gate(flat.fill_dummy(), "switch")
+
+
+def middle_contacted(flat: Flat):
+    """Contact the middle node of the unit at the centre, which no unit may have."""
+    middle = flat.parts(flat.centre_unit())["middle"].bbox().center()
+    flat.replace("licon", flat.region("licon") + db.Region(db.Box(middle.x - 85, middle.y - 85,
+                                                                   middle.x + 85, middle.y + 85)))
+    flat.replace("li1", flat.region("li1") + db.Region(db.Box(middle.x - 85, middle.y - 165,
+                                                               middle.x + 85, middle.y + 165)))
+
+
+def mirror_gate_open(flat: Flat):
+    """Remove the contacts of the mirror gate of the unit at the centre, so the gate leaves IBIAS."""
+    gate = flat.parts(flat.centre_unit())["mirror"]
+    line = flat.region("poly").interacting(db.Region(gate))
+    flat.replace("licon", flat.region("licon").not_interacting(line))
+
+
+def drain_on_rail(flat: Flat):
+    """Lift the drain of the unit at the centre off its net, contacts and all, and strap it to the source in li1."""
+    found = flat.parts(flat.centre_unit())
+    drain, source = found["drain"].bbox().center(), found["source"].bbox().center()
+    piece = db.Region(found["drain"])
+    licon = flat.region("licon").not_interacting(piece)
+    licon.insert(db.Box(drain.x - 85, drain.y - 85, drain.x + 85, drain.y + 85))
+    flat.replace("licon", licon)
+    lifted = flat.region("li1").interacting(piece)
+    flat.replace("mcon", flat.region("mcon").not_interacting(lifted))
+    li1 = flat.region("li1") - lifted
+    li1.insert(db.Box(min(drain.x, source.x) - 115, min(drain.y, source.y) - 115,
+                      max(drain.x, source.x) + 115, max(drain.y, source.y) + 115))
+    flat.replace("li1", li1)
+
+
+def dummy_narrowed(flat: Flat):
+    """Trim 50 nm off one side of the left-end dummy of the middle row."""
+    box = flat.middle_row()[0].bbox()
+    flat.replace("diff", flat.region("diff") - db.Region(db.Box(box.right - 50, box.bottom, box.right, box.top)))
+
+
+def unit_gate_moved(flat: Flat):
+    """Move the switch gate of the unit at the centre 50 nm towards the mirror gate, which leaves its W/L as it was."""
+    found = flat.parts(flat.centre_unit())
+    mirror, switch = found["mirror"].bbox().center(), found["switch"].bbox().center()
+    step = db.Vector(50 * (mirror.x > switch.x) - 50 * (mirror.x < switch.x),
+                     50 * (mirror.y > switch.y) - 50 * (mirror.y < switch.y))
+    poly = flat.region("poly")
+    line = poly.interacting(db.Region(found["switch"]))
+    flat.replace("poly", poly - line + line.moved(step))
+
+
+def guard_gap(flat: Flat):
+    """Cut the left side of the guard ring with a slot one database unit tall."""
+    guard = flat.guard()
+    hole = db.Polygon(list(guard.each_point_hole(0))).bbox()
+    y = hole.center().y
+    flat.replace("tap", flat.region("tap") - db.Region(db.Box(guard.bbox().left - 10, y, hole.left + 10, y + 1)))
+
+
+def guard_ntap(flat: Flat):
+    """Turn the guard ring into n-tap by swapping its select implant."""
+    guard = db.Region(flat.guard())
+    flat.replace("psdm", flat.region("psdm") - guard)
+    flat.replace("nsdm", flat.region("nsdm") + guard)
+
+
+def guard_in_well(flat: Flat):
+    """Grow the units' n-well out to the middle of the guard ring."""
+    guard = flat.guard()
+    hole = db.Polygon(list(guard.each_point_hole(0))).bbox()
+    half = (hole.left - guard.bbox().left) // 2
+    flat.replace("nwell", flat.region("nwell") + db.Region(hole.enlarged(half, half)))
+
+
+def guard_floating(flat: Flat):
+    """Remove every contact of the guard ring, so it sits on no labelled net."""
+    flat.replace("licon", flat.region("licon").not_interacting(db.Region(flat.guard())))
 
 
 VARIANTS = {
@@ -233,17 +434,34 @@ VARIANTS = {
     "missing_dummy": missing_dummy, "dummy_gate_open": dummy_gate_open,
     "dummy_diffusion_open": dummy_diffusion_open, "gate_short": gate_short, "three_gates": three_gates,
     "renamed": renamed, "rail_unlabelled": rail_unlabelled, "rail_label_moved": rail_label_moved,
+    "labels_shorted": labels_shorted, "no_poly_layer": no_poly_layer,
+    "no_top_row": no_top_row, "no_bottom_row": no_bottom_row, "top_row_gap": top_row_gap,
+    "end_mirror_gate_gone": end_mirror_gate_gone, "end_switch_gate_gone": end_switch_gate_gone,
+    "fill_mirror_gate_gone": fill_mirror_gate_gone, "fill_switch_gate_gone": fill_switch_gate_gone,
+    "middle_contacted": middle_contacted, "mirror_gate_open": mirror_gate_open, "drain_on_rail": drain_on_rail,
+    "dummy_narrowed": dummy_narrowed, "unit_gate_moved": unit_gate_moved,
 }
+GUARD_VARIANTS = {
+    "guard_gap": guard_gap, "guard_ntap": guard_ntap, "guard_in_well": guard_in_well,
+    "guard_floating": guard_floating,
+}
+
+
+def write_variant(clean: Path, folder: Path, name: str, change) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = Flat(clean)
+    change(flat)
+    return flat.write(folder / f"{clean.stem}_{name}.gds")
+
+
+def write_guard_cases(clean: Path, folder: Path) -> dict[str, Path]:
+    """Faulty guard rings of a clean pfet array."""
+    return {name: write_variant(clean, folder, name, change) for name, change in GUARD_VARIANTS.items()}
 
 
 def write_cases(clean: Path, folder: Path) -> dict[str, Path]:
     """Write every faulty variant of a clean GDS, a garbled file and the name of a missing one."""
-    folder.mkdir(parents=True, exist_ok=True)
-    made = {}
-    for name, change in VARIANTS.items():
-        flat = Flat(clean)
-        change(flat)
-        made[name] = flat.write(folder / f"{clean.stem}_{name}.gds")
+    made = {name: write_variant(clean, folder, name, change) for name, change in VARIANTS.items()}
 
     # Write the unreadable files under the clean name, so only their content can fail them
     garbled = folder / "garbled" / f"{clean.stem}.gds"
