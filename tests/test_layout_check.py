@@ -47,6 +47,8 @@ FAULTS = {
     "no_top_row": ["the top row", "not all dummies"],
     "no_bottom_row": ["the bottom row", "not all dummies"],
     "top_row_gap": ["no island in column"],
+    "top_row_lifted": ["rows ", "spaced"],
+    "bottom_row_lowered": ["rows ", "spaced"],
     "end_mirror_gate_gone": ["row 2", "left end", "only 1 gate crosses it"],
     "end_switch_gate_gone": ["row 2", "left end", "only 1 gate crosses it"],
     "fill_mirror_gate_gone": ["column", "only 1 gate crosses it"],

@@ -408,6 +408,21 @@ def grid_of(islands: list[Island]) -> tuple[list[list[Island]], list[list[Island
     return rows, columns
 
 
+def even_steps(layout: db.Layout, what: str, edges: list[list[int]]) -> list[str]:
+    """Steps between neighbouring rows or columns, each placed at the edge most of its islands share."""
+    places = [statistics.mode(group) for group in edges]
+    steps = [high - low for low, high in zip(places, places[1:])]
+    if not steps:
+        return []
+    common = statistics.multimode(steps)
+    if len(common) > 1:
+        spacing = ", ".join(f"{step * layout.dbu:.3f}" for step in steps)
+        return [f"{what} are spaced unevenly, with no step most common: {spacing} um"]
+    usual = common[0]
+    return [f"{what} {index} and {index + 1} are spaced {step * layout.dbu:.3f} um, not {usual * layout.dbu:.3f} um "
+            f"as the others" for index, step in enumerate(steps) if step != usual]
+
+
 def pitch(centres: list[float]) -> float | None:
     steps = [high - low for low, high in zip(centres, centres[1:])]
     return statistics.median(steps) if steps else None
@@ -457,6 +472,10 @@ def check_islands(array: Array, islands: list[Island], ring_net: int) -> list[st
                 faults.append(f"row {number} has no island in column {column} (x = {x:.3f} um)")
             elif counts[column] > 1:
                 faults.append(f"row {number} has {counts[column]} islands in column {column}")
+
+    # Space the rows and columns evenly, so the outer units see the same neighbours as the inner ones
+    faults += even_steps(layout, "rows", [[island.box.bottom for island in row] for row in rows])
+    faults += even_steps(layout, "columns", [[island.box.left for island in column] for column in columns])
 
     # Dummies at both ends of every row and over the whole top and bottom rows
     for number, row in enumerate(rows):

@@ -335,6 +335,25 @@ def top_row_gap(flat: Flat):
     flat.remove_islands([row[len(row) // 2]])
 
 
+def shift_row(flat: Flat, row: list[db.Polygon], step: int):
+    """Move the islands of one row and their gates by step in y."""
+    moved = db.Region()
+    for island in row:
+        moved.insert(island)
+    poly = flat.region("poly")
+    gates = poly.interacting(moved)
+    flat.replace("poly", poly - gates + gates.moved(0, step))
+    flat.replace("diff", flat.region("diff") - moved + moved.moved(0, step))
+
+
+def top_row_lifted(flat: Flat):
+    shift_row(flat, flat.rows()[-1], 100)
+
+
+def bottom_row_lowered(flat: Flat):
+    shift_row(flat, flat.rows()[0], -100)
+
+
 def end_mirror_gate_gone(flat: Flat):
     flat.delete_gate(flat.rows()[2][0], "mirror")
 
@@ -436,6 +455,7 @@ VARIANTS = {
     "renamed": renamed, "rail_unlabelled": rail_unlabelled, "rail_label_moved": rail_label_moved,
     "labels_shorted": labels_shorted, "no_poly_layer": no_poly_layer,
     "no_top_row": no_top_row, "no_bottom_row": no_bottom_row, "top_row_gap": top_row_gap,
+    "top_row_lifted": top_row_lifted, "bottom_row_lowered": bottom_row_lowered,
     "end_mirror_gate_gone": end_mirror_gate_gone, "end_switch_gate_gone": end_switch_gate_gone,
     "fill_mirror_gate_gone": fill_mirror_gate_gone, "fill_switch_gate_gone": fill_switch_gate_gone,
     "middle_contacted": middle_contacted, "mirror_gate_open": mirror_gate_open, "drain_on_rail": drain_on_rail,
