@@ -1,9 +1,18 @@
 """Trim array circuit data"""
 
+import sys
+from pathlib import Path
+
 import pytest
 
 from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, base_for, load_spec, trim_array
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import spec_cases  # noqa: E402
+
+SPEC = ROOT / "specs" / "cccta.toml"
 SIZE = UnitSize(mirror_w=1.0, mirror_l=2.0, switch_w=1.0, switch_l=0.15)
 
 
@@ -80,7 +89,7 @@ def test_odd_groups_refused():
 
 
 def test_default_spec():
-    arrays = arrays_from_spec(load_spec("specs/cccta.toml"))
+    arrays = arrays_from_spec(load_spec(SPEC))
     names = [array.name for array in arrays]
     print(names)
     assert names == [f"trim_i{kind}_b{bits}" for kind in "ab" for bits in range(1, 6)]
@@ -93,12 +102,21 @@ def test_missing_and_garbled_spec(tmp_path):
     garbled.write_text("[trim_ia\npolarity = n\n")
     with pytest.raises(CircuitError, match="not valid TOML"):
         load_spec(garbled)
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(bytes(range(256)))
+    with pytest.raises(CircuitError, match="not valid TOML"):
+        load_spec(binary)
+    with pytest.raises(CircuitError, match="no such specification"):
+        load_spec(tmp_path)
+    target = load_spec(SPEC)["target"]
     with pytest.raises(CircuitError, match=r"no \[trim_ib\] table"):
-        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1, "switch_l": 0.15}})
+        arrays_from_spec({"target": target,
+                          "trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1, "switch_l": 0.15}})
     with pytest.raises(CircuitError, match="unknown keys: mirror_width"):
-        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_width": 1}, "trim_ib": {}})
+        arrays_from_spec({"target": target, "trim_ia": {"polarity": "n", "mirror_width": 1}, "trim_ib": {}})
     with pytest.raises(CircuitError, match="lacks switch_l"):
-        arrays_from_spec({"trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1}, "trim_ib": {}})
+        arrays_from_spec({"target": target, "trim_ia": {"polarity": "n", "mirror_w": 1, "mirror_l": 2, "switch_w": 1},
+                          "trim_ib": {}})
 
 
 def test_base_fraction():
@@ -112,6 +130,28 @@ def test_base_fraction():
 
 
 def test_default_spec_bases():
-    arrays = {array.name: array for array in arrays_from_spec(load_spec("specs/cccta.toml"))}
+    arrays = {array.name: array for array in arrays_from_spec(load_spec(SPEC))}
     assert arrays["trim_ia_b5"].base_units == 32
     assert arrays["trim_ib_b5"].base_units == 20
+
+
+@pytest.mark.parametrize("name, edits, words", spec_cases.PAST, ids=[case[0] for case in spec_cases.PAST])
+def test_spec_past_limit(name, edits, words):
+    print(f"{name}: {edits}")
+    with pytest.raises(CircuitError, match=words) as refused:
+        arrays_from_spec(spec_cases.edited(edits))
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("name, edits, cells", spec_cases.INSIDE, ids=[case[0] for case in spec_cases.INSIDE])
+def test_spec_inside_limit(name, edits, cells):
+    print(f"{name}: {edits}")
+    arrays = arrays_from_spec(spec_cases.edited(edits))
+    assert len(arrays) == 10
+
+    # Check that each edited size reaches the arrays of its table
+    for where, value in edits.items():
+        table, _, key = where.partition(".")
+        if table.startswith("trim_") and key in UnitSize.__dataclass_fields__:
+            assert {getattr(array.size, key) for array in arrays if array.name.startswith(table)} == {value}
+

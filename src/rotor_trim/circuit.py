@@ -11,6 +11,13 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 ARRAY_NAMES = {"n": "trim_ia", "p": "trim_ib"}
 MIN_BITS, MAX_BITS = 1, 5
 
+# Specification tables, each with the polarity of its array
+TABLES = {name: polarity for polarity, name in ARRAY_NAMES.items()}
+TARGET_KEYS = ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "bits")
+UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
+INVERTER_KEYS = ("inverter_nfet_w", "inverter_pfet_w", "inverter_l")
+SUPPLY = 1.8
+
 # Smallest drawn sizes of nfet_01v8 and pfet_01v8 in um
 MIN_WIDTH = {"n": 0.42, "p": 0.42}
 MIN_LENGTH = 0.15
@@ -220,7 +227,9 @@ def load_spec(path: str | Path) -> dict:
     if not path.is_file():
         raise CircuitError(f"{path}: no such specification file")
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_bytes().decode("utf-8"))
+    except UnicodeDecodeError:
+        raise CircuitError(f"{path}: not valid TOML (not UTF-8 text)") from None
     except tomllib.TOMLDecodeError as error:
         raise CircuitError(f"{path}: not valid TOML ({error})") from None
 
@@ -232,22 +241,65 @@ def base_for(bits: int, fraction: float) -> int:
     return max(2, 2 * math.floor(fraction * 2**bits / 2 + 0.5))
 
 
+def _table(spec: dict, name: str) -> dict:
+    if name not in spec:
+        raise CircuitError(f"the specification has no [{name}] table")
+    if not isinstance(spec[name], dict):
+        raise CircuitError(f"[{name}] must be a table, not {spec[name]!r}")
+    return dict(spec[name])
+
+
+def check_target(spec: dict) -> dict:
+    """The [target] table, every key present and in range."""
+    target = _table(spec, "target")
+    if unknown := set(target) - set(TARGET_KEYS):
+        raise CircuitError(f"[target] has unknown keys: {', '.join(sorted(unknown))}")
+    if missing := [key for key in TARGET_KEYS if key not in target]:
+        raise CircuitError(f"[target] lacks {', '.join(missing)}")
+    _check_whole(target["bits"], "[target] bits", MIN_BITS, MAX_BITS)
+    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd"):
+        value = target[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise CircuitError(f"[target] {key} must be a positive number, not {value!r}")
+    if target["vdd"] != SUPPLY:
+        raise CircuitError(f"[target] vdd must be {SUPPLY} V, the only supply of the design, not {target['vdd']!r}")
+    return target
+
+
 def arrays_from_spec(spec: dict) -> list[TrimArray]:
-    """Every array of the default design, 1 to 5 bits of each polarity."""
+    """Every array of a specification, 1 to 5 bits of each polarity, once every table is checked."""
+    # Import here, because the layout package imports this module
+    from .layout.limits import check_drawable
+
+    if unknown := set(spec) - {"target", *TABLES}:
+        names = ", ".join(f"[{name}]" for name in sorted(unknown))
+        raise CircuitError(f"the specification holds only [target], [trim_ia] and [trim_ib], not {names}")
+    check_target(spec)
+
     made = []
-    for table in ("trim_ia", "trim_ib"):
-        if table not in spec:
-            raise CircuitError(f"the specification has no [{table}] table")
-        entry = dict(spec[table])
-        polarity = entry.pop("polarity", None)
+    for table, polarity in TABLES.items():
+        entry = _table(spec, table)
+        if "polarity" not in entry:
+            raise CircuitError(f"[{table}] lacks polarity, which must be {polarity!r}")
+        if (given := entry.pop("polarity")) != polarity:
+            raise CircuitError(f"[{table}] polarity must be {polarity!r} for {MODELS[polarity]} units, "
+                               f"not {given!r}")
         reference_units = entry.pop("reference_units", 4)
         fraction = entry.pop("base_fraction", 1.0)
-        known = set(UnitSize.__dataclass_fields__)
-        if unknown := set(entry) - known:
+
+        # Size keys, and inverter sizes only where the array has inverters
+        if unknown := set(entry) - set(UNIT_KEYS + INVERTER_KEYS):
             raise CircuitError(f"[{table}] has unknown keys: {', '.join(sorted(unknown))}")
-        if missing := {"mirror_w", "mirror_l", "switch_w", "switch_l"} - set(entry):
-            raise CircuitError(f"[{table}] lacks {', '.join(sorted(missing))}")
+        if polarity == "n" and (unused := set(entry) & set(INVERTER_KEYS)):
+            raise CircuitError(f"[{table}] {', '.join(sorted(unused))}: the nfet array has no inverters")
+        if missing := [key for key in UNIT_KEYS if key not in entry]:
+            raise CircuitError(f"[{table}] lacks {', '.join(missing)}")
         size = UnitSize(**entry)
-        for bits in range(MIN_BITS, MAX_BITS + 1):
-            made.append(trim_array(polarity, bits, size, reference_units, base_for(bits, fraction)))
+
+        try:
+            for bits in range(MIN_BITS, MAX_BITS + 1):
+                made.append(trim_array(polarity, bits, size, reference_units, base_for(bits, fraction)))
+        except CircuitError as error:
+            raise CircuitError(f"[{table}] {error}") from None
+        check_drawable(table, size, inverters=polarity == "p")
     return made

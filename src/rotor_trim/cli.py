@@ -11,27 +11,45 @@ from . import netlist
 from .circuit import CircuitError, arrays_from_spec, load_spec
 from .placement import place
 
+# The default specification lies beside the package's source tree, which only a checkout or an
+# editable install has. It is not resolved, so that a copy of the project reads its own.
+PROJECT = Path(__file__).absolute().parents[2]
+DEFAULT_SPEC = Path("specs") / "cccta.toml"
 
-def compile_arrays(spec_path: str, out: Path, cells: list[str] | None = None) -> list[str]:
-    """Write the netlist, GDS and LEF of every trim array from one placement each."""
+
+def default_spec() -> Path:
+    path = PROJECT / DEFAULT_SPEC
+    if not path.is_file():
+        raise CircuitError(f"no default specification ({path} does not exist); give one with --spec")
+    return path
+
+
+def compile_arrays(spec_path: str | Path, out: Path, cells: list[str] | None = None,
+                   source: str | None = None) -> list[str]:
+    """Write the netlist, GDS and LEF of every trim array from one placement each.
+
+    Every array is checked and placed before the first file is written. The netlists name
+    source, or else spec_path, as their specification.
+    """
     from . import layout
 
     spec = load_spec(spec_path)
     arrays = arrays_from_spec(spec)
     known = [array.name for array in arrays]
     if cells and (unknown := set(cells) - set(known)):
-        raise CircuitError(f"unknown cells: {', '.join(sorted(unknown))}")
+        raise CircuitError(f"unknown cells {', '.join(sorted(unknown))}; the cells are {', '.join(known)}")
+    placements = [place(array) for array in arrays if not cells or array.name in cells]
+
+    # Write the views
     done = []
-    for array in arrays:
-        if cells and array.name not in cells:
-            continue
+    for placement in placements:
         started = time.monotonic()
-        placement = place(array)
-        netlist.write(placement.array, out / "netlists" / f"{array.name}.spice", spec_path)
-        layout.write_array(placement, out / "gds" / f"{array.name}.gds", out / "lef" / f"{array.name}.lef")
-        print(f"compiled {array.name}: {placement.rows} rows of {placement.columns} slots, "
+        name = placement.array.name
+        netlist.write(placement.array, out / "netlists" / f"{name}.spice", source or str(spec_path))
+        layout.write_array(placement, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef")
+        print(f"compiled {name}: {placement.rows} rows of {placement.columns} slots, "
               f"{len(placement.array.devices())} devices, {time.monotonic() - started:.1f} s", flush=True)
-        done.append(array.name)
+        done.append(name)
     return done
 
 
@@ -39,17 +57,24 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="rotor-trim", description="Sizing and array compiler for the rotor-trim CCCTA.")
     commands = parser.add_subparsers(dest="command", required=True)
     compiler = commands.add_parser("compile", help="write netlists, GDS and LEF of the trim arrays")
-    compiler.add_argument("--spec", default="specs/cccta.toml")
-    compiler.add_argument("--out", default="build", type=Path)
+    compiler.add_argument("--spec", type=Path,
+                          help=f"specification (default: {DEFAULT_SPEC} of the project that holds the package)")
+    compiler.add_argument("--out", default="build", type=Path, help="output folder (default: build)")
     compiler.add_argument("cells", nargs="*", help="cells to compile (default: all)")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "compile":
-            compile_arrays(arguments.spec, arguments.out, arguments.cells or None)
+            if arguments.spec is None:
+                compile_arrays(default_spec(), arguments.out, arguments.cells or None, DEFAULT_SPEC.as_posix())
+            else:
+                compile_arrays(arguments.spec, arguments.out, arguments.cells or None)
     except CircuitError as error:
         print(f"rotor-trim: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"rotor-trim: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,157 @@
+"""Command line tests"""
+
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import spec_cases  # noqa: E402
+
+CELLS = [f"trim_{kind}_b{bits}" for kind in ("ia", "ib") for bits in range(1, 6)]
+
+
+def run(*arguments, cwd: Path = ROOT, source: Path = ROOT / "src") -> subprocess.CompletedProcess:
+    """rotor-trim as a subprocess, with PYTHONPATH at source."""
+    environment = dict(os.environ, PYTHONPATH=str(source))
+    command = [sys.executable, "-m", "rotor_trim", *map(str, arguments)]
+    result = subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=600)
+    print(f"rotor-trim {' '.join(map(str, arguments))} (in {cwd}): exit {result.returncode}", flush=True)
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"  {line}")
+    return result
+
+
+def assert_refused(result: subprocess.CompletedProcess, words: str, out: Path) -> None:
+    assert result.returncode == 2
+    assert result.stderr.startswith("rotor-trim: ")
+    assert re.search(words, result.stderr)
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def views(out: Path, cell: str) -> list[Path]:
+    return [out / "netlists" / f"{cell}.spice", out / "gds" / f"{cell}.gds", out / "lef" / f"{cell}.lef"]
+
+
+def test_unknown_cell(tmp_path):
+    out = tmp_path / "out"
+    result = run("compile", "--spec", ROOT / "specs" / "cccta.toml", "--out", out, "trim_ia_b1", "trim_ia_b6")
+    assert_refused(result, r"unknown cells trim_ia_b6; the cells are ", out)
+    listed = result.stderr.split("the cells are ")[1].strip().split(", ")
+    assert listed == CELLS
+
+
+@pytest.mark.parametrize("name, edits, words", spec_cases.PAST, ids=[case[0] for case in spec_cases.PAST])
+def test_bad_spec(tmp_path, name, edits, words):
+    spec = spec_cases.write(tmp_path / f"{name}.toml", edits)
+    out = tmp_path / "out"
+    assert_refused(run("compile", "--spec", spec, "--out", out), words, out)
+
+
+def test_missing_and_garbled_spec(tmp_path):
+    out = tmp_path / "out"
+    assert_refused(run("compile", "--spec", tmp_path / "absent.toml", "--out", out), "no such specification", out)
+    assert_refused(run("compile", "--spec", tmp_path, "--out", out), "no such specification", out)
+
+    # Check text that is not TOML, and bytes that are not text
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[trim_ia\npolarity = n\n")
+    assert_refused(run("compile", "--spec", garbled, "--out", out), "not valid TOML", out)
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(bytes(range(256)))
+    assert_refused(run("compile", "--spec", binary, "--out", out), "not valid TOML", out)
+
+    # Check a cut-off file
+    cut = tmp_path / "cut.toml"
+    text = (ROOT / "specs" / "cccta.toml").read_text()
+    cut.write_text(text[:text.index("[trim_ib]")])
+    assert_refused(run("compile", "--spec", cut, "--out", out), r"no \[trim_ib\] table", out)
+
+
+@pytest.mark.parametrize("name, edits, cells", spec_cases.INSIDE, ids=[case[0] for case in spec_cases.INSIDE])
+def test_inside_limit_draws(tmp_path, name, edits, cells):
+    spec = spec_cases.write(tmp_path / f"{name}.toml", edits)
+    out = tmp_path / "out"
+    result = run("compile", "--spec", spec, "--out", out, *cells)
+    assert result.returncode == 0, result.stderr
+    for cell in cells:
+        for path in views(out, cell):
+            assert path.stat().st_size > 0
+    assert sorted(path.name for path in (out / "gds").iterdir()) == sorted(f"{cell}.gds" for cell in cells)
+
+
+def test_default_spec_from_any_folder(tmp_path):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    result = run("compile", "trim_ia_b1", cwd=elsewhere)
+    assert result.returncode == 0, result.stderr
+    for path in views(elsewhere / "build", "trim_ia_b1"):
+        assert path.stat().st_size > 0
+
+    # Compare with the netlist built from the named specification at the project root
+    named = tmp_path / "named"
+    assert run("compile", "--spec", "specs/cccta.toml", "--out", named, "trim_ia_b1").returncode == 0
+    netlist = (elsewhere / "build" / "netlists" / "trim_ia_b1.spice").read_text()
+    assert netlist == (named / "netlists" / "trim_ia_b1.spice").read_text()
+    assert netlist.startswith("* trim_ia_b1: written by rotor_trim.netlist from specs/cccta.toml;")
+
+
+def test_default_spec_follows_a_copy(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "specs").mkdir()
+    spec_cases.write(copy / "specs" / "cccta.toml", spec_cases.both("trim_ia", 1.2))
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    result = run("compile", "trim_ia_b1", cwd=elsewhere, source=copy / "src")
+    assert result.returncode == 0, result.stderr
+    netlist = (elsewhere / "build" / "netlists" / "trim_ia_b1.spice").read_text()
+    assert " w=1.2 " in netlist and " w=1 " not in netlist
+
+
+def test_no_default_spec(tmp_path):
+    site = tmp_path / "lib" / "python3" / "site-packages"
+    shutil.copytree(ROOT / "src" / "rotor_trim", site / "rotor_trim", ignore=shutil.ignore_patterns("__pycache__"))
+    out = tmp_path / "out"
+    result = run("compile", "--out", out, "trim_ia_b1", cwd=tmp_path, source=site)
+    assert_refused(result, r"no default specification .*; give one with --spec", out)
+    assert not (tmp_path / "build").exists()
+
+    # Check that a named specification still compiles
+    result = run("compile", "--spec", ROOT / "specs" / "cccta.toml", "--out", out, "trim_ia_b1", cwd=tmp_path, source=site)
+    assert result.returncode == 0, result.stderr
+
+
+def test_out_is_a_file(tmp_path):
+    out = tmp_path / "out"
+    out.write_text("not a folder\n")
+    result = run("compile", "--spec", ROOT / "specs" / "cccta.toml", "--out", out, "trim_ia_b1")
+    assert result.returncode == 1
+    assert result.stderr.startswith("rotor-trim: ") and "Traceback" not in result.stderr
+    assert out.read_text() == "not a folder\n"
+
+
+def test_no_command():
+    result = run()
+    assert result.returncode == 2
+    assert "usage: rotor-trim" in result.stderr
+
+
+def test_case_writer_round_trip(tmp_path):
+    from rotor_trim.circuit import load_spec
+
+    # NaN is unequal to itself, so compare the specifications as JSON text
+    for name, edits, _ in spec_cases.PAST + spec_cases.INSIDE:
+        written = load_spec(spec_cases.write(tmp_path / f"{name}.toml", edits))
+        print(f"{name}: read back", flush=True)
+        assert json.dumps(written, sort_keys=True) == json.dumps(spec_cases.edited(edits), sort_keys=True)

@@ -70,15 +70,25 @@ rotor-trim compile trim_ia_b3
 ```
 
 The `rotor-trim` command exists once you have installed the package into an environment
-of your own (`pip install -e .`). Without an install, the same command is run as a module
-from the project root:
+of your own. The package itself needs only klayout. The tests also need pytest, and the
+studies in doc/studies need numpy and pytest, so these come as the extras `test` and
+`study`. Install from the project root with one of the following:
+
+```
+pip install -e .
+pip install -e ".[test]"
+pip install -e ".[test,study]"
+```
+
+Without an install, the same command is run as a module from the project root:
 
 ```
 PYTHONPATH=src .venv/bin/python -m rotor_trim compile trim_ia_b3
 ```
 
-With no cell named, every cell is compiled. The default specification is
-specs/cccta.toml (`--spec`) and the output folder is build (`--out`).
+With no cell named, every cell is compiled. The views are written to build/ in the folder
+where you run the command, or to the folder given with `--out`. An unknown cell stops the
+command with exit status 2, and the message lists the cells that you can name.
 
 | cell | units | trim |
 |---|---|---|
@@ -96,6 +106,45 @@ The built views are placed as follows.
 The netlists and LEF are small and are committed in netlists/ and lef/. The sign-off
 compares them with the built ones, so you must run `make views` after any change that
 alters them. GDS files are never committed.
+
+### The specification
+
+You give the specification with `--spec`. Without it, the command reads specs/cccta.toml
+of the project whose src/ holds the package, so an editable install or `PYTHONPATH=src`
+compiles the default design from any folder. An install that is not editable has no such
+file, and the command then stops with "no default specification" until you give one with
+`--spec`.
+
+Every value of the specification is checked before any file is written, and the output
+folder is not made when a value is refused. A refused specification stops the command
+with exit status 2 and a message that names the table and key, for example:
+
+```
+rotor-trim: [trim_ia] mirror_w = 0.5 um is below 0.8 um, the least diffusion that holds the unit's source and drain stubs
+```
+
+A specification holds the three tables below and nothing else. Every length is in um and
+must lie on the 5 nm grid.
+
+| table | key | accepted values |
+|---|---|---|
+| [target] | rx_kohm, gm_ma_v, source_cap_pf | positive numbers |
+| [target] | vdd | 1.8, the only supply |
+| [target] | bits | a whole number from 1 to 5 |
+| [trim_ia] | polarity | "n" |
+| [trim_ib] | polarity | "p" |
+| [trim_ia], [trim_ib] | reference_units | an even whole number from 2 to 64 (default 4) |
+| [trim_ia], [trim_ib] | base_fraction | 0.25 to 4 (default 1.0) |
+| [trim_ia], [trim_ib] | mirror_w, switch_w | equal, from 0.8 to 100 um |
+| [trim_ia], [trim_ib] | mirror_l, switch_l | 0.15 to 100 um |
+| [trim_ib] | inverter_nfet_w, inverter_pfet_w | 0.42 to 100 um (defaults 0.42 and 0.84) |
+| [trim_ib] | inverter_l | 0.15 to 100 um in steps of 10 nm (default 0.15) |
+
+Every key of [target] must be given, and so must the polarity and the four unit sizes of
+each array table. The least unit width of 0.8 um is set by the unit drawing, which needs
+room for the source and drain contact stubs and the met1 space between them. The inverter
+gate is centred on its column, so its length is a multiple of 10 nm. The compiler reads
+only the two array tables and builds the arrays of 1 to 5 bits whatever [target] holds.
 
 ## Repository layout
 
