@@ -4,7 +4,7 @@
 BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) /usr/bin/python3)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy klayout matplotlib pytest
+PACKAGES := numpy klayout pytest
 STAMP := $(VENV)/.installed
 
 SPEC := specs/cccta.toml

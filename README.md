@@ -25,8 +25,8 @@ make test
 with pytest, checks the tap rings and dummies of every built GDS, and runs the sign-off.
 It then prints the open items and fails when the sign-off fails.
 
-Both commands first make a Python virtual environment in .venv with numpy, scipy,
-klayout, matplotlib and pytest from PyPI. This is done once, and later runs reuse it. To
+Both commands first make a Python virtual environment in .venv with klayout, numpy and
+pytest from PyPI. This is done once, and later runs reuse it. To
 start afresh, delete .venv. Note that the package is never installed into .venv, because
 the sign-off plants faults in a copy of the project and points PYTHONPATH at the copy's
 sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
@@ -70,9 +70,9 @@ rotor-trim compile trim_ia_b3
 ```
 
 The `rotor-trim` command exists once you have installed the package into an environment
-of your own. The package itself needs only klayout. The tests also need pytest, and the
-studies in doc/studies need numpy and pytest, so these come as the extras `test` and
-`study`. Install from the project root with one of the following:
+of your own. The package itself needs only klayout. The tests also need pytest and numpy,
+and the studies in doc/studies need numpy and pytest, so these come as the extras `test`
+and `study`. Install from the project root with one of the following:
 
 ```
 pip install -e .
