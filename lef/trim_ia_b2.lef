@@ -6,14 +6,14 @@ MACRO trim_ia_b2
   CLASS BLOCK ;
   FOREIGN trim_ia_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 20.865 BY 19.205 ;
+  SIZE 20.865 BY 30.005 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 19.255 18.605 19.585 19.205 ;
+        RECT 19.255 29.405 19.585 30.005 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 17.365 18.605 17.695 19.205 ;
+        RECT 17.365 29.405 17.695 30.005 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.995 18.605 18.325 19.205 ;
+        RECT 17.995 29.405 18.325 30.005 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.625 18.605 18.955 19.205 ;
+        RECT 18.625 29.405 18.955 30.005 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 19.885 18.605 20.215 19.205 ;
+        RECT 19.885 29.405 20.215 30.005 ;
     END
   END B0
   PIN B1
@@ -53,18 +53,18 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 20.515 18.605 20.845 19.205 ;
+        RECT 20.515 29.405 20.845 30.005 ;
     END
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 16.720 17.520 ;
+      RECT 0.210 0.210 16.720 28.320 ;
     LAYER met1 ;
-      RECT 0.165 0.165 16.765 17.565 ;
+      RECT 0.165 0.165 16.765 28.365 ;
     LAYER met2 ;
-      RECT 0.135 0.945 20.865 14.125 ;
+      RECT 0.135 0.945 20.865 24.925 ;
     LAYER met3 ;
-      RECT 17.365 0.920 20.845 18.605 ;
+      RECT 17.365 0.920 20.845 29.405 ;
   END
 END trim_ia_b2
 

@@ -6,14 +6,14 @@ MACRO trim_ia_b4
   CLASS BLOCK ;
   FOREIGN trim_ia_b4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 26.525 BY 30.005 ;
+  SIZE 26.525 BY 40.805 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 23.655 29.405 23.985 30.005 ;
+        RECT 23.655 40.205 23.985 40.805 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b4
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 21.765 29.405 22.095 30.005 ;
+        RECT 21.765 40.205 22.095 40.805 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.395 29.405 22.725 30.005 ;
+        RECT 22.395 40.205 22.725 40.805 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.025 29.405 23.355 30.005 ;
+        RECT 23.025 40.205 23.355 40.805 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.285 29.405 24.615 30.005 ;
+        RECT 24.285 40.205 24.615 40.805 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.915 29.405 25.245 30.005 ;
+        RECT 24.915 40.205 25.245 40.805 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.545 29.405 25.875 30.005 ;
+        RECT 25.545 40.205 25.875 40.805 ;
     END
   END B2
   PIN B3
@@ -69,18 +69,18 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 26.175 29.405 26.505 30.005 ;
+        RECT 26.175 40.205 26.505 40.805 ;
     END
   END B3
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 21.120 28.320 ;
+      RECT 0.210 0.210 21.120 39.120 ;
     LAYER met1 ;
-      RECT 0.165 0.165 21.165 28.365 ;
+      RECT 0.165 0.165 21.165 39.165 ;
     LAYER met2 ;
-      RECT 0.135 0.945 26.525 25.765 ;
+      RECT 0.135 0.945 26.525 36.565 ;
     LAYER met3 ;
-      RECT 21.765 0.920 26.505 29.405 ;
+      RECT 21.765 0.920 26.505 40.205 ;
   END
 END trim_ia_b4
 

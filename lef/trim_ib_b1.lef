@@ -6,14 +6,14 @@ MACRO trim_ib_b1
   CLASS BLOCK ;
   FOREIGN trim_ib_b1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.890 BY 19.780 ;
+  SIZE 25.285 BY 20.485 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 13.020 19.180 13.350 19.780 ;
+        RECT 22.415 19.885 22.745 20.485 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b1
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 14.910 19.180 15.240 19.780 ;
+        RECT 24.305 19.885 24.635 20.485 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 13.650 19.180 13.980 19.780 ;
+        RECT 23.045 19.885 23.375 20.485 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.280 19.180 14.610 19.780 ;
+        RECT 23.675 19.885 24.005 20.485 ;
     END
   END IOUT
   PIN B0
@@ -45,18 +45,18 @@ MACRO trim_ib_b1
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.255 19.180 1.585 19.780 ;
+        RECT 1.850 19.885 2.180 20.485 ;
     END
   END B0
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 15.160 18.215 ;
+      RECT 0.210 0.210 24.555 18.920 ;
     LAYER met1 ;
-      RECT 0.220 0.220 15.205 18.300 ;
+      RECT 0.165 0.165 24.600 19.005 ;
     LAYER met2 ;
-      RECT 0.190 1.000 15.890 18.320 ;
+      RECT 0.785 1.595 25.285 19.025 ;
     LAYER met3 ;
-      RECT 1.255 0.975 15.870 19.180 ;
+      RECT 1.850 1.570 25.265 19.885 ;
   END
 END trim_ib_b1
 

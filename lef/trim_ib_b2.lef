@@ -6,14 +6,14 @@ MACRO trim_ib_b2
   CLASS BLOCK ;
   FOREIGN trim_ib_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 16.520 BY 20.200 ;
+  SIZE 17.115 BY 28.905 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 13.020 19.600 13.350 20.200 ;
+        RECT 13.615 28.305 13.945 28.905 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 14.910 19.600 15.240 20.200 ;
+        RECT 15.505 28.305 15.835 28.905 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 13.650 19.600 13.980 20.200 ;
+        RECT 14.245 28.305 14.575 28.905 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.280 19.600 14.610 20.200 ;
+        RECT 14.875 28.305 15.205 28.905 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.255 19.600 1.585 20.200 ;
+        RECT 1.850 28.305 2.180 28.905 ;
     END
   END B0
   PIN B1
@@ -53,18 +53,18 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.855 19.600 3.185 20.200 ;
+        RECT 3.450 28.305 3.780 28.905 ;
     END
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 15.160 18.635 ;
+      RECT 0.210 0.210 15.755 27.340 ;
     LAYER met1 ;
-      RECT 0.220 0.220 15.205 18.720 ;
+      RECT 0.165 0.165 15.800 27.425 ;
     LAYER met2 ;
-      RECT 0.190 1.000 16.520 18.740 ;
+      RECT 0.785 1.595 17.115 27.445 ;
     LAYER met3 ;
-      RECT 1.255 0.975 16.500 19.600 ;
+      RECT 1.850 1.570 17.095 28.305 ;
   END
 END trim_ib_b2
 

@@ -6,14 +6,14 @@ MACRO trim_ib_b3
   CLASS BLOCK ;
   FOREIGN trim_ib_b3 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 21.550 BY 28.620 ;
+  SIZE 26.545 BY 29.325 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 17.420 28.020 17.750 28.620 ;
+        RECT 22.415 28.725 22.745 29.325 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b3
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 19.310 28.020 19.640 28.620 ;
+        RECT 24.305 28.725 24.635 29.325 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.050 28.020 18.380 28.620 ;
+        RECT 23.045 28.725 23.375 29.325 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.680 28.020 19.010 28.620 ;
+        RECT 23.675 28.725 24.005 29.325 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.255 28.020 1.585 28.620 ;
+        RECT 1.850 28.725 2.180 29.325 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.855 28.020 3.185 28.620 ;
+        RECT 3.450 28.725 3.780 29.325 ;
     END
   END B1
   PIN B2
@@ -61,18 +61,18 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 4.455 28.020 4.785 28.620 ;
+        RECT 5.050 28.725 5.380 29.325 ;
     END
   END B2
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 19.560 27.055 ;
+      RECT 0.210 0.210 24.555 27.760 ;
     LAYER met1 ;
-      RECT 0.220 0.220 19.605 27.140 ;
+      RECT 0.165 0.165 24.600 27.845 ;
     LAYER met2 ;
-      RECT 0.190 1.000 21.550 27.160 ;
+      RECT 0.785 1.595 26.545 27.865 ;
     LAYER met3 ;
-      RECT 1.255 0.975 21.530 28.020 ;
+      RECT 1.850 1.570 26.525 28.725 ;
   END
 END trim_ib_b3
 

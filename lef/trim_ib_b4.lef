@@ -6,14 +6,14 @@ MACRO trim_ib_b4
   CLASS BLOCK ;
   FOREIGN trim_ib_b4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 26.580 BY 29.040 ;
+  SIZE 35.975 BY 29.745 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 21.820 28.440 22.150 29.040 ;
+        RECT 31.215 29.145 31.545 29.745 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b4
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 23.710 28.440 24.040 29.040 ;
+        RECT 33.105 29.145 33.435 29.745 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.450 28.440 22.780 29.040 ;
+        RECT 31.845 29.145 32.175 29.745 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.080 28.440 23.410 29.040 ;
+        RECT 32.475 29.145 32.805 29.745 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.255 28.440 1.585 29.040 ;
+        RECT 1.850 29.145 2.180 29.745 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.855 28.440 3.185 29.040 ;
+        RECT 3.450 29.145 3.780 29.745 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 4.455 28.440 4.785 29.040 ;
+        RECT 5.050 29.145 5.380 29.745 ;
     END
   END B2
   PIN B3
@@ -69,18 +69,18 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 6.055 28.440 6.385 29.040 ;
+        RECT 6.650 29.145 6.980 29.745 ;
     END
   END B3
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 23.960 27.475 ;
+      RECT 0.210 0.210 33.355 28.180 ;
     LAYER met1 ;
-      RECT 0.220 0.220 24.005 27.560 ;
+      RECT 0.165 0.165 33.400 28.265 ;
     LAYER met2 ;
-      RECT 0.190 1.000 26.580 27.580 ;
+      RECT 0.785 1.595 35.975 28.285 ;
     LAYER met3 ;
-      RECT 1.255 0.975 26.560 28.440 ;
+      RECT 1.850 1.570 35.955 29.145 ;
   END
 END trim_ib_b4
 

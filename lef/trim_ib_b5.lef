@@ -6,14 +6,14 @@ MACRO trim_ib_b5
   CLASS BLOCK ;
   FOREIGN trim_ib_b5 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 31.610 BY 37.460 ;
+  SIZE 36.605 BY 38.165 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 26.220 36.860 26.550 37.460 ;
+        RECT 31.215 37.565 31.545 38.165 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b5
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 28.110 36.860 28.440 37.460 ;
+        RECT 33.105 37.565 33.435 38.165 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 26.850 36.860 27.180 37.460 ;
+        RECT 31.845 37.565 32.175 38.165 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 27.480 36.860 27.810 37.460 ;
+        RECT 32.475 37.565 32.805 38.165 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.255 36.860 1.585 37.460 ;
+        RECT 1.850 37.565 2.180 38.165 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.855 36.860 3.185 37.460 ;
+        RECT 3.450 37.565 3.780 38.165 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 4.455 36.860 4.785 37.460 ;
+        RECT 5.050 37.565 5.380 38.165 ;
     END
   END B2
   PIN B3
@@ -69,7 +69,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 6.055 36.860 6.385 37.460 ;
+        RECT 6.650 37.565 6.980 38.165 ;
     END
   END B3
   PIN B4
@@ -77,18 +77,18 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 7.655 36.860 7.985 37.460 ;
+        RECT 8.250 37.565 8.580 38.165 ;
     END
   END B4
   OBS
     LAYER li1 ;
-      RECT 0.265 0.265 28.360 35.895 ;
+      RECT 0.210 0.210 33.355 36.600 ;
     LAYER met1 ;
-      RECT 0.220 0.220 28.405 35.980 ;
+      RECT 0.165 0.165 33.400 36.685 ;
     LAYER met2 ;
-      RECT 0.190 1.000 31.610 36.000 ;
+      RECT 0.785 1.595 36.605 36.705 ;
     LAYER met3 ;
-      RECT 1.255 0.975 31.590 36.860 ;
+      RECT 1.850 1.570 36.585 37.565 ;
   END
 END trim_ib_b5
 

@@ -90,4 +90,40 @@ Xdummy8_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy8_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xdummy9_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy9_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy10_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy10_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy11_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy11_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy12_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy12_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy13_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy13_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy14_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy14_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy15_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy15_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy16_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy16_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy17_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy17_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy18_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy18_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy19_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy19_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy20_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy20_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy21_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy21_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy22_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy22_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy23_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy23_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy24_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy24_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy25_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy25_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy26_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy26_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy27_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy27_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b4

@@ -182,4 +182,56 @@ Xdummy22_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy22_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xdummy23_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy23_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy24_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy24_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy25_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy25_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy26_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy26_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy27_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy27_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy28_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy28_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy29_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy29_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy30_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy30_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy31_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy31_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy32_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy32_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy33_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy33_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy34_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy34_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy35_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy35_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy36_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy36_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy37_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy37_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy38_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy38_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy39_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy39_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy40_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy40_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy41_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy41_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy42_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy42_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy43_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy43_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy44_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy44_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy45_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy45_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy46_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy46_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy47_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy47_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy48_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy48_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xdummy49_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+Xdummy49_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b5

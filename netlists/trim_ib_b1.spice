@@ -32,4 +32,28 @@ Xdummy6_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy6_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy7_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy7_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy8_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy8_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy9_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy9_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy10_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy10_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy11_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy11_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy12_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy12_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy13_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy13_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy14_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy14_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy15_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy15_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy16_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy16_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy17_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy17_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy18_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy18_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy19_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy19_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b1

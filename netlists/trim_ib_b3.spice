@@ -76,4 +76,24 @@ Xdummy16_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy16_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy17_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy17_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy18_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy18_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy19_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy19_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy20_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy20_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy21_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy21_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy22_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy22_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy23_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy23_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy24_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy24_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy25_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy25_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy26_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy26_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy27_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy27_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b3

@@ -11,6 +11,9 @@ from .circuit import TrimArray
 # it only steers the choice of rows
 UNIT_ASPECT = 1.8
 
+# Longest side of a grid over its shortest, in slots weighted by UNIT_ASPECT
+LONGEST_SIDE = 4
+
 
 @dataclass(frozen=True)
 class Slot:
@@ -20,8 +23,20 @@ class Slot:
 
 
 @dataclass(frozen=True)
+class Reach:
+    """The most slots across and down, dummies included, that keep every unit within reach of a tap."""
+
+    columns: int
+    rows: int
+
+    def holds(self, rows: int, columns: int) -> bool:
+        # A ring reaches every slot of a grid that is narrow enough in either direction
+        return columns <= self.columns or rows <= self.rows
+
+
+@dataclass(frozen=True)
 class Placement:
-    """Rows of unit slots; columns 0 and columns - 1 hold the row-end dummies."""
+    """Rows of slots; rows 0 and rows - 1 and columns 0 and columns - 1 hold only dummies."""
 
     array: TrimArray
     rows: int
@@ -56,18 +71,26 @@ class Placement:
                 sum(slot.row for slot in places) / len(places) - centre_y)
 
 
-def grid(count: int, aspect: float = UNIT_ASPECT) -> tuple[int, int]:
-    """Odd rows and odd inner columns for count units, near square as drawn."""
+def grid(count: int, aspect: float = UNIT_ASPECT, reach: Reach | None = None) -> tuple[int, int]:
+    """Odd unit rows and odd inner columns for count units, near square as drawn with the dummies around."""
     best = None
     for rows in range(1, count + 1, 2):
         columns = math.ceil(count / rows)
         columns += 1 - columns % 2
-        if rows > 1 and rows * aspect > 4 * (columns + 2):
+        across, down = columns + 2, (rows + 2) * aspect
+        if down > LONGEST_SIDE * across:
             break
+        if across > LONGEST_SIDE * down:
+            continue
+        if reach is not None and not reach.holds(rows + 2, columns + 2):
+            continue
         spare = rows * columns - count
-        cost = spare / count + abs(math.log((columns + 2) / (rows * aspect)))
+        cost = spare / count + abs(math.log(across / down))
         if best is None or cost < best[0] - 1e-12:
             best = (cost, rows, columns)
+    if best is None:
+        within = "" if reach is None else f" at most {reach.columns} slots wide or {reach.rows} slots tall,"
+        raise ValueError(f"no grid of {count} units is{within} at most {LONGEST_SIDE} times as long as wide")
     return best[1], best[2]
 
 
@@ -80,18 +103,18 @@ def _spread(groups: dict[str, int], pairs: int) -> list[str]:
     return [name for _, name in wanted]
 
 
-def place(array: TrimArray, aspect: float = UNIT_ASPECT) -> Placement:
-    """Put every unit in common-centroid order, with bit 0 at the centre and a dummy at each row end."""
+def place(array: TrimArray, aspect: float = UNIT_ASPECT, reach: Reach | None = None) -> Placement:
+    """Put every unit in common-centroid order, with bit 0 at the centre and a ring of dummies around."""
     count = len(array.units)
     if count % 2 == 0:
         raise ValueError(f"{array.name}: {count} units leave no centre slot for bit 0")
-    rows, inner = grid(count, aspect)
-    spare = rows * inner - count
-    columns = inner + 2
+    unit_rows, inner = grid(count, aspect, reach)
+    spare = unit_rows * inner - count
+    rows, columns = unit_rows + 2, inner + 2
 
     # Inner slots in point-symmetric pairs, nearest the centre first
     centre_x, centre_y = (columns - 1) / 2, (rows - 1) / 2
-    inner_slots = [(row, column) for row in range(rows) for column in range(1, columns - 1)]
+    inner_slots = [(row, column) for row in range(1, rows - 1) for column in range(1, columns - 1)]
     middle = (round(centre_y), round(centre_x))
     paired = []
     for row, column in inner_slots:
@@ -113,8 +136,9 @@ def place(array: TrimArray, aspect: float = UNIT_ASPECT) -> Placement:
     order = _spread({name: len(members) // 2 for name, members in groups.items()}, real_pairs)
 
     # Fill slots that no unit takes with dummies, at the outermost pairs
-    dummies = spare + 2 * rows
-    array = array.with_dummies(dummies)
+    edge = [(row, column) for row in range(rows) for column in range(columns)
+            if row in (0, rows - 1) or column in (0, columns - 1)]
+    array = array.with_dummies(spare + len(edge))
     dummy_names = [unit.name for unit in array.dummies]
 
     taken = {middle: centre_unit[0]}
@@ -127,10 +151,9 @@ def place(array: TrimArray, aspect: float = UNIT_ASPECT) -> Placement:
         taken[first] = dummy_names.pop(0)
         taken[second] = dummy_names.pop(0)
 
-    # Row-end dummies
-    for row in range(rows):
-        taken[(row, 0)] = dummy_names.pop(0)
-        taken[(row, columns - 1)] = dummy_names.pop(0)
+    # Dummy rows above and below, and a dummy at each row end
+    for position in edge:
+        taken[position] = dummy_names.pop(0)
 
     slots = tuple(Slot(row, column, name) for (row, column), name in sorted(taken.items()))
     inverter_order = tuple(inverter.bit for inverter in array.inverters)

@@ -1,5 +1,5 @@
 """Layout of the trim arrays"""
 
-from .array import write_array
+from .array import reach, write_array
 
-__all__ = ["write_array"]
+__all__ = ["reach", "write_array"]

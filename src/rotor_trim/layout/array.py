@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..circuit import TrimArray, Unit
-from ..placement import Placement
+from ..placement import LONGEST_SIDE, Placement, Reach, grid
 from . import lef
 from .devices import (STRAP, STRAP_PITCH, STUB, TAP, TRACK, TRACK_PITCH, draw_inverter, draw_unit,
                       inverter_geometry, unit_geometry)
@@ -19,6 +19,9 @@ RING_SPACE = 300
 STRAP_SPACE = 560
 PIN_DEPTH = 600
 TOP_SPACE = 1000
+
+# Ring contact centres from the unit block
+RING_MIDDLE = RING_SPACE + TAP // 2
 
 # Via enclosures along a wire
 VIA_END = nm("via.1a") // 2 + nm("via.5a")
@@ -122,6 +125,48 @@ def _tap_row(canvas: Canvas, left: int, right: int, bottom: int, implant: str, r
     _via_stack(canvas, reach, middle)
 
 
+def _most_slots(pitch: int, low: int, high: int) -> int:
+    """The most slots in a line, an odd count, whose diffusions from low to high all lie within LU.2 of the
+    ring contacts at both ends."""
+    limit = nm("LU.2")
+
+    def worst(slots: int) -> float:
+        span = slots * pitch + 2 * RING_MIDDLE
+        found = 0.0
+        for index in range(slots):
+            start = RING_MIDDLE + index * pitch + low
+            point = min(max(span / 2, start), start + high - low)
+            found = max(found, min(point, span - point))
+        return found
+
+    slots = 1
+    while worst(slots) <= limit:
+        slots += 2
+    return max(slots - 2, 0)
+
+
+def _reach_of(array: TrimArray) -> Reach:
+    unit = unit_geometry(array.size)
+    return Reach(_most_slots(unit.pitch_x, unit.diff_left, unit.diff_right),
+                 _most_slots(unit.pitch_y, unit.diff_bottom, unit.diff_top))
+
+
+def reach(array: TrimArray) -> Reach:
+    """The grids that the tap ring reaches, for place(); fails when no grid of the array's units fits."""
+    limit = _reach_of(array)
+    try:
+        grid(len(array.units), reach=limit)
+    except ValueError:
+        size, unit = array.size, unit_geometry(array.size)
+        raise ValueError(
+            f"mirror_w = {size.mirror_w:g} um, mirror_l = {size.mirror_l:g} um and switch_l = {size.switch_l:g} um "
+            f"give {array.name} slots of {unit.pitch_x / 1000:g} x {unit.pitch_y / 1000:g} um, and "
+            f"reference_units = {array.reference_units} and base_fraction (a base of {array.base_units} units) give it "
+            f"{len(array.units)} units, so no grid keeps every diffusion within {nm('LU.2') / 1000:g} um of the "
+            f"tap ring (LU.2) and at most {LONGEST_SIDE} times as long as wide") from None
+    return limit
+
+
 def _pin(canvas: Canvas, pins: list[lef.Pin], name: str, x: int, top: int) -> None:
     """A met3 pin at the top edge, on its own shape, with its label."""
     box = canvas.box("met3.pin", x - STRAP // 2, top - PIN_DEPTH, x + STRAP // 2, top)
@@ -141,14 +186,26 @@ def draw_array(placement: Placement, layout: db.Layout) -> tuple[db.Cell, list[l
     units = placement.units()
     nets = track_nets(array)
     well_implant, tap_implant = ("nsdm", "psdm") if array.polarity == "n" else ("psdm", "nsdm")
+    if not _reach_of(array).holds(placement.rows, placement.columns):
+        raise ValueError(f"mirror_w = {array.size.mirror_w:g} um: the tap ring of {array.name} does not reach every "
+                         f"slot of {placement.rows} x {placement.columns}; place the array with reach()")
 
-    # Put slot (0, 0) of the unit block at the origin
+    # Put slot (0, 0) of the unit block at the origin; a pfet array's well has a p-tap guard ring around it
     block = db.Box(0, 0, placement.columns * unit.pitch_x, placement.rows * unit.pitch_y)
     inside = block.enlarged(RING_SPACE, RING_SPACE)
-    ring_middle = RING_SPACE + TAP // 2
-    strap_x = [block.right + RING_SPACE + TAP + STRAP_SPACE + STRAP // 2 + index * STRAP_PITCH
-               for index in range(len(nets))]
-    track_left = block.left - ring_middle - VIA_END
+    outer = inside.enlarged(TAP, TAP)
+    if array.polarity == "p":
+        well = outer.enlarged(nm("difftap.10"), nm("difftap.10"))
+        guard = well.enlarged(nm("difftap.11"), nm("difftap.11"))
+        outer = guard.enlarged(TAP, TAP)
+    track_left = block.left - RING_MIDDLE - VIA_END
+
+    # Start the straps clear of the ring, and of an inverter strip wider than the array
+    strap_left = inside.right + TAP + STRAP_SPACE
+    if array.inverters:
+        inverter = inverter_geometry(array.size)
+        strap_left = max(strap_left, block.left + len(array.inverters) * inverter.pitch_x + STRAP_SPACE)
+    strap_x = [strap_left + STRAP // 2 + index * STRAP_PITCH for index in range(len(nets))]
 
     # Draw the units and wire them to the tracks
     for slot in placement.slots:
@@ -167,23 +224,26 @@ def draw_array(placement: Placement, layout: db.Layout) -> tuple[db.Cell, list[l
             canvas.box("met2", track_left, y - TRACK // 2, strap_x[index] + VIA2_END, y + TRACK // 2)
             canvas.via2(strap_x[index], y)
             if net == array.rail:
-                canvas.via(block.left - ring_middle, y)
-                canvas.via(block.right + ring_middle, y)
+                canvas.via(block.left - RING_MIDDLE, y)
+                canvas.via(block.right + RING_MIDDLE, y)
+            if net == "VSS" and array.polarity == "p":
+                canvas.via(guard.right + TAP // 2, y)
 
-    # Cover the units with implant, ring them with tap and well
+    # Cover the units with implant, ring them with tap and well, and guard a well with p-tap
     canvas.box(well_implant, block.left + 200, block.bottom + 200, block.right - 200, block.top - 200)
     _ring(canvas, inside, tap_implant)
     if array.polarity == "p":
-        well = inside.enlarged(TAP + nm("difftap.10"), TAP + nm("difftap.10"))
         canvas.box("nwell", well.left, well.bottom, well.right, well.top)
+        _ring(canvas, guard, "psdm")
 
-    # Place the bit inverters of a pfet array in a strip of their own above the ring
-    top = block.top + RING_SPACE + TAP + TOP_SPACE + PIN_DEPTH
+    # Place the bit inverters of a pfet array in a strip of their own above the rings
+    top = outer.top + TOP_SPACE + PIN_DEPTH
     inputs = {}
     strap_ends = {}
     if array.inverters:
-        inverter = inverter_geometry(array.size)
-        lines = [block.top + RING_SPACE + TAP + 800 + index * TRACK_PITCH for index in range(len(array.inverters))]
+        # Keep inverter 0's output drop m1.2 clear of the met1 on the outer ring's top side
+        first = outer.top - (TAP - STUB) // 2 + nm("m1.2") + VIA_END
+        lines = [first + index * TRACK_PITCH for index in range(len(array.inverters))]
         strip = lines[-1] + TRACK // 2 + 500
         left, right = block.left, block.left + len(array.inverters) * inverter.pitch_x
         top = strip + inverter.ntap[1] + nm("difftap.10") + 700 + PIN_DEPTH

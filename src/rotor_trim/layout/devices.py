@@ -31,6 +31,9 @@ GATE_STUB = GATE_CONTACT_SPACE + nm("licon.1") // 2
 DIFF_STUB = 200
 SLOT_MARGIN = 600
 
+# npc opening over a gate contact
+NPC_OPENING = nm("licon.1") + 2 * nm("licon.15")
+
 
 def _contact_count(width: int) -> int:
     return max(1, (width - 2 * nm("licon.5a") + nm("licon.2")) // (nm("licon.1") + nm("licon.2")))
@@ -71,10 +74,11 @@ class UnitGeometry:
 
 
 def unit_geometry(size: UnitSize) -> UnitGeometry:
-    width, mirror_length, switch_length = nm_of(size.mirror_w), nm_of(size.mirror_l), nm_of(size.switch_l)
+    width = nm_of(size.mirror_w, "mirror_w")
+    mirror_length, switch_length = nm_of(size.mirror_l, "mirror_l"), nm_of(size.switch_l, "switch_l")
     if width - 2 * DIFF_STUB - STUB < nm("m1.2"):
-        raise ValueError(f"the unit drawing needs a diffusion of at least "
-                         f"{(2 * DIFF_STUB + STUB + nm('m1.2')) / 1000:g} um, not {size.mirror_w:g} um")
+        raise ValueError(f"mirror_w = {size.mirror_w:g} um is narrower than the unit drawing's least diffusion "
+                         f"of {(2 * DIFF_STUB + STUB + nm('m1.2')) / 1000:g} um")
 
     # Stack the source row, mirror gate, middle node, switch gate and drain row. The middle node is left
     # wide enough for a contact row, which only the dummies get, so that they can sit wholly on the rail.
@@ -87,10 +91,15 @@ def unit_geometry(size: UnitSize) -> UnitGeometry:
     pitch_y = max(2 * first_track + (TRACKS - 1) * TRACK_PITCH, height + 400)
     pitch_y = -(-pitch_y // 100) * 100
     bottom = (pitch_y - height) // 2 // GRID * GRID
-    left = SLOT_MARGIN
-
     mirror = (bottom + DIFF_END, bottom + DIFF_END + mirror_length)
     switch = (mirror[1] + gap, mirror[1] + gap + switch_length)
+
+    # Short gates bring the switch contact's npc level with the mirror contact's npc of the slot to the
+    # right, so the slot is then widened until the two openings are npc.2 apart across
+    left = SLOT_MARGIN
+    rise = _middle(*switch) - _middle(*mirror)
+    if rise - NPC_OPENING < nm("npc.2"):
+        left = max(left, snap((2 * GATE_STUB + NPC_OPENING + nm("npc.2")) / 2))
     row = nm("licon.5c") + nm("licon.1") // 2
     contacts = {
         "source": (left + DIFF_STUB, bottom + row),
@@ -100,14 +109,14 @@ def unit_geometry(size: UnitSize) -> UnitGeometry:
         "drain": (left + width - DIFF_STUB, bottom + height - row),
     }
     tracks = tuple(first_track + index * TRACK_PITCH for index in range(TRACKS))
-    return UnitGeometry(width, width + 2 * SLOT_MARGIN, pitch_y, left, bottom, bottom + height,
+    return UnitGeometry(width, width + 2 * left, pitch_y, left, bottom, bottom + height,
                         mirror, switch, contacts, tracks)
 
 
-def nm_of(microns: float) -> int:
+def nm_of(microns: float, key: str) -> int:
     value = round(microns * 1000)
-    if value % GRID:
-        raise ValueError(f"{microns} um is off the {GRID} nm grid")
+    if value % GRID or abs(value - microns * 1000) > 1e-6:
+        raise ValueError(f"{key} = {microns:g} um is off the {GRID} nm grid")
     return value
 
 
@@ -129,8 +138,7 @@ def draw_gate(canvas: Canvas, left: int, right: int, low: int, high: int, side: 
 
     # Contact the gate under npc
     canvas.licon(x, centre)
-    opening = nm("licon.1") + 2 * nm("licon.15")
-    canvas.centred("npc", x, centre, opening, opening)
+    canvas.centred("npc", x, centre, NPC_OPENING, NPC_OPENING)
     canvas.centred("li1", x, centre, nm("licon.1"), nm("licon.1") + 2 * 90)
     canvas.mcon(x, centre)
 
@@ -187,12 +195,15 @@ class InverterGeometry:
 
 
 def inverter_geometry(size: UnitSize) -> InverterGeometry:
-    length = nm_of(size.inverter_l)
-    nfet_width, pfet_width = nm_of(size.inverter_nfet_w), nm_of(size.inverter_pfet_w)
-    gate_x = SLOT_MARGIN
+    length = nm_of(size.inverter_l, "inverter_l")
+    nfet_width, pfet_width = nm_of(size.inverter_nfet_w, "inverter_nfet_w"), nm_of(size.inverter_pfet_w, "inverter_pfet_w")
     half = length // 2
     if half % GRID:
-        raise ValueError(f"inverter_l = {size.inverter_l} um does not centre on the grid")
+        raise ValueError(f"inverter_l = {size.inverter_l:g} um does not centre on the {GRID} nm grid")
+
+    # Move a long gate right, so that its source diffusion keeps the implant enclosure inside the column
+    source_side = half + nm("licon.11") + nm("licon.1") + nm("licon.5c")
+    gate_x = max(SLOT_MARGIN, source_side + nm("nsd.5a"))
 
     # Keep the drain contact off the gate, so the output's met1 clears the input's
     source_x = gate_x - half - nm("licon.11") - nm("licon.1") // 2
@@ -256,8 +267,7 @@ def draw_inverter(canvas: Canvas, geometry: InverterGeometry, x: int, y: int) ->
     pad = nm("licon.1") + 2 * nm("licon.8")
     canvas.box("poly", gate - pad // 2, centre - half - nm("licon.8a"), gate + pad // 2, centre + half + nm("licon.8a"))
     canvas.licon(gate, centre)
-    opening = nm("licon.1") + 2 * nm("licon.15")
-    canvas.centred("npc", gate, centre, opening, opening)
+    canvas.centred("npc", gate, centre, NPC_OPENING, NPC_OPENING)
     canvas.centred("li1", gate, centre, nm("licon.1"), nm("licon.1") + 2 * 90)
     canvas.mcon(gate, centre)
     canvas.centred("met1", gate, centre, STUB, 340)

@@ -48,6 +48,7 @@ RULES = {
     "difftap.11": 0.13,    # ptap spacing to nwell (magic)
     "nwell.1": 0.84,       # nwell width
     "nwell.2a": 1.27,      # nwell spacing
+    "LU.2": 15.0,          # diff distance to the centre of a tap licon (magic; LU.3 is the same for pdiff)
 
     # implants
     "nsdm.1": 0.38,        # nsdm spacing
