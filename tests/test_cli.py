@@ -58,6 +58,13 @@ def test_bad_spec(tmp_path, name, edits, words):
     assert_refused(run("compile", "--spec", spec, "--out", out), words, out)
 
 
+@pytest.mark.parametrize("name, edits, words", spec_cases.PAST_REACH, ids=[case[0] for case in spec_cases.PAST_REACH])
+def test_out_of_reach(tmp_path, name, edits, words):
+    spec = spec_cases.write(tmp_path / f"{name}.toml", edits)
+    out = tmp_path / "out"
+    assert_refused(run("compile", "--spec", spec, "--out", out, "trim_ia_b1"), words, out)
+
+
 def test_missing_and_garbled_spec(tmp_path):
     out = tmp_path / "out"
     assert_refused(run("compile", "--spec", tmp_path / "absent.toml", "--out", out), "no such specification", out)

@@ -108,8 +108,9 @@ def built(tmp_path_factory) -> Path:
 
 
 def clean_array(source: str, request, folder: Path) -> Path:
+    # Take built arrays that hold fill dummies inside their unit rows, which the 1-bit arrays lack
     if source.startswith("built"):
-        return request.getfixturevalue("built") / f"trim_{source[-2:]}_b1.gds"
+        return request.getfixturevalue("built") / {"built_ia": "trim_ia_b2.gds", "built_ib": "trim_ib_b3.gds"}[source]
     polarity = source[-1]
     name = "trim_ia_b1" if polarity == "n" else "trim_ib_b1"
     return synthetic_array.write_array(folder / f"{name}.gds", polarity, name=name)

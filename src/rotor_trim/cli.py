@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import netlist
-from .circuit import CircuitError, arrays_from_spec, load_spec
+from .circuit import ARRAY_NAMES, CircuitError, arrays_from_spec, load_spec
 from .placement import place
 
 # The default specification lies beside the package's source tree, which only a checkout or an
@@ -38,7 +38,15 @@ def compile_arrays(spec_path: str | Path, out: Path, cells: list[str] | None = N
     known = [array.name for array in arrays]
     if cells and (unknown := set(cells) - set(known)):
         raise CircuitError(f"unknown cells {', '.join(sorted(unknown))}; the cells are {', '.join(known)}")
-    placements = [place(array) for array in arrays if not cells or array.name in cells]
+
+    # Keep every array of the specification within reach of its tap ring
+    reaches = {}
+    for array in arrays:
+        try:
+            reaches[array.name] = layout.reach(array)
+        except ValueError as error:
+            raise CircuitError(f"[{ARRAY_NAMES[array.polarity]}] {error}") from None
+    placements = [place(array, reach=reaches[array.name]) for array in arrays if not cells or array.name in cells]
 
     # Write the views
     done = []

@@ -105,8 +105,18 @@ PAST = [
     ("ia_base_text", {"trim_ia.base_fraction": "1"}, r"\[trim_ia\] base_fraction must be a number from 0.25 to 4"),
 ]
 
+# Specifications that only the placement refuses, because no grid keeps every unit within
+# LU.2 of the tap ring; the compiler checks them, arrays_from_spec does not
+MANY_UNITS = {"trim_ia.reference_units": 64, "trim_ia.base_fraction": 4}
+PAST_REACH = [
+    ("ia_reach_1.04", {**MANY_UNITS, **both("trim_ia", 1.04)},
+     r"\[trim_ia\] mirror_w = 1.04 um, .* no grid keeps every diffusion within 15 um of the tap ring \(LU.2\)"),
+]
+
 # Name, edits, and the cells to compile from them
 INSIDE = [
+    ("ia_reach_1.035", {**MANY_UNITS, **both("trim_ia", 1.035)}, ["trim_ia_b5"]),
+    ("ia_width_1.04_narrowed", both("trim_ia", 1.04), ["trim_ia_b5"]),
     ("default", {}, ["trim_ia_b1", "trim_ib_b1"]),
     ("bits_1", {"target.bits": 1}, ["trim_ia_b1"]),
     ("rx_kohm_small", {"target.rx_kohm": 0.001}, ["trim_ia_b1"]),
