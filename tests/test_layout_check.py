@@ -35,6 +35,7 @@ FAULTS = {
     "split_ring": ["outside the"],
     "stray_unit": ["outside the"],
     "missing_dummy": ["no island in column 0"],
+    "end_beside_fill_missing": ["no island in column"],
     "dummy_gate_open": ["right end", "is not a dummy", "gate off the ring net"],
     "dummy_diffusion_open": ["left end", "is not a dummy", "off the ring net"],
     "gate_short": ["left end", "not a series stack"],

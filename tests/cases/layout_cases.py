@@ -183,6 +183,14 @@ def missing_dummy(flat: Flat):
     flat.replace("diff", flat.region("diff") - island)
 
 
+def end_beside_fill_missing(flat: Flat):
+    """Delete the end dummy beside a fill dummy, so that the fill dummy becomes the row's end."""
+    fill = flat.fill_dummy()
+    row = next(row for row in flat.rows() if fill in row)
+    end = row[0] if row.index(fill) == 1 else row[-1]
+    flat.remove_islands([end])
+
+
 def dummy_gate_open(flat: Flat):
     """Remove the contacts of one gate of the right-end dummy of the middle row."""
     row = flat.middle_row()
@@ -450,7 +458,8 @@ def guard_floating(flat: Flat):
 VARIANTS = {
     "ring_gap": ring_gap, "ring_corner": ring_corner, "wrong_tap": wrong_tap, "no_ring": no_ring,
     "ring_well_flipped": ring_well_flipped, "split_ring": split_ring, "stray_unit": stray_unit,
-    "missing_dummy": missing_dummy, "dummy_gate_open": dummy_gate_open,
+    "missing_dummy": missing_dummy, "end_beside_fill_missing": end_beside_fill_missing,
+    "dummy_gate_open": dummy_gate_open,
     "dummy_diffusion_open": dummy_diffusion_open, "gate_short": gate_short, "three_gates": three_gates,
     "renamed": renamed, "rail_unlabelled": rail_unlabelled, "rail_label_moved": rail_label_moved,
     "labels_shorted": labels_shorted, "no_poly_layer": no_poly_layer,

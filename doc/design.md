@@ -112,25 +112,37 @@ rows.
 The units are placed on a grid with an odd number of rows and columns. Bit 0 takes the
 centre slot, and every other group (the reference, the base segment and bits 1 to N-1)
 takes slots in pairs that are point-symmetric about the centre, so each group's centroid
-lies on the array centre. The pairs are handed out from the centre outwards with every
-group spread over the whole radius. Slots that no unit needs are filled with dummies at
-the outermost pairs, and every row has a dummy at each end. A dummy is a unit whose
-terminals are all on the rail (VSS for nfet units, VDD for pfet units).
+lies exactly on the array centre. The pairs are handed out from the centre outwards with
+every group spread over the whole radius. Slots that no unit needs are filled with dummies
+at the outermost pairs. A full row of dummies lies above and below the unit rows, and every
+row has a dummy at each end, so every unit sees a neighbour at the same pitch on all four
+sides. A dummy is a unit whose terminals are all on the rail (VSS for nfet units, VDD for
+pfet units).
 
-| cell | rows | slots a row (with the end dummies) | dummies |
-|---|---|---|---|
-| trim_ia_b1, trim_ib_b1 | 3 | 5 | 8 |
-| trim_ia_b2 | 3 | 7 | 10 |
-| trim_ib_b2 | 3 | 5 | 6 |
-| trim_ia_b3 | 5 | 7 | 16 |
-| trim_ib_b3 | 5 | 7 | 18 |
-| trim_ia_b4 | 5 | 9 | 10 |
-| trim_ib_b4 | 5 | 9 | 16 |
-| trim_ia_b5 | 7 | 13 | 24 |
-| trim_ib_b5 | 7 | 11 | 22 |
+| cell | units | rows (with the dummy rows) | slots a row (with the end dummies) | dummies |
+|---|---|---|---|---|
+| trim_ia_b1 | 7 | 3 | 9 | 20 |
+| trim_ia_b2 | 11 | 5 | 7 | 24 |
+| trim_ia_b3 | 19 | 5 | 9 | 26 |
+| trim_ia_b4 | 35 | 7 | 9 | 28 |
+| trim_ia_b5 | 67 | 9 | 13 | 50 |
+| trim_ib_b1 | 7 | 3 | 9 | 20 |
+| trim_ib_b2 | 9 | 5 | 5 | 16 |
+| trim_ib_b3 | 17 | 5 | 9 | 28 |
+| trim_ib_b4 | 29 | 5 | 13 | 36 |
+| trim_ib_b5 | 55 | 7 | 13 | 36 |
 
-The number of rows is chosen for a near-square array with few fill dummies, taking the
-drawn slot as 1.8 times as tall as it is wide.
+The grid is chosen for a near-square array with few fill dummies, counting the dummy rows
+and columns and taking the drawn slot as 1.8 times as tall as it is wide. No grid is more
+than four times as long as it is wide in these terms.
+
+The grid must also keep every diffusion within 15 um of the tap ring (rule LU.2 of the
+kit's Magic deck), which bounds the array in one direction at least. The layout package
+works out the most slots across and down from the slot pitch and the ring's position, and
+the placement takes only grids that are narrow enough either way. With the default sizes
+this is 13 slots across for both arrays, or 5 rows (nfet) or 7 rows (pfet). trim_ia_b5 uses
+all 13 columns and keeps 0.23 um of margin. A specification for which no grid is within
+reach is refused before any file is written.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
 
@@ -139,33 +151,52 @@ The netlist and the layout are both written from this placement by `rotor-trim c
 The layout is drawn with klayout.db from the same placement, with rule values taken from
 the PDK's KLayout and Magic decks (src/rotor_trim/layout/rules.py names each rule). Every
 slot is 2.2 um wide and 5.4 um (nfet) or 4.0 um (pfet) tall, and every unit is drawn the
-same way, so the units match. A unit is one vertical diffusion stripe crossed by the mirror gate and the switch
-gate. The mirror gate is contacted on the left, the switch gate on the right, and the node
-between them is left uncontacted except in dummies, where it is tied to the rail.
+same way, so the units match. A unit is one vertical diffusion stripe crossed by the mirror
+gate and the switch gate. The mirror gate is contacted on the left, the switch gate on the
+right, and the node between them is left uncontacted except in dummies, where it is tied
+to the rail. When both gates are short, the gate contacts of neighbouring units would come
+closer than npc.2, so the slot is widened until their npc openings keep that spacing (2.28
+um with two 0.15 um gates).
 
-Each row has horizontal met2 tracks for IOUT, IBIAS, every bit net and the always-on
-level, and met1 stubs drop from each unit's contacts to its tracks. Vertical met3 straps
-at the side of the array join the rows, and every port is a met3 pin at the top edge. The
-nfet arrays sit in a p-tap ring on VSS. The pfet arrays sit in an n-well with an n-tap
-ring on VDD, and their bit inverters are placed outside that ring in a strip with their
-own n-well, n-tap and p-tap. The LEF is a CLASS BLOCK macro with one met3 pin a port and
-an obstruction over all other metal.
+Each row, the dummy rows included, has horizontal met2 tracks for IOUT, IBIAS, every bit
+net and the always-on level, and met1 stubs drop from each unit's contacts to its tracks.
+Vertical met3 straps at the side of the array join the rows, and every port is a met3 pin
+at the top edge. The nfet arrays sit in a p-tap ring on VSS. The pfet arrays sit in an
+n-well with an n-tap ring on VDD, and a p-tap guard ring on VSS surrounds that well at the
+spacing of difftap.11. The guard ring is tied to the VSS track of every row at its right
+side. The bit inverters of a pfet array are placed above both rings in a strip with their
+own n-well, n-tap and p-tap. The LEF is a CLASS BLOCK macro with one met3 pin a port and an
+obstruction over all other metal.
 
 | cell | area (um2) | cell | area (um2) |
 |---|---|---|---|
-| trim_ia_b1 | 304.1 | trim_ib_b1 | 314.3 |
-| trim_ia_b2 | 400.7 | trim_ib_b2 | 333.7 |
-| trim_ia_b3 | 645.0 | trim_ib_b3 | 616.8 |
-| trim_ia_b4 | 795.9 | trim_ib_b4 | 771.9 |
-| trim_ia_b5 | 1467.1 | trim_ib_b5 | 1184.1 |
+| trim_ia_b1 | 473.1 | trim_ib_b1 | 518.0 |
+| trim_ia_b2 | 626.1 | trim_ib_b2 | 494.7 |
+| trim_ia_b3 | 777.0 | trim_ib_b3 | 778.4 |
+| trim_ia_b4 | 1082.4 | trim_ib_b4 | 1070.1 |
+| trim_ia_b5 | 1855.5 | trim_ib_b5 | 1397.0 |
 
-The areas are the figures of `signoff run signoff/cccta.toml` (commit 183e758,
-2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF check.
-`make test` also runs `python -m rotor_trim.layout_check`, which confirms a closed tap
-ring of the right kind around the units and a dummy at each row end, since extraction
-sees neither.
+The areas are the figures of `signoff run signoff/cccta.toml` (`make test` at commit
+e7cd5bd, 2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF
+check. The dummy rows and the guard ring make the arrays 18 to 65 % larger than the first
+drawing.
+
+Extraction sees neither the placement nor the dummies, so `make test` also runs
+`python -m rotor_trim.layout_check` on every built GDS. It reads the drawing alone and
+fails an array unless:
+
+- every diffusion island inside the inner ring is a complete two-gate stack, either a dummy
+  with every terminal on the ring's net or a unit with every terminal on its own net, and
+  the middle node of a unit is not contacted;
+- every unit and dummy is drawn alike, and no net carries two port labels;
+- the islands fill every slot of an evenly spaced grid, every row begins and ends with a
+  dummy, and the top and bottom rows are all dummies;
+- the units, grouped by the nets of their drain and switch gate, have every group's
+  centroid within one 5 nm grid step of the array centre on each axis;
+- the inner ring is a closed tap ring of the right kind on the rail, and in a pfet array a
+  closed p-tap ring on VSS that touches no n-well surrounds the units' well.
 
 After extraction with resistance and capacitance, the 3-bit arrays give the same code
-sweep as their schematics to within 1 nA (`python3 doc/studies/extracted_codes.py`,
-commit 183e758, 2026-12-24): 8.046 uA to 15.085 uA for trim_ia_b3 and 5.996 uA to
-12.990 uA for trim_ib_b3 in steps of about 1 uA.
+sweep as their schematics to within 3 nA (`python3 doc/studies/extracted_codes.py`,
+commit e7cd5bd, 2026-12-24): 8.047 uA to 15.088 uA for trim_ia_b3 and 5.995 uA to
+12.989 uA for trim_ib_b3 in steps of about 1 uA.
