@@ -3,7 +3,9 @@ Design review
 
 The plan of the CCCTA was reviewed once before design work started ("Design review of the
 architecture", findings DR1 to DR12). A second review of the plan added the cases S1 to
-S6. This table holds every finding with its failing case, the fix, the test or run that
+S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
+L8), and the plan that repaired L1 to L8 was reviewed before it was built (A1 to A10).
+These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
 
@@ -236,7 +238,9 @@ measured again by the project's own study.
      - Hold the IA tail at 0.3 V or more in the headroom table (REF of about 1.07 V or
        more for an nfet x pair at -40 C), or bias the switch gates at a cascode level.
      - the topology study's headroom table
-     - open (``unbuilt:rule:trim_headroom``)
+     - open (``unbuilt:rule:trim_headroom``). The figures are those of the 2 um nfet unit.
+       With the 4 um unit, L7 gives V(IBIAS) of 0.684 to 0.790 V, and code 31 stays
+       within 1 % only down to 0.66 V, so 0.3 V is not enough for 1 %.
    * - R4
      - medium
      - The pfet reference at 4 uA a unit leaves V(IBIAS) at 0.28 V at ss -40 C, and at
@@ -285,3 +289,214 @@ temperature points), the trim steps at all five corners, the centroids, leakage 
 125 C, the code-change glitch and the four crossings. Layout effects of the edge rows,
 beta mismatch (the models carry VT mismatch only), 400 samples and mismatch at the
 crossings were not checked.
+
+Landed array review
+-------------------
+
+The ten arrays as landed were reviewed again, this time against their placement and as a
+new user would drive the compiler. The reviewer's figures were reproduced where a fix was
+built, and each fix was tried on the planted case named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - L1
+     - high
+     - Units b4_8 and base31 of trim_ia_b5 swapped about 40 um apart move bit 4's centroid to
+       (+0.375, +0.31) pitches. The netlist stays byte-identical, so LVS passes, and the
+       placement test allowed half a pitch.
+     - The placement tests hold every group to exact point symmetry. The layout check groups
+       the units by the nets of their drain and switch gate, read from the GDS alone, and
+       holds each group's centroid to the array centre within one 5 nm grid step on each
+       axis.
+     - ``test_point_symmetry`` and ``test_swap_breaks_symmetry`` of tests/test_placement.py;
+       ``test_swapped_groups_fail``, ``test_swapped_in_group_passes`` and
+       ``test_centroid_one_grid_step`` of tests/test_layout_check.py
+     - fixed
+   * - L2
+     - medium
+     - Deleting the poly of one gate of a dummy passed every check in four of 40 seeded
+       defects (a fill dummy of trim_ia_b2 and the left-end dummy of row 2 in trim_ia_b2,
+       trim_ia_b1 and trim_ib_b1). LVS drops the shorted dummy, and the layout check skipped
+       islands with one gate and took the next island as the row end.
+     - Every diffusion island inside the ring must be a complete two-gate stack, either a
+       dummy with every terminal on the ring's net or a unit with every terminal on its own
+       net. Row ends are found among all islands.
+     - ``test_deleted_gate_fails`` (the four islands, each with the mirror gate and with the
+       switch gate deleted), the variants ``end_mirror_gate_gone`` and
+       ``fill_mirror_gate_gone`` and their switch-gate twins
+     - fixed
+   * - L3
+     - medium
+     - The top and bottom unit rows sat 0.50 um (nfet) or 0.80 um (pfet) from the ring while
+       inner rows see a neighbour at 0.40 or 1.00 um, and the groups held unequal shares of
+       those rows, so an edge effect would become a ratio error.
+     - A full row of dummies above and below the units in every array. The layout check
+       requires dummies on all four sides and an island in every slot of the grid.
+     - the variants ``no_top_row``, ``no_bottom_row``, ``top_row_gap`` and
+       ``end_beside_fill_missing``; ``test_built_arrays_pass``; DRC, LVS, PEX and LEF of
+       ``signoff run``; the mismatch study, run again
+     - fixed
+   * - L4
+     - medium
+     - ``mirror_w = switch_w = 0.5``, ``mirror_l = 4.001`` and ``inverter_l = 0.155`` crashed
+       after the netlist was written. ``polarity = "p"`` in [trim_ia] wrote the trim_ib cells
+       twice. ``bits`` in [target] was never read, and a missing polarity printed
+       ``not None``.
+     - Every value is checked before any file or folder is written, with a message that
+       names the table and key, and exit status 2. The limits of the drawing (least unit
+       width, 5 nm grid, inverter gate on a 10 nm step, reach of the tap ring) come from the
+       drawing's own rule arithmetic.
+     - ``test_bad_spec``, ``test_out_of_reach`` and ``test_inside_limit_draws`` of
+       tests/test_cli.py and the in-process twins in tests/test_circuit.py, over the cases
+       in tests/cases/spec_cases.py
+     - fixed
+   * - L5
+     - low
+     - After ``pip install -e .`` the command stopped with "no such specification file"
+       outside the project root, and the install pulled four packages that the package does
+       not import.
+     - The default specification is the one beside the package's source tree. An install
+       that has none stops with exit status 2 and asks for ``--spec``. The package needs only
+       klayout, and pytest and numpy come as the extras ``test`` and ``study``.
+     - ``test_default_spec_from_any_folder``, ``test_default_spec_follows_a_copy``,
+       ``test_no_default_spec``, ``test_unknown_cell``
+     - fixed
+   * - L6
+     - medium
+     - The pfet arrays had no p-tap on VSS outside their n-well, although the IB array will
+       sit beside nfet signal devices in the block.
+     - A closed p-tap guard ring on VSS surrounds the n-well of every pfet array, tied to
+       the VSS track of every row. The layout check requires it closed, on VSS and clear of
+       every n-well.
+     - ``test_guard_variant_fails`` (a gap, an n-tap ring, a ring in the well and a ring on
+       no net); DRC and LVS of ``signoff run``
+     - fixed
+   * - L7
+     - medium
+     - V(IBIAS) and the output compliance were not documented. At code 31 trim_ia_b5
+       delivers 61.42 uA at IOUT = 0.3 V against 63.36 uA at 0.9 V, and trim_ib_b5 192.0 uA at
+       1.4 V.
+     - The study "Pin voltages and output compliance" in "rotor-trim design" tabulates both
+       at the five corners and the four crossings. It finds that the IA output must stay at
+       0.66 V or more for 1 % (not 0.3 V as R3 assumed) and the IB output at 1.159 V or less.
+     - doc/studies/trim_pins.py with its cross-checks, tests/test_trim_pins.py
+     - documented; the block's headroom rule stays open (``unbuilt:rule:trim_headroom``)
+   * - L8
+     - low
+     - Two tests bounded a compile by seconds, the direction test fell back to a fixed kit
+       path when PDK_ROOT was unset, and CI printed the open items twice.
+     - Times are printed, never bounded. The direction test and the studies stop with a
+       clear message without PDK_ROOT, and .ci/run names the machine's kit when its
+       environment does not. ``make test`` alone prints the open items.
+     - ``test_kit_must_be_named``; ``test_unset_pdk_root_fails`` and ``test_wrong_kit_fails``
+       of tests/test_trim_pins.py
+     - fixed
+
+Review of the repair plan
+-------------------------
+
+The plan for L1 to L8 changed the placement, the drawing, the installation and the
+checks, so it was reviewed before it was built by one reviewer with no part in it. The
+reviewer built a throwaway version of the dummy rows and the guard ring and ran the
+sign-off on it and on variant specifications.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - A1
+     - high
+     - A missing dummy passes everything. With the top-row dummy at column 4 and the
+       left-end dummy of the top unit row left out, all ten arrays still pass DRC and LVS,
+       and a check of only the islands that exist passes them too where a fill dummy sits
+       next to the missing end.
+     - The layout check requires an island in every slot of an evenly spaced grid.
+     - the variants ``top_row_gap``, ``end_beside_fill_missing``, ``missing_dummy``,
+       ``top_row_lifted`` and ``bottom_row_lowered``
+     - fixed
+   * - A2
+     - medium
+     - A guard ring at the least spacing from the well puts its met1 0.03 um from the output
+       drop of inverter 0 (m1.2, for example trim_ib_b1 at (2.415, 14.68)).
+     - The first inverter line sits at the guard's met1 plus m1.2 and the via's half size
+       and end enclosure.
+     - DRC of ``signoff run`` on all five pfet arrays
+     - fixed
+   * - A3
+     - medium
+     - With the guard ring drawn, the planted ring cases cut the largest closed ring, which
+       is now the guard, and miss the n-tap ring.
+     - The cases take the tightest ring that holds the units, and the guard has cases of
+       its own.
+     - the ring variants on ``built_ib``; ``test_guard_variant_fails``
+     - fixed
+   * - A4
+     - medium
+     - Magic's LU.2 and LU.3 need every diffusion within 15 um of a tap. trim_ia_b5 kept
+       about 0.4 um of margin, ``mirror_w = switch_w = 1.1`` failed LU.2 in it, and
+       ``base_fraction = 4`` with ``reference_units = 64`` failed in seven arrays.
+     - The layout package gives the placement the most slots across and down that the
+       ring reaches, the placement takes only grids within it, and the compiler refuses a
+       specification that no grid holds. At 1.035 um DRC passes in 13 columns, at 1.04 um
+       it fails LU.2 when forced into 13 columns and passes at 11 x 11.
+     - ``test_out_of_reach`` (1.04 um with 64 reference units and ``base_fraction = 4``), the
+       cases just inside (1.035 um, and 1.04 um with the default counts),
+       ``test_reach_at_its_limit`` and ``test_grid_takes_the_widest_within_reach``
+     - fixed
+   * - A5
+     - medium
+     - ``mirror_l`` from 0.15 to 0.40 um with ``switch_l = 0.15`` failed npc.2 in all ten
+       arrays, because the npc openings of neighbouring gate contacts overlap in y.
+     - The slot is widened until the openings are npc.2 apart. Lengths of 0.15 to 0.6 um
+       were tried with DRC and pass.
+     - ``test_inside_limit_draws`` (``ia_lengths_0.15``), ``test_short_gates_keep_npc_apart``
+     - fixed
+   * - A6
+     - medium
+     - ``inverter_l`` of 0.8 and 1.0 um failed diff/tap.8 and licon.1 in the trim_ib arrays,
+       because the diffusion ran out of the strip's n-well.
+     - A long inverter gate moves right within its column, and the straps start clear of a
+       strip wider than the array. Lengths of 0.35 to 20 um were tried with DRC and pass.
+     - ``test_inverter_gates_inside_their_well``
+     - fixed
+   * - A7
+     - low
+     - The "test" extra lacked numpy, which tests/test_trim_pins.py imports.
+     - The extra holds pytest and numpy.
+     - pyproject.toml
+     - fixed
+   * - A8
+     - low
+     - An unknown cell named only itself, not the cells that exist.
+     - The message lists every cell.
+     - ``test_unknown_cell``
+     - fixed
+   * - A9
+     - low
+     - A compile without ``--spec`` would write the absolute path of the default
+       specification into the netlist header and fail the comparison with the committed
+       netlists.
+     - The header names specs/cccta.toml when the default is used.
+     - ``test_default_spec_from_any_folder``
+     - fixed
+   * - A10
+     - low
+     - The dummy rows grow the arrays by 18 to 65 %, and both 1-bit arrays become one unit
+       row.
+     - Accepted. The placement and area tables of "rotor-trim design" give the new figures.
+     - the design document
+     - accepted

@@ -98,14 +98,69 @@ mean step, so an array that works backwards would read negative.
 | array | temp | code 16 (uA) | least step (LSB) | worst DNL (LSB) | sigma of the 15 to 16 step (LSB) |
 |---|---|---|---|---|---|
 | trim_ia_b5 | 27 C | 48.21 | 0.754 | 0.246 | 0.099 |
-| trim_ib_b5 | 27 C | 143.96 | 0.753 | 0.247 | 0.103 |
+| trim_ib_b5 | 27 C | 143.72 | 0.788 | 0.213 | 0.102 |
 | trim_ia_b5 | -40 C | 48.17 | 0.722 | 0.278 | 0.112 |
-| trim_ib_b5 | -40 C | 143.99 | 0.723 | 0.277 | 0.115 |
+| trim_ib_b5 | -40 C | 143.71 | 0.761 | 0.239 | 0.115 |
 
 Both arrays keep the 0.25 LSB least step and the 0.5 LSB DNL of the specification with
-margin. The table was made by `python3 doc/studies/trim_mismatch.py --jobs 6` at commit
-183e758 on 2026-12-24. The sign-off's own dac bench, which is not built yet, will measure the
-rows.
+margin. The table was made by `python3 doc/studies/trim_mismatch.py --jobs 4` at commit
+e7cd5bd on 2026-12-24, after the dummy rows were added. The study sees only the netlists,
+so it cannot show the edge effect that the dummy rows remove. The trim_ib_b5 figures differ
+from those of the first drawing (a least step of 0.753 LSB at 27 C and 0.723 LSB at -40 C),
+because the deck now holds 52 more dummy devices of trim_ia_b5 ahead of them, each with
+its own mismatch draw, so every seed gives trim_ib_b5 other values. The trim_ia_b5 figures,
+whose units come before its dummies in the deck, did not change. The sign-off's own dac
+bench, which is not built yet, will measure the rows.
+
+### Pin voltages and output compliance
+
+The block must leave each array enough voltage at its pins. The table gives V(IBIAS) and
+the output compliance of both 5-bit arrays, with 4 uA sourced into the IBIAS pin of
+trim_ia_b5 and 16 uA pulled out of that of trim_ib_b5. The compliance is the range of
+V(IOUT) that contains 0.9 V and over which the code-31 current stays within 1 % of its
+value at 0.9 V. At every point the IA output holds 1 % up to VDD and the IB output down to
+VSS, so only the other edge is given. V(IBIAS) is the same at code 0 and code 31 to the
+digit shown.
+
+| corner | trim_ia_b5 V(IBIAS) (V) | trim_ia_b5 least V(IOUT) (V) | trim_ia_b5 at 0.3 V | trim_ib_b5 V(IBIAS) (V) | trim_ib_b5 greatest V(IOUT) (V) | trim_ib_b5 at 1.4 V |
+|---|---|---|---|---|---|---|
+| tt 27 C | 0.741 | 0.631 | -3.1 % | 0.351 | 1.225 | -5.7 % |
+| ss 27 C | 0.764 | 0.626 | -3.1 % | 0.326 | 1.220 | -6.5 % |
+| ff 27 C | 0.718 | 0.633 | -3.0 % | 0.374 | 1.230 | -5.1 % |
+| tt -40 C | 0.767 | 0.653 | -3.1 % | 0.302 | 1.280 | -3.3 % |
+| tt 125 C | 0.708 | 0.611 | -3.4 % | 0.436 | 1.170 | -9.8 % |
+| ss -40 C | 0.790 | 0.638 | -3.1 % | 0.279 | 1.279 | -3.7 % |
+| ss 125 C | 0.733 | 0.611 | -3.5 % | 0.410 | 1.159 | -10.9 % |
+| ff -40 C | 0.745 | 0.660 | -3.1 % | 0.324 | 1.280 | -3.1 % |
+| ff 125 C | 0.684 | 0.610 | -3.3 % | 0.461 | 1.180 | -8.8 % |
+
+The last four rows are the process and temperature crossings. At 0.9 V the arrays deliver
+63.22 to 63.45 uA (63 units) and 203.30 to 203.72 uA (51 units).
+
+You must hold the IA output at 0.66 V or more to keep code 31 within 1 % (0.653 V over the
+five corners, 0.660 V at ff and -40 C). Below this edge the current is lost through the
+output conductance of the nfet mirror, not because the mirror leaves saturation. At tt and
+27 C its saturation voltage is 0.18 V while id/gds is 27.6 V, so the current changes by
+about 3.6 % per volt, and at 0.3 V it is 3.0 to 3.5 % low. Above 0.9 V the current rises
+by 0.29 to 0.67 % up to VDD.
+
+You must hold the IB output at 1.159 V or less (1.170 V over the five corners). The edge
+falls with temperature, from 1.28 V at -40 C to 1.16 to 1.18 V at 125 C, and at 1.4 V the
+current is 3.1 to 10.9 % low. At tt and 27 C each pfet output unit drops 0.116 V across its
+switch at 0.9 V, and its mirror's saturation voltage is 0.431 V.
+
+The source that feeds the block's IBIAS pin must work with the pin at 0.79 V, the highest
+V(IBIAS) of trim_ia_b5. The nfet mirror inside the block that pulls the reference out of
+trim_ib_b5 has its drain at that array's V(IBIAS), which falls to 0.279 V at ss and -40 C,
+so that mirror must stay in saturation with 0.279 V across it.
+
+The figures were made by `python3 doc/studies/trim_pins.py` (ngspice 45, sky130A combined
+models, IOUT swept in 2 mV steps) at commit e7cd5bd on 2026-12-24. At tt and 27 C the study
+holds each array's V(IBIAS) and code-31 current against a separate deck of one reference
+unit and one output unit taken from the netlist (0.7409 V and 0.3508 V in both, and the
+code-31 currents equal to 63 and 51 unit currents within 0.001 %). It also holds the IA edge
+against an estimate from the mirror's output conductance at 0.9 V (0.624 V against
+0.631 V), and stops when either comparison misses.
 
 ## Placement
 
