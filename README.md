@@ -22,8 +22,8 @@ make test
 
 `make` builds the netlist, GDS and LEF of every cell of the default design
 (specs/cccta.toml) into build/. `make test` builds the same views, runs the unit tests
-with pytest, checks the tap rings and dummies of every built GDS, and runs the sign-off.
-It then prints the open items and fails when the sign-off fails.
+with pytest, checks the placement, dummies and tap rings of every built GDS, and runs the
+sign-off. It then prints the open items and fails when the sign-off fails.
 
 Both commands first make a Python virtual environment in .venv with klayout, numpy and
 pytest from PyPI. This is done once, and later runs reuse it. To
@@ -152,7 +152,7 @@ only the two array tables and builds the arrays of 1 to 5 bits whatever [target]
 |---|---|
 | src/rotor_trim/ | the package: circuit data, placement, netlist writer and command line |
 | src/rotor_trim/layout/ | unit devices, tiler and LEF writer for sky130 |
-| src/rotor_trim/layout_check.py | tap rings and dummies in the GDS |
+| src/rotor_trim/layout_check.py | placement, dummies and tap rings read from the GDS |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |
 | signoff/cccta.limits.toml | the locked specification (corners and rows), never edited |
