@@ -203,6 +203,71 @@ def test_inverter_gates_inside_their_well(length):
         assert pins.interacting(db.Region(polygon)).count() <= 1
 
 
+# A centred contact row leaves from 40 to 210 nm of diffusion past its last licon, repeating every 340 nm of width
+ONE_PERIOD = [round(0.42 + 0.005 * step, 3) for step in range(70)]
+
+
+@pytest.mark.parametrize("key", ["inverter_nfet_w", "inverter_pfet_w"])
+def test_inverter_straps_clear_the_input(key):
+    print(f"{key} from {ONE_PERIOD[0]} to {ONE_PERIOD[-1]} um", flush=True)
+    close = []
+    for width in ONE_PERIOD:
+        array = _array("p", bits=2, mirror_l=2.0, **{key: width})
+        regions = _drawn(place(array, reach=reach(array)))
+        count = regions["li1"].space_check(nm("li.3")).count()
+        if count:
+            close.append((width, count))
+    print(f"{key}: li1 pairs closer than li.3 at {close or 'no width'}")
+    assert not close
+
+
+@pytest.mark.parametrize("length", [0.15, 0.2, 0.38, 0.4, 0.5])
+def test_inverter_input_clear_for_short_gates(length):
+    # Below 0.4 um the input's li1 lies over the source straps
+    array = _array("p", bits=2, mirror_l=2.0, inverter_nfet_w=0.6, inverter_l=length)
+    regions = _drawn(place(array, reach=reach(array)))
+    close = regions["li1"].space_check(nm("li.3"))
+    print(f"inverter_l {length}: {close.count()} li1 pairs closer than li.3")
+    assert close.is_empty()
+
+
+def _out_of_reach(regions):
+    """Source and drain diffusion farther than LU.2 from the centre of every contact of the other tap, measured
+    square as Magic grows it. An n-tap reaches only into its own well."""
+    grow = nm("LU.2") - nm("licon.1") // 2
+    contacts = regions["licon"] & regions["tap"]
+    ends = regions["diff"] - regions["poly"]
+    reached = db.Region()
+    for polygon in regions["nwell"].each():
+        well = db.Region(polygon)
+        reached += (contacts & regions["nsdm"] & well).sized(grow) & well
+    return ((ends & regions["nsdm"]) - (contacts & regions["psdm"]).sized(grow)) + ((ends & regions["psdm"]) - reached)
+
+
+# A tall diffusion gets a tap column on its left past 14.45 um, and a drain 14 um or more from it one on its right
+@pytest.mark.parametrize("nfet,pfet,length,columns", [
+    (14.45, 0.84, 0.15, 0), (14.455, 0.84, 0.15, 1), (0.42, 14.45, 0.15, 0), (0.42, 14.455, 0.15, 1),
+    (100, 0.42, 0.15, 1), (0.42, 100, 0.15, 1), (20, 0.42, 13.99, 1), (20, 0.42, 14.0, 2), (0.42, 20, 14.0, 2),
+    (0.42, 0.42, 100, 0), (100, 100, 100, 2)])
+def test_tall_inverters_get_tap_columns(nfet, pfet, length, columns):
+    geometry = inverter_geometry(UnitSize(1.0, 2.0, 1.0, 0.15, nfet, pfet, length))
+    array = _array("p", bits=2, mirror_l=2.0, inverter_nfet_w=nfet, inverter_pfet_w=pfet, inverter_l=length)
+    regions = _drawn(place(array, reach=reach(array)))
+    far = _out_of_reach(regions)
+    print(f"nfet {nfet}, pfet {pfet}, l {length}: tap columns at {geometry.taps}, {far.count()} pieces beyond LU.2")
+    assert len(geometry.taps) == columns
+    assert far.is_empty()
+
+    # Keep the columns apart from the diffusions, the well and the other implant
+    ptap = (regions["tap"] & regions["psdm"]) - regions["nwell"]
+    assert (regions["nsdm"] & regions["psdm"]).is_empty()
+    assert regions["diff"].separation_check(regions["tap"], nm("difftap.3")).is_empty()
+    assert ptap.separation_check(regions["nwell"], nm("difftap.11")).is_empty()
+    assert (regions["tap"] & regions["nsdm"] - regions["nwell"]).is_empty()
+    for layer, rule in (("tap", "difftap.3"), ("nsdm", "nsdm.1"), ("psdm", "psdm.1"), ("li1", "li.3"), ("met1", "m1.2")):
+        assert regions[layer].space_check(nm(rule)).is_empty(), layer
+
+
 @pytest.mark.parametrize("bits", [1, 5])
 def test_guard_ring(bits):
     array = _array("p", bits=bits, mirror_l=2.0)

@@ -133,6 +133,9 @@ INSIDE = [
     ("ib_inverter_w_0.42", {"trim_ib.inverter_nfet_w": 0.42, "trim_ib.inverter_pfet_w": 0.42}, ["trim_ib_b1"]),
     ("ib_inverter_w_0.425", {"trim_ib.inverter_nfet_w": 0.425, "trim_ib.inverter_pfet_w": 0.425}, ["trim_ib_b1"]),
     ("ib_inverter_w_100", {"trim_ib.inverter_nfet_w": 100, "trim_ib.inverter_pfet_w": 100}, ["trim_ib_b1"]),
+    ("ib_inverter_nfet_w_0.6_l_0.2", {"trim_ib.inverter_nfet_w": 0.6, "trim_ib.inverter_l": 0.2}, ["trim_ib_b1"]),
+    ("ib_inverter_w_14.455", {"trim_ib.inverter_nfet_w": 14.455, "trim_ib.inverter_pfet_w": 14.455},
+     ["trim_ib_b1", "trim_ib_b5"]),
     ("ia_reference_2_base_0.25", {"trim_ia.reference_units": 2, "trim_ia.base_fraction": 0.25}, ["trim_ia_b1", "trim_ia_b5"]),
     ("ib_reference_64_base_4", {"trim_ib.reference_units": 64, "trim_ib.base_fraction": 4}, ["trim_ib_b5"]),
 ]

@@ -261,11 +261,9 @@ def draw_array(placement: Placement, layout: db.Layout) -> tuple[db.Cell, list[l
             strap_ends[bit_net(array, bit)] = line
             inputs[f"B{bit}"] = points["input"]
 
-        # Add the strip's tap rows, implants and well
+        # Add the strip's tap rows and well
         _tap_row(canvas, left, right, strip + inverter.ptap[0], "psdm", strap_x[nets.index("VSS")])
         _tap_row(canvas, left, right, strip + inverter.ntap[0], "nsdm", strap_x[nets.index("VDD")])
-        canvas.box("nsdm", left, strip + inverter.ndiff[0] - nm("nsd.5a"), right, strip + inverter.ndiff[1] + nm("nsd.5a"))
-        canvas.box("psdm", left, strip + inverter.pdiff[0] - nm("nsd.5a"), right, strip + inverter.pdiff[1] + nm("nsd.5a"))
         canvas.box("nwell", left - nm("difftap.10"), strip + inverter.pdiff[0] - nm("difftap.8"),
                    right + nm("difftap.10"), strip + inverter.ntap[1] + nm("difftap.10"))
 

@@ -31,8 +31,9 @@ GATE_STUB = GATE_CONTACT_SPACE + nm("licon.1") // 2
 DIFF_STUB = 200
 SLOT_MARGIN = 600
 
-# npc opening over a gate contact
+# npc opening over a gate contact, and the li1 over it, long enough for li.6
 NPC_OPENING = nm("licon.1") + 2 * nm("licon.15")
+GATE_LI = nm("licon.1") + 2 * 90
 
 
 def _contact_count(width: int) -> int:
@@ -139,7 +140,7 @@ def draw_gate(canvas: Canvas, left: int, right: int, low: int, high: int, side: 
     # Contact the gate under npc
     canvas.licon(x, centre)
     canvas.centred("npc", x, centre, NPC_OPENING, NPC_OPENING)
-    canvas.centred("li1", x, centre, nm("licon.1"), nm("licon.1") + 2 * 90)
+    canvas.centred("li1", x, centre, nm("licon.1"), GATE_LI)
     canvas.mcon(x, centre)
 
 
@@ -177,7 +178,8 @@ def draw_unit(canvas: Canvas, geometry: UnitGeometry, x: int, y: int, tied: bool
 
 @dataclass(frozen=True)
 class InverterGeometry:
-    """One inverter column, in nm from its lower left corner, which is the bottom of the p-tap row."""
+    """One inverter column, in nm from its lower left corner, which is the bottom of the p-tap row. taps holds the
+    centres of any tap columns, and implant the span of the diffusions' implants across the column."""
 
     pitch_x: int
     gate_x: int
@@ -192,6 +194,8 @@ class InverterGeometry:
     ntap: tuple[int, int]
     gate_contact: int
     height: int
+    taps: tuple[int, ...]
+    implant: tuple[int, int]
 
 
 def inverter_geometry(size: UnitSize) -> InverterGeometry:
@@ -201,28 +205,57 @@ def inverter_geometry(size: UnitSize) -> InverterGeometry:
     if half % GRID:
         raise ValueError(f"inverter_l = {size.inverter_l:g} um does not centre on the {GRID} nm grid")
 
-    # Move a long gate right, so that its source diffusion keeps the implant enclosure inside the column
-    source_side = half + nm("licon.11") + nm("licon.1") + nm("licon.5c")
-    gate_x = max(SLOT_MARGIN, source_side + nm("nsd.5a"))
-
-    # Keep the drain contact off the gate, so the output's met1 clears the input's
-    source_x = gate_x - half - nm("licon.11") - nm("licon.1") // 2
-    drain_x = gate_x + STUB // 2 + nm("m1.2") + STUB // 2
-    drain_x = max(drain_x, gate_x + half + nm("licon.11") + nm("licon.1") // 2)
-    diff_left = source_x - nm("licon.1") // 2 - nm("licon.5c")
-    diff_right = drain_x + nm("licon.1") // 2 + nm("licon.5c")
-
     # Stack the p-tap row, nfet, gate contact, pfet and n-tap row
     ptap = (0, TAP)
     ndiff = (TAP + 380, TAP + 380 + nfet_width)
     gate_contact = ndiff[1] + nm("licon.14") + 30 + nm("licon.1") // 2
     bottom = gate_contact + nm("licon.1") // 2 + GATE_CONTACT_SPACE + 75
     bottom = max(bottom, ndiff[1] + nm("difftap.9") + nm("difftap.8"))
+
+    # A short gate puts the input's li1 over the source straps, which end li.5 past the last contact of a
+    # centred row, so that end moves with the width. The input contact is then raised, and the pfet with it,
+    # until both straps are li.3 clear of it.
+    source_offset = half + nm("licon.11") + nm("licon.1") // 2
+    if source_offset - nm("licon.1") < nm("li.3"):
+        strap_top = _contact_row(ndiff[0], nfet_width)[-1] + nm("licon.1") // 2 + nm("li.5")
+        gate_contact = max(gate_contact, strap_top + nm("li.3") + GATE_LI // 2)
+        bottom = max(bottom, gate_contact + nm("licon.1") // 2 + GATE_CONTACT_SPACE + 75)
+        strap_start = _contact_row(0, pfet_width)[0] - nm("licon.1") // 2 - nm("li.5")
+        bottom = max(bottom, gate_contact + GATE_LI // 2 + nm("li.3") - strap_start)
+
+    # Keep the implant of a tap column beside one row nsdm.1 and psdm.1 from the other row's
+    bottom = max(bottom, ndiff[1] + 2 * nm("nsd.5a") + max(nm("nsdm.1"), nm("psdm.1")))
     pdiff = (bottom, bottom + pfet_width)
     ntap = (pdiff[1] + 380, pdiff[1] + 380 + TAP)
-    pitch_x = -(-(diff_right - diff_left + 670) // 100) * 100
+
+    # A diffusion whose far end lies beyond LU.2 of its tap row's contacts gets a tap column on its left
+    reach = nm("LU.2")
+    tall = ndiff[1] - (ptap[0] + ptap[1]) // 2 > reach or (ntap[0] + ntap[1]) // 2 - pdiff[0] > reach
+    columns = TAP + nm("difftap.3") if tall else 0
+
+    # Move a long gate right, so that its source diffusion keeps the implant enclosure inside the column
+    source_side = source_offset + nm("licon.1") // 2 + nm("licon.5c")
+    gate_x = max(SLOT_MARGIN, source_side + nm("nsd.5a")) + columns
+
+    # Keep the drain contact off the gate, so the output's met1 clears the input's
+    source_x = gate_x - source_offset
+    drain_x = gate_x + STUB // 2 + nm("m1.2") + STUB // 2
+    drain_x = max(drain_x, gate_x + source_offset)
+    diff_left = source_x - nm("licon.1") // 2 - nm("licon.5c")
+    diff_right = drain_x + nm("licon.1") // 2 + nm("licon.5c")
+    pitch_x = -(-(diff_right - diff_left + 670 + columns) // 100) * 100
+    taps = (diff_left - nm("difftap.3") - TAP // 2,) if tall else ()
+    implant = (taps[0] + TAP // 2 + nm("nsd.5a") if taps else 0, pitch_x)
+
+    # Magic checks LU.2 on the source and drain, not under the gate, so a long gate's drain needs a tap column
+    # of its own. It is kept psdm.1 and nsdm.1 from the next inverter's left column.
+    if taps and diff_right - taps[0] > reach:
+        taps += (diff_right + nm("difftap.3") + TAP // 2,)
+        implant = (implant[0], taps[1] - TAP // 2 - nm("nsd.5a"))
+        spacing = max(nm("nsdm.1"), nm("psdm.1"))
+        pitch_x = -(-(taps[1] + TAP + 2 * nm("nsd.5a") + spacing - taps[0]) // 100) * 100
     return InverterGeometry(pitch_x, gate_x, length, source_x, drain_x, diff_left, diff_right,
-                            ptap, ndiff, pdiff, ntap, gate_contact, ntap[1])
+                            ptap, ndiff, pdiff, ntap, gate_contact, ntap[1], taps, implant)
 
 
 def _column_contacts(canvas: Canvas, x: int, low: int, high: int) -> list[int]:
@@ -233,17 +266,36 @@ def _column_contacts(canvas: Canvas, x: int, low: int, high: int) -> list[int]:
     return centres
 
 
+def _tap_column(canvas: Canvas, x: int, row: int, end: int, implant: str) -> None:
+    """A tap column at x from the middle of a tap row at height row to height end, contacted at the rows' pitch."""
+    half = nm("licon.1") // 2
+    sign = 1 if end > row else -1
+    canvas.box("tap", x - TAP // 2, row, x + TAP // 2, end)
+    canvas.box(implant, x - TAP // 2 - nm("nsd.5a"), row, x + TAP // 2 + nm("nsd.5a"), end + sign * nm("nsd.5a"))
+    centres = range(row + sign * 500, end - sign * (half + nm("licon.7")) + sign, sign * 500)
+    for y in centres:
+        canvas.licon(x, y)
+    canvas.box("li1", x - half, row, x + half, centres[-1] + sign * (half + nm("li.5")))
+
+
 def draw_inverter(canvas: Canvas, geometry: InverterGeometry, x: int, y: int) -> dict[str, tuple[int, int]]:
     """One inverter, nfet below pfet on a shared vertical gate. Returns the input and output points."""
     half = nm("licon.1") // 2
     gate = x + geometry.gate_x
     source, drain = x + geometry.source_x, x + geometry.drain_x
 
-    # Draw the diffusions and the shared gate
-    for low, high in (geometry.ndiff, geometry.pdiff):
+    # Draw the diffusions under their implants and the shared gate
+    grow = nm("nsd.5a")
+    for (low, high), implant in ((geometry.ndiff, "nsdm"), (geometry.pdiff, "psdm")):
         canvas.box("diff", x + geometry.diff_left, y + low, x + geometry.diff_right, y + high)
+        canvas.box(implant, x + geometry.implant[0], y + low - grow, x + geometry.implant[1], y + high + grow)
     canvas.box("poly", gate - geometry.length // 2, y + geometry.ndiff[0] - nm("poly.8"),
                gate + geometry.length // 2, y + geometry.pdiff[1] + nm("poly.8"))
+
+    # Run tap columns up from the tap rows beside a tall diffusion
+    for column in geometry.taps:
+        _tap_column(canvas, x + column, y + (geometry.ptap[0] + geometry.ptap[1]) // 2, y + geometry.ndiff[1], "psdm")
+        _tap_column(canvas, x + column, y + (geometry.ntap[0] + geometry.ntap[1]) // 2, y + geometry.pdiff[0], "nsdm")
 
     # Strap the sources to their tap rows in li1
     centres = _column_contacts(canvas, source, y + geometry.ndiff[0], y + geometry.ndiff[1])
@@ -268,7 +320,7 @@ def draw_inverter(canvas: Canvas, geometry: InverterGeometry, x: int, y: int) ->
     canvas.box("poly", gate - pad // 2, centre - half - nm("licon.8a"), gate + pad // 2, centre + half + nm("licon.8a"))
     canvas.licon(gate, centre)
     canvas.centred("npc", gate, centre, NPC_OPENING, NPC_OPENING)
-    canvas.centred("li1", gate, centre, nm("licon.1"), nm("licon.1") + 2 * 90)
+    canvas.centred("li1", gate, centre, nm("licon.1"), GATE_LI)
     canvas.mcon(gate, centre)
     canvas.centred("met1", gate, centre, STUB, 340)
     canvas.via(gate, centre)
