@@ -220,7 +220,9 @@ at the top edge. The nfet arrays sit in a p-tap ring on VSS. The pfet arrays sit
 n-well with an n-tap ring on VDD, and a p-tap guard ring on VSS surrounds that well at the
 spacing of difftap.11. The guard ring is tied to the VSS track of every row at its right
 side. The bit inverters of a pfet array are placed above both rings in a strip with their
-own n-well, n-tap and p-tap. The LEF is a CLASS BLOCK macro with one met3 pin a port and an
+own n-well, n-tap and p-tap. An inverter diffusion wider than 14.45 um gets a tap column
+beside its source, and a gate of 14 um or longer a second one beside its drain, so that
+every source and drain stays within 15 um of a tap contact (LU.2, LU.3). The LEF is a CLASS BLOCK macro with one met3 pin a port and an
 obstruction over all other metal.
 
 | cell | area (um2) | cell | area (um2) |
