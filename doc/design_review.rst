@@ -4,7 +4,8 @@ Design review
 The plan of the CCCTA was reviewed once before design work started ("Design review of the
 architecture", findings DR1 to DR12). A second review of the plan added the cases S1 to
 S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
-L8), and the plan that repaired L1 to L8 was reviewed before it was built (A1 to A10).
+L8), the plan that repaired L1 to L8 was reviewed before it was built (A1 to A10), and
+the drawing was tried over the accepted sizes while the repair was built (B1 and B2).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -500,3 +501,42 @@ sign-off on it and on variant specifications.
      - Accepted. The placement and area tables of "rotor-trim design" give the new figures.
      - the design document
      - accepted
+
+Found while building the repair
+-------------------------------
+
+Every value that the specification check accepts was then drawn at a sample of points and
+run through the DRC of ``signoff run`` (Magic's full rules and the kit's KLayout deck).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - B1
+     - medium
+     - ``inverter_nfet_w`` of 0.59 to 0.73 um, 0.93 to 1.07 um, 2, 3, 20, 50 and 100 um
+       failed li.3 in the trim_ib arrays, while widths between them passed. The li1 strap
+       from the nfet source ends at a point that cycles with the width every 340 nm, and with
+       a gate shorter than 0.4 um the input contact's li1 sat a fixed distance above it.
+     - The input contact is raised until it is li.3 clear of the strap's real end, on the
+       nfet and the pfet side.
+     - ``test_inverter_straps_clear_the_input`` (every 5 nm over one 340 nm cycle) and
+       ``test_inverter_input_clear_for_short_gates``; ``ib_inverter_nfet_w_0.6_l_0.2`` in
+       tests/cases/spec_cases.py
+     - fixed
+   * - B2
+     - medium
+     - An inverter diffusion wider than 14.45 um, or a gate of 14 um or longer, left a source
+       or drain beyond 15 um of a tap contact (LU.2, LU.3), and both widths and the length
+       at 100 um also failed nwell.4.
+     - Tap columns are drawn beside the source, and beside the drain as well for a long gate,
+       and the inverter column widens to keep its implants apart.
+     - ``test_tall_inverters_get_tap_columns`` at 14.45 and 14.455 um and at 13.99 and
+       14 um; ``ib_inverter_w_14.455`` in tests/cases/spec_cases.py
+     - fixed
