@@ -4,8 +4,8 @@ Design review
 The plan of the CCCTA was reviewed once before design work started ("Design review of the
 architecture", findings DR1 to DR12). A second review of the plan added the cases S1 to
 S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
-L8), the plan that repaired L1 to L8 was reviewed before it was built (A1 to A10), and
-the drawing was tried over the accepted sizes while the repair was built (B1 and B2).
+L8), the plan that repaired L1 to L8 was reviewed (A1 to A10), and the drawing was tried
+over the accepted sizes while the repair was built (B1 and B2).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -295,8 +295,9 @@ Landed array review
 -------------------
 
 The ten arrays as landed were reviewed again, this time against their placement and as a
-new user would drive the compiler. The reviewer's figures were reproduced where a fix was
-built, and each fix was tried on the planted case named below.
+new user would drive the compiler. The project's own runs repeated L1's centroid offset
+(+0.375, +0.312 pitches) and every figure quoted in L7. The other figures are the
+reviewer's and were not run again. Each fix was tried on the planted case named below.
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +406,11 @@ Review of the repair plan
 -------------------------
 
 The plan for L1 to L8 changed the placement, the drawing, the installation and the
-checks, so it was reviewed before it was built by one reviewer with no part in it. The
-reviewer built a throwaway version of the dummy rows and the guard ring and ran the
-sign-off on it and on variant specifications.
+checks, so it was reviewed by one reviewer with no part in it. The reviewer built a
+throwaway version of the dummy rows and the guard ring and ran the sign-off on it and on
+variant specifications. The dummy rows and the guard ring were built after the review.
+The layout check, the specification checks and the pin study were built while the review
+ran, and its findings on them (A1, A3, A7 to A9) were applied afterwards.
 
 .. list-table::
    :header-rows: 1
