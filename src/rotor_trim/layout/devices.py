@@ -31,6 +31,9 @@ GATE_STUB = GATE_CONTACT_SPACE + nm("licon.1") // 2
 DIFF_STUB = 200
 SLOT_MARGIN = 600
 
+# Least unit diffusion: the source and drain stubs at its two ends, a met1 space apart
+LEAST_UNIT_WIDTH = 2 * DIFF_STUB + STUB + nm("m1.2")
+
 # npc opening over a gate contact, and the li1 over it, long enough for li.6
 NPC_OPENING = nm("licon.1") + 2 * nm("licon.15")
 GATE_LI = nm("licon.1") + 2 * 90
@@ -77,9 +80,9 @@ class UnitGeometry:
 def unit_geometry(size: UnitSize) -> UnitGeometry:
     width = nm_of(size.mirror_w, "mirror_w")
     mirror_length, switch_length = nm_of(size.mirror_l, "mirror_l"), nm_of(size.switch_l, "switch_l")
-    if width - 2 * DIFF_STUB - STUB < nm("m1.2"):
+    if width < LEAST_UNIT_WIDTH:
         raise ValueError(f"mirror_w = {size.mirror_w:g} um is narrower than the unit drawing's least diffusion "
-                         f"of {(2 * DIFF_STUB + STUB + nm('m1.2')) / 1000:g} um")
+                         f"of {LEAST_UNIT_WIDTH / 1000:g} um")
 
     # Stack the source row, mirror gate, middle node, switch gate and drain row. The middle node is left
     # wide enough for a contact row, which only the dummies get, so that they can sit wholly on the rail.

@@ -5,11 +5,8 @@ from __future__ import annotations
 import math
 
 from ..circuit import INVERTER_KEYS, UNIT_KEYS, CircuitError, UnitSize
-from .devices import DIFF_STUB, STUB
-from .rules import GRID, nm
-
-# Least unit diffusion: the source and drain stubs at its two ends, a met1 space apart
-LEAST_UNIT_WIDTH = 2 * DIFF_STUB + STUB + nm("m1.2")
+from .devices import LEAST_UNIT_WIDTH
+from .rules import GRID
 
 # The inverter gate is centred on its column, so half its length must lie on the grid
 INVERTER_LENGTH_STEP = 2 * GRID
