@@ -6,16 +6,19 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy klayout pytest
 STAMP := $(VENV)/.installed
+STUDY_PACKAGES := matplotlib
+STUDY_STAMP := $(VENV)/.study
 
 SPEC := specs/cccta.toml
 BUILD := build
 CONFIG := signoff/cccta.toml
+GMID := $(BUILD)/gmid
 
 # Run from src and never install the package, because signoff points PYTHONPATH at a
 # patched copy of the project.
 ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
-.PHONY: all venv test signoff views clean
+.PHONY: all venv gmid headroom gmid-plots test signoff views clean
 
 all: $(STAMP)
 	$(ROTOR_TRIM) compile --spec $(SPEC) --out $(BUILD)
@@ -29,8 +32,22 @@ $(STAMP):
 	$(PYTHON) -m pip install --progress-bar off $(PACKAGES)
 	touch $@
 
+$(STUDY_STAMP): $(STAMP)
+	$(PYTHON) -m pip install --progress-bar off $(STUDY_PACKAGES)
+	touch $@
+
+# gm/ID tables; the tool rebuilds only those whose deck, generator or kit files changed
+gmid: $(STAMP)
+	$(ROTOR_TRIM) gmid --out $(GMID)
+
+headroom: gmid
+	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md
+
+gmid-plots: gmid $(STUDY_STAMP)
+	PYTHONPATH=src $(PYTHON) doc/studies/gmid_plots.py --tables $(GMID) --out doc/studies
+
 # Unit tests, layout check and sign-off
-test: all
+test: all gmid
 	PYTHONPATH=src $(PYTHON) -m pytest tests
 	PYTHONPATH=src $(PYTHON) -m rotor_trim.layout_check $(BUILD)/gds/*.gds
 	@status=0; signoff run $(CONFIG) || status=$$?; \

@@ -69,6 +69,12 @@ def main(argv: list[str] | None = None) -> int:
                           help=f"specification (default: {DEFAULT_SPEC} of the project that holds the package)")
     compiler.add_argument("--out", default="build", type=Path, help="output folder (default: build)")
     compiler.add_argument("cells", nargs="*", help="cells to compile (default: all)")
+    tables = commands.add_parser("gmid", help="rebuild the gm/ID tables whose deck, generator or kit files changed")
+    tables.add_argument("--out", default=Path("build") / "gmid", type=Path, help="table folder (default: build/gmid)")
+    tables.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores this process may use)")
+    tables.add_argument("--force", action="store_true", help="rebuild every table")
+    headroom = commands.add_parser("headroom", help="print VGS and VDsat at the headroom corners from the gm/ID tables")
+    headroom.add_argument("--tables", default=Path("build") / "gmid", type=Path, help="table folder (default: build/gmid)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -77,6 +83,22 @@ def main(argv: list[str] | None = None) -> int:
                 compile_arrays(default_spec(), arguments.out, arguments.cells or None, DEFAULT_SPEC.as_posix())
             else:
                 compile_arrays(arguments.spec, arguments.out, arguments.cells or None)
+        elif arguments.command == "gmid":
+            from .gmid import sweep
+            if arguments.jobs is not None and arguments.jobs < 1:
+                raise CircuitError(f"--jobs must be 1 or more, not {arguments.jobs}")
+            try:
+                sweep.build_all(arguments.out, arguments.jobs, arguments.force)
+            except sweep.SweepError as error:
+                print(f"rotor-trim: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "headroom":
+            from .gmid import headroom, table
+            try:
+                print(headroom.document(arguments.tables), end="")
+            except table.TableError as error:
+                print(f"rotor-trim: {error}", file=sys.stderr)
+                return 2
     except CircuitError as error:
         print(f"rotor-trim: {error}", file=sys.stderr)
         return 2

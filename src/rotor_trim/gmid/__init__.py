@@ -1,0 +1,1 @@
+"""gm/ID tables of nfet_01v8 and pfet_01v8"""

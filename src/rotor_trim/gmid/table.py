@@ -1,0 +1,196 @@
+"""gm/ID table lookup"""
+
+from __future__ import annotations
+
+import math
+import zipfile
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from .sweep import FIGURES, SweepError, check_key
+
+FOLDER = Path(__file__).absolute().parents[3] / "build" / "gmid"
+AXES = ("l", "vsb", "vds", "vgs")
+NAMES = ("device", "corner", "temp", "width_um", "model_file", "ngspice", "stamp")
+TOLERANCE = 1e-9
+L_TOLERANCE_UM = 1e-6
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point; voltages are magnitudes, so a pfet's vgs is its VSG."""
+
+    gm_id: float
+    id_per_um: float
+    vgs: float
+    gm_gds: float
+    ft_hz: float
+    vth: float
+    vdsat: float
+    cgg_per_um: float
+
+
+class Table:
+    """One device at one corner and temperature, with figures per um of width."""
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise TableError(f"no gm/ID table at {self.path}; run make gmid")
+        try:
+            with np.load(self.path, allow_pickle=False) as stored:
+                contents = {name: stored[name] for name in (*AXES, *FIGURES, *NAMES)}
+        except KeyError as error:
+            raise TableError(f"{self.path} is not a gm/ID table: it lacks {error.args[0]}") from None
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path} is not a readable gm/ID table: {error}") from None
+
+        self.device = str(contents["device"])
+        self.corner = str(contents["corner"])
+        self.temp = int(contents["temp"])
+        self.width_um = float(contents["width_um"])
+        self.model_file = str(contents["model_file"])
+        self.ngspice = str(contents["ngspice"])
+        self.axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        for name in AXES:
+            values = self.axes[name]
+            if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+                raise TableError(f"{self.path}: axis {name} is not a rising list of numbers")
+        self.figures = {}
+        for name in FIGURES:
+            values = np.asarray(contents[name], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{self.path}: {name} has shape {values.shape}, expected {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.path}: {name} holds values that are not finite")
+            self.figures[name] = values
+
+    @property
+    def label(self) -> str:
+        return f"{self.device} {self.corner} {self.temp} C"
+
+    # Grid
+
+    def length_index(self, l: float) -> int:
+        lengths = self.axes["l"]
+        index = int(np.argmin(np.abs(lengths - l)))
+        if abs(lengths[index] - l) > L_TOLERANCE_UM:
+            grid = ", ".join(f"{value:g}" for value in lengths)
+            raise TableError(f"{self.label}: L = {l:g} um is not on the grid ({grid} um); the kit's length bins "
+                             "step between them, so L is never interpolated")
+        return index
+
+    def bracket(self, name: str, value: float) -> tuple[int, float]:
+        """The grid step that holds value along an axis, and the fraction along it."""
+        values = self.axes[name]
+        if not (values[0] - TOLERANCE <= value <= values[-1] + TOLERANCE) or math.isnan(value):
+            raise TableError(f"{self.label}: {name.upper()} = {value:g} V is off the grid "
+                             f"({values[0]:g} to {values[-1]:g} V)")
+        if len(values) == 1:
+            return 0, 0.0
+        index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
+        fraction = float(np.clip((value - values[index]) / (values[index + 1] - values[index]), 0.0, 1.0))
+        return index, fraction
+
+    def column(self, l: float, vds: float, vsb: float) -> dict[str, np.ndarray]:
+        """Every figure along VGS at one L, interpolated in VDS and VSB."""
+        length = self.length_index(l)
+        drain, drain_fraction = self.bracket("vds", vds)
+        body, body_fraction = self.bracket("vsb", vsb)
+        result = {}
+        for name, values in self.figures.items():
+            plane = values[length]
+            total = np.zeros(plane.shape[-1])
+            for body_step, body_weight in ((0, 1 - body_fraction), (1, body_fraction)):
+                for drain_step, drain_weight in ((0, 1 - drain_fraction), (1, drain_fraction)):
+                    weight = body_weight * drain_weight
+                    if weight:
+                        total += weight * plane[body + body_step, drain + drain_step]
+            result[name] = total
+        return result
+
+    # Lookups
+
+    def point(self, column: dict[str, np.ndarray], index: int, fraction: float) -> Point:
+        def between(name: str) -> float:
+            values = column[name]
+            return float(values[index] + fraction * (values[min(index + 1, len(values) - 1)] - values[index]))
+
+        low, high = column["id"][index], column["id"][min(index + 1, len(column["id"]) - 1)]
+        if low > 0 and high > 0:
+            current = float(math.exp(math.log(low) + fraction * (math.log(high) - math.log(low))))
+        else:
+            current = between("id")
+        gm, gds, cgg = between("gm"), between("gds"), between("cgg")
+        if current <= 0 or gds <= 0 or cgg <= 0:
+            raise TableError(f"{self.label}: no current, output conductance or gate capacitance at this point")
+        return Point(gm_id=gm / current, id_per_um=current, vgs=between("vgs_axis"), gm_gds=gm / gds,
+                     ft_hz=gm / (2 * math.pi * cgg), vth=between("vth"), vdsat=between("vdsat"), cgg_per_um=cgg)
+
+    def at_vgs(self, vgs: float, l: float, vds: float, vsb: float = 0.0) -> Point:
+        """The operating point at a gate-source voltage."""
+        column = self.column(l, vds, vsb)
+        column["vgs_axis"] = self.axes["vgs"]
+        index, fraction = self.bracket("vgs", vgs)
+        return self.point(column, index, fraction)
+
+    def at_gmid(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> Point:
+        """The operating point at a gm/ID; refused where the column never or more than once reaches it."""
+        column = self.column(l, vds, vsb)
+        column["vgs_axis"] = self.axes["vgs"]
+        current = column["id"]
+        if np.any(current <= 0):
+            raise TableError(f"{self.label}: no drain current at VDS = {vds:g} V, so gm/ID is undefined")
+        ratio = column["gm"] / current
+        above = ratio - gm_id
+        crossings = [index for index in range(len(ratio) - 1)
+                     if above[index] == 0 or above[index] * above[index + 1] < 0]
+        if above[-1] == 0:
+            crossings.append(len(ratio) - 1)
+        where = f"L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        if not crossings:
+            raise TableError(f"{self.label}: gm/ID = {gm_id:g} is off the grid at {where} "
+                             f"({ratio.min():.3g} to {ratio.max():.3g})")
+        if len(crossings) > 1:
+            spans = ", ".join(f"{self.axes['vgs'][index]:.2f}" for index in crossings)
+            raise TableError(f"{self.label}: gm/ID = {gm_id:g} is reached at more than one VGS "
+                             f"(near {spans} V) at {where}, so it has no single operating point")
+        index = crossings[0]
+        if index == len(ratio) - 1 or above[index] == 0:
+            fraction = 0.0
+            index = min(index, len(ratio) - 1)
+        else:
+            fraction = float(above[index] / (above[index] - above[index + 1]))
+        found = self.point(column, index, fraction)
+        return Point(gm_id=float(gm_id), id_per_um=found.id_per_um, vgs=found.vgs, gm_gds=found.gm_gds,
+                     ft_hz=found.ft_hz, vth=found.vth, vdsat=found.vdsat, cgg_per_um=found.cgg_per_um)
+
+
+@lru_cache(maxsize=None)
+def _cached(path: Path, version: tuple[int, int]) -> Table:
+    return Table(path)
+
+
+def load(device: str, corner: str, temp: int, folder: Path | None = None) -> Table:
+    """The table of a device at a corner and temperature from folder (default: the project's build/gmid)."""
+    try:
+        key = check_key(device, corner, temp)
+    except SweepError as error:
+        raise TableError(str(error)) from None
+    path = (Path(folder) if folder else FOLDER).absolute() / f"{key.name}.npz"
+    try:
+        status = path.stat()
+    except OSError:
+        raise TableError(f"no gm/ID table at {path}; run make gmid") from None
+    table = _cached(path, (status.st_mtime_ns, status.st_size))
+    if (table.device, table.corner, table.temp) != (key.device, key.corner, key.temp):
+        raise TableError(f"{table.path} holds {table.label}, not {key.label}")
+    return table
