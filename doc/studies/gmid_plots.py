@@ -63,7 +63,8 @@ def summary(device: str, curve: dict) -> str:
     """One line of the figures that the plots show for one L."""
     ratio = curve["gm_id"]
     parts = [f"{device} L = {curve['length']:g} um: gm/ID {ratio.max():.1f} to {ratio.min():.2f} 1/V",
-             f"ID/W {curve['id'][0]:.2g} to {curve['id'][-1]:.2g} A/um",
+             f"ID/W {curve['id'][0]:.2g} to {curve['id'][-1]:.2g} A/um at VGS {curve['vgs'][0]:.2f} to "
+             f"{curve['vgs'][-1]:.2f} V",
              f"fT up to {curve['ft'].max() / 1e9:.3g} GHz",
              f"gm/gds {rounded(curve['gain'].min())} to {rounded(curve['gain'].max())}"]
     for density in DENSITIES:
@@ -71,7 +72,7 @@ def summary(device: str, curve: dict) -> str:
             value = np.interp(math.log(density), np.log(curve["id"]), ratio)
             parts.append(f"gm/ID {value:.1f} at {density:g} A/um")
 
-    # Name the VGS spans where gm/ID rises again after its peak
+    # Name the VGS span where gm/ID rises again after its peak
     rising = np.nonzero(np.diff(ratio) > 0)[0]
     rising = rising[rising >= np.argmax(ratio)]
     if len(rising):
