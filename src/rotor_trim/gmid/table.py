@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import zipfile
+import zlib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -45,33 +46,56 @@ class Table:
         if not self.path.is_file():
             raise TableError(f"no gm/ID table at {self.path}; run make gmid")
         try:
-            with np.load(self.path, allow_pickle=False) as stored:
-                contents = {name: stored[name] for name in (*AXES, *FIGURES, *NAMES)}
-        except KeyError as error:
-            raise TableError(f"{self.path} is not a gm/ID table: it lacks {error.args[0]}") from None
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            stored = np.load(self.path, allow_pickle=False)
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{self.path} is not a readable gm/ID table: {error}") from None
+        if not isinstance(stored, np.lib.npyio.NpzFile):
+            raise TableError(f"{self.path} is not a gm/ID table: it holds one array, not an .npz archive")
+        contents = {}
+        with stored:
+            for name in (*AXES, *FIGURES, *NAMES):
+                if name not in stored.files:
+                    raise TableError(f"{self.path} is not a gm/ID table: it lacks {name}")
+                try:
+                    contents[name] = stored[name]
+                except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+                    raise TableError(f"{self.path} is not a readable gm/ID table: {name}: {error}") from None
 
         self.device = str(contents["device"])
         self.corner = str(contents["corner"])
-        self.temp = int(contents["temp"])
-        self.width_um = float(contents["width_um"])
         self.model_file = str(contents["model_file"])
         self.ngspice = str(contents["ngspice"])
-        self.axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
-        shape = tuple(len(self.axes[name]) for name in AXES)
+        temp = self.numbers(contents, "temp")
+        if temp.ndim != 0 or not float(temp).is_integer():
+            raise TableError(f"{self.path}: temp is not a whole number of degrees")
+        self.temp = int(temp)
+        width = self.numbers(contents, "width_um")
+        if width.ndim != 0 or not width > 0:
+            raise TableError(f"{self.path}: width_um is not a positive number")
+        self.width_um = float(width)
+
+        # Axes, then figures of their shape
+        self.axes = {}
         for name in AXES:
-            values = self.axes[name]
+            values = self.numbers(contents, name)
             if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
                 raise TableError(f"{self.path}: axis {name} is not a rising list of numbers")
+            self.axes[name] = values
+        shape = tuple(len(self.axes[name]) for name in AXES)
         self.figures = {}
         for name in FIGURES:
-            values = np.asarray(contents[name], dtype=float)
+            values = self.numbers(contents, name)
             if values.shape != shape:
                 raise TableError(f"{self.path}: {name} has shape {values.shape}, expected {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{self.path}: {name} holds values that are not finite")
             self.figures[name] = values
+
+    def numbers(self, contents: dict[str, np.ndarray], name: str) -> np.ndarray:
+        values = contents[name]
+        if values.dtype.kind not in "iuf":
+            raise TableError(f"{self.path}: {name} holds {values.dtype} data, not real numbers")
+        return values.astype(float)
 
     @property
     def label(self) -> str:
