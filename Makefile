@@ -36,7 +36,7 @@ $(STUDY_STAMP): $(STAMP)
 	$(PYTHON) -m pip install --progress-bar off $(STUDY_PACKAGES)
 	touch $@
 
-# gm/ID tables; the tool rebuilds only those whose deck, generator or kit files changed
+# gm/ID tables; the tool rebuilds only those whose deck, generator, kit files or ngspice changed
 gmid: $(STAMP)
 	$(ROTOR_TRIM) gmid --out $(GMID)
 

@@ -69,7 +69,7 @@ def main(argv: list[str] | None = None) -> int:
                           help=f"specification (default: {DEFAULT_SPEC} of the project that holds the package)")
     compiler.add_argument("--out", default="build", type=Path, help="output folder (default: build)")
     compiler.add_argument("cells", nargs="*", help="cells to compile (default: all)")
-    tables = commands.add_parser("gmid", help="rebuild the gm/ID tables whose deck, generator or kit files changed")
+    tables = commands.add_parser("gmid", help="rebuild the gm/ID tables whose deck, generator, kit files or ngspice changed")
     tables.add_argument("--out", default=Path("build") / "gmid", type=Path, help="table folder (default: build/gmid)")
     tables.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores this process may use)")
     tables.add_argument("--force", action="store_true", help="rebuild every table")

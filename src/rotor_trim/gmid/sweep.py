@@ -23,9 +23,11 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 
 # Grid of every table
-# Each L is the lower edge of one of the kit's length bins or lies inside one, because
-# ngspice takes a bin as lmin <= L < lmax and the models step at the bin edges. W sits
-# inside the 3 to 5 um width bin for the same reason.
+# Each L is the lower edge of one of the kit's length bins or lies inside one, and W sits
+# inside the 3 to 5 um width bin, because the models step at the bin edges. Note that
+# ngspice 45 takes a bin with both ends included (and 1 nm to spare), so an L on a shared
+# edge (0.18, 0.25, 0.5, 1, 2, 4 and 8 um) gets the shorter bin, as every netlist of that L
+# does. The tie-break is the simulator's, so its version is part of the stamp.
 WIDTH_UM = 4.0
 LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 VGS_STEP = 0.01
@@ -235,11 +237,12 @@ def ngspice_version() -> str:
     raise SweepError("ngspice --version names no version")
 
 
-def stamp(deck_text: str, models: str) -> str:
+def stamp(deck_text: str, models: str, version: str) -> str:
     hasher = hashlib.sha256()
     hasher.update(deck_text.encode())
     hasher.update(digest(GENERATOR).encode())
     hasher.update(models.encode())
+    hasher.update(version.encode())
     return hasher.hexdigest()
 
 
@@ -286,7 +289,7 @@ def jobs_default() -> int:
 
 
 def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: list[Key] | None = None) -> list[Key]:
-    """Rebuild every table whose deck, generator or kit files changed; returns those rebuilt."""
+    """Rebuild every table whose deck, generator, kit files or ngspice changed; returns those rebuilt."""
     library_path = library()
     version = ngspice_version()
     out.mkdir(parents=True, exist_ok=True)
@@ -295,7 +298,7 @@ def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: l
     stale = []
     for key in chosen or keys():
         deck_text = deck(key, library_path)
-        table_stamp = stamp(deck_text, models[key.corner])
+        table_stamp = stamp(deck_text, models[key.corner], version)
         if not force and current_stamp(out / f"{key.name}.npz") == table_stamp:
             print(f"gmid {key.label}: up to date", flush=True)
         else:
