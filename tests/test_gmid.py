@@ -75,19 +75,11 @@ POINT_DECK = CASES / "gmid_point.sp.in"
 FREQUENCY_HZ = 1e6
 TOLERANCE = 0.01
 CGG_TOLERANCE = 0.02
-INTRINSIC_GM = ("The table holds the model's own gm, taken between the internal source and drain. The kit's "
-                "default nrs = nrd = 0.14/W squares of diffusion lie outside it, so the terminal gm that .ac sees "
-                "is lower by gm times that resistance, {}")
-
 POINTS = [
     pytest.param("nfet_01v8", "tt", 27, 1.5, 0.85, 0.9, 0.3, id="nfet_tt_27"),
     pytest.param("pfet_01v8", "ff", 125, 0.5, 1.0, 0.9, 0.6, id="pfet_ff_125"),
-    pytest.param("nfet_01v8", "tt", 27, 0.15, 1.2, 0.9, 0.0, id="nfet_tt_27_short_strong",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                         reason=INTRINSIC_GM.format("about 4 % here"))),
-    pytest.param("pfet_01v8", "ss", -40, 0.35, 1.3, 0.9, 0.0, id="pfet_ss_-40_short",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                         reason=INTRINSIC_GM.format("about 1.4 % here at gm/ID 8"))),
+    pytest.param("nfet_01v8", "tt", 27, 0.15, 1.2, 0.9, 0.0, id="nfet_tt_27_short_strong"),
+    pytest.param("pfet_01v8", "ss", -40, 0.35, 1.3, 0.9, 0.0, id="pfet_ss_-40_short"),
 ]
 
 
@@ -369,7 +361,7 @@ def test_garbled_files(tables, tmp_path):
     path = tmp_path / "nfet_01v8_tt_27.npz"
     with open(path, "wb") as handle:
         np.save(handle, np.zeros(3))
-    refused(r"holds one array, not an \.npz archive", table.Table, path)
+    refused(r"is not an \.npz archive", table.Table, path)
 
     print("broken deflate stream")
     shutil.copy(tables / "nfet_01v8_tt_27.npz", path)
@@ -484,6 +476,10 @@ def tiny(monkeypatch):
     return sweep.Key("nfet_01v8", "tt", 27)
 
 
+SOURCE_OHM = 300.0
+DRAIN_OHM = 700.0
+
+
 def tiny_sweep(folder: Path, key: sweep.Key, edit=None) -> Path:
     """Raw files of a tiny grid as ngspice would write them; edit(slot, vectors) breaks one."""
     sign = -1 if key.device.startswith("p") else 1
@@ -499,6 +495,12 @@ def tiny_sweep(folder: Path, key: sweep.Key, edit=None) -> Path:
                 if figure == "id":
                     name = f"i({name})"
                 vectors[name] = sign * (1 + index + number / 100) * np.linspace(1e-6, 2e-6, points)
+
+            # Place the inner nodes behind the series resistances
+            current = (1 + index) * np.linspace(1e-6, 2e-6, points)
+            # Give them in the device's own polarity, as the model does
+            vectors[sweep.vector(key.device, index, "vgs")] = np.tile(vgs, len(vds)) - current * SOURCE_OHM
+            vectors[sweep.vector(key.device, index, "vds")] = np.repeat(vds, len(vgs)) - current * (SOURCE_OHM + DRAIN_OHM)
         if edit:
             edit(slot, vectors)
         raw_file(folder / f"vsb{slot}.raw", list(vectors), np.column_stack(list(vectors.values())))
@@ -519,6 +521,14 @@ def test_collect(tiny, tmp_path):
         (value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]) / 4, rel=1e-6)
     assert figures["cgs"][1, 1, 1, 1] == pytest.approx((-value["cgs"] + value["cgso"]) / 4, rel=1e-6)
     assert figures["vth"][1, 1, 1, 1] == pytest.approx(value["vth"], rel=1e-6)
+
+    # Refer gm, gds and gmb to the terminals by hand
+    divisor = 1 + (value["gm"] + value["gmbs"] + value["gds"]) * SOURCE_OHM + value["gds"] * DRAIN_OHM
+    print(f"series resistance lowers gm by {100 * (1 - 1 / divisor):.3f} %")
+    assert divisor > 1.001
+    assert figures["gm"][1, 1, 1, 1] == pytest.approx(value["gm"] / divisor / 4, rel=1e-6)
+    assert figures["gds"][1, 1, 1, 1] == pytest.approx(value["gds"] / divisor / 4, rel=1e-6)
+    assert figures["gmb"][1, 1, 1, 1] == pytest.approx(value["gmbs"] / divisor / 4, rel=1e-6)
 
 
 def shift(name: str, amount: float, slot: int = 1):
@@ -704,3 +714,42 @@ def test_peaks(tmp_path):
     found = headroom.peaks("pfet_01v8", tmp_path)
     print(f"peaks: {found}")
     assert found == [[length, "30.0", "31.0", "32.0"] for length in ("0.5", "1", "2")]
+
+
+# Series resistance
+
+def resistance_case(spread: float, source_ohm: float = 20.0, drain_ohm: float = 30.0):
+    current = np.array([0.0, 1e-9, 2e-4, 5e-4, 1e-3])
+    source = np.full(current.shape, source_ohm)
+    source[-1] *= 1 + spread
+    return current, current * source, current * (source_ohm + drain_ohm) + current * (source - source_ohm)
+
+
+@pytest.mark.parametrize("spread", [0.019, -0.019])
+def test_series_resistance_inside_spread(spread):
+    key = sweep.Key("nfet_01v8", "tt", 27)
+    source, drain = sweep.series_resistance(key, 0, 0.0, *resistance_case(spread))
+    print(f"spread {spread:+.3f}: source {source:.3f} ohm, drain {drain:.3f} ohm")
+    assert source == pytest.approx(20.0) and drain == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("spread", [0.021, -0.021])
+def test_series_resistance_past_spread(spread):
+    key = sweep.Key("nfet_01v8", "tt", 27)
+    with pytest.raises(sweep.SweepError, match="source resistance .* is not one value") as caught:
+        sweep.series_resistance(key, 0, 0.0, *resistance_case(spread))
+    print(f"spread {spread:+.3f}: {caught.value}")
+
+
+def test_series_resistance_refusals():
+    key = sweep.Key("nfet_01v8", "tt", 27)
+    current, source_drop, total_drop = resistance_case(0.0)
+    with pytest.raises(sweep.SweepError, match="carries no current") as caught:
+        sweep.series_resistance(key, 0, 0.0, np.zeros(5), source_drop, total_drop)
+    print(caught.value)
+    with pytest.raises(sweep.SweepError, match="drain resistance .* is not one value") as caught:
+        sweep.series_resistance(key, 0, 0.0, current, source_drop, source_drop - current * 5.0)
+    print(caught.value)
+    with pytest.raises(sweep.SweepError, match="source resistance .* is not one value") as caught:
+        sweep.series_resistance(key, 0, 0.0, current, -source_drop, total_drop)
+    print(caught.value)

@@ -35,12 +35,20 @@ VDS_STEP = 0.05
 VMAX = 1.8
 VSB = (0.0, 0.3, 0.6)
 
-# Stored figures, each a magnitude
-# The model's own cgg, cgs and cgd leave out the overlap capacitances, so the overlaps
-# are added and the tables hold what the gate node sees.
+# Stored figures
+# The model's own gm, gds and gmb are taken at its inner source and drain, behind the
+# kit's diffusion resistance (rsh times nrs and nrd), so they are referred to the terminals
+# here. Its cgg, cgs and cgd leave out the overlap capacitances, so the overlaps are added
+# and the tables hold what the gate node sees. Currents, conductances and voltages are
+# magnitudes, and the capacitances keep the model's sense.
 FIGURES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
-ASKED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+ASKED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "vgs", "vds")
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+
+# Series resistance is found from the inner voltages at every point that carries at least
+# this share of the largest current, and must agree at all of them within the spread.
+RESISTANCE_SHARE = 0.1
+RESISTANCE_SPREAD = 0.02
 
 GENERATOR = [Path(__file__), Path(__file__).with_name("raw.py"), Path(__file__).with_name("sweep.sp.in")]
 
@@ -205,11 +213,18 @@ def collect(key: Key, folder: Path) -> dict[str, np.ndarray]:
                 if name not in vectors:
                     raise SweepError(f"{key.label}: the run saved no {name}")
                 asked[figure] = vectors[name].reshape(len(vds), len(vgs))
+
+            # The model gives its inner vgs and vds in its own polarity, so a pfet's are positive
+            source, drain = series_resistance(key, index, vsb, np.abs(asked["id"]),
+                                              vgs[np.newaxis, :] - asked["vgs"],
+                                              vds[:, np.newaxis] - asked["vds"])
+            gm, gds, gmb = np.abs(asked["gm"]), np.abs(asked["gds"]), np.abs(asked["gmbs"])
+            divisor = 1 + (gm + gmb + gds) * source + gds * drain
             values = {
                 "id": np.abs(asked["id"]),
-                "gm": np.abs(asked["gm"]),
-                "gds": np.abs(asked["gds"]),
-                "gmb": np.abs(asked["gmbs"]),
+                "gm": gm / divisor,
+                "gds": gds / divisor,
+                "gmb": gmb / divisor,
                 "cgg": asked["cgg"] + asked["cgso"] + asked["cgdo"] + asked["cgbo"],
                 "cgs": -asked["cgs"] + asked["cgso"],
                 "cgd": -asked["cgd"] + asked["cgdo"],
@@ -223,6 +238,23 @@ def collect(key: Key, folder: Path) -> dict[str, np.ndarray]:
         if not np.all(np.isfinite(value)):
             raise SweepError(f"{key.label}: {figure} holds values that are not finite")
     return figures
+
+
+def series_resistance(key: Key, index: int, vsb: float, current: np.ndarray, source_drop: np.ndarray,
+                      total_drop: np.ndarray) -> tuple[float, float]:
+    """Source and drain resistance in ohms from the drops between the terminals and the model's inner nodes."""
+    strong = current >= RESISTANCE_SHARE * current.max()
+    if current.max() <= 0 or not np.any(strong):
+        raise SweepError(f"{key.label}: L = {LENGTHS_UM[index]} um carries no current at VSB {vsb:g} V")
+    source = source_drop[strong] / current[strong]
+    drain = total_drop[strong] / current[strong] - source
+    for name, values in (("source", source), ("drain", drain)):
+        middle = float(np.median(values))
+        if not middle >= 0 or np.any(np.abs(values - middle) > RESISTANCE_SPREAD * max(middle, 1e-9)):
+            raise SweepError(f"{key.label}: the {name} resistance of L = {LENGTHS_UM[index]} um at VSB {vsb:g} V "
+                             f"is not one value ({values.min():.4g} to {values.max():.4g} ohm), so gm can't be "
+                             "referred to the terminals")
+    return float(np.median(source)), float(np.median(drain))
 
 
 # Build
@@ -317,4 +349,6 @@ def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: l
         return key
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, stale))
+        built = list(pool.map(one, stale))
+    (out / "run").rmdir()
+    return built

@@ -45,12 +45,12 @@ class Table:
         self.path = Path(path)
         if not self.path.is_file():
             raise TableError(f"no gm/ID table at {self.path}; run make gmid")
+        if not zipfile.is_zipfile(self.path):
+            raise TableError(f"{self.path} is not a readable gm/ID table: it is not an .npz archive")
         try:
             stored = np.load(self.path, allow_pickle=False)
         except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{self.path} is not a readable gm/ID table: {error}") from None
-        if not isinstance(stored, np.lib.npyio.NpzFile):
-            raise TableError(f"{self.path} is not a gm/ID table: it holds one array, not an .npz archive")
         contents = {}
         with stored:
             for name in (*AXES, *FIGURES, *NAMES):

@@ -21,12 +21,13 @@ make test
 ```
 
 `make` builds the netlist, GDS and LEF of every cell of the default design
-(specs/cccta.toml) into build/. `make test` builds the same views, runs the unit tests
-with pytest, checks the placement, dummies and tap rings of every built GDS, and runs the
-sign-off. It then prints the open items and fails when the sign-off fails.
+(specs/cccta.toml) into build/. `make test` builds the same views and the gm/ID tables,
+runs the unit tests with pytest, checks the placement, dummies and tap rings of every
+built GDS, and runs the sign-off. It then prints the open items and fails when the
+sign-off fails. Both need PDK_ROOT to name the folder that holds sky130A.
 
 Both commands first make a Python virtual environment in .venv with klayout, numpy and
-pytest from PyPI. This is done once, and later runs reuse it. To
+pytest from PyPI. `make gmid-plots` adds matplotlib to it. This is done once, and later runs reuse it. To
 start afresh, delete .venv. Note that the package is never installed into .venv, because
 the sign-off plants faults in a copy of the project and points PYTHONPATH at the copy's
 sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
@@ -34,7 +35,10 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | target | what it does |
 |---|---|
 | `all` (default) | builds every netlist, GDS and LEF into build/ |
-| `test` | `all`, pytest, the layout check and `signoff run`, then prints signoff/pending |
+| `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed |
+| `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
+| `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
+| `test` | `all`, `gmid`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
 | `views` | copies the built netlists and LEF into netlists/ and lef/ |
 | `venv` | makes .venv |
@@ -47,7 +51,7 @@ Makefile, but these are not.
 
 | tool | used for |
 |---|---|
-| ngspice 45 | testbenches and the trim direction test |
+| ngspice 45 | gm/ID tables, testbenches and the trim direction test |
 | Magic | DRC with the full rules, extraction for LVS and parasitics |
 | Netgen | LVS |
 | KLayout | the kit's DRC deck |
@@ -70,8 +74,8 @@ rotor-trim compile trim_ia_b3
 ```
 
 The `rotor-trim` command exists once you have installed the package into an environment
-of your own. The package itself needs only klayout. The tests also need pytest and numpy,
-and the studies in doc/studies need numpy and pytest, so these come as the extras `test`
+of your own. The package itself needs klayout and numpy. The tests also need pytest, and
+the studies in doc/studies need pytest and matplotlib, so these come as the extras `test`
 and `study`. Install from the project root with one of the following:
 
 ```
@@ -146,6 +150,20 @@ room for the source and drain contact stubs and the met1 space between them. The
 gate is centred on its column, so its length is a multiple of 10 nm. The compiler reads
 only the two array tables and builds the arrays of 1 to 5 bits whatever [target] holds.
 
+## gm/ID tables
+
+The sizing reads gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40, 27
+and 125 C, 18 in all. You build them with `make gmid`, which runs
+`rotor-trim gmid --out build/gmid`. Each table is swept by one ngspice process with one
+thread, and as many processes run at once as the command may use cores (`--jobs` sets
+another count). A table is rebuilt only when its deck, the generator or one of the kit's
+model files that its corner reads has changed, so a second `make gmid` builds nothing and
+prints "up to date" for every table. `--force` rebuilds them all.
+
+`rotor-trim headroom --tables build/gmid` prints VGS and VDsat at the corners that bound
+the headroom, which `make headroom` writes to doc/studies/headroom.md. The grid, the
+lookup and the plots are described in doc/studies/gmid.md.
+
 ## Repository layout
 
 | path | contents |
@@ -153,6 +171,7 @@ only the two array tables and builds the arrays of 1 to 5 bits whatever [target]
 | src/rotor_trim/ | the package: circuit data, placement, netlist writer and command line |
 | src/rotor_trim/layout/ | unit devices, tiler and LEF writer for sky130 |
 | src/rotor_trim/layout_check.py | placement, dummies and tap rings read from the GDS |
+| src/rotor_trim/gmid/ | gm/ID sweep deck, ngspice runs, tables and lookup |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |
 | signoff/cccta.limits.toml | the locked specification (corners and rows), never edited |
