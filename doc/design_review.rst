@@ -50,8 +50,14 @@ First review
      - A node-by-node headroom table at tt -40 C, ss and 125 C with one REF. Signal
        mirrors are folded nfets and pfets carry DC only. Fold currents join the current
        table and the VDS error of each mirror joins the offset budget.
-     - bw_izix, offset_z, make crossings
-     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``)
+     - bw_izix, offset_z, make crossings. The gm/ID tables give the VGS and VDsat of both
+       devices at tt -40 C, ss 27 C and tt 125 C ("Headroom of nfet_01v8 and pfet_01v8"),
+       which start the choice of REF. At L = 1 um, VDS = 0.9 V and gm/ID 13 they give a pfet
+       VSG of 1.098 V at tt 27 C and 1.233 V at tt -40 C (135 mV more) and an nfet VGS of
+       0.712 V and 0.771 V (59 mV more), close to the figures above (lookups at commit
+       5f229a4, 2026-12-24).
+     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``); the headroom table is
+       built, the node-by-node table waits for the topology study
    * - DR4
      - medium
      - With 0.5 % mismatch per mirror pair, 3 sigma of the z offset is 0.79 uA at

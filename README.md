@@ -162,7 +162,7 @@ prints "up to date" for every table. `--force` rebuilds them all.
 
 `rotor-trim headroom --tables build/gmid` prints VGS and VDsat at the corners that bound
 the headroom, which `make headroom` writes to doc/studies/headroom.md. The grid, the
-lookup and the plots are described in doc/studies/gmid.md.
+lookup and the plots are described in the study "gm/ID tables of nfet_01v8 and pfet_01v8".
 
 ## Repository layout
 
