@@ -173,6 +173,12 @@ is chosen at 27 C can't be reached at the hot corner.
 
 ## Build time
 
+The times below are wall-clock times of a build of all 18 tables from an empty build/gmid
+on an 8-core AMD EPYC host, with .venv already made. The 2-core run is held to two cores
+with taskset, which the command reads as its core count. Both used about 130 s of CPU
+time. A second `make gmid` on built tables took 1.4 s.
+
 | cores | command | seconds | commit | date |
 |---|---|---|---|---|
-| to be measured | | | | |
+| 8 | `rm -rf build/gmid; time make gmid` | 21.4 | 8c5a388 | 2026-12-24 |
+| 2 | `rm -rf build/gmid; time taskset -c 0,1 make gmid` | 70.3 | 8c5a388 | 2026-12-24 |
