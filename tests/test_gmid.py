@@ -110,28 +110,34 @@ def test_second_simulation(tables, tmp_path, device, corner, temp, length, vgs, 
     printed, width = simulate_point(tmp_path, device, corner, temp, length, vgs, vds, vsb)
     ask = f"@m.xm1.msky130_fd_pr__{device}"
     wanted = [f"{ask}[id]", f"{ask}[gm]", f"{ask}[cgso]", f"{ask}[cgdo]", f"{ask}[cgbo]", "vd#branch",
-              "real(vd#branch)", "real(vg#branch)", "imag(vg#branch)"]
+              "real(vd#branch)", "real(vg#branch)", "imag(vg#branch)", "drain_real", f"{ask}[vth]", f"{ask}[vdsat]"]
     absent = [name for name in wanted if name not in printed]
     assert not absent, f"the deck printed no {', '.join(absent)}; see {tmp_path / 'point.log'}"
 
     # Measure at the terminals
     current = abs(printed["vd#branch"])
     gm = -printed["real(vd#branch)"]
+    gds = -printed["drain_real"]
     cgg = -printed["imag(vg#branch)"] / (2 * math.pi * FREQUENCY_HZ)
-    assert gm > 0 and cgg > 0
+    assert gm > 0 and gds > 0 and cgg > 0
     assert abs(printed["real(vg#branch)"]) < 1e-3 * abs(printed["imag(vg#branch)"])
     overlap = (printed[f"{ask}[cgso]"] + printed[f"{ask}[cgdo]"] + printed[f"{ask}[cgbo]"]) / cgg
     print(f"  deck:  id {current / width:.5e} A/um (model {printed[f'{ask}[id]'] / width:.5e}), "
           f"gm/ID {gm / current:.4f} 1/V (model gm {printed[f'{ask}[gm]'] / current:.4f}), "
-          f"cgg {cgg / width:.5e} F/um, overlaps {100 * overlap:.1f} %")
+          f"cgg {cgg / width:.5e} F/um, overlaps {100 * overlap:.1f} %, gm/gds {gm / gds:.2f}, "
+          f"vth {abs(printed[f'{ask}[vth]']):.4f} V, vdsat {abs(printed[f'{ask}[vdsat]']):.4f} V")
     assert overlap > 2 * CGG_TOLERANCE, "the cgg tolerance would not catch a missing overlap at this point"
 
     # Compare with the table
     point = table.load(device, corner, temp, tables).at_vgs(vgs, length, vds, vsb)
-    print(f"  table: id {point.id_per_um:.5e} A/um, gm/ID {point.gm_id:.4f} 1/V, cgg {point.cgg_per_um:.5e} F/um")
+    print(f"  table: id {point.id_per_um:.5e} A/um, gm/ID {point.gm_id:.4f} 1/V, cgg {point.cgg_per_um:.5e} F/um, "
+          f"gm/gds {point.gm_gds:.2f}, vth {point.vth:.4f} V, vdsat {point.vdsat:.4f} V")
     assert point.id_per_um == pytest.approx(current / width, rel=TOLERANCE)
     assert point.cgg_per_um == pytest.approx(cgg / width, rel=CGG_TOLERANCE)
     assert point.gm_id == pytest.approx(gm / current, rel=TOLERANCE)
+    assert point.gm_gds == pytest.approx(gm / gds, rel=TOLERANCE)
+    assert point.vth == pytest.approx(abs(printed[f"{ask}[vth]"]), rel=TOLERANCE)
+    assert point.vdsat == pytest.approx(abs(printed[f"{ask}[vdsat]"]), rel=TOLERANCE)
 
 
 # Grid against the kit's bins
