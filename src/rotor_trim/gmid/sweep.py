@@ -350,5 +350,9 @@ def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: l
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         built = list(pool.map(one, stale))
-    (out / "run").rmdir()
+
+    # Drop the run folder once every run in it has been cleared
+    runs = out / "run"
+    if runs.is_dir() and not any(runs.iterdir()):
+        runs.rmdir()
     return built
