@@ -140,6 +140,60 @@ def test_second_simulation(tables, tmp_path, device, corner, temp, length, vgs, 
     assert point.vdsat == pytest.approx(abs(printed[f"{ask}[vdsat]"]), rel=TOLERANCE)
 
 
+# Second simulation between grid points
+
+TRIODE = "VDS lies in triode, where the table's 50 mV steps are too coarse for linear interpolation"
+WEAK = "gm/ID barely moves with the current here, so a small gm/ID error is a large current error"
+BETWEEN = [
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.925, 0.075, id="nfet_tt_27"),
+    pytest.param("nfet_01v8", "tt", -40, 0.5, 0.805, 0.425, 0.225, id="nfet_tt_-40"),
+    pytest.param("pfet_01v8", "ss", -40, 0.5, 1.255, 0.475, 0.375, id="pfet_ss_-40"),
+    pytest.param("pfet_01v8", "ff", 125, 1.0, 0.805, 0.625, 0.525, id="pfet_ff_125"),
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.125, 0.225, id="nfet_triode_edge",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRIODE)),
+    pytest.param("nfet_01v8", "tt", 27, 0.15, 1.005, 0.075, 0.0, id="nfet_triode_short",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRIODE)),
+]
+BY_GMID = [
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.925, 0.075, id="nfet_tt_27"),
+    pytest.param("nfet_01v8", "tt", -40, 0.5, 0.805, 0.425, 0.225, id="nfet_tt_-40"),
+    pytest.param("pfet_01v8", "ss", -40, 0.5, 1.255, 0.475, 0.375, id="pfet_ss_-40"),
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.9, 0.525, id="nfet_weak",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=WEAK)),
+    pytest.param("pfet_01v8", "tt", 27, 2.0, 0.905, 0.925, 0.075, id="pfet_hump",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=WEAK)),
+]
+
+
+def terminal_figures(folder: Path, *bias) -> tuple[float, float, float]:
+    """Drain current per um, gm/ID and gm/gds of one device from the single-device deck."""
+    printed, width = simulate_point(folder, *bias)
+    current = abs(printed["vd#branch"])
+    gm, gds = -printed["real(vd#branch)"], -printed["drain_real"]
+    return current / width, gm / current, gm / gds
+
+
+@pytest.mark.parametrize("device, corner, temp, length, vgs, vds, vsb", BETWEEN)
+def test_between_grid_points(tables, tmp_path, device, corner, temp, length, vgs, vds, vsb):
+    print(f"{device} {corner} {temp} C, L = {length:g} um, VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+    current, ratio, gain = terminal_figures(tmp_path, device, corner, temp, length, vgs, vds, vsb)
+    point = table.load(device, corner, temp, tables).at_vgs(vgs, length, vds, vsb)
+    errors = {"id": point.id_per_um / current - 1, "gm/ID": point.gm_id / ratio - 1, "gm/gds": point.gm_gds / gain - 1}
+    print("  table against deck: " + ", ".join(f"{name} {100 * error:+.2f} %" for name, error in errors.items()))
+    assert all(abs(error) <= TOLERANCE for error in errors.values())
+
+
+@pytest.mark.parametrize("device, corner, temp, length, vgs, vds, vsb", BY_GMID)
+def test_between_grid_points_by_gmid(tables, tmp_path, device, corner, temp, length, vgs, vds, vsb):
+    print(f"{device} {corner} {temp} C, L = {length:g} um, VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+    current, ratio, _ = terminal_figures(tmp_path, device, corner, temp, length, vgs, vds, vsb)
+    point = table.load(device, corner, temp, tables).at_gmid(ratio, length, vds, vsb)
+    print(f"  at gm/ID {ratio:.3f}: id {100 * (point.id_per_um / current - 1):+.2f} %, "
+          f"VGS {1000 * (point.vgs - vgs):+.2f} mV")
+    assert point.id_per_um == pytest.approx(current, rel=TOLERANCE)
+    assert point.vgs == pytest.approx(vgs, abs=0.002)
+
+
 # Grid against the kit's bins
 
 def kit_bins(kind: str) -> list[dict[str, float]]:
@@ -420,6 +474,37 @@ def test_at_gmid_ambiguous(tmp_path, ratio, near):
     print(f"gm/ID along VGS: {ratio}")
     column = table.Table(synthetic(tmp_path / "twice.npz", ratio))
     refused(rf"gm/ID = 12 is reached at more than one VGS \(near {near} V\)", column.at_gmid, 12, 1.0, 0.5, 0.0)
+
+
+def test_interpolation_by_hand(tmp_path):
+    path = synthetic(tmp_path / "steps.npz", [20, 15, 10, 5])
+    contents = stored(path)
+
+    # Give the VSB = 0.3 V plane four times the current and half the gm/ID
+    for name in ("id", "gm", "gds", "gmb"):
+        contents[name] = np.array(contents[name])
+        contents[name][:, 1] *= 4 if name != "gm" else 2
+    contents["vth"] = np.array(contents["vth"])
+    contents["vth"][:, 1] = 0.6
+    contents["id"][:, :, 1] *= 3
+    contents["gm"][:, :, 1] *= 3
+    contents["gds"][:, :, 1] *= 3
+    contents["gmb"][:, :, 1] *= 3
+    np.savez(path, **contents)
+    steps = table.Table(path)
+
+    # Check VDS linearly: 1e-6 at 0.5 V and 3e-6 at 1.0 V give 2e-6 at 0.75 V
+    point = steps.at_vgs(0.0, 1.0, 0.75, 0.0)
+    print(f"VDS 0.75 V, VSB 0: id {point.id_per_um!r}, gm/ID {point.gm_id!r}")
+    assert point.id_per_um == pytest.approx(2e-6, rel=1e-12)
+    assert point.gm_id == pytest.approx(20, rel=1e-12)
+
+    # Check VSB on a log scale: 1e-6 and 4e-6 give 2e-6 halfway, and gm/ID 20 and 10 give 15
+    point = steps.at_vgs(0.0, 1.0, 0.5, 0.15)
+    print(f"VDS 0.5 V, VSB 0.15 V: id {point.id_per_um!r}, gm/ID {point.gm_id!r}, vth {point.vth!r}")
+    assert point.id_per_um == pytest.approx(2e-6, rel=1e-12)
+    assert point.gm_id == pytest.approx(15, rel=1e-12)
+    assert point.vth == pytest.approx(0.55, rel=1e-12)
 
 
 def test_at_gmid_round_trip(tables):

@@ -33,7 +33,7 @@ LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.
 VGS_STEP = 0.01
 VDS_STEP = 0.05
 VMAX = 1.8
-VSB = (0.0, 0.3, 0.6)
+VSB = (0.0, 0.15, 0.3, 0.45, 0.6)
 
 # Stored figures
 # The model's own gm, gds and gmb are taken at its inner source and drain, behind the

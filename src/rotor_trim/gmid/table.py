@@ -129,16 +129,35 @@ class Table:
         length = self.length_index(l)
         drain, drain_fraction = self.bracket("vds", vds)
         body, body_fraction = self.bracket("vsb", vsb)
-        result = {}
-        for name, values in self.figures.items():
-            plane = values[length]
-            total = np.zeros(plane.shape[-1])
-            for body_step, body_weight in ((0, 1 - body_fraction), (1, body_fraction)):
-                for drain_step, drain_weight in ((0, 1 - drain_fraction), (1, drain_fraction)):
-                    weight = body_weight * drain_weight
-                    if weight:
-                        total += weight * plane[body + body_step, drain + drain_step]
-            result[name] = total
+
+        # Interpolate linearly in VDS at the two VSB steps
+        sides = []
+        for body_step in (0, 1):
+            if body_step and not body_fraction:
+                break
+            side = {}
+            for name, values in self.figures.items():
+                plane = values[length, body + body_step]
+                side[name] = plane[drain] + drain_fraction * (plane[min(drain + 1, len(plane) - 1)] - plane[drain])
+            sides.append(side)
+        if len(sides) == 1:
+            return sides[0]
+
+        # Interpolate in VSB with the current on a log scale and the conductances as ratios to
+        # it, because the current moves exponentially with the threshold shift that VSB brings
+        low, high = sides
+        flowing = (low["id"] > 0) & (high["id"] > 0)
+        low_current, high_current = np.where(flowing, low["id"], 1.0), np.where(flowing, high["id"], 1.0)
+        current = np.where(flowing, low_current * (high_current / low_current) ** body_fraction,
+                           low["id"] + body_fraction * (high["id"] - low["id"]))
+        result = {"id": current}
+        for name in FIGURES:
+            if name in ("gm", "gds", "gmb"):
+                ratio = low[name] / low_current + body_fraction * (high[name] / high_current - low[name] / low_current)
+                linear = low[name] + body_fraction * (high[name] - low[name])
+                result[name] = np.where(flowing, ratio * current, linear)
+            elif name != "id":
+                result[name] = low[name] + body_fraction * (high[name] - low[name])
         return result
 
     # Lookups
