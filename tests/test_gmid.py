@@ -385,7 +385,7 @@ def test_missing_and_garbled(tables, tmp_path):
 
     print("wrong shape")
     folder = garbled(tmp_path / "shape", original, cgg=contents["cgg"][:, :, :, :-1])
-    refused(r"cgg has shape \(13, 3, 37, 180\), expected \(13, 3, 37, 181\)", load, "nfet_01v8", "tt", 27, folder)
+    refused(r"cgg has shape \(13, 5, 37, 180\), expected \(13, 5, 37, 181\)", load, "nfet_01v8", "tt", 27, folder)
 
     print("NaN")
     figure = contents["id"].copy()
@@ -405,7 +405,7 @@ GARBLED = [
     ("axis_one_number", {"vgs": np.array(0.9)}, r"axis vgs is not a rising list of numbers"),
     ("temp_text", {"temp": np.array("hot")}, r"temp holds <U3 data, not real numbers"),
     ("temp_fraction", {"temp": np.array(27.5)}, r"temp is not a whole number of degrees"),
-    ("figure_complex", {"gm": np.ones((13, 3, 37, 181), dtype=complex)}, r"gm holds complex128 data"),
+    ("figure_complex", {"gm": np.ones((13, 5, 37, 181), dtype=complex)}, r"gm holds complex128 data"),
 ]
 
 
