@@ -5,7 +5,8 @@ The plan of the CCCTA was reviewed once before design work started ("Design revi
 architecture", findings DR1 to DR12). A second review of the plan added the cases S1 to
 S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
 L8), the plan that repaired L1 to L8 was reviewed (A1 to A10), and the drawing was tried
-over the accepted sizes while the repair was built (B1 and B2).
+over the accepted sizes while the repair was built (B1 and B2). The gm/ID tables were held
+to a second simulation as they were built (G1 to G4).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -55,7 +56,7 @@ First review
        which start the choice of REF. At L = 1 um, VDS = 0.9 V and gm/ID 13 they give a pfet
        VSG of 1.098 V at tt 27 C and 1.233 V at tt -40 C (135 mV more) and an nfet VGS of
        0.712 V and 0.771 V (59 mV more), close to the figures above (lookups at commit
-       5f229a4, 2026-12-24).
+       6b9633a, 2026-12-24).
      - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``); the headroom table is
        built, the node-by-node table waits for the topology study
    * - DR4
@@ -548,4 +549,59 @@ run through the DRC of ``signoff run`` (Magic's full rules and the kit's KLayout
        and the inverter column widens to keep its implants apart.
      - ``test_tall_inverters_get_tap_columns`` at 14.45 and 14.455 um and at 13.99 and
        14 um; ``ib_inverter_w_14.455`` in tests/cases/spec_cases.py
+     - fixed
+
+Found while building the gm/ID tables
+-------------------------------------
+
+The tables were held to a second ngspice simulation of single devices at grid points and
+between them, and the kit's binning was read back from ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - G1
+     - high
+     - The model's own gm, gds and gmb are taken inside the kit's diffusion resistance
+       (nrs = nrd = 0.14/W squares). Against an AC analysis at the terminals, gm/ID read
+       4.2 % high for an nfet at L = 0.15 um and VGS = 1.2 V, and 1.4 % high for a pfet at
+       gm/ID 8 and L = 0.35 um.
+     - The sweep saves the model's inner vgs and vds, finds the source and drain resistance
+       from the drops, and refers gm, gds and gmb to the terminals. The build stops if the
+       resistance is not one value within 2 %.
+     - ``test_second_simulation``, ``test_collect``, ``test_series_resistance_*``
+     - fixed
+   * - G2
+     - high
+     - With VSB at 0, 0.3 and 0.6 V and linear interpolation, a lookup at VSB = 0.15 V read
+       the drain current 10.8 % high and gm/ID 6.7 % low (nfet, L = 1 um, VGS = 0.705 V).
+     - VSB is swept in 0.15 V steps, and between VSB steps the current is interpolated on a
+       log scale and the conductances as ratios to it. The same bias at VSB = 0.075 V, between
+       the new steps, now reads -0.58 % and +0.16 %.
+     - ``test_between_grid_points``, ``test_interpolation_by_hand``
+     - fixed
+   * - G3
+     - low
+     - In triode and where gm/ID is flat the lookup misses 1 %: gm/gds -25 % at VDS =
+       0.125 V, the current -1.95 % at VDS = 0.075 V (L = 0.15 um), and the current by
+       gm/ID -2.0 % at gm/ID 20.9 and +16.7 % on the pfet's hump near VSG 0.9 V.
+     - None. The sizing biases its devices in saturation and refuses a gm/ID that the hump
+       makes ambiguous. A finer VDS grid below 0.3 V would mend the triode cases.
+     - four listed misses in ``test_between_grid_points`` and
+       ``test_between_grid_points_by_gmid``
+     - open, listed
+   * - G4
+     - medium
+     - ngspice 45 takes a bin with both ends included, so an L on a shared bin edge gets
+       the shorter bin. A table stamp without the simulator's version would have stayed
+       current after an ngspice upgrade that changed the choice.
+     - The ngspice version is part of every table's stamp.
+     - ``test_bins_that_ngspice_takes``, ``test_stamp``
      - fixed

@@ -38,7 +38,7 @@ pfet_01v8"). Their gm, gds and gmb are taken at the terminals, outside the kit's
 resistance, and their gate capacitance includes the overlaps. A second ngspice simulation
 of single devices (an operating point and an AC analysis at 1 MHz) agrees with the tables
 within 0.01 % for the drain current and gm/ID and within 1.5 % for cgg at four points,
-two per device (`pytest tests/test_gmid.py -k second_simulation` at commit 5f229a4 on
+two per device (`pytest tests/test_gmid.py -k second_simulation` at commit 6b9633a on
 2026-12-24). The model's own gm, taken inside the diffusion resistance, is 4.2 % high at
 the nfet point at L = 0.15 um and VGS = 1.2 V.
 
@@ -48,7 +48,7 @@ and the pfet needs VSG = 1.233 V against 1.098 V. The full table at tt -40 C, ss
 tt 125 C is in "Headroom of nfet_01v8 and pfet_01v8". At tt 125 C the nfet's gm/ID peaks
 at about 20 1/V in deep weak inversion, so an inversion level near 20 that is chosen at
 27 C can't be held at the hot corner. These figures are lookups in the tables at commit
-5f229a4 on 2026-12-24.
+6b9633a on 2026-12-24.
 
 ## Trim arrays
 

@@ -8,7 +8,7 @@ pfet every voltage is a magnitude, so VGS is its VSG. VDsat is the model's own v
 lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion.
 
 You regenerate this file with `make headroom`, which runs `rotor-trim headroom --tables build/gmid`.
-This copy was made at commit 5f229a4 on 2026-12-24, from tables
+This copy was made at commit 6b9633a on 2026-12-24, from tables
 that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
 
 ## nfet_01v8
