@@ -603,7 +603,7 @@ def test_collect(tiny, tmp_path):
     print(f"collected {', '.join(figures)} of shape {figures['id'].shape}")
     assert figures["id"].shape == (2, 2, 2, 3)
 
-    # Check one point by hand: L index 1, VSB 0.3, VDS 0.1, VGS 0.05
+    # Check one point against its raw vectors: L index 1, VSB 0.3, VDS 0.1, VGS 0.05
     point = 1 * 3 + 1
     value = {figure: (2 + number / 100) * np.linspace(1e-6, 2e-6, 6)[point]
              for number, figure in enumerate(sweep.ASKED)}
@@ -613,7 +613,7 @@ def test_collect(tiny, tmp_path):
     assert figures["cgs"][1, 1, 1, 1] == pytest.approx((-value["cgs"] + value["cgso"]) / 4, rel=1e-6)
     assert figures["vth"][1, 1, 1, 1] == pytest.approx(value["vth"], rel=1e-6)
 
-    # Refer gm, gds and gmb to the terminals by hand
+    # Refer gm, gds and gmb to the terminals with the series formula
     divisor = 1 + (value["gm"] + value["gmbs"] + value["gds"]) * SOURCE_OHM + value["gds"] * DRAIN_OHM
     print(f"series resistance lowers gm by {100 * (1 - 1 / divisor):.3f} %")
     assert divisor > 1.001
