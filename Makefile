@@ -41,7 +41,8 @@ gmid: $(STAMP)
 	$(ROTOR_TRIM) gmid --out $(GMID)
 
 headroom: gmid
-	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md
+	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md.partial || { rm -f doc/studies/headroom.md.partial; exit 1; }
+	mv doc/studies/headroom.md.partial doc/studies/headroom.md
 
 gmid-plots: gmid $(STUDY_STAMP)
 	PYTHONPATH=src $(PYTHON) doc/studies/gmid_plots.py --tables $(GMID) --out doc/studies

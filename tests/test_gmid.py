@@ -49,11 +49,11 @@ def tables() -> Path:
     if missing:
         pytest.fail(f"no gm/ID tables {', '.join(missing)} in {TABLES}; run make gmid")
     library_path = sweep.library()
-    version = sweep.ngspice_version()
+    identity = sweep.simulator(sweep.ngspice_version())
     models = {corner: sweep.digest(sweep.model_files(library_path, corner)) for corner in sweep.CORNERS}
     stale = [key.name for key in sweep.keys()
              if sweep.current_stamp(TABLES / f"{key.name}.npz")
-             != sweep.stamp(sweep.deck(key, library_path), models[key.corner], version)]
+             != sweep.stamp(sweep.deck(key, library_path), models[key.corner], identity)]
     if stale:
         pytest.fail(f"gm/ID tables {', '.join(stale)} in {TABLES} are stale; run make gmid")
     print(f"gm/ID tables: all {len(sweep.keys())} in {TABLES} are current", flush=True)
@@ -74,7 +74,7 @@ def refused(words: str, call, *arguments) -> str:
 POINT_DECK = CASES / "gmid_point.sp.in"
 FREQUENCY_HZ = 1e6
 TOLERANCE = 0.01
-CGG_TOLERANCE = 0.02
+CGG_TOLERANCE = 0.01
 POINTS = [
     pytest.param("nfet_01v8", "tt", 27, 1.5, 0.85, 0.9, 0.3, id="nfet_tt_27"),
     pytest.param("pfet_01v8", "ff", 125, 0.5, 1.0, 0.9, 0.6, id="pfet_ff_125"),
@@ -608,8 +608,12 @@ def test_collect(tiny, tmp_path):
     value = {figure: (2 + number / 100) * np.linspace(1e-6, 2e-6, 6)[point]
              for number, figure in enumerate(sweep.ASKED)}
     assert figures["id"][1, 1, 1, 1] == pytest.approx(value["id"] / 4, rel=1e-6)
+    divisor = 1 + (value["gm"] + value["gmbs"] + value["gds"]) * SOURCE_OHM + value["gds"] * DRAIN_OHM
+    gate_source, gate_drain = -value["cgs"] + value["cgso"], -value["cgd"] + value["cgdo"]
+    gate = value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]
+    swing = value["gm"] / divisor
     assert figures["cgg"][1, 1, 1, 1] == pytest.approx(
-        (value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]) / 4, rel=1e-6)
+        (gate - gate_source * swing * SOURCE_OHM + gate_drain * swing * DRAIN_OHM) / 4, rel=1e-6)
     assert figures["cgs"][1, 1, 1, 1] == pytest.approx((-value["cgs"] + value["cgso"]) / 4, rel=1e-6)
     assert figures["vth"][1, 1, 1, 1] == pytest.approx(value["vth"], rel=1e-6)
 

@@ -9,22 +9,27 @@ from pathlib import Path
 import numpy as np
 
 from .sweep import DEVICES
-from .table import load
+from .table import TableError, load
 
 GM_ID = (5, 8, 13, 20)
 LENGTHS_UM = (0.5, 1.0, 2.0)
 CORNERS = (("tt", -40), ("ss", 27), ("tt", 125))
 VDS = 0.9
 VSB = 0.0
+WEAK_A_PER_UM = 1e-9
 
 
 def commit() -> str:
+    """The short hash of HEAD, marked when tracked files differ from it."""
+    folder = Path(__file__).parent
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                cwd=Path(__file__).parent)
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=folder)
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD"], capture_output=True, cwd=folder)
     except OSError:
         return "no git"
-    return result.stdout.strip() if result.returncode == 0 else "no git checkout"
+    if result.returncode != 0:
+        return "no git checkout"
+    return result.stdout.strip() + (" with uncommitted changes" if changed.returncode else "")
 
 
 def rows(device: str, folder: Path) -> list[list[str]]:
@@ -36,20 +41,24 @@ def rows(device: str, folder: Path) -> list[list[str]]:
             cells = [f"{length:g}", f"{ratio:g}"]
             for table in tables:
                 point = table.at_gmid(ratio, length, VDS, VSB)
-                cells += [f"{1000 * point.vgs:.0f}", f"{1000 * point.vdsat:.0f}"]
+                weak = "*" if point.id_per_um < WEAK_A_PER_UM else ""
+                cells += [f"{1000 * point.vgs:.0f}{weak}", f"{1000 * point.vdsat:.0f}{weak}"]
             lines.append(cells)
     return lines
 
 
 def peaks(device: str, folder: Path) -> list[list[str]]:
-    """The highest gm/ID along VGS at each corner for every L."""
+    """The highest gm/ID along VGS at each corner for every L, where ID/W is 1 nA/um or more."""
     tables = [load(device, corner, temp, folder) for corner, temp in CORNERS]
     lines = []
     for length in LENGTHS_UM:
         cells = [f"{length:g}"]
         for table in tables:
             column = table.column(length, VDS, VSB)
-            cells.append(f"{float(np.max(column['gm'] / column['id'])):.1f}")
+            kept = column["id"] >= WEAK_A_PER_UM
+            if not np.any(kept):
+                raise TableError(f"{table.label}: no point at L = {length:g} um carries {WEAK_A_PER_UM:g} A/um")
+            cells.append(f"{float(np.max(column['gm'][kept] / column['id'][kept])):.1f}")
         lines.append(cells)
     return lines
 
@@ -70,7 +79,9 @@ def document(folder: Path) -> str:
         f"VDS = {VDS:g} V and VSB = {VSB:g} V, at the three corners that bound the headroom of the",
         "block: tt at -40 C, where the thresholds are highest, ss at 27 C and tt at 125 C. For the",
         "pfet every voltage is a magnitude, so VGS is its VSG. VDsat is the model's own vdsat, which",
-        "lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion.",
+        "lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion. A value marked",
+        f"* lies where the drain current is below {1e9 * WEAK_A_PER_UM:g} nA/um. gm/ID barely changes with VGS there, so",
+        "a small change of gm/ID moves VGS by tens of mV and the value is a poor guide to headroom.",
         "",
         "You regenerate this file with `make headroom`, which runs `rotor-trim headroom --tables build/gmid`.",
         f"This copy was made at commit {commit()} on {datetime.now(timezone.utc):%Y-%m-%d}, from tables",
@@ -85,7 +96,8 @@ def document(folder: Path) -> str:
     # Highest gm/ID
     out += ["## Highest gm/ID", "",
             "A gm/ID near the highest that a device reaches puts it deep in weak inversion, where VGS",
-            "moves fast with the inversion level. The highest gm/ID along VGS, at the same VDS and VSB, is:",
+            "moves fast with the inversion level. The highest gm/ID along VGS at the same VDS and VSB,",
+            f"taken where the drain current is {1e9 * WEAK_A_PER_UM:g} nA/um or more, is:",
             ""]
     heads = ["device", "L (um)"] + [f"{corner} {temp} C" for corner, temp in CORNERS]
     out += ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]

@@ -36,14 +36,16 @@ VMAX = 1.8
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6)
 
 # Stored figures
-# The model's own gm, gds and gmb are taken at its inner source and drain, behind the
+# The model's own gm, gds, gmb and cgg are taken at its inner source and drain, behind the
 # kit's diffusion resistance (rsh times nrs and nrd), so they are referred to the terminals
-# here. Its cgg, cgs and cgd leave out the overlap capacitances, so the overlaps are added
-# and the tables hold what the gate node sees. Currents, conductances and voltages are
-# magnitudes, and the capacitances keep the model's sense.
+# here. Its cgg, cgs and cgd leave out the overlap capacitances, so the overlaps are added.
+# cgs and cgd stay at the inner nodes. Currents, conductances and voltages are magnitudes,
+# and the capacitances keep the model's sense. The series resistances of the W = 4 um
+# device are stored per L and VSB.
 FIGURES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
 ASKED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "vgs", "vds")
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+RESISTANCES = ("source_ohm", "drain_ohm")
 
 # Series resistance is found from the inner voltages at every point that carries at least
 # this share of the largest current, and must agree at all of them within the spread.
@@ -131,7 +133,7 @@ def model_files(library_path: Path, corner: str) -> list[Path]:
     while pending:
         folder, line = pending.pop(0)
         match = INCLUDE.match(line)
-        if not match:
+        if not match or (match.group(1).lower() == "lib" and len(line.split()) < 3):
             continue
         path = (folder / match.group(2).strip("\"'")).resolve()
         if path in seen:
@@ -186,6 +188,7 @@ def collect(key: Key, folder: Path) -> dict[str, np.ndarray]:
     vgs, vds = axis(VGS_STEP), axis(VDS_STEP)
     shape = (len(LENGTHS_UM), len(VSB), len(vds), len(vgs))
     figures = {name: np.empty(shape) for name in FIGURES}
+    resistance = {name: np.empty(shape[:2]) for name in RESISTANCES}
     for slot, vsb in enumerate(VSB):
         try:
             vectors = raw.read(folder / f"vsb{slot}.raw")
@@ -218,22 +221,29 @@ def collect(key: Key, folder: Path) -> dict[str, np.ndarray]:
             source, drain = series_resistance(key, index, vsb, np.abs(asked["id"]),
                                               vgs[np.newaxis, :] - asked["vgs"],
                                               vds[:, np.newaxis] - asked["vds"])
+            resistance["source_ohm"][index, slot], resistance["drain_ohm"][index, slot] = source, drain
             gm, gds, gmb = np.abs(asked["gm"]), np.abs(asked["gds"]), np.abs(asked["gmbs"])
             divisor = 1 + (gm + gmb + gds) * source + gds * drain
+            gate_source = -asked["cgs"] + asked["cgso"]
+            gate_drain = -asked["cgd"] + asked["cgdo"]
+            gate = asked["cgg"] + asked["cgso"] + asked["cgdo"] + asked["cgbo"]
+
+            # Refer cgg to the terminals too: a gate swing moves the inner source and drain by
+            # the drops that the drain current makes across the series resistances
             values = {
                 "id": np.abs(asked["id"]),
                 "gm": gm / divisor,
                 "gds": gds / divisor,
                 "gmb": gmb / divisor,
-                "cgg": asked["cgg"] + asked["cgso"] + asked["cgdo"] + asked["cgbo"],
-                "cgs": -asked["cgs"] + asked["cgso"],
-                "cgd": -asked["cgd"] + asked["cgdo"],
+                "cgg": gate - gate_source * gm / divisor * source + gate_drain * gm / divisor * drain,
+                "cgs": gate_source,
+                "cgd": gate_drain,
                 "vth": np.abs(asked["vth"]),
                 "vdsat": np.abs(asked["vdsat"]),
             }
             for figure, value in values.items():
                 figures[figure][index, slot] = value / WIDTH_UM if figure in PER_WIDTH else value
-    figures = {figure: value.astype(np.float32) for figure, value in figures.items()}
+    figures = {figure: value.astype(np.float32) for figure, value in (figures | resistance).items()}
     for figure, value in figures.items():
         if not np.all(np.isfinite(value)):
             raise SweepError(f"{key.label}: {figure} holds values that are not finite")
@@ -269,6 +279,18 @@ def ngspice_version() -> str:
     raise SweepError("ngspice --version names no version")
 
 
+def simulator(version: str) -> str:
+    """The version with a digest of the ngspice binary and the spinit that it reads."""
+    binary = Path(shutil.which("ngspice") or "").resolve()
+    if not binary.is_file():
+        raise SweepError("ngspice is not on PATH")
+    files = [binary]
+    spinit = binary.parents[1] / "share" / "ngspice" / "scripts" / "spinit"
+    if spinit.is_file():
+        files.append(spinit)
+    return f"{version} {digest(files)}"
+
+
 def stamp(deck_text: str, models: str, version: str) -> str:
     hasher = hashlib.sha256()
     hasher.update(deck_text.encode())
@@ -295,7 +317,8 @@ def build(key: Key, out: Path, deck_text: str, table_stamp: str, version: str) -
     folder.mkdir(parents=True)
     (folder / "sweep.sp").write_text(deck_text)
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        # Leave out any .spiceinit, so that the table depends only on the deck and the kit
+        result = subprocess.run(["ngspice", "-n", "-b", "sweep.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"})
     if result.returncode != 0:
         raise SweepError(f"{key.label}: ngspice exited with {result.returncode}; see {folder / 'ngspice.log'}")
@@ -324,13 +347,14 @@ def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: l
     """Rebuild every table whose deck, generator, kit files or ngspice changed; returns those rebuilt."""
     library_path = library()
     version = ngspice_version()
+    identity = simulator(version)
     out.mkdir(parents=True, exist_ok=True)
     models = {corner: digest(model_files(library_path, corner)) for corner in CORNERS}
 
     stale = []
     for key in chosen or keys():
         deck_text = deck(key, library_path)
-        table_stamp = stamp(deck_text, models[key.corner], version)
+        table_stamp = stamp(deck_text, models[key.corner], identity)
         if not force and current_stamp(out / f"{key.name}.npz") == table_stamp:
             print(f"gmid {key.label}: up to date", flush=True)
         else:
@@ -348,8 +372,19 @@ def build_all(out: Path, jobs: int | None = None, force: bool = False, chosen: l
         print(f"gmid {key.label}: built, {points} points in {time.monotonic() - started:.1f} s", flush=True)
         return key
 
+    # Run every stale table, then name each that failed
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        built = list(pool.map(one, stale))
+        futures = [pool.submit(one, item) for item in stale]
+    built, failed = [], []
+    for future in futures:
+        try:
+            built.append(future.result())
+        except SweepError as error:
+            failed.append(str(error))
+        except Exception as error:
+            failed.append(f"{type(error).__name__}: {error}")
+    if failed:
+        raise SweepError(f"{len(failed)} of {len(stale)} tables failed:\n  " + "\n  ".join(failed))
 
     # Drop the run folder once every run in it has been cleared
     runs = out / "run"

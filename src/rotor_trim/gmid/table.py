@@ -106,10 +106,10 @@ class Table:
     def length_index(self, l: float) -> int:
         lengths = self.axes["l"]
         index = int(np.argmin(np.abs(lengths - l)))
-        if abs(lengths[index] - l) > L_TOLERANCE_UM:
+        if not abs(lengths[index] - l) <= L_TOLERANCE_UM:
             grid = ", ".join(f"{value:g}" for value in lengths)
-            raise TableError(f"{self.label}: L = {l:g} um is not on the grid ({grid} um); the kit's length bins "
-                             "step between them, so L is never interpolated")
+            raise TableError(f"{self.label}: L = {l:g} um is not on the grid ({grid} um); L is never "
+                             "interpolated, because the figures are far from linear in L")
         return index
 
     def bracket(self, name: str, value: float) -> tuple[int, float]:
@@ -130,7 +130,13 @@ class Table:
         drain, drain_fraction = self.bracket("vds", vds)
         body, body_fraction = self.bracket("vsb", vsb)
 
-        # Interpolate linearly in VDS at the two VSB steps
+        # Interpolate in VDS at the two VSB steps
+        # The current is a cubic whose slopes at the grid points are the stored gds, and gds is
+        # its slope, because a straight line misses both near the saturation knee.
+        step = self.axes["vds"][min(drain + 1, len(self.axes["vds"]) - 1)] - self.axes["vds"][drain]
+        t = drain_fraction
+        shapes = (2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2)
+        slopes = (6 * t**2 - 6 * t, 3 * t**2 - 4 * t + 1, -6 * t**2 + 6 * t, 3 * t**2 - 2 * t)
         sides = []
         for body_step in (0, 1):
             if body_step and not body_fraction:
@@ -139,6 +145,16 @@ class Table:
             for name, values in self.figures.items():
                 plane = values[length, body + body_step]
                 side[name] = plane[drain] + drain_fraction * (plane[min(drain + 1, len(plane) - 1)] - plane[drain])
+            if drain_fraction:
+                current, gds, gm = (self.figures[name][length, body + body_step] for name in ("id", "gds", "gm"))
+                ends = (current[drain], step * gds[drain], current[drain + 1], step * gds[drain + 1])
+                side["id"] = sum(shape * end for shape, end in zip(shapes, ends))
+                side["gds"] = sum(slope * end for slope, end in zip(slopes, ends)) / step
+
+                # Give gm its slope in VDS too, which is the slope of gds in VGS
+                bend = np.gradient(gds, self.axes["vgs"], axis=-1)
+                ends = (gm[drain], step * bend[drain], gm[drain + 1], step * bend[drain + 1])
+                side["gm"] = sum(shape * end for shape, end in zip(shapes, ends))
             sides.append(side)
         if len(sides) == 1:
             return sides[0]
@@ -187,6 +203,8 @@ class Table:
 
     def at_gmid(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> Point:
         """The operating point at a gm/ID; refused where the column never or more than once reaches it."""
+        if not math.isfinite(gm_id):
+            raise TableError(f"{self.label}: gm/ID = {gm_id} is not a number")
         column = self.column(l, vds, vsb)
         column["vgs_axis"] = self.axes["vgs"]
         current = column["id"]
