@@ -38,9 +38,13 @@ def curves(folder: Path) -> dict[str, list[dict]]:
         found[device] = []
         for length in LENGTHS_UM:
             column = table.column(length, VDS, VSB)
-            keep = column["id"] > FLOOR
-            if np.count_nonzero(keep) < 2:
+            above = np.flatnonzero(column["id"] > FLOOR)
+            if len(above) < 2:
                 raise TableError(f"{table.label}: fewer than two points above {FLOOR:g} A/um at L = {length:g} um")
+
+            # Cut only the leakage below the first point above FLOOR, so that a later dip under it
+            # still fails the rise check instead of being dropped from the curve
+            keep = slice(above[0], None)
             current = column["id"][keep]
             if np.any(np.diff(current) <= 0):
                 raise TableError(f"{table.label}: ID does not rise with VGS at L = {length:g} um")
