@@ -48,6 +48,12 @@ def curves(folder: Path) -> dict[str, list[dict]]:
             current = column["id"][keep]
             if np.any(np.diff(current) <= 0):
                 raise TableError(f"{table.label}: ID does not rise with VGS at L = {length:g} um")
+
+            # Refuse a zero or negative gm, gds or cgg, because gm/gds and fT would turn infinite or
+            # negative and the run would still pass
+            for name in ("gm", "gds", "cgg"):
+                if np.any(column[name][keep] <= 0):
+                    raise TableError(f"{table.label}: {name} is not positive at L = {length:g} um")
             found[device].append({
                 "length": length,
                 "vgs": table.axes["vgs"][keep],
