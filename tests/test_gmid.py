@@ -142,17 +142,20 @@ def test_second_simulation(tables, tmp_path, device, corner, temp, length, vgs, 
 
 # Second simulation between grid points
 
-TRIODE = "VDS lies in triode, where the table's 50 mV steps are too coarse for linear interpolation"
+KNEE = ("VDS lies 30 mV above VDsat and VSB between grid steps, and the knee moves with VSB, so gds "
+        "interpolated between the VSB steps misses")
 WEAK = "gm/ID barely moves with the current here, so a small gm/ID error is a large current error"
 BETWEEN = [
     pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.925, 0.075, id="nfet_tt_27"),
     pytest.param("nfet_01v8", "tt", -40, 0.5, 0.805, 0.425, 0.225, id="nfet_tt_-40"),
     pytest.param("pfet_01v8", "ss", -40, 0.5, 1.255, 0.475, 0.375, id="pfet_ss_-40"),
     pytest.param("pfet_01v8", "ff", 125, 1.0, 0.805, 0.625, 0.525, id="pfet_ff_125"),
-    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.125, 0.225, id="nfet_triode_edge",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRIODE)),
-    pytest.param("nfet_01v8", "tt", 27, 0.15, 1.005, 0.075, 0.0, id="nfet_triode_short",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRIODE)),
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.125, 0.225, id="nfet_knee_between_vsb",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=KNEE)),
+    pytest.param("nfet_01v8", "tt", 27, 0.15, 1.005, 0.075, 0.0, id="nfet_triode_short"),
+    pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.175, 0.0, id="nfet_knee"),
+    pytest.param("pfet_01v8", "tt", 27, 1.0, 1.105, 0.275, 0.0, id="pfet_knee"),
+    pytest.param("nfet_01v8", "tt", 27, 2.0, 0.655, 0.025, 0.0, id="nfet_triode_long"),
 ]
 BY_GMID = [
     pytest.param("nfet_01v8", "tt", 27, 1.0, 0.705, 0.925, 0.075, id="nfet_tt_27"),
@@ -463,8 +466,8 @@ def test_at_gmid_single_crossing(tmp_path):
     assert point.id_per_um == pytest.approx(2e-6 * 2 ** 0.6, rel=1e-12)
     assert point.gm_id == 12
 
-    # Interpolate in VDS and VSB between equal columns
-    assert column.at_gmid(12, 2.0, 0.75, 0.15).vgs == pytest.approx(0.16, abs=1e-12)
+    # Interpolate in VSB between equal columns
+    assert column.at_gmid(12, 2.0, 1.0, 0.15).vgs == pytest.approx(0.16, abs=1e-12)
 
 
 @pytest.mark.parametrize("ratio, near", [([5, 20, 20, 5], "0.00, 0.20"), ([20, 5, 5, 20], "0.00, 0.20"),
@@ -493,11 +496,16 @@ def test_interpolation_by_hand(tmp_path):
     np.savez(path, **contents)
     steps = table.Table(path)
 
-    # Check VDS linearly: 1e-6 at 0.5 V and 3e-6 at 1.0 V give 2e-6 at 0.75 V
+    # Check VDS on the cubic halfway along the 0.5 V step: id 1e-6 and 3e-6 with slopes gds
+    # 1e-7 and 3e-7, and gm 2e-5 and 6e-5 with slopes 1e-6 and 3e-6 (gds along VGS)
     point = steps.at_vgs(0.0, 1.0, 0.75, 0.0)
-    print(f"VDS 0.75 V, VSB 0: id {point.id_per_um!r}, gm/ID {point.gm_id!r}")
-    assert point.id_per_um == pytest.approx(2e-6, rel=1e-12)
-    assert point.gm_id == pytest.approx(20, rel=1e-12)
+    current = 0.5 * 1e-6 + 0.125 * 0.5 * 1e-7 + 0.5 * 3e-6 - 0.125 * 0.5 * 3e-7
+    slope = (1.5 * (3e-6 - 1e-6) - 0.25 * 0.5 * (1e-7 + 3e-7)) / 0.5
+    gm = 0.5 * 2e-5 + 0.125 * 0.5 * 1e-6 + 0.5 * 6e-5 - 0.125 * 0.5 * 3e-6
+    print(f"VDS 0.75 V, VSB 0: id {point.id_per_um!r}, gm/ID {point.gm_id!r}, gm/gds {point.gm_gds!r}")
+    assert point.id_per_um == pytest.approx(current, rel=1e-12)
+    assert point.gm_id == pytest.approx(gm / current, rel=1e-12)
+    assert point.gm_gds == pytest.approx(gm / slope, rel=1e-12)
 
     # Check VSB on a log scale: 1e-6 and 4e-6 give 2e-6 halfway, and gm/ID 20 and 10 give 15
     point = steps.at_vgs(0.0, 1.0, 0.5, 0.15)
@@ -798,7 +806,10 @@ def test_headroom_document(tables):
     assert sections[3].startswith("Highest gm/ID")
     peaks = [line.split(" | ") for line in sections[3].splitlines() if line.startswith("| ") and "_01v8" in line]
     assert len(peaks) == 2 * len(headroom.LENGTHS_UM)
-    assert all(float(value.strip(" |")) > max(headroom.GM_ID) for row in peaks for value in row[2:])
+    assert all(float(value.strip(" |")) > 0 for row in peaks for value in row[2:])
+    cells = [cell.strip(" |") for section in sections[1:3] for line in section.splitlines()
+             if re.match(r"\| \d", line) for cell in line.split(" | ")[2:]]
+    assert all(re.fullmatch(r"\d+\*?", cell) for cell in cells), cells
 
 
 def test_peaks(tmp_path):
@@ -848,3 +859,181 @@ def test_series_resistance_refusals():
     with pytest.raises(sweep.SweepError, match="source resistance .* is not one value") as caught:
         sweep.series_resistance(key, 0, 0.0, current, -source_drop, total_drop)
     print(caught.value)
+
+
+# Limits of the lookup arguments
+
+def test_not_a_number_and_tolerances(tables):
+    nfet = table.load("nfet_01v8", "tt", 27, tables)
+    refused(r"L = nan um is not on the grid", nfet.at_vgs, 0.9, math.nan, 0.9, 0.0)
+    refused(r"L = nan um is not on the grid", nfet.at_gmid, 10, math.nan, 0.9, 0.0)
+    refused(r"VDS = nan V is off the grid", nfet.at_vgs, 0.9, 1.0, math.nan, 0.0)
+    refused(r"VSB = nan V is off the grid", nfet.at_vgs, 0.9, 1.0, 0.9, math.nan)
+    refused(r"gm/ID = nan is not a number", nfet.at_gmid, math.nan, 1.0, 0.9, 0.0)
+
+    # Hold L to 1e-6 um and the voltages to 1e-9 V of the grid
+    assert nfet.at_vgs(0.9, 8.0 + 5e-7, 0.9, 0.0).id_per_um > 0
+    refused(r"L = 8 um is not on the grid", nfet.at_vgs, 0.9, 8.0 + 2e-6, 0.9, 0.0)
+    assert nfet.at_vgs(0.9, 1.0, 1.8 + 5e-10, 0.0).id_per_um > 0
+    refused(r"VDS = 1.8 V is off the grid", nfet.at_vgs, 0.9, 1.0, 1.8 + 1e-8, 0.0)
+    assert nfet.at_vgs(0.9, 1.0, 0.9, 0.6 + 5e-10).id_per_um > 0
+    refused(r"VSB = 0.6 V is off the grid", nfet.at_vgs, 0.9, 1.0, 0.9, 0.6 + 1e-8)
+
+
+GARBLED_MORE = [
+    ("axis_falls", {"vds": None}, r"axis vds is not a rising list of numbers"),
+    ("width_zero", {"width_um": np.array(0.0)}, r"width_um is not a positive number"),
+    ("no_stamp", {"stamp": None}, r"is not a gm/ID table: it lacks stamp$"),
+    ("no_ngspice", {"ngspice": None}, r"is not a gm/ID table: it lacks ngspice$"),
+]
+
+
+@pytest.mark.parametrize("name, changes, words", GARBLED_MORE, ids=[case[0] for case in GARBLED_MORE])
+def test_garbled_fields_more(tables, tmp_path, name, changes, words):
+    print(name)
+    if name == "axis_falls":
+        changes = {"vds": stored(tables / "nfet_01v8_tt_27.npz")["vds"][::-1].copy()}
+    folder = garbled(tmp_path / name, tables / "nfet_01v8_tt_27.npz", **changes)
+    refused(words, table.load, "nfet_01v8", "tt", 27, folder)
+
+
+# Staleness through build_all
+
+def test_edited_generator_and_kit_files(tables, tmp_path, monkeypatch):
+    for path in tables.glob("*.npz"):
+        shutil.copy2(path, tmp_path / path.name)
+    built = []
+    monkeypatch.setattr(sweep, "build", lambda key, *rest: built.append(key) or 0)
+    assert sweep.build_all(tmp_path, jobs=1) == []
+
+    # Change one kit file that the ss corner reads
+    extra = tmp_path / "extra.spice"
+    extra.write_text("* one more kit file\n")
+    reader = sweep.model_files
+    monkeypatch.setattr(sweep, "model_files", lambda path, corner: reader(path, corner) + ([extra] if corner == "ss" else []))
+    rebuilt = sweep.build_all(tmp_path, jobs=1)
+    print(f"a new ss kit file rebuilds {[key.label for key in rebuilt]}")
+    assert sorted(key.name for key in rebuilt) == sorted(key.name for key in sweep.keys() if key.corner == "ss")
+
+    # Change a generator file
+    monkeypatch.setattr(sweep, "model_files", reader)
+    monkeypatch.setattr(sweep, "GENERATOR", [*sweep.GENERATOR, extra])
+    rebuilt = sweep.build_all(tmp_path, jobs=1)
+    print(f"a changed generator rebuilds {len(rebuilt)} tables")
+    assert len(rebuilt) == len(sweep.keys())
+
+
+def test_simulator_identity(tmp_path, monkeypatch):
+    binary = tmp_path / "bin" / "ngspice"
+    binary.parent.mkdir()
+    binary.write_bytes(b"first build")
+    monkeypatch.setattr(sweep.shutil, "which", lambda name: str(binary))
+    first = sweep.simulator("ngspice-45")
+    binary.write_bytes(b"second build")
+    second = sweep.simulator("ngspice-45")
+    print(f"{first} then {second}")
+    assert first.startswith("ngspice-45 ") and first != second
+
+    # Read the spinit beside the binary
+    spinit = tmp_path / "share" / "ngspice" / "scripts" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("* spinit\n")
+    third = sweep.simulator("ngspice-45")
+    spinit.write_text("* spinit\nset ngbehavior=hsa\n")
+    assert sweep.simulator("ngspice-45") != third != second
+
+    monkeypatch.setattr(sweep.shutil, "which", lambda name: None)
+    with pytest.raises(sweep.SweepError, match="ngspice is not on PATH"):
+        sweep.simulator("ngspice-45")
+
+
+def test_every_failed_table_is_named(tables, tmp_path, monkeypatch):
+    for path in tables.glob("*.npz"):
+        shutil.copy2(path, tmp_path / path.name)
+    broken = {sweep.Key("nfet_01v8", "tt", 27), sweep.Key("pfet_01v8", "ff", 125)}
+    built = []
+
+    def build(key, *rest):
+        if key in broken:
+            raise sweep.SweepError(f"{key.label}: planted failure")
+        if key.name == "nfet_01v8_ss_27":
+            raise ValueError("planted crash")
+        built.append(key)
+        return 0
+
+    monkeypatch.setattr(sweep, "build", build)
+    with pytest.raises(sweep.SweepError) as caught:
+        sweep.build_all(tmp_path, jobs=2, force=True)
+    print(caught.value)
+    message = str(caught.value)
+    assert message.startswith("3 of 18 tables failed")
+    assert "nfet_01v8 tt 27 C: planted failure" in message and "pfet_01v8 ff 125 C: planted failure" in message
+    assert "ValueError: planted crash" in message
+    assert len(built) == 15
+
+
+def test_model_files_skip_section_headers(tmp_path):
+    (tmp_path / "corner.spice").write_text("* corner\n.lib other\n.param x = 1\n.endl other\n")
+    (tmp_path / "models.spice").write_text("* models\n")
+    fake = tmp_path / "fake.lib.spice"
+    fake.write_text('* fake\n.lib tt\n.include "corner.spice"\n.lib "models.spice" typical\n.endl tt\n')
+    found = sweep.model_files(fake, "tt")
+    print([path.name for path in found])
+    assert [path.name for path in found] == ["fake.lib.spice", "corner.spice", "models.spice"]
+
+
+# Series resistance share
+
+@pytest.mark.parametrize("share, fails", [(0.099, False), (0.101, True)])
+def test_series_resistance_share(share, fails):
+    key = sweep.Key("nfet_01v8", "tt", 27)
+    current = np.array([share * 1e-3, 5e-4, 1e-3])
+    source = np.array([40.0, 20.0, 20.0])
+    total = current * (source + 30.0)
+    if fails:
+        with pytest.raises(sweep.SweepError, match="source resistance .* is not one value") as caught:
+            sweep.series_resistance(key, 0, 0.0, current, current * source, total)
+        print(f"share {share}: {caught.value}")
+    else:
+        found = sweep.series_resistance(key, 0, 0.0, current, current * source, total)
+        print(f"share {share}: the odd point is left out, {found}")
+        assert found == pytest.approx((20.0, 30.0))
+
+
+# Headroom marks and floor
+
+def test_headroom_weak_mark(tmp_path, monkeypatch):
+    for corner, temp in headroom.CORNERS:
+        for device in sweep.DEVICES:
+            synthetic(tmp_path / f"{device}_{corner}_{temp}.npz", [30, 25, 20, 15, 10, 5], device, corner, temp,
+                      lengths=(0.5, 1.0, 2.0), vds=(0.9,), vsb=(0.0,))
+
+    # Put gm/ID 20 at VGS 0.2 V, where the synthetic column carries 4e-6 A/um
+    monkeypatch.setattr(headroom, "GM_ID", (20,))
+    for floor, marked in ((4e-6 * (1 - 1e-9), False), (4e-6 * (1 + 1e-9), True)):
+        monkeypatch.setattr(headroom, "WEAK_A_PER_UM", floor)
+        cells = headroom.rows("nfet_01v8", tmp_path)[0][2:]
+        print(f"floor {floor:.9g} A/um: {cells}")
+        assert all(cell.endswith("*") == marked for cell in cells)
+
+
+def test_peaks_floor(tmp_path, monkeypatch):
+    columns = {("tt", -40): [40.0, 30.0, 29.9, 5], ("ss", 27): [40.0, 5, 29.9, 31.0], ("tt", 125): [40.0, 32.0, 31.9, 5]}
+    for (corner, temp), ratio in columns.items():
+        synthetic(tmp_path / f"nfet_01v8_{corner}_{temp}.npz", ratio, "nfet_01v8", corner, temp,
+                  lengths=(0.5, 1.0, 2.0), vds=(0.9,), vsb=(0.0,))
+
+    # Leave out VGS = 0, which carries 1e-6 A/um, and keep 2e-6 A/um
+    monkeypatch.setattr(headroom, "WEAK_A_PER_UM", 1.5e-6)
+    found = headroom.peaks("nfet_01v8", tmp_path)
+    print(f"peaks above 1.5e-6 A/um: {found}")
+    assert found == [[length, "30.0", "31.0", "32.0"] for length in ("0.5", "1", "2")]
+    monkeypatch.setattr(headroom, "WEAK_A_PER_UM", 1e-3)
+    with pytest.raises(table.TableError, match="no point at L = 0.5 um carries"):
+        headroom.peaks("nfet_01v8", tmp_path)
+
+
+def test_headroom_command_refuses_missing_tables(tmp_path):
+    result = run("headroom", "--tables", tmp_path)
+    assert result.returncode == 2
+    assert "no gm/ID table at" in result.stderr
