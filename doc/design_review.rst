@@ -6,7 +6,7 @@ architecture", findings DR1 to DR12). A second review of the plan added the case
 S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
 L8), the plan that repaired L1 to L8 was reviewed (A1 to A10), and the drawing was tried
 over the accepted sizes while the repair was built (B1 and B2). The gm/ID tables were held
-to a second simulation as they were built (G1 to G4).
+to a second simulation as they were built and reviewed once (G1 to G8).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -56,9 +56,9 @@ First review
        which start the choice of REF. At L = 1 um, VDS = 0.9 V and gm/ID 13 they give a pfet
        VSG of 1.098 V at tt 27 C and 1.233 V at tt -40 C (135 mV more) and an nfet VGS of
        0.712 V and 0.771 V (59 mV more), close to the figures above (lookups at commit
-       6b9633a, 2026-12-24).
-     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``); the headroom table is
-       built, the node-by-node table waits for the topology study
+       38b711c, 2026-12-24).
+     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``). The headroom table is
+       built, and the node-by-node table waits for the topology study.
    * - DR4
      - medium
      - With 0.5 % mismatch per mirror pair, 3 sigma of the z offset is 0.79 uA at
@@ -555,7 +555,9 @@ Found while building the gm/ID tables
 -------------------------------------
 
 The tables were held to a second ngspice simulation of single devices at grid points and
-between them, and the kit's binning was read back from ngspice.
+between them, and the kit's binning was read back from ngspice. G5 to G8 were found by
+one reviewer with no part in the tables, who read the code and documents and ran the
+lookups and single-device decks again.
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +574,8 @@ between them, and the kit's binning was read back from ngspice.
      - The model's own gm, gds and gmb are taken inside the kit's diffusion resistance
        (nrs = nrd = 0.14/W squares). Against an AC analysis at the terminals, gm/ID read
        4.2 % high for an nfet at L = 0.15 um and VGS = 1.2 V, and 1.4 % high for a pfet at
-       gm/ID 8 and L = 0.35 um.
+       gm/ID 8 and L = 0.35 um (``test_second_simulation`` at commit 7c1f21b,
+       2026-12-24, which prints the model's gm beside the terminal gm).
      - The sweep saves the model's inner vgs and vds, finds the source and drain resistance
        from the drops, and refers gm, gds and gmb to the terminals. The build stops if the
        resistance is not one value within 2 %.
@@ -581,27 +584,64 @@ between them, and the kit's binning was read back from ngspice.
    * - G2
      - high
      - With VSB at 0, 0.3 and 0.6 V and linear interpolation, a lookup at VSB = 0.15 V read
-       the drain current 10.8 % high and gm/ID 6.7 % low (nfet, L = 1 um, VGS = 0.705 V).
+       the drain current 10.8 % high and gm/ID 6.7 % low (nfet, L = 1 um, VGS = 0.705 V,
+       the single-device deck of the tests against the lookup at commit 101d8fa,
+       2026-12-24).
      - VSB is swept in 0.15 V steps, and between VSB steps the current is interpolated on a
        log scale and the conductances as ratios to it. The same bias at VSB = 0.075 V, between
-       the new steps, now reads -0.58 % and +0.16 %.
+       the new steps, reads -0.58 % and +0.16 % at commit 38b711c.
      - ``test_between_grid_points``, ``test_interpolation_by_hand``
      - fixed
    * - G3
      - low
-     - In triode and where gm/ID is flat the lookup misses 1 %: gm/gds -25 % at VDS =
-       0.125 V, the current -1.95 % at VDS = 0.075 V (L = 0.15 um), and the current by
-       gm/ID -2.0 % at gm/ID 20.9 and +16.7 % on the pfet's hump near VSG 0.9 V.
-     - None. The sizing biases its devices in saturation and refuses a gm/ID that the hump
-       makes ambiguous. A finer VDS grid below 0.3 V would mend the triode cases.
-     - four listed misses in ``test_between_grid_points`` and
-       ``test_between_grid_points_by_gmid``
-     - open, listed
+     - Where gm/ID barely changes with the current, a lookup by gm/ID misses 1 % in current:
+       -2.0 % at gm/ID 20.9 (nfet, L = 1 um, VSB = 0.525 V) and +16.7 % on the pfet's hump
+       near VSG 0.9 V (L = 2 um).
+     - None. A small error of gm/ID is a large error of the current there, which a finer
+       grid would not change. The guide tells you to look a pfet near the hump up by VGS.
+     - two listed misses in ``test_between_grid_points_by_gmid``
+     - not fixed, listed
    * - G4
      - medium
      - ngspice 45 takes a bin with both ends included, so an L on a shared bin edge gets
        the shorter bin. A table stamp without the simulator's version would have stayed
        current after an ngspice upgrade that changed the choice.
-     - The ngspice version is part of every table's stamp.
-     - ``test_bins_that_ngspice_takes``, ``test_stamp``
+     - The ngspice version, a digest of its binary and its spinit are part of every table's
+       stamp, and the sweep runs without any .spiceinit.
+     - ``test_bins_that_ngspice_takes``, ``test_stamp``, ``test_simulator_identity``
+     - fixed
+   * - G5
+     - high
+     - With linear interpolation in VDS, gm/gds near the saturation knee read 15 % low
+       (nfet, L = 1 um, VGS = 0.705 V, VDS = 0.175 V, the reviewer's single-device run at
+       commit 8db0e84) and 25 % low at VDS = 0.125 V and VSB = 0.225 V
+       (``test_between_grid_points`` at commit 6b9633a), both on 2026-12-24.
+     - Between VDS steps the current and gm follow cubics whose end slopes are gds and the
+       slope of gds along VGS. The same points read -0.50 % and -3.0 % at commit 38b711c.
+     - ``test_between_grid_points`` (knee and triode points), ``test_interpolation_by_hand``
+     - fixed, except the point between VSB steps (a listed miss, -3.0 %)
+   * - G6
+     - medium
+     - cgg was taken at the model's inner nodes and read 1.5 % high against the AC analysis
+       at L = 0.15 um (``test_second_simulation`` at commit 6b9633a, 2026-12-24), and the
+       test's 2 % tolerance hid it.
+     - cgg is referred to the terminals with the same series resistances, and the test's
+       tolerance is 1 %. The four grid points now agree within 0.01 %.
+     - ``test_second_simulation``, ``test_collect``
+     - fixed
+   * - G7
+     - medium
+     - L = NaN returned the L = 0.15 um column, and a failed ``make headroom`` left an empty
+       committed file.
+     - A lookup refuses any argument that is not a number, and ``make headroom`` writes
+       the file whole or not at all.
+     - ``test_not_a_number_and_tolerances``
+     - fixed
+   * - G8
+     - medium
+     - The headroom document gave VGS at gm/ID 20 and 125 C (84 to 272 mV) where gm/ID is
+       nearly flat, and its highest gm/ID was the value at VGS = 0, deep in leakage.
+     - Cells below 1 nA/um are marked, and the highest gm/ID is taken where the current is
+       1 nA/um or more.
+     - ``test_headroom_weak_mark``, ``test_peaks_floor``
      - fixed

@@ -24,7 +24,7 @@ make test
 (specs/cccta.toml) into build/. `make test` builds the same views and the gm/ID tables,
 runs the unit tests with pytest, checks the placement, dummies and tap rings of every
 built GDS, and runs the sign-off. It then prints the open items and fails when the
-sign-off fails. Both need PDK_ROOT to name the folder that holds sky130A.
+sign-off fails. `make test` needs PDK_ROOT to name the folder that holds sky130A.
 
 Both commands first make a Python virtual environment in .venv with klayout, numpy and
 pytest from PyPI. `make gmid-plots` adds matplotlib to it. This is done once, and later runs reuse it. To

@@ -34,21 +34,22 @@ Code 0 gives the least current and code 31 the most, in both arrays.
 
 The sizing reads gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40, 27
 and 125 C, which `make gmid` builds from the kit's models ("gm/ID tables of nfet_01v8 and
-pfet_01v8"). Their gm, gds and gmb are taken at the terminals, outside the kit's diffusion
-resistance, and their gate capacitance includes the overlaps. A second ngspice simulation
-of single devices (an operating point and an AC analysis at 1 MHz) agrees with the tables
-within 0.01 % for the drain current and gm/ID and within 1.5 % for cgg at four points,
-two per device (`pytest tests/test_gmid.py -k second_simulation` at commit 6b9633a on
-2026-12-24). The model's own gm, taken inside the diffusion resistance, is 4.2 % high at
-the nfet point at L = 0.15 um and VGS = 1.2 V.
+pfet_01v8"). Their gm, gds, gmb and cgg are taken at the terminals, outside the kit's
+diffusion resistance, and their gate capacitance includes the overlaps. A second ngspice
+simulation of single devices (an operating point and an AC analysis at 1 MHz) agrees with
+the tables within 0.01 % for the drain current, gm/ID, gm/gds and cgg at four grid points,
+two per device, and within 1 % for the current and gm/ID between grid points in
+saturation (`pytest tests/test_gmid.py -k "second_simulation or between"` at commit
+38b711c on 2026-12-24). The model's own gm, taken inside the diffusion resistance, is
+4.2 % high at the nfet point at L = 0.15 um and VGS = 1.2 V.
 
 The headroom that a topology must fit is set by the thresholds at tt -40 C. At L = 1 um,
 VDS = 0.9 V and gm/ID 13, the nfet needs VGS = 0.771 V there against 0.712 V at tt 27 C,
 and the pfet needs VSG = 1.233 V against 1.098 V. The full table at tt -40 C, ss 27 C and
-tt 125 C is in "Headroom of nfet_01v8 and pfet_01v8". At tt 125 C the nfet's gm/ID peaks
-at about 20 1/V in deep weak inversion, so an inversion level near 20 that is chosen at
-27 C can't be held at the hot corner. These figures are lookups in the tables at commit
-6b9633a on 2026-12-24.
+tt 125 C is in "Headroom of nfet_01v8 and pfet_01v8". At tt 125 C an nfet that carries
+1 nA/um or more stays at or below gm/ID 19.4 to 20.3 for L of 0.5 to 2 um, so an inversion
+level near 20 that is chosen at 27 C can't be held at the hot corner. These figures are
+lookups in the tables at commit 38b711c on 2026-12-24.
 
 ## Trim arrays
 

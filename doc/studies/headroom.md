@@ -5,10 +5,12 @@ core device needs at four inversion levels. They are read from the gm/ID tables 
 VDS = 0.9 V and VSB = 0 V, at the three corners that bound the headroom of the
 block: tt at -40 C, where the thresholds are highest, ss at 27 C and tt at 125 C. For the
 pfet every voltage is a magnitude, so VGS is its VSG. VDsat is the model's own vdsat, which
-lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion.
+lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion. A value marked
+* lies where the drain current is below 1 nA/um. gm/ID barely changes with VGS there, so
+a small change of gm/ID moves VGS by tens of mV and the value is a poor guide to headroom.
 
 You regenerate this file with `make headroom`, which runs `rotor-trim headroom --tables build/gmid`.
-This copy was made at commit 6b9633a on 2026-12-24, from tables
+This copy was made at commit 38b711c with uncommitted changes on 2026-12-24, from tables
 that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
 
 ## nfet_01v8
@@ -18,7 +20,7 @@ that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 | 0.5 | 5 | 1032 | 237 | 1000 | 271 | 920 | 310 |
 | 0.5 | 8 | 905 | 171 | 868 | 192 | 787 | 218 |
 | 0.5 | 13 | 805 | 113 | 761 | 123 | 659 | 130 |
-| 0.5 | 20 | 717 | 66 | 647 | 65 | 181 | 54 |
+| 0.5 | 20 | 717 | 66 | 647 | 65 | 181* | 54* |
 | 1 | 5 | 1010 | 270 | 972 | 293 | 889 | 320 |
 | 1 | 8 | 874 | 187 | 836 | 202 | 756 | 222 |
 | 1 | 13 | 771 | 120 | 728 | 128 | 631 | 132 |
@@ -26,7 +28,7 @@ that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 | 2 | 5 | 992 | 295 | 945 | 312 | 858 | 335 |
 | 2 | 8 | 853 | 197 | 814 | 214 | 729 | 234 |
 | 2 | 13 | 756 | 127 | 713 | 136 | 605 | 138 |
-| 2 | 20 | 681 | 76 | 611 | 72 | 84 | 51 |
+| 2 | 20 | 681 | 76 | 611 | 72 | 84* | 51* |
 
 ## pfet_01v8
 
@@ -43,18 +45,19 @@ that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 | 2 | 5 | 1507 | 331 | 1408 | 336 | 1233 | 336 |
 | 2 | 8 | 1360 | 213 | 1255 | 214 | 1067 | 209 |
 | 2 | 13 | 1253 | 130 | 1128 | 122 | 881 | 100 |
-| 2 | 20 | 1157 | 69 | 789 | 42 | 550 | 55 |
+| 2 | 20 | 1157 | 69 | 789* | 42* | 550* | 55* |
 
 ## Highest gm/ID
 
 A gm/ID near the highest that a device reaches puts it deep in weak inversion, where VGS
-moves fast with the inversion level. The highest gm/ID along VGS, at the same VDS and VSB, is:
+moves fast with the inversion level. The highest gm/ID along VGS at the same VDS and VSB,
+taken where the drain current is 1 nA/um or more, is:
 
 | device | L (um) | tt -40 C | ss 27 C | tt 125 C |
 |---|---|---|---|---|
-| nfet_01v8 | 0.5 | 34.7 | 26.9 | 20.3 |
-| nfet_01v8 | 1 | 35.7 | 27.7 | 20.8 |
-| nfet_01v8 | 2 | 34.5 | 26.8 | 20.1 |
-| pfet_01v8 | 0.5 | 39.5 | 30.7 | 23.1 |
-| pfet_01v8 | 1 | 39.5 | 30.7 | 23.1 |
-| pfet_01v8 | 2 | 40.4 | 31.3 | 23.6 |
+| nfet_01v8 | 0.5 | 33.3 | 26.2 | 19.9 |
+| nfet_01v8 | 1 | 33.7 | 26.7 | 20.3 |
+| nfet_01v8 | 2 | 32.7 | 25.7 | 19.4 |
+| pfet_01v8 | 0.5 | 22.2 | 22.5 | 20.6 |
+| pfet_01v8 | 1 | 21.8 | 21.2 | 20.0 |
+| pfet_01v8 | 2 | 22.1 | 19.1 | 18.8 |
