@@ -194,7 +194,7 @@ VGS. The pfet at L = 2 and 8 um stays below 10 uA/um up to VSG = 1.8 V.
 The inversion level moves strongly with temperature. The section "Highest gm/ID" of
 "Headroom of nfet_01v8 and pfet_01v8" (printed by
 `PYTHONPATH=src .venv/bin/python -m rotor_trim headroom --tables build/gmid` at commit
-38b711c on 2026-12-24) gives the highest gm/ID along VGS at VDS = 0.9 V and VSB = 0, taken
+7836eb9 on 2026-12-24) gives the highest gm/ID along VGS at VDS = 0.9 V and VSB = 0, taken
 where the drain current is 1 nA/um or more:
 
 | device | L (um) | tt -40 C | ss 27 C | tt 125 C |

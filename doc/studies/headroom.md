@@ -10,7 +10,7 @@ lies below the square-law estimate 2/(gm/ID) in moderate and weak inversion. A v
 a small change of gm/ID moves VGS by tens of mV and the value is a poor guide to headroom.
 
 You regenerate this file with `make headroom`, which runs `rotor-trim headroom --tables build/gmid`.
-This copy was made at commit 38b711c with uncommitted changes on 2026-12-24, from tables
+This copy was made at commit 7836eb9 on 2026-12-24, from tables
 that ngspice-45 built from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
 
 ## nfet_01v8
