@@ -215,10 +215,10 @@ reaches its higher gm/ID only below 1 nA/um at every corner.
 The times below are wall-clock times of a build of all 18 tables from an empty build/gmid
 on an 8-core AMD EPYC host, with .venv already made. The 2-core run is held to two cores
 with taskset, which the command reads as its core count. Both used about 180 s of CPU
-time. A second `make gmid` on built tables took 1.6 s. The 18 tables take 213 MB in
+time. A second `make gmid` on built tables took 1.2 s. The 18 tables take 213 MB in
 build/gmid.
 
 | cores | command | seconds | commit | date |
 |---|---|---|---|---|
-| 8 | `rm -rf build/gmid; time make gmid` | 31.7 | 6b9633a | 2026-12-24 |
-| 2 | `rm -rf build/gmid; time taskset -c 0,1 make gmid` | 92.2 | 6b9633a | 2026-12-24 |
+| 8 | `rm -rf build/gmid; time make gmid` | 31.7 | 3a41ebe | 2026-12-24 |
+| 2 | `rm -rf build/gmid; time taskset -c 0,1 make gmid` | 92.7 | 3a41ebe | 2026-12-24 |
