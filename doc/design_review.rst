@@ -557,7 +557,8 @@ Found while building the gm/ID tables
 The tables were held to a second ngspice simulation of single devices at grid points and
 between them, and the kit's binning was read back from ngspice. G5 to G8 were found by
 one reviewer with no part in the tables, who read the code and documents and ran the
-lookups and single-device decks again.
+lookups and single-device decks again. The fixes of G5 to G8 were made after that review
+and were not reviewed again.
 
 .. list-table::
    :header-rows: 1
