@@ -4,10 +4,9 @@
 BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) /usr/bin/python3)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy klayout pytest
-STAMP := $(VENV)/.installed
-STUDY_PACKAGES := matplotlib
-STUDY_STAMP := $(VENV)/.study
+PACKAGES := numpy klayout pytest matplotlib
+# Name the stamp by the package list, so that a changed list installs again
+STAMP := $(VENV)/.installed-$(shell echo $(PACKAGES) | cksum | cut -d' ' -f1)
 
 SPEC := specs/cccta.toml
 BUILD := build
@@ -32,10 +31,6 @@ $(STAMP):
 	$(PYTHON) -m pip install --progress-bar off $(PACKAGES)
 	touch $@
 
-$(STUDY_STAMP): $(STAMP)
-	$(PYTHON) -m pip install --progress-bar off $(STUDY_PACKAGES)
-	touch $@
-
 # gm/ID tables; the tool rebuilds only those whose deck, generator, kit files or ngspice changed
 gmid: $(STAMP)
 	$(ROTOR_TRIM) gmid --out $(GMID)
@@ -44,7 +39,7 @@ headroom: gmid
 	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md.partial || { rm -f doc/studies/headroom.md.partial; exit 1; }
 	mv doc/studies/headroom.md.partial doc/studies/headroom.md
 
-gmid-plots: gmid $(STUDY_STAMP)
+gmid-plots: gmid
 	PYTHONPATH=src $(PYTHON) doc/studies/gmid_plots.py --tables $(GMID) --out doc/studies
 
 # Unit tests, layout check and sign-off

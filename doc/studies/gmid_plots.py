@@ -97,7 +97,7 @@ def render(found: dict[str, list[dict]]) -> dict[str, bytes]:
     try:
         import matplotlib
     except ImportError:
-        raise SystemExit("gmid plots: matplotlib is missing; make gmid-plots installs it") from None
+        raise SystemExit("gmid plots: matplotlib is missing; make venv installs it") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 

@@ -26,9 +26,9 @@ runs the unit tests with pytest, checks the placement, dummies and tap rings of 
 built GDS, and runs the sign-off. It then prints the open items and fails when the
 sign-off fails. `make test` needs PDK_ROOT to name the folder that holds sky130A.
 
-Both commands first make a Python virtual environment in .venv with klayout, numpy and
-pytest from PyPI. `make gmid-plots` adds matplotlib to it. This is done once, and later runs reuse it. To
-start afresh, delete .venv. Note that the package is never installed into .venv, because
+Both commands first make a Python virtual environment in .venv with klayout, numpy,
+pytest and matplotlib from PyPI. This is done once, and later runs reuse it until the
+package list in the Makefile changes. To start afresh, delete .venv. Note that the package is never installed into .venv, because
 the sign-off plants faults in a copy of the project and points PYTHONPATH at the copy's
 sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 
@@ -74,9 +74,9 @@ rotor-trim compile trim_ia_b3
 ```
 
 The `rotor-trim` command exists once you have installed the package into an environment
-of your own. The package itself needs klayout and numpy. The tests also need pytest, and
-the studies in doc/studies need pytest and matplotlib, so these come as the extras `test`
-and `study`. Install from the project root with one of the following:
+of your own. The package itself needs klayout and numpy. The tests also need pytest and
+matplotlib, because they run the plot script of the gm/ID study, and the studies in
+doc/studies need pytest and matplotlib, so these come as the extras `test` and `study`. Install from the project root with one of the following:
 
 ```
 pip install -e .
