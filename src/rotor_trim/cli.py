@@ -7,13 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import netlist
+from . import PROJECT, netlist
 from .circuit import ARRAY_NAMES, CircuitError, arrays_from_spec, load_spec
 from .placement import place
 
-# The default specification lies beside the package's source tree, which only a checkout or an
-# editable install has. It is not resolved, so that a copy of the project reads its own.
-PROJECT = Path(__file__).absolute().parents[2]
 DEFAULT_SPEC = Path("specs") / "cccta.toml"
 
 

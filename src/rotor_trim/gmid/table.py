@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import PROJECT
 from .sweep import FIGURES, SweepError, check_key
 
-FOLDER = Path(__file__).absolute().parents[3] / "build" / "gmid"
+FOLDER = PROJECT / "build" / "gmid"
 AXES = ("l", "vsb", "vds", "vgs")
 NAMES = ("device", "corner", "temp", "width_um", "model_file", "ngspice", "stamp")
 TOLERANCE = 1e-9
