@@ -13,7 +13,9 @@ MIN_BITS, MAX_BITS = 1, 5
 
 # Specification tables, each with the polarity of its array
 TABLES = {name: polarity for polarity, name in ARRAY_NAMES.items()}
-TARGET_KEYS = ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "bits")
+TARGET_KEYS = ("rx_kohm", "gm_ma_v", "vdd", "ref", "bits")
+OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0}
+REF_RANGE_V = (0.5, 1.3)
 UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
 INVERTER_KEYS = ("inverter_nfet_w", "inverter_pfet_w", "inverter_l")
 SUPPLY = 1.8
@@ -252,17 +254,21 @@ def _table(spec: dict, name: str) -> dict:
 def check_target(spec: dict) -> dict:
     """The [target] table, every key present and in range."""
     target = _table(spec, "target")
-    if unknown := set(target) - set(TARGET_KEYS):
+    if unknown := set(target) - set(TARGET_KEYS) - set(OPTIONAL_TARGET_KEYS):
         raise CircuitError(f"[target] has unknown keys: {', '.join(sorted(unknown))}")
     if missing := [key for key in TARGET_KEYS if key not in target]:
         raise CircuitError(f"[target] lacks {', '.join(missing)}")
     _check_whole(target["bits"], "[target] bits", MIN_BITS, MAX_BITS)
-    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd"):
+    for key, default in OPTIONAL_TARGET_KEYS.items():
+        target.setdefault(key, default)
+    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "ref"):
         value = target[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise CircuitError(f"[target] {key} must be a positive number, not {value!r}")
     if target["vdd"] != SUPPLY:
         raise CircuitError(f"[target] vdd must be {SUPPLY} V, the only supply of the design, not {target['vdd']!r}")
+    if not REF_RANGE_V[0] <= target["ref"] <= REF_RANGE_V[1]:
+        raise CircuitError(f"[target] ref must lie from {REF_RANGE_V[0]:g} to {REF_RANGE_V[1]:g} V, not {target['ref']!r}")
     return target
 
 

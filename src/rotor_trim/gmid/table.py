@@ -37,6 +37,7 @@ class Point:
     vth: float
     vdsat: float
     cgg_per_um: float
+    gmb_gm: float
 
 
 class Table:
@@ -92,6 +93,9 @@ class Table:
                 raise TableError(f"{self.path}: {name} holds values that are not finite")
             self.figures[name] = values
 
+        # Slope of gds in VGS, which is the slope of gm in VDS
+        self.bend = np.gradient(self.figures["gds"], self.axes["vgs"], axis=-1)
+
     def numbers(self, contents: dict[str, np.ndarray], name: str) -> np.ndarray:
         values = contents[name]
         if values.dtype.kind not in "iuf":
@@ -125,8 +129,10 @@ class Table:
         fraction = float(np.clip((value - values[index]) / (values[index + 1] - values[index]), 0.0, 1.0))
         return index, fraction
 
-    def column(self, l: float, vds: float, vsb: float) -> dict[str, np.ndarray]:
-        """Every figure along VGS at one L, interpolated in VDS and VSB."""
+    def column(self, l: float, vds: float, vsb: float, span: slice = slice(None),
+               names: tuple[str, ...] = FIGURES) -> dict[str, np.ndarray]:
+        """Figures along VGS (all, or a span of the VGS grid) at one L, interpolated in VDS and VSB."""
+        names = tuple(dict.fromkeys(("id", "gm", "gds", *names)))
         length = self.length_index(l)
         drain, drain_fraction = self.bracket("vds", vds)
         body, body_fraction = self.bracket("vsb", vsb)
@@ -143,17 +149,17 @@ class Table:
             if body_step and not body_fraction:
                 break
             side = {}
-            for name, values in self.figures.items():
-                plane = values[length, body + body_step]
+            for name in names:
+                plane = self.figures[name][length, body + body_step, :, span]
                 side[name] = plane[drain] + drain_fraction * (plane[min(drain + 1, len(plane) - 1)] - plane[drain])
             if drain_fraction:
-                current, gds, gm = (self.figures[name][length, body + body_step] for name in ("id", "gds", "gm"))
+                current, gds, gm = (self.figures[name][length, body + body_step, :, span] for name in ("id", "gds", "gm"))
                 ends = (current[drain], step * gds[drain], current[drain + 1], step * gds[drain + 1])
                 side["id"] = sum(shape * end for shape, end in zip(shapes, ends))
                 side["gds"] = sum(slope * end for slope, end in zip(slopes, ends)) / step
 
                 # Give gm its slope in VDS too, which is the slope of gds in VGS
-                bend = np.gradient(gds, self.axes["vgs"], axis=-1)
+                bend = self.bend[length, body + body_step, :, span]
                 ends = (gm[drain], step * bend[drain], gm[drain + 1], step * bend[drain + 1])
                 side["gm"] = sum(shape * end for shape, end in zip(shapes, ends))
             sides.append(side)
@@ -168,7 +174,7 @@ class Table:
         current = np.where(flowing, low_current * (high_current / low_current) ** body_fraction,
                            low["id"] + body_fraction * (high["id"] - low["id"]))
         result = {"id": current}
-        for name in FIGURES:
+        for name in names:
             if name in ("gm", "gds", "gmb"):
                 ratio = low[name] / low_current + body_fraction * (high[name] / high_current - low[name] / low_current)
                 linear = low[name] + body_fraction * (high[name] - low[name])
@@ -190,17 +196,19 @@ class Table:
         else:
             current = between("id")
         gm, gds, cgg = between("gm"), between("gds"), between("cgg")
-        if current <= 0 or gds <= 0 or cgg <= 0:
-            raise TableError(f"{self.label}: no current, output conductance or gate capacitance at this point")
+        if current <= 0 or gm <= 0 or gds <= 0 or cgg <= 0:
+            raise TableError(f"{self.label}: no current, gm, output conductance or gate capacitance at this point")
         return Point(gm_id=gm / current, id_per_um=current, vgs=between("vgs_axis"), gm_gds=gm / gds,
-                     ft_hz=gm / (2 * math.pi * cgg), vth=between("vth"), vdsat=between("vdsat"), cgg_per_um=cgg)
+                     ft_hz=gm / (2 * math.pi * cgg), vth=between("vth"), vdsat=between("vdsat"), cgg_per_um=cgg,
+                     gmb_gm=between("gmb") / gm)
 
     def at_vgs(self, vgs: float, l: float, vds: float, vsb: float = 0.0) -> Point:
         """The operating point at a gate-source voltage."""
-        column = self.column(l, vds, vsb)
-        column["vgs_axis"] = self.axes["vgs"]
         index, fraction = self.bracket("vgs", vgs)
-        return self.point(column, index, fraction)
+        span = slice(index, index + 2)
+        column = self.column(l, vds, vsb, span)
+        column["vgs_axis"] = self.axes["vgs"][span]
+        return self.point(column, 0, fraction)
 
     def at_gmid(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> Point:
         """The operating point at a gm/ID; refused where the column never or more than once reaches it."""
@@ -233,7 +241,26 @@ class Table:
             fraction = float(above[index] / (above[index] - above[index + 1]))
         found = self.point(column, index, fraction)
         return Point(gm_id=float(gm_id), id_per_um=found.id_per_um, vgs=found.vgs, gm_gds=found.gm_gds,
-                     ft_hz=found.ft_hz, vth=found.vth, vdsat=found.vdsat, cgg_per_um=found.cgg_per_um)
+                     ft_hz=found.ft_hz, vth=found.vth, vdsat=found.vdsat, cgg_per_um=found.cgg_per_um,
+                     gmb_gm=found.gmb_gm)
+
+    def at_current(self, id_per_um: float, l: float, vds: float, vsb: float = 0.0) -> Point:
+        """The operating point at a current density; refused where the current never reaches it."""
+        if not (math.isfinite(id_per_um) and id_per_um > 0):
+            raise TableError(f"{self.label}: a current density of {id_per_um} A/um has no operating point")
+        current = self.column(l, vds, vsb, names=("id",))["id"]
+        where = f"L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+            raise TableError(f"{self.label}: the current does not rise along VGS at {where}")
+        if not current[0] <= id_per_um <= current[-1]:
+            raise TableError(f"{self.label}: {id_per_um:.4g} A/um is off the grid at {where} "
+                             f"({current[0]:.3g} to {current[-1]:.3g} A/um)")
+        index = int(np.clip(np.searchsorted(current, id_per_um) - 1, 0, len(current) - 2))
+        fraction = math.log(id_per_um / current[index]) / math.log(current[index + 1] / current[index])
+        span = slice(index, index + 2)
+        column = self.column(l, vds, vsb, span)
+        column["vgs_axis"] = self.axes["vgs"][span]
+        return self.point(column, 0, float(np.clip(fraction, 0.0, 1.0)))
 
 
 @lru_cache(maxsize=None)

@@ -1,0 +1,870 @@
+"""CCCTA sizing by gm/ID"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from .circuit import CircuitError, check_target, load_spec
+from .gmid import table as tables
+
+# Corners of the specification
+CORNERS = (("tt", "tt", 27), ("ss", "ss", 27), ("ff", "ff", 27), ("tt_cold", "tt", -40), ("tt_hot", "tt", 125))
+HEADROOM_CORNERS = ("tt_cold", "ss", "tt_hot")
+
+# Pair mismatch, sigma of the gate-voltage difference of two devices times sqrt(W L)
+MISMATCH_V_UM = {"nfet": 6e-3, "pfet": 8.6e-3}
+
+# Design targets inside the specification's limits
+OFFSET_TARGET_A = 0.8e-6
+NONLINEARITY_TARGET_PCT = 0.7
+BANDWIDTH_TARGET_HZ = 15e6
+SWEEP_V = 0.05
+SWEEP_POINTS = 21
+
+# Trim range: the corner currents widened at each end, inside codes 3 from either end
+RANGE_MARGIN = 0.10
+CODE_MARGIN = 3
+
+# Finger width, inside the 3 to 5 um bin of the tables
+FINGER_UM = 4.0
+FINGER_RANGE_UM = (3.0, 5.0)
+
+MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+SOLVE_TOLERANCE_V = 1e-6
+SOLVE_STEPS = 60
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """Equal fingers of one device in a topology."""
+
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    fingers: int
+    finger_um: float
+    l_um: float
+    role: str
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "nfet" else "VDD"
+
+    @property
+    def w_um(self) -> float:
+        return self.fingers * self.finger_um
+
+    @property
+    def area_um2(self) -> float:
+        return self.w_um * self.l_um
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    temp: int
+    folder: Path | None = None
+
+    def table(self, kind: str) -> tables.Table:
+        return tables.load(MODELS[kind], self.process, self.temp, self.folder)
+
+
+def corners(folder: Path | None = None) -> list[Corner]:
+    return [Corner(name, process, temp, folder) for name, process, temp in CORNERS]
+
+
+# Closed forms
+
+def rx_ohm(gm_id: float, pair_current: float) -> float:
+    """Rx of the x stage: the inverse gm of one signal device at half the pair current."""
+    return 2 / (gm_id * pair_current)
+
+
+def gm_siemens(gm_id: float, pair_current: float, output_share: float) -> float:
+    """gm of the transconductor: both signal devices' gm, each scaled by its share to the output."""
+    return output_share * gm_id * pair_current
+
+
+def nonlinearity_pct(vin: np.ndarray, out: np.ndarray) -> float:
+    """Largest deviation from the least-squares line over |slope| x the largest input."""
+    vin, out = np.asarray(vin, float), np.asarray(out, float)
+    if vin.shape != out.shape or len(vin) < 3 or not np.all(np.isfinite(out)):
+        raise SizingError("a nonlinearity needs three or more finite points of equal count")
+    slope, offset = np.polyfit(vin, out, 1)
+    if slope == 0:
+        raise SizingError("the output does not move with the input, so it has no nonlinearity")
+    return float(100 * np.max(np.abs(out - (slope * vin + offset))) / (abs(slope) * np.max(np.abs(vin))))
+
+
+# Device lookups
+
+def current(corner: Corner, group: Group, vgs: float, vds: float, vsb: float) -> tables.Point:
+    point = corner.table(group.kind).at_vgs(vgs, group.l_um, vds, vsb)
+    return point
+
+
+def gate_voltage(corner: Corner, group: Group, amps: float, vds: float, vsb: float) -> tables.Point:
+    return corner.table(group.kind).at_current(amps / group.w_um, group.l_um, vds, vsb)
+
+
+def diode(corner: Corner, group: Group, amps: float) -> tables.Point:
+    """A diode-connected device: VGS equals VDS."""
+    vgs = 0.9
+    for _ in range(SOLVE_STEPS):
+        point = gate_voltage(corner, group, amps, vgs, 0.0)
+        if abs(point.vgs - vgs) < SOLVE_TOLERANCE_V:
+            return point
+        vgs = point.vgs
+    raise SizingError(f"{group.name} at {corner.name}: the diode voltage did not settle")
+
+
+# Flipped-voltage-follower half
+
+_last: dict = {}
+
+@dataclass
+class Half:
+    """One follower loop: follower, shunt, and the signal device that shares its source."""
+
+    follower: Group
+    shunt: Group
+    signal: list[tuple[Group, str]]  # a part, with the held node or the pfet diode that its drain sees
+    diodes: dict[str, Group] = field(default_factory=dict)
+
+
+def solve_half(corner: Corner, half: Half, bias: float, follower_gate: float, signal_gate: float,
+               held: dict[str, float], vdd: float) -> dict:
+    """Node voltages and currents of one half at a corner, from the tables."""
+    # Start from the last solution of this half, because sweeps move it little
+    key = (corner.name, corner.folder, half.follower.name)
+    source, drain, diode_nodes = _last.get(key, (0.25, 0.6, {name: vdd - 1.0 for name in half.diodes}))
+    for _ in range(SOLVE_STEPS):
+        follower = gate_voltage(corner, half.follower, bias, max(drain - source, 0.0), source)
+        new_source = follower_gate - follower.vgs
+        if not 0 < new_source < vdd:
+            raise SizingError(f"{half.follower.name} at {corner.name}: its source would sit at {new_source:.3f} V")
+
+        # Signal parts at the shared source
+        parts = {}
+        for group, node in half.signal:
+            vds = (held[node] if node in held else diode_nodes[node]) - new_source
+            if vds <= 0:
+                raise SizingError(f"{group.name} at {corner.name}: no VDS left ({vds:.3f} V)")
+            point = current(corner, group, signal_gate - new_source, vds, new_source)
+            parts[group.name] = (point, point.id_per_um * group.w_um, vds)
+
+        # pfet diodes fed by the parts that drain into them
+        new_nodes = {}
+        for node, group in half.diodes.items():
+            amps = sum(parts[part.name][1] for part, sink in half.signal if sink == node)
+            new_nodes[node] = vdd - diode(corner, group, amps).vgs
+
+        shunt_current = bias + sum(amps for _, amps, _ in parts.values())
+        shunt = gate_voltage(corner, half.shunt, shunt_current, new_source, 0.0)
+        change = max([abs(new_source - source), abs(shunt.vgs - drain)]
+                     + [abs(new_nodes[node] - diode_nodes[node]) for node in new_nodes])
+        source, drain, diode_nodes = new_source, shunt.vgs, new_nodes
+        if change < SOLVE_TOLERANCE_V:
+            break
+    else:
+        raise SizingError(f"{half.follower.name} at {corner.name}: the follower loop did not settle")
+
+    _last[key] = (source, drain, dict(diode_nodes))
+    return {"source": source, "drain": drain, "diodes": diode_nodes, "parts": parts,
+            "follower": follower, "shunt": shunt, "shunt_current": shunt_current,
+            "names": (half.follower.name, half.shunt.name)}
+
+
+def copy_current(corner: Corner, diode_group: Group, copy: Group, diode_node: float, drain: float,
+                 vdd: float) -> tables.Point:
+    return current(corner, copy, vdd - diode_node, vdd - drain, 0.0)
+
+
+# Topology of the chosen candidate
+
+@dataclass
+class Sizes:
+    """Device groups of both stages and the design choices that made them."""
+
+    groups: dict[str, Group]
+    choices: dict[str, float]
+
+    def __getitem__(self, name: str) -> Group:
+        return self.groups[name]
+
+
+def fingers_for(width_um: float) -> int:
+    return max(1, round(width_um / FINGER_UM))
+
+
+def group(name: str, kind: str, drain: str, gate: str, source: str, fingers: int, l_um: float,
+          role: str, finger_um: float = FINGER_UM) -> Group:
+    if not FINGER_RANGE_UM[0] <= finger_um <= FINGER_RANGE_UM[1]:
+        raise SizingError(f"{name}: a finger of {finger_um:.3f} um is outside the tables' "
+                          f"{FINGER_RANGE_UM[0]:g} to {FINGER_RANGE_UM[1]:g} um bin")
+    return Group(name, kind, drain, gate, source, fingers, round(finger_um, 3), l_um, role)
+
+
+def x_halves(sizes: Sizes) -> tuple[Half, Half]:
+    """The follower loop on Y (signal device MA from X) and on X (signal device MB from Y)."""
+    g = sizes.groups
+    on_y = Half(g["x_fy"], g["x_ny"], [(g["x_ma_x"], "X"), (g["x_ma_z"], "Z")])
+    on_x = Half(g["x_fx"], g["x_nx"], [(g["x_mb"], "xpd")], {"xpd": g["x_pd"]})
+    return on_y, on_x
+
+
+def g_halves(sizes: Sizes) -> tuple[Half, Half]:
+    """The follower loop on Z (signal device MN from REF) and on REF (signal device MP from Z)."""
+    g = sizes.groups
+    on_z = Half(g["g_fp"], g["g_np"], [(g["g_mn_out"], "ON"), (g["g_mn_fb"], "gpn")], {"gpn": g["g_dn"]})
+    on_ref = Half(g["g_fn"], g["g_nn"], [(g["g_mp_out"], "OP"), (g["g_mp_fb"], "gpp")], {"gpp": g["g_dp"]})
+    return on_z, on_ref
+
+
+def solve_x(corner: Corner, sizes: Sizes, ia: float, vx: float, target: dict) -> dict:
+    """x stage with Y at REF, X at vx and Z at REF."""
+    ref, vdd = target["ref"], target["vdd"]
+    on_y, on_x = x_halves(sizes)
+    held = {"X": vx, "Z": ref}
+    y_side = solve_half(corner, on_y, ia, ref, vx, held, vdd)
+    x_side = solve_half(corner, on_x, ia, vx, ref, held, vdd)
+    pd_node = x_side["diodes"]["xpd"]
+    px = copy_current(corner, sizes["x_pd"], sizes["x_px"], pd_node, vx, vdd)
+    pz = copy_current(corner, sizes["x_pd"], sizes["x_pz"], pd_node, ref, vdd)
+    into_x = y_side["parts"]["x_ma_x"][1] - px.id_per_um * sizes["x_px"].w_um
+    into_z = y_side["parts"]["x_ma_z"][1] - pz.id_per_um * sizes["x_pz"].w_um
+    return {"y": y_side, "x": x_side, "px": px, "pz": pz, "ix": into_x, "iz": into_z, "vx": vx}
+
+
+def solve_g(corner: Corner, sizes: Sizes, ib: float, vz: float, target: dict) -> dict:
+    """Transconductor with OP and ON held at REF."""
+    ref, vdd = target["ref"], target["vdd"]
+    on_z, on_ref = g_halves(sizes)
+    held = {"OP": ref, "ON": ref}
+    z_side = solve_half(corner, on_z, ib, vz, ref, held, vdd)
+    ref_side = solve_half(corner, on_ref, ib, ref, vz, held, vdd)
+    cp = copy_current(corner, sizes["g_dp"], sizes["g_cp"], ref_side["diodes"]["gpp"], ref, vdd)
+    cn = copy_current(corner, sizes["g_dn"], sizes["g_cn"], z_side["diodes"]["gpn"], ref, vdd)
+    into_op = ref_side["parts"]["g_mp_out"][1] - cn.id_per_um * sizes["g_cn"].w_um
+    into_on = z_side["parts"]["g_mn_out"][1] - cp.id_per_um * sizes["g_cp"].w_um
+    return {"z": z_side, "ref": ref_side, "cp": cp, "cn": cn, "iop": into_op, "ion": into_on}
+
+
+def x_pair(solution: dict) -> tuple[float, float]:
+    """gm/ID and the total current of the x stage's signal pair at the operating point."""
+    parts = solution["y"]["parts"]
+    ma = parts["x_ma_x"][1] + parts["x_ma_z"][1]
+    mb = solution["x"]["parts"]["x_mb"][1]
+    gm = (parts["x_ma_x"][0].gm_id * parts["x_ma_x"][1] + parts["x_ma_z"][0].gm_id * parts["x_ma_z"][1]
+          + solution["x"]["parts"]["x_mb"][0].gm_id * mb)
+    return gm / (ma + mb), ma + mb
+
+
+def g_pair(solution: dict) -> tuple[float, float]:
+    """gm/ID and the total current of the transconductor's signal pair at the operating point."""
+    parts = {**solution["z"]["parts"], **solution["ref"]["parts"]}
+    total = sum(amps for _, amps, _ in parts.values())
+    gm = sum(point.gm_id * amps for point, amps, _ in parts.values())
+    return gm / total, total
+
+
+def predicted_rx(corner: Corner, sizes: Sizes, ia: float, target: dict) -> float:
+    gm_id, pair = x_pair(solve_x(corner, sizes, ia, target["ref"], target))
+    return rx_ohm(gm_id, pair)
+
+
+def output_share(sizes: Sizes) -> float:
+    out, fb = sizes["g_mp_out"].w_um, sizes["g_mp_fb"].w_um
+    return out / (out + fb)
+
+
+def predicted_gm(corner: Corner, sizes: Sizes, ib: float, target: dict) -> float:
+    gm_id, pair = g_pair(solve_g(corner, sizes, ib, target["ref"], target))
+    return gm_siemens(gm_id, pair, output_share(sizes))
+
+
+def solve_bias(figure, wanted: float, low: float, high: float, what: str) -> float:
+    """The bias at which a rising or falling figure equals wanted, by bisection on a log scale."""
+    at_low, at_high = figure(low), figure(high)
+    if (at_low - wanted) * (at_high - wanted) > 0:
+        raise SizingError(f"{what}: the target {wanted:.4g} lies outside {at_low:.4g} to {at_high:.4g}, "
+                          f"which the bias range {low * 1e6:.3g} to {high * 1e6:.3g} uA gives")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        at_middle = figure(middle)
+        if (at_low - wanted) * (at_middle - wanted) <= 0:
+            high, at_high = middle, at_middle
+        else:
+            low, at_low = middle, at_middle
+        if high / low - 1 < 1e-6:
+            break
+    return math.sqrt(low * high)
+
+
+# Sizing of the chosen candidate
+
+X_GM_ID = 12.0
+G_GM_IDS = (14.0, 12.0, 10.0, 8.0)
+G_LENGTHS_UM = (0.5, 1.0, 2.0)
+SHUNT_GM_ID, SHUNT_L_UM = 15.0, 0.5
+PFET_GM_ID = 10.0
+G_PFET_L_UM = 0.5
+BIAS_PFET_GM_ID = 18.0
+BIAS_L_UM = 1.0
+FOLLOWER_RATIO = 5
+LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
+OUTPUT_PARTS, FEEDBACK_PARTS = 3, 1
+
+# Operating points that the first sizing assumes, before the loops are solved
+SIGNAL_VDS, SIGNAL_VSB = 0.7, 0.25
+SHUNT_VDS = 0.25
+
+
+def density(corner: Corner, kind: str, gm_id: float, l_um: float, vds: float, vsb: float = 0.0) -> tables.Point:
+    return corner.table(kind).at_gmid(gm_id, l_um, vds, vsb)
+
+
+def x_groups(nominal: Corner, rx: float, l_signal: float, l_pfet: float) -> tuple[dict[str, Group], float]:
+    """x-stage groups at a signal length and a pfet length, and the IA that the first sizing gives."""
+    quiescent = 1 / (X_GM_ID * rx)
+    point = density(nominal, "nfet", X_GM_ID, l_signal, SIGNAL_VDS, SIGNAL_VSB)
+    half = max(1, round(quiescent / 2 / point.id_per_um / FINGER_UM))
+    followers = max(1, round(2 * half / FOLLOWER_RATIO))
+    ia = quiescent * followers / (2 * half)
+    shunt = density(nominal, "nfet", SHUNT_GM_ID, SHUNT_L_UM, SHUNT_VDS)
+    shunt_fingers = fingers_for((ia + quiescent) / shunt.id_per_um)
+    pfet = density(nominal, "pfet", PFET_GM_ID, l_pfet, 0.8)
+    copy = max(1, round(quiescent / 2 / pfet.id_per_um / FINGER_UM))
+    groups = [
+        group("x_fy", "nfet", "xdy", "Y", "xsy", followers, l_signal, "follower on Y"),
+        group("x_fx", "nfet", "xdx", "X", "xsx", followers, l_signal, "follower on X"),
+        group("x_ny", "nfet", "xsy", "xdy", "VSS", shunt_fingers, SHUNT_L_UM, "shunt of the Y follower"),
+        group("x_nx", "nfet", "xsx", "xdx", "VSS", shunt_fingers, SHUNT_L_UM, "shunt of the X follower"),
+        group("x_ma_x", "nfet", "X", "X", "xsy", half, l_signal, "signal device from X, half to X"),
+        group("x_ma_z", "nfet", "Z", "X", "xsy", half, l_signal, "signal device from X, half to Z"),
+        group("x_mb", "nfet", "xpd", "Y", "xsx", 2 * half, l_signal, "signal device from Y"),
+        group("x_pd", "pfet", "xpd", "xpd", "VDD", 2 * copy, l_pfet, "pfet diode of the Y signal device"),
+        group("x_px", "pfet", "X", "xpd", "VDD", copy, l_pfet, "pfet copy into X"),
+        group("x_pz", "pfet", "Z", "xpd", "VDD", copy, l_pfet, "pfet copy into Z"),
+    ]
+    return {item.name: item for item in groups}, ia
+
+
+def g_groups(nominal: Corner, gm: float, gm_id: float, l_signal: float) -> tuple[dict[str, Group], float]:
+    """Transconductor groups at a gm/ID and a signal length, and the IB that the first sizing gives."""
+    share = OUTPUT_PARTS / (OUTPUT_PARTS + FEEDBACK_PARTS)
+    quiescent = gm / (2 * share * gm_id)
+    point = density(nominal, "nfet", gm_id, l_signal, SIGNAL_VDS, SIGNAL_VSB)
+    part = max(1, round(quiescent / (OUTPUT_PARTS + FEEDBACK_PARTS) / point.id_per_um / FINGER_UM))
+    signal = part * (OUTPUT_PARTS + FEEDBACK_PARTS)
+    followers = max(1, round(signal / FOLLOWER_RATIO))
+    ib = quiescent * followers / signal
+    shunt = density(nominal, "nfet", SHUNT_GM_ID, SHUNT_L_UM, SHUNT_VDS)
+    shunt_fingers = fingers_for((ib + quiescent) / shunt.id_per_um)
+    pfet = density(nominal, "pfet", PFET_GM_ID, G_PFET_L_UM, 0.8)
+    diode_fingers = max(1, round(quiescent / (OUTPUT_PARTS + FEEDBACK_PARTS) / pfet.id_per_um / FINGER_UM))
+    groups = [
+        group("g_fp", "nfet", "gdp", "Z", "gsp", followers, l_signal, "follower on Z"),
+        group("g_fn", "nfet", "gdn", "REF", "gsn", followers, l_signal, "follower on REF"),
+        group("g_np", "nfet", "gsp", "gdp", "VSS", shunt_fingers, SHUNT_L_UM, "shunt of the Z follower"),
+        group("g_nn", "nfet", "gsn", "gdn", "VSS", shunt_fingers, SHUNT_L_UM, "shunt of the REF follower"),
+        group("g_mp_out", "nfet", "OP", "Z", "gsn", OUTPUT_PARTS * part, l_signal, "signal device from Z, into OP"),
+        group("g_mp_fb", "nfet", "gpp", "Z", "gsn", FEEDBACK_PARTS * part, l_signal, "signal device from Z, into its pfet diode"),
+        group("g_mn_out", "nfet", "ON", "REF", "gsp", OUTPUT_PARTS * part, l_signal, "signal device from REF, into ON"),
+        group("g_mn_fb", "nfet", "gpn", "REF", "gsp", FEEDBACK_PARTS * part, l_signal, "signal device from REF, into its pfet diode"),
+        group("g_dp", "pfet", "gpp", "gpp", "VDD", FEEDBACK_PARTS * diode_fingers, G_PFET_L_UM, "pfet diode fed from Z"),
+        group("g_dn", "pfet", "gpn", "gpn", "VDD", FEEDBACK_PARTS * diode_fingers, G_PFET_L_UM, "pfet diode fed from REF"),
+        group("g_cp", "pfet", "ON", "gpp", "VDD", OUTPUT_PARTS * diode_fingers, G_PFET_L_UM, "pfet copy into ON"),
+        group("g_cn", "pfet", "OP", "gpn", "VDD", OUTPUT_PARTS * diode_fingers, G_PFET_L_UM, "pfet copy into OP"),
+    ]
+    return {item.name: item for item in groups}, ib
+
+
+def widen(sizes: Sizes, names: tuple[str, ...], scale: float) -> Sizes:
+    groups = dict(sizes.groups)
+    for name in names:
+        item = groups[name]
+        groups[name] = group(item.name, item.kind, item.drain, item.gate, item.source, item.fingers,
+                             item.l_um, item.role, item.finger_um * scale)
+    return Sizes(groups, sizes.choices)
+
+
+def balance_copies(nominal: Corner, sizes: Sizes, ia: float, ib: float, target: dict) -> Sizes:
+    """Widen the pfet copies so that no output carries a standing current at the nominal corner.
+
+    The copies sit at VSD = VDD - REF while their diodes sit at their own VSG, so a plain ratio
+    leaves a standing current that the class-AB common-mode current turns into nonlinearity.
+    """
+    ref = target["ref"]
+    for _ in range(4):
+        x = solve_x(nominal, sizes, ia, ref, target)
+        wanted = x["y"]["parts"]["x_ma_x"][1]
+        given = x["px"].id_per_um * sizes["x_px"].w_um
+        sizes = widen(sizes, ("x_px", "x_pz"), wanted / given)
+        g = solve_g(nominal, sizes, ib, ref, target)
+        wanted = g["ref"]["parts"]["g_mp_out"][1]
+        given = g["cn"].id_per_um * sizes["g_cn"].w_um
+        sizes = widen(sizes, ("g_cp", "g_cn"), wanted / given)
+    return sizes
+
+
+# Trim
+
+@dataclass(frozen=True)
+class Trim:
+    """A binary-weighted trim: the current at code c is (base + c) x lsb."""
+
+    name: str
+    bits: int
+    base: int
+    lsb: float
+    needed: dict[str, float]
+    codes: dict[str, int]
+
+    def at(self, code: int) -> float:
+        return (self.base + code) * self.lsb
+
+    @property
+    def span(self) -> float:
+        return self.at(2**self.bits - 1) / self.at(0)
+
+
+def code_window(bits: int) -> tuple[int, int]:
+    return CODE_MARGIN, 2**bits - 1 - CODE_MARGIN
+
+
+def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, float]:
+    """Even base and LSB that put every needed current, widened by RANGE_MARGIN, inside the code window."""
+    if not needed:
+        raise SizingError(f"{name}: no corner currents to trim")
+    if any(not (math.isfinite(value) and value > 0) for value in needed.values()):
+        raise SizingError(f"{name}: the corner currents must be positive numbers, not {needed}")
+    low_code, high_code = code_window(bits)
+    low = min(needed.values()) * (1 - RANGE_MARGIN)
+    high = max(needed.values()) * (1 + RANGE_MARGIN)
+    span = high / low
+    steps = high_code - low_code
+
+    # Largest even base whose code window spans the widened range
+    most = steps / (span - 1) - low_code if span > 1 else math.inf
+    base = 2 * math.floor(min(most, 2**bits * 4) / 2)
+    if base < 2:
+        raise SizingError(f"{name}: the corners need a span of {span:.3f} with {RANGE_MARGIN:.0%} at each end, "
+                          f"more than codes {low_code} to {high_code} of {bits} bits can give with a base of 2 units")
+    lsb = math.sqrt(high / (base + high_code) * low / (base + low_code))
+    return base, lsb
+
+
+def trim_codes(name: str, needed: dict[str, float], bits: int, base: int, lsb: float) -> dict[str, int]:
+    """The nearest code of every corner, refused outside the code window."""
+    low_code, high_code = code_window(bits)
+    codes = {}
+    for corner, amps in needed.items():
+        code = round(amps / lsb - base)
+        if not low_code <= code <= high_code:
+            raise SizingError(f"{name}: {corner} needs code {code} ({amps * 1e6:.3f} uA), outside codes "
+                              f"{low_code} to {high_code}, which leave the trim no margin for extraction and mirror loss")
+        codes[corner] = code
+    return codes
+
+
+def make_trim(name: str, needed: dict[str, float], bits: int) -> Trim:
+    base, lsb = trim_range(name, needed, bits)
+    return Trim(name, bits, base, lsb, dict(needed), trim_codes(name, needed, bits, base, lsb))
+
+
+def trimmed_ia(corner: Corner, sizes: Sizes, target: dict, guess: float) -> float:
+    rx = target["rx_kohm"] * 1e3
+    return solve_bias(lambda ia: predicted_rx(corner, sizes, ia, target), rx, guess / 3, guess * 3,
+                      f"IA for Rx = {rx / 1e3:g} kOhm at {corner.name}")
+
+
+def trimmed_ib(corner: Corner, sizes: Sizes, target: dict, guess: float) -> float:
+    gm = target["gm_ma_v"] * 1e-3
+    return solve_bias(lambda ib: predicted_gm(corner, sizes, ib, target), gm, guess / 3, guess * 3,
+                      f"IB for gm = {gm * 1e3:g} mA/V at {corner.name}")
+
+
+# Predictions at one corner
+
+def open_x(corner: Corner, sizes: Sizes, ia: float, target: dict) -> tuple[float, dict]:
+    """X voltage with no current into X, and the x stage's operating point there."""
+    ref = target["ref"]
+    low, high = ref - 0.1, ref + 0.1
+    at_low, at_high = (solve_x(corner, sizes, ia, v, target)["ix"] for v in (low, high))
+    if at_low * at_high > 0:
+        raise SizingError(f"x stage at {corner.name}: X has no balance point within 0.1 V of REF")
+    for _ in range(40):
+        middle = (low + high) / 2
+        at_middle = solve_x(corner, sizes, ia, middle, target)["ix"]
+        if at_low * at_middle <= 0:
+            high = middle
+        else:
+            low, at_low = middle, at_middle
+        if high - low < 1e-6:
+            break
+    vx = (low + high) / 2
+    return vx, solve_x(corner, sizes, ia, vx, target)
+
+
+def x_offset_sigma(solution: dict, sizes: Sizes) -> float:
+    """Sigma of iz with X open: the X/Z split of the nfet signal device and of the pfet copies."""
+    point, amps, _ = solution["y"]["parts"]["x_ma_z"]
+    half = sizes["x_ma_z"]
+    nfet = point.gm_id * amps * MISMATCH_V_UM["nfet"] / math.sqrt(half.area_um2)
+    copy = sizes["x_pz"]
+    pfet = solution["pz"].gm_id * solution["pz"].id_per_um * copy.w_um * MISMATCH_V_UM["pfet"] / math.sqrt(copy.area_um2)
+    return math.hypot(nfet, pfet)
+
+
+def x_poles(corner: Corner, solution: dict, sizes: Sizes, rx: float, target: dict) -> tuple[float, float]:
+    """Pole of the X node with the source capacitance, and pole of the pfet mirror node."""
+    at_x = target["source_cap_pf"] * 1e-12
+    at_x += solution["x"]["follower"].cgg_per_um * sizes["x_fx"].w_um
+    for name in ("x_ma_x", "x_ma_z"):
+        at_x += solution["y"]["parts"][name][0].cgg_per_um * sizes[name].w_um
+    pd = diode(corner, sizes["x_pd"], solution["x"]["parts"]["x_mb"][1])
+    at_mirror = pd.cgg_per_um * sizes["x_pd"].w_um
+    at_mirror += (solution["px"].cgg_per_um * sizes["x_px"].w_um + solution["pz"].cgg_per_um * sizes["x_pz"].w_um)
+    gm = pd.gm_id * pd.id_per_um * sizes["x_pd"].w_um
+    return 1 / (2 * math.pi * rx * at_x), gm / (2 * math.pi * at_mirror)
+
+
+def branch_currents(x: dict, g: dict, sizes: Sizes, ia: float, ib: float) -> dict[str, float]:
+    currents = {"x_fy": ia, "x_fx": ia, "x_ny": x["y"]["shunt_current"], "x_nx": x["x"]["shunt_current"]}
+    for name, (_, amps, _) in {**x["y"]["parts"], **x["x"]["parts"]}.items():
+        currents[name] = amps
+    currents["x_pd"] = currents["x_mb"]
+    currents["x_px"] = x["px"].id_per_um * sizes["x_px"].w_um
+    currents["x_pz"] = x["pz"].id_per_um * sizes["x_pz"].w_um
+    currents.update({"g_fp": ib, "g_fn": ib, "g_np": g["z"]["shunt_current"], "g_nn": g["ref"]["shunt_current"]})
+    for name, (_, amps, _) in {**g["z"]["parts"], **g["ref"]["parts"]}.items():
+        currents[name] = amps
+    currents["g_dp"] = currents["g_mp_fb"]
+    currents["g_dn"] = currents["g_mn_fb"]
+    currents["g_cp"] = g["cp"].id_per_um * sizes["g_cp"].w_um
+    currents["g_cn"] = g["cn"].id_per_um * sizes["g_cn"].w_um
+    return currents
+
+
+def margins(x: dict, g: dict, sizes: Sizes, target: dict) -> dict[str, float]:
+    """VDS less VDsat of every group at the operating point (V); a negative margin leaves saturation."""
+    vdd, ref = target["vdd"], target["ref"]
+    found = {}
+    for side in (x["y"], x["x"], g["z"], g["ref"]):
+        follower, shunt = side["names"]
+        found[follower] = side["drain"] - side["source"] - side["follower"].vdsat
+        found[shunt] = side["source"] - side["shunt"].vdsat
+        for name, (point, _, vds) in side["parts"].items():
+            found[name] = vds - point.vdsat
+    found["x_px"] = vdd - x["vx"] - x["px"].vdsat
+    found["x_pz"] = vdd - ref - x["pz"].vdsat
+    found["g_cp"] = vdd - ref - g["cp"].vdsat
+    found["g_cn"] = vdd - ref - g["cn"].vdsat
+    return found
+
+
+# Bias distribution
+
+# Trim-array pin limits ("Pin voltages and output compliance" in the design notes)
+IA_PIN_LEAST_V = 0.66
+IB_PIN_MOST_V = 1.159
+IB_MIRROR_DRAIN_V = 0.279
+
+
+def bias_groups(nominal: Corner, ia: float, ib: float, ibias: float, ib_reference: float) -> dict[str, Group]:
+    """Mirrors that carry the array outputs to the followers; DC only, so sized for headroom."""
+    pfet = density(nominal, "pfet", BIAS_PFET_GM_ID, BIAS_L_UM, 0.8)
+    nfet = density(nominal, "nfet", SHUNT_GM_ID, BIAS_L_UM, 0.6)
+    pa = fingers_for(ia / pfet.id_per_um)
+    pb = fingers_for(ib / pfet.id_per_um)
+    nb = fingers_for(ib / nfet.id_per_um)
+    reference = fingers_for(ibias / nfet.id_per_um)
+    items = [
+        group("b_pa", "pfet", "ba", "ba", "VDD", pa, BIAS_L_UM, "pfet diode fed by the IA array"),
+        group("b_pay", "pfet", "xdy", "ba", "VDD", pa, BIAS_L_UM, "IA into the Y follower"),
+        group("b_pax", "pfet", "xdx", "ba", "VDD", pa, BIAS_L_UM, "IA into the X follower"),
+        group("b_nb", "nfet", "bb", "bb", "VSS", nb, BIAS_L_UM, "nfet diode fed by the IB array"),
+        group("b_nbc", "nfet", "bp", "bb", "VSS", nb, BIAS_L_UM, "nfet copy that feeds the IB pfet diode"),
+        group("b_pb", "pfet", "bp", "bp", "VDD", pb, BIAS_L_UM, "pfet diode of IB"),
+        group("b_pbp", "pfet", "gdp", "bp", "VDD", pb, BIAS_L_UM, "IB into the Z follower"),
+        group("b_pbn", "pfet", "gdn", "bp", "VDD", pb, BIAS_L_UM, "IB into the REF follower"),
+        group("b_nref", "nfet", "IBREF", "IBIAS", "VSS", max(1, round(reference * ib_reference / ibias)),
+              BIAS_L_UM, "nfet mirror that pulls the IB array's reference"),
+    ]
+    return {item.name: item for item in items}
+
+
+def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x: dict, g: dict,
+                 ib_reference: float, target: dict) -> dict[str, float]:
+    vdd = target["vdd"]
+    found = {}
+    pa = diode(corner, bias["b_pa"], ia)
+    found["IA array output"] = vdd - pa.vgs - IA_PIN_LEAST_V
+    for name, node in (("b_pay", x["y"]["drain"]), ("b_pax", x["x"]["drain"])):
+        point = current(corner, bias[name], pa.vgs, vdd - node, 0.0)
+        found[name] = vdd - node - point.vdsat
+    nb = diode(corner, bias["b_nb"], ib)
+    found["IB array output"] = IB_PIN_MOST_V - nb.vgs
+    pb = diode(corner, bias["b_pb"], ib)
+    copy = current(corner, bias["b_nbc"], nb.vgs, vdd - pb.vgs, 0.0)
+    found["b_nbc"] = vdd - pb.vgs - copy.vdsat
+    for name, node in (("b_pbp", g["z"]["drain"]), ("b_pbn", g["ref"]["drain"])):
+        point = current(corner, bias[name], pb.vgs, vdd - node, 0.0)
+        found[name] = vdd - node - point.vdsat
+    reference = gate_voltage(corner, bias["b_nref"], ib_reference, IB_MIRROR_DRAIN_V, 0.0)
+    found["b_nref"] = IB_MIRROR_DRAIN_V - reference.vdsat
+    return found
+
+
+# One corner
+
+def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) -> dict:
+    """Every predicted figure at a corner at the given IA and IB."""
+    ref = target["ref"]
+    vx, x = open_x(corner, sizes, ia, target)
+    gm_id, pair = x_pair(x)
+    rx = rx_ohm(gm_id, pair)
+    step = 1e-3
+    plus, minus = solve_x(corner, sizes, ia, vx + step, target), solve_x(corner, sizes, ia, vx - step, target)
+    rx_model = 2 * step / (plus["ix"] - minus["ix"])
+    izix = (plus["iz"] - minus["iz"]) / (plus["ix"] - minus["ix"])
+    x_pole, mirror_pole = x_poles(corner, x, sizes, rx, target)
+
+    g = solve_g(corner, sizes, ib, ref, target)
+    g_gm_id, g_total = g_pair(g)
+    gm = gm_siemens(g_gm_id, g_total, output_share(sizes))
+    sweep = np.linspace(-SWEEP_V, SWEEP_V, SWEEP_POINTS)
+    swept = [solve_g(corner, sizes, ib, ref + value, target) for value in sweep]
+    op = np.array([item["iop"] for item in swept])
+    on = np.array([item["ion"] for item in swept])
+
+    currents = branch_currents(x, g, sizes, ia, ib)
+    return {
+        "ia_ua": ia * 1e6, "ib_ua": ib * 1e6,
+        "rx_kohm": rx / 1e3, "rx_model_kohm": rx_model / 1e3, "x_gm_id": gm_id, "vx_v": vx,
+        "gm_ma_v": gm * 1e3, "gm_op_model_ma_v": np.polyfit(sweep, op, 1)[0] * 1e3,
+        "gm_on_model_ma_v": -np.polyfit(sweep, on, 1)[0] * 1e3, "g_gm_id": g_gm_id,
+        "izix": izix, "x_pole_mhz": x_pole / 1e6, "mirror_pole_mhz": mirror_pole / 1e6,
+        "bw_izix_mhz": 1 / math.sqrt(x_pole**-2 + mirror_pole**-2) / 1e6,
+        "nl_op_pct": nonlinearity_pct(sweep, op), "nl_on_pct": nonlinearity_pct(sweep, on),
+        "op_standing_ua": op[SWEEP_POINTS // 2] * 1e6, "on_standing_ua": on[SWEEP_POINTS // 2] * 1e6,
+        "offset_z_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6,
+        "currents": currents, "margins": margins(x, g, sizes, target), "x": x, "g": g,
+    }
+
+
+# Whole design
+
+@dataclass
+class Design:
+    target: dict
+    sizes: Sizes
+    bias: dict[str, Group]
+    trims: dict[str, Trim]
+    ibias: float
+    ib_reference: float
+    predictions: dict[str, dict]
+    searched: list[dict]
+    reference_units: dict[str, int]
+
+
+def read_target(spec: dict) -> dict:
+    target = check_target(spec)
+    target = dict(target)
+    target.setdefault("source_cap_pf", 2.0)
+    return target
+
+
+def idd(currents: dict[str, float], sizes: Sizes, ia: float, ib: float, ibias: float, ib_reference: float) -> dict[str, float]:
+    """Supply current by line: the VDD branches and the IBIAS current."""
+    lines = {
+        "x stage pfet diode and copies": sum(currents[name] for name in ("x_pd", "x_px", "x_pz")),
+        "transconductor pfet diodes and copies": sum(currents[name] for name in ("g_dp", "g_dn", "g_cp", "g_cn")),
+        "IA into the two x-stage followers": 2 * ia,
+        "IB into the two transconductor followers": 2 * ib,
+        "IA array output (its pfet diode)": ia,
+        "IB array output and its pfet diode": 2 * ib,
+        "IB array reference": ib_reference,
+        "IBIAS": ibias,
+    }
+    lines["total"] = sum(lines.values())
+    return lines
+
+
+def choose_x(nominal: Corner, target: dict) -> tuple[dict[str, Group], float, list[dict]]:
+    """The x stage of least gate area that meets the offset and bandwidth targets at the nominal corner."""
+    rx = target["rx_kohm"] * 1e3
+    tried = []
+    for l_signal in LENGTHS_UM:
+        for l_pfet in LENGTHS_UM:
+            groups, ia = x_groups(nominal, rx, l_signal, l_pfet)
+            sizes = Sizes(groups, {})
+            vx, x = open_x(nominal, sizes, ia, target)
+            found = {"l_signal": l_signal, "l_pfet": l_pfet, "ia_ua": ia * 1e6,
+                     "offset_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6,
+                     "area_um2": sum(item.area_um2 for item in groups.values())}
+            x_pole, mirror_pole = x_poles(nominal, x, sizes, rx_ohm(*x_pair(x)), target)
+            found["bw_mhz"] = 1 / math.sqrt(x_pole**-2 + mirror_pole**-2) / 1e6
+            found["fits"] = found["offset_3sigma_ua"] <= OFFSET_TARGET_A * 1e6 and found["bw_mhz"] * 1e6 >= BANDWIDTH_TARGET_HZ
+            tried.append(found)
+
+            # Stop lengthening the pfets once the bandwidth is lost, because it only falls further
+            if found["bw_mhz"] * 1e6 < BANDWIDTH_TARGET_HZ:
+                break
+    fitting = [item for item in tried if item["fits"]]
+    if not fitting:
+        best = min(tried, key=lambda item: item["offset_3sigma_ua"])
+        raise SizingError(f"no x stage meets a z offset of {OFFSET_TARGET_A * 1e6:g} uA (3 sigma) and "
+                          f"{BANDWIDTH_TARGET_HZ / 1e6:g} MHz; the best gives {best['offset_3sigma_ua']:.2f} uA "
+                          f"at {best['bw_mhz']:.1f} MHz")
+    chosen = min(fitting, key=lambda item: item["area_um2"])
+    groups, ia = x_groups(nominal, rx, chosen["l_signal"], chosen["l_pfet"])
+    return groups, ia, tried
+
+
+def choose_g(every: list[Corner], x_groups_chosen: dict[str, Group], ia: float, target: dict) -> tuple[Sizes, float, list[dict]]:
+    """The transconductor of least current whose nonlinearity after trim meets the target at every corner."""
+    nominal = every[0]
+    gm = target["gm_ma_v"] * 1e-3
+    tried = []
+    for gm_id in G_GM_IDS:
+        for l_signal in G_LENGTHS_UM:
+            try:
+                groups, ib = g_groups(nominal, gm, gm_id, l_signal)
+            except tables.TableError:
+                continue
+            sizes = balance_copies(nominal, Sizes({**x_groups_chosen, **groups}, {}), ia, ib, target)
+            found = {"gm_id": gm_id, "l_signal": l_signal, "nl_pct": {}}
+            worst = 0.0
+            try:
+                for corner in sorted(every, key=lambda item: item.name != "tt_cold"):
+                    trimmed = trimmed_ib(corner, sizes, target, ib)
+                    prediction = g_nonlinearity(corner, sizes, trimmed, target)
+                    found["nl_pct"][corner.name] = prediction
+                    worst = max(worst, prediction)
+                    if worst > NONLINEARITY_TARGET_PCT:
+                        break
+            except (tables.TableError, SizingError) as error:
+                found["error"] = str(error)
+                worst = math.inf
+            found["worst_nl_pct"] = worst
+            found["quiescent_ua"] = gm / (2 * output_share(sizes) * gm_id) * 1e6
+            found["fits"] = worst <= NONLINEARITY_TARGET_PCT
+            tried.append(found)
+            if found["fits"]:
+                sizes.choices["g_gm_id"] = gm_id
+                return sizes, ib, tried
+    best = min(tried, key=lambda item: item["worst_nl_pct"])
+    raise SizingError(f"no transconductor keeps the nonlinearity at {NONLINEARITY_TARGET_PCT:g} % or less at every "
+                      f"corner after trim; the best is {best['worst_nl_pct']:.2f} % at gm/ID {best['gm_id']:g}, "
+                      f"L = {best['l_signal']:g} um")
+
+
+def g_nonlinearity(corner: Corner, sizes: Sizes, ib: float, target: dict) -> float:
+    sweep = np.linspace(-SWEEP_V, SWEEP_V, SWEEP_POINTS)
+    swept = [solve_g(corner, sizes, ib, target["ref"] + value, target) for value in sweep]
+    return max(nonlinearity_pct(sweep, [item["iop"] for item in swept]),
+               nonlinearity_pct(sweep, [item["ion"] for item in swept]))
+
+
+def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design:
+    spec = load_spec(spec_path)
+    target = read_target(spec)
+    every = corners(folder)
+    nominal = every[0]
+    bits = target["bits"]
+    try:
+        log("sizing the x stage for offset and bandwidth")
+        x_chosen, ia, x_tried = choose_x(nominal, target)
+        log("sizing the transconductor for nonlinearity after trim")
+        sizes, ib, g_tried = choose_g(every, x_chosen, ia, target)
+
+        # Trim currents at every corner
+        log("trimming IA and IB at every corner")
+        needed_a = {corner.name: trimmed_ia(corner, sizes, target, ia) for corner in every}
+        needed_b = {corner.name: trimmed_ib(corner, sizes, target, ib) for corner in every}
+        trims = {"ia": make_trim("IA", needed_a, bits), "ib": make_trim("IB", needed_b, bits)}
+
+        units = {"ia": int(spec["trim_ia"]["reference_units"]), "ib": int(spec["trim_ib"]["reference_units"])}
+        ibias = units["ia"] * trims["ia"].lsb
+        ib_reference = units["ib"] * trims["ib"].lsb
+        bias = bias_groups(nominal, trims["ia"].at(trims["ia"].codes["tt"]), trims["ib"].at(trims["ib"].codes["tt"]),
+                           ibias, ib_reference)
+
+        predictions = {}
+        for corner in every:
+            log(f"predicting {corner.name}")
+            ia_code = trims["ia"].at(trims["ia"].codes[corner.name])
+            ib_code = trims["ib"].at(trims["ib"].codes[corner.name])
+            found = predict(corner, sizes, ia_code, ib_code, target)
+            found["margins"].update(bias_margins(corner, bias, ia_code, ib_code, found["x"], found["g"],
+                                                 ib_reference, target))
+            found["idd"] = idd(found["currents"], sizes, ia_code, ib_code, ibias, ib_reference)
+            predictions[corner.name] = found
+    except tables.TableError as error:
+        raise SizingError(f"the gm/ID tables can't reach this design: {error}") from None
+    sizes.choices.update({"x_gm_id": X_GM_ID, "follower_ratio": FOLLOWER_RATIO})
+    return Design(target, sizes, bias, trims, ibias, ib_reference, predictions, x_tried + g_tried, units)
+
+
+# Design file
+
+def _value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        return repr(round(float(value), 6))
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def design_toml(design: Design, source: str) -> str:
+    """The design as TOML: targets, groups, trims and the predictions at every corner."""
+    lines = [f"# rotor-trim design, written by rotor-trim size from {source}", ""]
+    lines.append("[target]")
+    lines += [f"{key} = {_value(value)}" for key, value in design.target.items()]
+
+    lines += ["", "[topology]", 'name = "fvf"',
+              f"x_gm_id = {_value(X_GM_ID)}", f"g_gm_id = {_value(design.sizes.choices.get('g_gm_id', 0.0))}",
+              f"follower_ratio = {FOLLOWER_RATIO}", f"output_share = {_value(output_share(design.sizes))}"]
+
+    lines += ["", "[bias]", f"ibias_ua = {_value(design.ibias * 1e6)}",
+              f"ib_reference_ua = {_value(design.ib_reference * 1e6)}"]
+    for key, trim in design.trims.items():
+        lines += ["", f"[trim.{key}]", f"bits = {trim.bits}", f"base = {trim.base}",
+                  f"lsb_ua = {_value(trim.lsb * 1e6)}", f"span = {_value(trim.span)}",
+                  f"reference_units = {design.reference_units[key]}"]
+        lines += [f"code_{corner} = {code}" for corner, code in trim.codes.items()]
+        lines += [f"needed_{corner}_ua = {_value(amps * 1e6)}" for corner, amps in trim.needed.items()]
+
+    for stage, groups in (("core", design.sizes.groups), ("bias", design.bias)):
+        for item in groups.values():
+            lines += ["", "[[device]]", f'name = "{item.name}"', f'stage = "{stage}"', f'kind = "{item.kind}"',
+                      f'drain = "{item.drain}"', f'gate = "{item.gate}"', f'source = "{item.source}"',
+                      f'bulk = "{item.bulk}"', f"fingers = {item.fingers}", f"finger_um = {_value(item.finger_um)}",
+                      f"l_um = {_value(item.l_um)}", f"role = {_value(item.role)}"]
+
+    for corner, found in design.predictions.items():
+        lines += ["", f"[prediction.{corner}]"]
+        lines += [f"{key} = {_value(value)}" for key, value in found.items()
+                  if isinstance(value, (int, float, np.floating))]
+        lines += ["", f"[prediction.{corner}.current_ua]"]
+        lines += [f"{name} = {_value(amps * 1e6)}" for name, amps in found["currents"].items()]
+        lines += ["", f"[prediction.{corner}.margin_v]"]
+        lines += [f'"{name}" = {_value(volts)}' for name, volts in found["margins"].items()]
+        lines += ["", f"[prediction.{corner}.idd_ua]"]
+        lines += [f'"{name}" = {_value(amps * 1e6)}' for name, amps in found["idd"].items()]
+    return "\n".join(lines) + "\n"
