@@ -17,7 +17,7 @@ GMID := $(BUILD)/gmid
 # patched copy of the project.
 ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
-.PHONY: all venv gmid headroom gmid-plots test signoff views clean
+.PHONY: all venv gmid headroom gmid-plots size check-prediction test signoff views clean
 
 all: $(STAMP)
 	$(ROTOR_TRIM) compile --spec $(SPEC) --out $(BUILD)
@@ -42,8 +42,18 @@ headroom: gmid
 gmid-plots: gmid
 	PYTHONPATH=src $(PYTHON) doc/studies/gmid_plots.py --tables $(GMID) --out doc/studies
 
+# Sizing from the targets and the tables
+DESIGN := $(BUILD)/design.toml
+
+size: gmid
+	$(ROTOR_TRIM) size --spec $(SPEC) --out $(DESIGN)
+
+# Predicted Rx, gm and branch currents against an ngspice operating point at tt 27 C
+check-prediction: size
+	$(ROTOR_TRIM).prediction $(DESIGN) --out $(BUILD)/prediction
+
 # Unit tests, layout check and sign-off
-test: all gmid
+test: all gmid check-prediction
 	PYTHONPATH=src $(PYTHON) -m pytest tests
 	PYTHONPATH=src $(PYTHON) -m rotor_trim.layout_check $(BUILD)/gds/*.gds
 	@status=0; signoff run $(CONFIG) || status=$$?; \

@@ -72,6 +72,12 @@ def main(argv: list[str] | None = None) -> int:
     tables.add_argument("--force", action="store_true", help="rebuild every table")
     headroom = commands.add_parser("headroom", help="print VGS and VDsat at the headroom corners from the gm/ID tables")
     headroom.add_argument("--tables", default=Path("build") / "gmid", type=Path, help="table folder (default: build/gmid)")
+    sizer = commands.add_parser("size", help="size the CCCTA from its targets and write build/design.toml")
+    sizer.add_argument("--spec", type=Path,
+                       help=f"specification (default: {DEFAULT_SPEC} of the project that holds the package)")
+    sizer.add_argument("--out", default=Path("build") / "design.toml", type=Path,
+                       help="design file (default: build/design.toml)")
+    sizer.add_argument("--tables", type=Path, help="gm/ID table folder (default: the project's build/gmid)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -96,6 +102,21 @@ def main(argv: list[str] | None = None) -> int:
             except table.TableError as error:
                 print(f"rotor-trim: {error}", file=sys.stderr)
                 return 2
+        elif arguments.command == "size":
+            from . import sizing
+            spec = arguments.spec or default_spec()
+            try:
+                design = sizing.size(spec, arguments.tables, log=lambda line: print(line, flush=True))
+            except sizing.SizingError as error:
+                print(f"rotor-trim: {error}", file=sys.stderr)
+                return 2
+            print(sizing.summary(design), end="")
+            source = DEFAULT_SPEC.as_posix() if arguments.spec is None else str(arguments.spec)
+            arguments.out.parent.mkdir(parents=True, exist_ok=True)
+            partial = arguments.out.with_suffix(".partial")
+            partial.write_text(sizing.design_toml(design, source))
+            partial.replace(arguments.out)
+            print(f"wrote {arguments.out}")
     except CircuitError as error:
         print(f"rotor-trim: {error}", file=sys.stderr)
         return 2

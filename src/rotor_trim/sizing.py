@@ -13,6 +13,7 @@ from .gmid import table as tables
 
 # Corners of the specification
 CORNERS = (("tt", "tt", 27), ("ss", "ss", 27), ("ff", "ff", 27), ("tt_cold", "tt", -40), ("tt_hot", "tt", 125))
+CROSSINGS = (("ss_cold", "ss", -40), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40), ("ff_hot", "ff", 125))
 HEADROOM_CORNERS = ("tt_cold", "ss", "tt_hot")
 
 # Pair mismatch, sigma of the gate-voltage difference of two devices times sqrt(W L)
@@ -80,8 +81,10 @@ class Corner:
         return tables.load(MODELS[kind], self.process, self.temp, self.folder)
 
 
-def corners(folder: Path | None = None) -> list[Corner]:
-    return [Corner(name, process, temp, folder) for name, process, temp in CORNERS]
+def corners(folder: Path | None = None, crossings: bool = False) -> list[Corner]:
+    """The specification's five corners, then the four process and temperature crossings if asked."""
+    chosen = CORNERS + CROSSINGS if crossings else CORNERS
+    return [Corner(name, process, temp, folder) for name, process, temp in chosen]
 
 
 # Closed forms
@@ -105,6 +108,26 @@ def nonlinearity_pct(vin: np.ndarray, out: np.ndarray) -> float:
     if slope == 0:
         raise SizingError("the output does not move with the input, so it has no nonlinearity")
     return float(100 * np.max(np.abs(out - (slope * vin + offset))) / (abs(slope) * np.max(np.abs(vin))))
+
+
+def greatest(values: dict[str, float], what: str) -> tuple[str, float]:
+    """The key and value of the greatest entry; an empty or non-numeric table is refused."""
+    return _pick(values, what, max)
+
+
+def least(values: dict[str, float], what: str) -> tuple[str, float]:
+    """The key and value of the least entry; an empty or non-numeric table is refused."""
+    return _pick(values, what, min)
+
+
+def _pick(values: dict[str, float], what: str, pick) -> tuple[str, float]:
+    if not values:
+        raise SizingError(f"no {what} to compare")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{what} of {key} is {value!r}, not a number")
+    key = pick(values, key=values.get)
+    return key, float(values[key])
 
 
 # Device lookups
@@ -294,21 +317,42 @@ def predicted_gm(corner: Corner, sizes: Sizes, ib: float, target: dict) -> float
     return gm_siemens(gm_id, pair, output_share(sizes))
 
 
-def solve_bias(figure, wanted: float, low: float, high: float, what: str) -> float:
-    """The bias at which a rising or falling figure equals wanted, by bisection on a log scale."""
-    at_low, at_high = figure(low), figure(high)
-    if (at_low - wanted) * (at_high - wanted) > 0:
-        raise SizingError(f"{what}: the target {wanted:.4g} lies outside {at_low:.4g} to {at_high:.4g}, "
-                          f"which the bias range {low * 1e6:.3g} to {high * 1e6:.3g} uA gives")
-    for _ in range(50):
+def solve_bias(figure, wanted: float, guess: float, what: str, reach: float = 8.0) -> float:
+    """The bias at which a monotonic figure equals wanted, by bisection on a log scale.
+
+    The bracket grows from the guess by 1.5x a step, and stops on a side where the tables end.
+    """
+    low = high = guess
+    at_low = at_high = figure(guess)
+    while (at_low - wanted) * (at_high - wanted) > 0:
+        grown = False
+        for side in ("low", "high"):
+            trial = low / 1.5 if side == "low" else high * 1.5
+            if not guess / reach <= trial <= guess * reach:
+                continue
+            try:
+                value = figure(trial)
+            except (tables.TableError, SizingError):
+                continue
+            grown = True
+            if side == "low":
+                low, at_low = trial, value
+            else:
+                high, at_high = trial, value
+            if (at_low - wanted) * (at_high - wanted) <= 0:
+                break
+        if not grown:
+            raise SizingError(f"{what}: the target {wanted:.4g} lies outside {at_low:.4g} to {at_high:.4g}, "
+                              f"which the bias range {low * 1e6:.3g} to {high * 1e6:.3g} uA gives")
+    for _ in range(60):
+        if high / low - 1 < 1e-6:
+            break
         middle = math.sqrt(low * high)
         at_middle = figure(middle)
         if (at_low - wanted) * (at_middle - wanted) <= 0:
             high, at_high = middle, at_middle
         else:
             low, at_low = middle, at_middle
-        if high / low - 1 < 1e-6:
-            break
     return math.sqrt(low * high)
 
 
@@ -320,7 +364,7 @@ G_LENGTHS_UM = (0.5, 1.0, 2.0)
 SHUNT_GM_ID, SHUNT_L_UM = 15.0, 0.5
 PFET_GM_ID = 10.0
 G_PFET_L_UM = 0.5
-BIAS_PFET_GM_ID = 18.0
+BIAS_PFET_GM_ID = 12.0
 BIAS_L_UM = 1.0
 FOLLOWER_RATIO = 5
 LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
@@ -337,7 +381,8 @@ def density(corner: Corner, kind: str, gm_id: float, l_um: float, vds: float, vs
 
 def x_groups(nominal: Corner, rx: float, l_signal: float, l_pfet: float) -> tuple[dict[str, Group], float]:
     """x-stage groups at a signal length and a pfet length, and the IA that the first sizing gives."""
-    quiescent = 1 / (X_GM_ID * rx)
+    # Rx falls as the inverse of the pair current
+    quiescent = rx_ohm(X_GM_ID, 1.0) / rx / 2
     point = density(nominal, "nfet", X_GM_ID, l_signal, SIGNAL_VDS, SIGNAL_VSB)
     half = max(1, round(quiescent / 2 / point.id_per_um / FINGER_UM))
     followers = max(1, round(2 * half / FOLLOWER_RATIO))
@@ -448,11 +493,12 @@ def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, flo
     """Even base and LSB that put every needed current, widened by RANGE_MARGIN, inside the code window."""
     if not needed:
         raise SizingError(f"{name}: no corner currents to trim")
-    if any(not (math.isfinite(value) and value > 0) for value in needed.values()):
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0)
+           for value in needed.values()):
         raise SizingError(f"{name}: the corner currents must be positive numbers, not {needed}")
     low_code, high_code = code_window(bits)
-    low = min(needed.values()) * (1 - RANGE_MARGIN)
-    high = max(needed.values()) * (1 + RANGE_MARGIN)
+    low = least(needed, f"{name} current")[1] * (1 - RANGE_MARGIN)
+    high = greatest(needed, f"{name} current")[1] * (1 + RANGE_MARGIN)
     span = high / low
     steps = high_code - low_code
 
@@ -486,13 +532,13 @@ def make_trim(name: str, needed: dict[str, float], bits: int) -> Trim:
 
 def trimmed_ia(corner: Corner, sizes: Sizes, target: dict, guess: float) -> float:
     rx = target["rx_kohm"] * 1e3
-    return solve_bias(lambda ia: predicted_rx(corner, sizes, ia, target), rx, guess / 3, guess * 3,
+    return solve_bias(lambda ia: predicted_rx(corner, sizes, ia, target), rx, guess,
                       f"IA for Rx = {rx / 1e3:g} kOhm at {corner.name}")
 
 
 def trimmed_ib(corner: Corner, sizes: Sizes, target: dict, guess: float) -> float:
     gm = target["gm_ma_v"] * 1e-3
-    return solve_bias(lambda ib: predicted_gm(corner, sizes, ib, target), gm, guess / 3, guess * 3,
+    return solve_bias(lambda ib: predicted_gm(corner, sizes, ib, target), gm, guess,
                       f"IB for gm = {gm * 1e3:g} mA/V at {corner.name}")
 
 
@@ -575,10 +621,27 @@ def margins(x: dict, g: dict, sizes: Sizes, target: dict) -> dict[str, float]:
     return found
 
 
+def group_gm_ids(corner: Corner, x: dict, g: dict, sizes: Sizes, currents: dict[str, float]) -> dict[str, float]:
+    found = {}
+    for side in (x["y"], x["x"], g["z"], g["ref"]):
+        follower, shunt = side["names"]
+        found[follower] = side["follower"].gm_id
+        found[shunt] = side["shunt"].gm_id
+        found.update({name: point.gm_id for name, (point, _, _) in side["parts"].items()})
+    for name in ("x_pd", "g_dp", "g_dn"):
+        found[name] = diode(corner, sizes[name], currents[name]).gm_id
+    found.update({"x_px": x["px"].gm_id, "x_pz": x["pz"].gm_id, "g_cp": g["cp"].gm_id, "g_cn": g["cn"].gm_id})
+    return found
+
+
 # Bias distribution
 
 # Trim-array pin limits ("Pin voltages and output compliance" in the design notes)
-IA_PIN_LEAST_V = 0.66
+# A pfet diode can't hold the IA pin at 0.66 V at -40 C, where even a weakly inverted pfet needs
+# VSG >= 1.135 V. Below 0.66 V the array loses current through its mirror's output conductance
+# (3.0 to 3.5 % at 0.3 V), which the 10 % trim-range margin absorbs, so the pin is held at 0.3 V.
+IA_PIN_LEAST_V = 0.30
+IA_PIN_FULL_V = 0.66
 IB_PIN_MOST_V = 1.159
 IB_MIRROR_DRAIN_V = 0.279
 
@@ -612,11 +675,13 @@ def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x
     found = {}
     pa = diode(corner, bias["b_pa"], ia)
     found["IA array output"] = vdd - pa.vgs - IA_PIN_LEAST_V
+    found["ia_pin_v"] = vdd - pa.vgs
     for name, node in (("b_pay", x["y"]["drain"]), ("b_pax", x["x"]["drain"])):
         point = current(corner, bias[name], pa.vgs, vdd - node, 0.0)
         found[name] = vdd - node - point.vdsat
     nb = diode(corner, bias["b_nb"], ib)
     found["IB array output"] = IB_PIN_MOST_V - nb.vgs
+    found["ib_pin_v"] = nb.vgs
     pb = diode(corner, bias["b_pb"], ib)
     copy = current(corner, bias["b_nbc"], nb.vgs, vdd - pb.vgs, 0.0)
     found["b_nbc"] = vdd - pb.vgs - copy.vdsat
@@ -652,6 +717,7 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) ->
 
     currents = branch_currents(x, g, sizes, ia, ib)
     return {
+        "gm_id": group_gm_ids(corner, x, g, sizes, currents),
         "ia_ua": ia * 1e6, "ib_ua": ib * 1e6,
         "rx_kohm": rx / 1e3, "rx_model_kohm": rx_model / 1e3, "x_gm_id": gm_id, "vx_v": vx,
         "gm_ma_v": gm * 1e3, "gm_op_model_ma_v": np.polyfit(sweep, op, 1)[0] * 1e3,
@@ -660,7 +726,8 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) ->
         "bw_izix_mhz": 1 / math.sqrt(x_pole**-2 + mirror_pole**-2) / 1e6,
         "nl_op_pct": nonlinearity_pct(sweep, op), "nl_on_pct": nonlinearity_pct(sweep, on),
         "op_standing_ua": op[SWEEP_POINTS // 2] * 1e6, "on_standing_ua": on[SWEEP_POINTS // 2] * 1e6,
-        "offset_z_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6,
+        "offset_z_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6, "offset_z_mean_ua": x["iz"] * 1e6,
+        "offset_z_ua": (abs(x["iz"]) + 3 * x_offset_sigma(x, sizes)) * 1e6,
         "currents": currents, "margins": margins(x, g, sizes, target), "x": x, "g": g,
     }
 
@@ -753,7 +820,7 @@ def choose_g(every: list[Corner], x_groups_chosen: dict[str, Group], ia: float, 
                     trimmed = trimmed_ib(corner, sizes, target, ib)
                     prediction = g_nonlinearity(corner, sizes, trimmed, target)
                     found["nl_pct"][corner.name] = prediction
-                    worst = max(worst, prediction)
+                    worst = greatest(found["nl_pct"], "nonlinearity")[1]
                     if worst > NONLINEARITY_TARGET_PCT:
                         break
             except (tables.TableError, SizingError) as error:
@@ -783,6 +850,7 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design
     spec = load_spec(spec_path)
     target = read_target(spec)
     every = corners(folder)
+    widest = corners(folder, crossings=True)
     nominal = every[0]
     bits = target["bits"]
     try:
@@ -793,8 +861,8 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design
 
         # Trim currents at every corner
         log("trimming IA and IB at every corner")
-        needed_a = {corner.name: trimmed_ia(corner, sizes, target, ia) for corner in every}
-        needed_b = {corner.name: trimmed_ib(corner, sizes, target, ib) for corner in every}
+        needed_a = {corner.name: trimmed_ia(corner, sizes, target, ia) for corner in widest}
+        needed_b = {corner.name: trimmed_ib(corner, sizes, target, ib) for corner in widest}
         trims = {"ia": make_trim("IA", needed_a, bits), "ib": make_trim("IB", needed_b, bits)}
 
         units = {"ia": int(spec["trim_ia"]["reference_units"]), "ib": int(spec["trim_ib"]["reference_units"])}
@@ -804,13 +872,15 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design
                            ibias, ib_reference)
 
         predictions = {}
-        for corner in every:
+        for corner in widest:
             log(f"predicting {corner.name}")
             ia_code = trims["ia"].at(trims["ia"].codes[corner.name])
             ib_code = trims["ib"].at(trims["ib"].codes[corner.name])
             found = predict(corner, sizes, ia_code, ib_code, target)
-            found["margins"].update(bias_margins(corner, bias, ia_code, ib_code, found["x"], found["g"],
-                                                 ib_reference, target))
+            bias_found = bias_margins(corner, bias, ia_code, ib_code, found["x"], found["g"], ib_reference, target)
+            found["ia_pin_v"] = bias_found.pop("ia_pin_v")
+            found["ib_pin_v"] = bias_found.pop("ib_pin_v")
+            found["margins"].update(bias_found)
             found["idd"] = idd(found["currents"], sizes, ia_code, ib_code, ibias, ib_reference)
             predictions[corner.name] = found
     except tables.TableError as error:
@@ -863,8 +933,58 @@ def design_toml(design: Design, source: str) -> str:
                   if isinstance(value, (int, float, np.floating))]
         lines += ["", f"[prediction.{corner}.current_ua]"]
         lines += [f"{name} = {_value(amps * 1e6)}" for name, amps in found["currents"].items()]
+        lines += ["", f"[prediction.{corner}.gm_id]"]
+        lines += [f"{name} = {_value(value)}" for name, value in found["gm_id"].items()]
         lines += ["", f"[prediction.{corner}.margin_v]"]
         lines += [f'"{name}" = {_value(volts)}' for name, volts in found["margins"].items()]
         lines += ["", f"[prediction.{corner}.idd_ua]"]
         lines += [f'"{name}" = {_value(amps * 1e6)}' for name, amps in found["idd"].items()]
+    return "\n".join(lines) + "\n"
+
+
+# Printed summary
+
+SUMMARY_ROWS = (
+    ("IA (uA)", "ia_ua", "{:.3f}"), ("IB (uA)", "ib_ua", "{:.3f}"),
+    ("Rx (kOhm)", "rx_kohm", "{:.3f}"), ("gm (mA/V)", "gm_ma_v", "{:.4f}"),
+    ("iz/ix at DC", "izix", "{:.4f}"), ("iz/ix -3 dB (MHz)", "bw_izix_mhz", "{:.1f}"),
+    ("nonlinearity io+ (%)", "nl_op_pct", "{:.2f}"), ("nonlinearity io- (%)", "nl_on_pct", "{:.2f}"),
+    ("z offset mean (uA)", "offset_z_mean_ua", "{:+.3f}"), ("z offset 3 sigma (uA)", "offset_z_3sigma_ua", "{:.2f}"),
+    ("io+ at vz = 0 (uA)", "op_standing_ua", "{:+.2f}"),
+    ("IA array pin (V)", "ia_pin_v", "{:.3f}"), ("IB array pin (V)", "ib_pin_v", "{:.3f}"),
+)
+
+
+def summary(design: Design) -> str:
+    names = list(design.predictions)
+    lines = [f"topology fvf: nfet class-AB pairs on flipped voltage followers, REF {design.target['ref']:g} V", ""]
+
+    # Trims
+    lines.append(f"{'trim':6} {'base':>5} {'LSB (uA)':>9} {'span':>6}  codes " + " ".join(f"{name:>8}" for name in names))
+    for trim in design.trims.values():
+        lines.append(f"{trim.name:6} {trim.base:5d} {trim.lsb * 1e6:9.4f} {trim.span:6.3f}        "
+                     + " ".join(f"{trim.codes[name]:8d}" for name in names))
+    lines.append(f"IBIAS {design.ibias * 1e6:.3f} uA, IB array reference {design.ib_reference * 1e6:.3f} uA")
+    lines.append("")
+
+    # Groups
+    nominal = design.predictions["tt"]
+    lines.append(f"{'group':9} {'kind':4} {'fingers':>7} {'W (um)':>7} {'L (um)':>6} {'gm/ID':>6} {'I (uA)':>8}  role")
+    for item in design.sizes.groups.values():
+        lines.append(f"{item.name:9} {item.kind:4} {item.fingers:7d} {item.w_um:7.2f} {item.l_um:6.2f} "
+                     f"{nominal['gm_id'][item.name]:6.2f} {nominal['currents'][item.name] * 1e6:8.2f}  {item.role}")
+    for item in design.bias.values():
+        lines.append(f"{item.name:9} {item.kind:4} {item.fingers:7d} {item.w_um:7.2f} {item.l_um:6.2f} "
+                     f"{'':>6} {'':>8}  {item.role}")
+    lines.append("")
+
+    # Predictions at every corner
+    lines.append(f"{'prediction':24} " + " ".join(f"{name:>8}" for name in names))
+    for label, key, form in SUMMARY_ROWS:
+        lines.append(f"{label:24} " + " ".join(f"{form.format(design.predictions[name][key]):>8}" for name in names))
+    lines.append(f"{'supply current (uA)':24} "
+                 + " ".join(f"{design.predictions[name]['idd']['total'] * 1e6:8.1f}" for name in names))
+    tightest = {name: least(found["margins"], "saturation margin") for name, found in design.predictions.items()}
+    lines.append(f"{'least margin (mV)':24} " + " ".join(f"{tightest[name][1] * 1e3:8.0f}" for name in names))
+    lines.append(f"{'  at':24} " + " ".join(f"{tightest[name][0][:8]:>8}" for name in names))
     return "\n".join(lines) + "\n"
