@@ -20,6 +20,7 @@ HEADROOM_CORNERS = ("tt_cold", "ss", "tt_hot")
 MISMATCH_V_UM = {"nfet": 6e-3, "pfet": 8.6e-3}
 
 # Design targets inside the specification's limits
+SUPPLY_LIMIT_A = 300e-6
 OFFSET_TARGET_A = 0.8e-6
 NONLINEARITY_TARGET_PCT = 0.7
 BANDWIDTH_TARGET_HZ = 15e6
@@ -846,9 +847,22 @@ def g_nonlinearity(corner: Corner, sizes: Sizes, ib: float, target: dict) -> flo
                nonlinearity_pct(sweep, [item["ion"] for item in swept]))
 
 
+def check_reach(target: dict) -> None:
+    """Refuse targets whose signal pairs alone would draw more than the supply-current row allows."""
+    rx = target["rx_kohm"] * 1e3
+    x_pair = rx_ohm(X_GM_ID, 1.0) / rx
+    g_pair = target["gm_ma_v"] * 1e-3 / (OUTPUT_PARTS / (OUTPUT_PARTS + FEEDBACK_PARTS) * max(G_GM_IDS))
+    if x_pair + g_pair > SUPPLY_LIMIT_A:
+        raise SizingError(f"Rx = {target['rx_kohm']:g} kOhm and gm = {target['gm_ma_v']:g} mA/V are out of reach: "
+                          f"the signal pairs alone need {x_pair * 1e6:.0f} + {g_pair * 1e6:.0f} uA at gm/ID "
+                          f"{X_GM_ID:g} and {max(G_GM_IDS):g}, more than the {SUPPLY_LIMIT_A * 1e6:.0f} uA supply current "
+                          "of the specification")
+
+
 def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design:
     spec = load_spec(spec_path)
     target = read_target(spec)
+    check_reach(target)
     every = corners(folder)
     widest = corners(folder, crossings=True)
     nominal = every[0]
