@@ -17,7 +17,10 @@ from .gmid.sweep import SweepError, library
 RX_GM_BAR = 0.10
 CURRENT_BAR = 0.03
 CORNER = "tt"
-TEMP = 27
+PROCESSES = {"tt": ("tt", 27), "ss": ("ss", 27), "ff": ("ff", 27), "tt_cold": ("tt", -40), "tt_hot": ("tt", 125),
+             "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
+SWEEP_V = 0.05
+SWEEP_POINTS = 101
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 HELD = ("X", "Y", "Z", "REF", "OP", "ON", "VDD", "VSS")
@@ -30,7 +33,7 @@ class PredictionError(Exception):
     pass
 
 
-def read_design(path: Path) -> dict:
+def read_design(path: Path, corner: str = CORNER) -> dict:
     path = Path(path)
     if not path.is_file():
         raise PredictionError(f"no design at {path}; run rotor-trim size first")
@@ -41,12 +44,12 @@ def read_design(path: Path) -> dict:
     for key in ("target", "device", "prediction"):
         if key not in design:
             raise PredictionError(f"{path} is not a design: it lacks [{key}]")
-    if CORNER not in design["prediction"]:
-        raise PredictionError(f"{path} holds no prediction at {CORNER}")
-    predicted = design["prediction"][CORNER]
-    for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua", "current_ua"):
+    if corner not in design["prediction"]:
+        raise PredictionError(f"{path} holds no prediction at {corner}")
+    predicted = design["prediction"][corner]
+    for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua", "current_ua", "nl_op_pct", "nl_on_pct"):
         if key not in predicted:
-            raise PredictionError(f"{path}: the {CORNER} prediction lacks {key}")
+            raise PredictionError(f"{path}: the {corner} prediction lacks {key}")
     return design
 
 
@@ -65,12 +68,15 @@ def core(design: dict) -> list[dict]:
     return devices
 
 
-def deck(design: dict, library_path: Path) -> str:
+def deck(design: dict, library_path: Path, corner: str = CORNER) -> str:
     """Both stages with ideal bias sources, every terminal held at REF and X fed by a current source."""
-    target, predicted = design["target"], design["prediction"][CORNER]
+    if corner not in PROCESSES:
+        raise PredictionError(f"unknown corner {corner!r}; the corners are {', '.join(PROCESSES)}")
+    process, temp = PROCESSES[corner]
+    target, predicted = design["target"], design["prediction"][corner]
     ref, vdd = target["ref"], target["vdd"]
-    lines = [f"* rotor-trim prediction check: x stage and transconductor at {CORNER} {TEMP} C",
-             f".lib {library_path} {CORNER}", f".temp {TEMP}", "",
+    lines = [f"* rotor-trim prediction check: x stage and transconductor at {process} {temp} C",
+             f".lib {library_path} {process}", f".temp {temp}", "",
              "* Supplies, terminals and bias sources",
              f"vdd VDD 0 {vdd}", "vss VSS 0 0", f"vref REF 0 {ref}", f"vy Y 0 {ref}",
              f"vz Z 0 {ref}", f"vop OP 0 {ref}", f"von ON 0 {ref}", "iix 0 X 0",
@@ -102,6 +108,8 @@ def deck(design: dict, library_path: Path) -> str:
               f"let gmop = (i(vop)[0] - i(vop)[2]) / {2 * STEP_V}",
               f"let gmon = (i(von)[2] - i(von)[0]) / {2 * STEP_V}",
               "echo figure gm_op_s $&gmop", "echo figure gm_on_s $&gmon",
+              f"dc vz {ref - SWEEP_V} {ref + SWEEP_V} {2 * SWEEP_V / (SWEEP_POINTS - 1)}",
+              "wrdata sweep.txt i(vop) i(von)",
               "echo figure done 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -128,9 +136,10 @@ def parse(text: str, names: list[str]) -> tuple[dict[str, float], dict[str, floa
     return figures, currents
 
 
-def compare(design: dict, figures: dict[str, float], currents: dict[str, float]) -> list[tuple[str, float, float, float, bool]]:
+def compare(design: dict, figures: dict[str, float], currents: dict[str, float],
+            corner: str = CORNER) -> list[tuple[str, float, float, float, bool]]:
     """Rows of name, predicted, simulated, error and pass, with the figures first."""
-    predicted = design["prediction"][CORNER]
+    predicted = design["prediction"][corner]
     rows = []
     for name, guess, found in (("Rx (kOhm)", predicted["rx_kohm"], figures["rx_ohm"] / 1e3),
                                ("gm of io+ (mA/V)", predicted["gm_ma_v"], figures["gm_op_s"] * 1e3),
@@ -146,10 +155,10 @@ def compare(design: dict, figures: dict[str, float], currents: dict[str, float])
     return rows
 
 
-def simulate(design: dict, folder: Path) -> str:
+def simulate(design: dict, folder: Path, corner: str = CORNER) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        text = deck(design, library())
+        text = deck(design, library(), corner)
     except SweepError as error:
         raise PredictionError(str(error)) from None
     (folder / "check.sp").write_text(text)
@@ -166,16 +175,44 @@ def simulate(design: dict, folder: Path) -> str:
     return result.stdout
 
 
-def check(design_path: Path, folder: Path) -> int:
-    design = read_design(design_path)
+def sweep_nonlinearity(folder: Path, ref: float) -> tuple[float, float]:
+    """Nonlinearity of io+ and io- from the deck's vz sweep, as the sizing defines it."""
+    import numpy as np
+
+    from .sizing import SizingError, nonlinearity_pct
+
+    path = folder / "sweep.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PredictionError(f"no readable vz sweep at {path}: {error}") from None
+    if data.shape != (SWEEP_POINTS, 4):
+        raise PredictionError(f"{path} holds {data.shape} values, not {SWEEP_POINTS} rows of 4")
+    vin = data[:, 0] - ref
+    try:
+        return nonlinearity_pct(vin, -data[:, 1]), nonlinearity_pct(vin, -data[:, 3])
+    except SizingError as error:
+        raise PredictionError(f"{path}: {error}") from None
+
+
+def check(design_path: Path, folder: Path, corner: str = CORNER) -> int:
+    design = read_design(design_path, corner)
     names = [item["name"] for item in core(design)]
-    print(f"simulating the sized stages at {CORNER} {TEMP} C in {folder}", flush=True)
-    figures, currents = parse(simulate(design, folder), names)
-    rows = compare(design, figures, currents)
+    process, temp = PROCESSES.get(corner, ("?", "?"))
+    print(f"simulating the sized stages at {process} {temp} C in {folder}", flush=True)
+    figures, currents = parse(simulate(design, folder, corner), names)
+    rows = compare(design, figures, currents, corner)
     print(f"{'figure':24} {'predicted':>10} {'simulated':>10} {'error':>8}")
     for name, guess, found, error, passed in rows:
         print(f"{name:24} {guess:10.4g} {found:10.4g} {100 * error:+7.2f}% {'' if passed else 'MISS'}")
     print(f"iz/ix at DC: {figures['izix']:.4f} simulated")
+
+    # Print the nonlinearity beside its prediction; it gates nothing here
+    predicted = design["prediction"][corner]
+    nl_op, nl_on = sweep_nonlinearity(folder, design["target"]["ref"])
+    print(f"nonlinearity io+ {nl_op:.3f} % simulated against {predicted['nl_op_pct']:.3f} % predicted, "
+          f"io- {nl_on:.3f} % against {predicted['nl_on_pct']:.3f} % (not gated)")
+
     failed = [row for row in rows if not row[4]]
     for name, guess, found, error, _ in failed:
         bar = RX_GM_BAR if "(uA)" not in name else CURRENT_BAR
@@ -193,9 +230,10 @@ def main(argv: list[str] | None = None) -> int:
                                      description="Hold the sizing's predictions to an ngspice operating point.")
     parser.add_argument("design", type=Path, help="design file that rotor-trim size wrote")
     parser.add_argument("--out", type=Path, default=Path("build") / "prediction", help="run folder")
+    parser.add_argument("--corner", default=CORNER, choices=list(PROCESSES), help=f"corner (default: {CORNER})")
     arguments = parser.parse_args(argv)
     try:
-        return check(arguments.design, arguments.out)
+        return check(arguments.design, arguments.out, arguments.corner)
     except PredictionError as error:
         print(f"prediction check failed: {error}", file=sys.stderr)
         return 2
