@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, base_for, load_spec, trim_array
+from rotor_trim.circuit import CircuitError, UnitSize, arrays_from_spec, base_for, check_target, load_spec, trim_array
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -155,3 +155,11 @@ def test_spec_inside_limit(name, edits, cells):
         if table.startswith("trim_") and key in UnitSize.__dataclass_fields__:
             assert {getattr(array.size, key) for array in arrays if array.name.startswith(table)} == {value}
 
+
+def test_source_cap_default():
+    target = check_target(spec_cases.edited({"target.source_cap_pf": spec_cases.DELETE}))
+    print(f"source_cap_pf without the key: {target['source_cap_pf']} pF")
+    assert target["source_cap_pf"] == 2.0
+    given = check_target(spec_cases.edited({"target.source_cap_pf": 5.5}))
+    print(f"source_cap_pf given as 5.5: {given['source_cap_pf']} pF")
+    assert given["source_cap_pf"] == 5.5

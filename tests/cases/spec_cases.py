@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "specs" / "cccta.toml"
 DELETE = object()
 
-TARGET_KEYS = ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "bits")
+TARGET_KEYS = ("rx_kohm", "gm_ma_v", "vdd", "ref", "bits")
 UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
 
 
@@ -39,7 +39,7 @@ PAST = [
     ("bits_text", {"target.bits": "5"}, r"\[target\] bits must be a whole number"),
     ("bits_true", {"target.bits": True}, r"\[target\] bits must be a whole number"),
     *[(f"{key}_zero", {f"target.{key}": 0}, rf"\[target\] {key} must be a positive number")
-      for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd")],
+      for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "ref")],
     ("rx_kohm_negative", {"target.rx_kohm": -2.6}, r"\[target\] rx_kohm must be a positive number"),
     ("rx_kohm_inf", {"target.rx_kohm": math.inf}, r"\[target\] rx_kohm must be a positive number"),
     ("gm_ma_v_nan", {"target.gm_ma_v": math.nan}, r"\[target\] gm_ma_v must be a positive number"),
@@ -47,6 +47,10 @@ PAST = [
     ("vdd_above", {"target.vdd": 1.81}, r"\[target\] vdd must be 1.8 V"),
     ("vdd_below", {"target.vdd": 1.79}, r"\[target\] vdd must be 1.8 V"),
     ("vdd_3v3", {"target.vdd": 3.3}, r"\[target\] vdd must be 1.8 V"),
+    ("ref_below", {"target.ref": 0.495}, r"\[target\] ref must lie from 0.5 to 1.3 V, not 0.495"),
+    ("ref_above", {"target.ref": 1.305}, r"\[target\] ref must lie from 0.5 to 1.3 V, not 1.305"),
+    ("ref_text", {"target.ref": "1.0"}, r"\[target\] ref must be a positive number"),
+    ("ref_nan", {"target.ref": math.nan}, r"\[target\] ref must be a positive number"),
 
     # Polarity of each table
     ("ia_no_polarity", {"trim_ia.polarity": DELETE}, r"\[trim_ia\] lacks polarity"),
@@ -118,6 +122,9 @@ INSIDE = [
     ("ia_reach_1.035", {**MANY_UNITS, **both("trim_ia", 1.035)}, ["trim_ia_b5"]),
     ("ia_width_1.04_narrowed", both("trim_ia", 1.04), ["trim_ia_b5"]),
     ("default", {}, ["trim_ia_b1", "trim_ib_b1"]),
+    ("no_source_cap_pf", {"target.source_cap_pf": DELETE}, ["trim_ia_b1"]),
+    ("ref_0.5", {"target.ref": 0.5}, ["trim_ia_b1"]),
+    ("ref_1.3", {"target.ref": 1.3}, ["trim_ib_b1"]),
     ("bits_1", {"target.bits": 1}, ["trim_ia_b1"]),
     ("rx_kohm_small", {"target.rx_kohm": 0.001}, ["trim_ia_b1"]),
     ("ia_width_0.8", both("trim_ia", 0.8), ["trim_ia_b1", "trim_ia_b5"]),
