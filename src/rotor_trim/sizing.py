@@ -102,11 +102,19 @@ def gm_siemens(gm_id: float, pair_current: float, output_share: float) -> float:
 
 def nonlinearity_pct(vin: np.ndarray, out: np.ndarray) -> float:
     """Largest deviation from the least-squares line over |slope| x the largest input."""
-    vin, out = np.asarray(vin, float), np.asarray(out, float)
-    if vin.shape != out.shape or len(vin) < 3 or not np.all(np.isfinite(out)):
-        raise SizingError("a nonlinearity needs three or more finite points of equal count")
+    garbled = "a nonlinearity needs three or more finite points of equal count"
+    try:
+        vin, out = np.asarray(vin, float), np.asarray(out, float)
+    except (TypeError, ValueError):
+        raise SizingError(garbled) from None
+    if vin.ndim != 1 or vin.shape != out.shape or len(vin) < 3 or not np.all(np.isfinite(vin) & np.isfinite(out)):
+        raise SizingError(garbled)
+    if np.ptp(vin) == 0:
+        raise SizingError("the input does not move, so it has no nonlinearity")
     slope, offset = np.polyfit(vin, out, 1)
-    if slope == 0:
+
+    # Compare the fitted swing with the output level, because a flat output fits a slope of rounding noise
+    if abs(slope) * np.ptp(vin) <= 1e-9 * np.max(np.abs(out)):
         raise SizingError("the output does not move with the input, so it has no nonlinearity")
     return float(100 * np.max(np.abs(out - (slope * vin + offset))) / (abs(slope) * np.max(np.abs(vin))))
 
@@ -498,6 +506,8 @@ def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, flo
            for value in needed.values()):
         raise SizingError(f"{name}: the corner currents must be positive numbers, not {needed}")
     low_code, high_code = code_window(bits)
+    if high_code <= low_code:
+        raise SizingError(f"{name}: {bits} bits leave no trim range between the {CODE_MARGIN} codes kept free at either end")
     low = least(needed, f"{name} current")[1] * (1 - RANGE_MARGIN)
     high = greatest(needed, f"{name} current")[1] * (1 + RANGE_MARGIN)
     span = high / low
@@ -516,8 +526,12 @@ def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, flo
 def trim_codes(name: str, needed: dict[str, float], bits: int, base: int, lsb: float) -> dict[str, int]:
     """The nearest code of every corner, refused outside the code window."""
     low_code, high_code = code_window(bits)
+    if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not (math.isfinite(lsb) and lsb > 0):
+        raise SizingError(f"{name}: an LSB of {lsb!r} A can't set codes")
     codes = {}
     for corner, amps in needed.items():
+        if isinstance(amps, bool) or not isinstance(amps, (int, float)) or not (math.isfinite(amps) and amps > 0):
+            raise SizingError(f"{name}: {corner} needs {amps!r}, not a positive current")
         code = round(amps / lsb - base)
         if not low_code <= code <= high_code:
             raise SizingError(f"{name}: {corner} needs code {code} ({amps * 1e6:.3f} uA), outside codes "

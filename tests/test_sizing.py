@@ -1,0 +1,346 @@
+"""Sizing arithmetic, trim range and the sized design"""
+
+import itertools
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rotor_trim import cli, sizing
+from rotor_trim.circuit import CircuitError, load_spec
+from rotor_trim.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import spec_cases  # noqa: E402
+
+DESIGN = ROOT / "build" / "design.toml"
+BITS = 5
+BASE, LSB = 16, 1e-6
+
+# Windows of the specification
+RX_WINDOW_KOHM = (2.522, 2.678)
+GM_WINDOW_MA_V = (0.9312, 0.9888)
+NONLINEARITY_LIMIT_PCT = 1.0
+SUPPLY_LIMIT_UA = 300.0
+
+
+# Trim codes at a given base and LSB
+
+def test_code_window():
+    print(f"codes of {BITS} bits: {sizing.code_window(BITS)}")
+    assert sizing.code_window(BITS) == (3, 28)
+
+
+def test_trim_at_and_span():
+    trim = sizing.Trim("IA", BITS, BASE, LSB, {}, {})
+    print(f"base {BASE}, LSB 1 uA: code 12 gives {trim.at(12) * 1e6:.3f} uA, span {trim.span:.4f}")
+    assert trim.at(12) == pytest.approx(28e-6)
+    assert trim.span == pytest.approx(47 / 16)
+
+
+@pytest.mark.parametrize("amps, code", [(19e-6, 3), (44e-6, 28), (18.6e-6, 3), (44.4e-6, 28)])
+def test_codes_inside(amps, code):
+    codes = sizing.trim_codes("IA", {"tt": 30e-6, "edge": amps}, BITS, BASE, LSB)
+    print(f"{amps * 1e6:.1f} uA at base {BASE}, LSB 1 uA: code {codes['edge']}")
+    assert codes == {"tt": 14, "edge": code}
+
+
+@pytest.mark.parametrize("amps, code", [(18e-6, 2), (45e-6, 29), (18.4e-6, 2), (44.6e-6, 29)])
+@pytest.mark.parametrize("first", [True, False], ids=["past_first", "past_last"])
+def test_codes_past(amps, code, first):
+    needed = {"edge": amps, "tt": 30e-6} if first else {"tt": 30e-6, "edge": amps}
+    with pytest.raises(SizingError, match=rf"IA: edge needs code {code} \({amps * 1e6:.3f} uA\), outside codes 3 to 28") as refused:
+        sizing.trim_codes("IA", needed, BITS, BASE, LSB)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("needed, lsb, words", [
+    ({"tt": math.nan}, LSB, r"IA: tt needs nan, not a positive current"),
+    ({"tt": None}, LSB, r"IA: tt needs None, not a positive current"),
+    ({"tt": "30e-6"}, LSB, r"IA: tt needs '30e-6', not a positive current"),
+    ({"tt": -30e-6}, LSB, r"IA: tt needs -3e-05, not a positive current"),
+    ({"tt": 30e-6}, 0.0, r"IA: an LSB of 0.0 A can't set codes"),
+    ({"tt": 30e-6}, math.nan, r"IA: an LSB of nan A can't set codes"),
+])
+def test_codes_garbled(needed, lsb, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.trim_codes("IA", needed, BITS, BASE, lsb)
+    print(f"refused: {refused.value}")
+
+
+# Trim range over unequal corners
+
+CORNER_AMPS = {"cold": 6.0e-6, "tt": 7.8e-6, "hot": 10.9e-6}
+
+
+def orders():
+    return [dict(order) for order in itertools.permutations(CORNER_AMPS.items())]
+
+
+def test_trim_range_orders():
+    found = set()
+    for needed in orders():
+        base, lsb = sizing.trim_range("IA", needed, BITS)
+        trim = sizing.make_trim("IA", needed, BITS)
+        print(f"order {list(needed)}: base {base}, LSB {lsb * 1e6:.6f} uA, codes {trim.codes}")
+        found.add((base, lsb))
+        assert (trim.base, trim.lsb) == (base, lsb)
+        assert all(3 <= code <= 28 for code in trim.codes.values())
+        assert trim.codes["cold"] < trim.codes["tt"] < trim.codes["hot"]
+
+        # Cover the corners widened by the range margin
+        assert trim.at(3) <= CORNER_AMPS["cold"] * (1 - sizing.RANGE_MARGIN) * (1 + 1e-9)
+        assert trim.at(28) >= CORNER_AMPS["hot"] * (1 + sizing.RANGE_MARGIN) * (1 - 1e-9)
+    assert len(found) == 1
+
+
+def test_trim_range_span():
+    # A base of 2 reaches (2 + 28) / (2 + 3) = 6, which the 10 % margins turn into 6 x 0.9 / 1.1
+    inside = {"low": 1e-6, "high": 4.8e-6}
+    base, lsb = sizing.trim_range("IA", inside, BITS)
+    print(f"ratio 4.8: base {base}, LSB {lsb * 1e6:.4f} uA")
+    assert base == 2
+    for needed in ({"low": 1e-6, "high": 5e-6}, {"high": 5e-6, "low": 1e-6}):
+        with pytest.raises(SizingError, match=r"IA: the corners need a span of 6.111 .* more than codes 3 to 28 of 5 bits") as refused:
+            sizing.trim_range("IA", needed, BITS)
+        print(f"ratio 5, order {list(needed)}: refused: {refused.value}")
+
+
+@pytest.mark.parametrize("bits, words", [(1, r"IA: 1 bits leave no trim range"), (2, r"IA: 2 bits leave no trim range"),
+                                         (3, r"IA: the corners need a span of 1.222 .* codes 3 to 4 of 3 bits")])
+def test_trim_range_few_bits(bits, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.trim_range("IA", {"tt": 7.8e-6}, bits)
+    print(f"{bits} bits: refused: {refused.value}")
+
+
+@pytest.mark.parametrize("needed, words", [
+    (None, r"IA: no corner currents to trim"),
+    ({}, r"IA: no corner currents to trim"),
+    ({"tt": 7.8e-6, "ss": None}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": 0.0}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": -7.8e-6}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": math.nan}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": math.inf}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": "7.8e-6"}, r"IA: the corner currents must be positive numbers"),
+    ({"tt": 7.8e-6, "ss": True}, r"IA: the corner currents must be positive numbers"),
+], ids=["missing", "empty", "none", "zero", "negative", "nan", "inf", "text", "bool"])
+def test_trim_range_garbled(needed, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.make_trim("IA", needed, BITS)
+    print(f"refused: {refused.value}")
+
+
+# Greatest and least
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 3.0, "c": 2.0}, {"c": 2.0, "b": 3.0, "a": 1.0},
+                                    {"b": 3.0, "a": 1.0, "c": 2.0}, {"a": 1.0, "c": 2.0, "b": 3}])
+def test_greatest_least(values):
+    print(f"{values}: greatest {sizing.greatest(values, 'x')}, least {sizing.least(values, 'x')}")
+    assert sizing.greatest(values, "x") == ("b", 3.0)
+    assert sizing.least(values, "x") == ("a", 1.0)
+
+
+@pytest.mark.parametrize("values, words", [
+    ({}, r"no margin to compare"),
+    (None, r"no margin to compare"),
+    ({"a": 1.0, "b": math.nan}, r"margin of b is nan, not a number"),
+    ({"a": True, "b": 1.0}, r"margin of a is True, not a number"),
+    ({"a": 1.0, "b": "2"}, r"margin of b is '2', not a number"),
+    ({"a": None}, r"margin of a is None, not a number"),
+])
+@pytest.mark.parametrize("pick", [sizing.greatest, sizing.least], ids=["greatest", "least"])
+def test_greatest_least_garbled(values, words, pick):
+    with pytest.raises(SizingError, match=words) as refused:
+        pick(values, "margin")
+    print(f"{pick.__name__} of {values}: refused: {refused.value}")
+
+
+# Nonlinearity
+
+SWEEP = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+
+
+def test_nonlinearity_line():
+    found = sizing.nonlinearity_pct(SWEEP, 3e-3 * SWEEP + 1e-5)
+    print(f"straight line: {found:.3g} %")
+    assert found == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, offset", [(1.0, 0.0), (-1.0, 0.0), (1.0, 5.0)])
+def test_nonlinearity_cubic(scale, offset):
+    # By hand: the fitted slope of x + 0.01 x^3 is 10.34 / 10, the largest residual 0.024 at x = 1
+    out = scale * (SWEEP + 0.01 * SWEEP**3) + offset
+    found = sizing.nonlinearity_pct(SWEEP, out)
+    print(f"{scale:+g} (x + 0.01 x^3) {offset:+g}: {found:.5f} % against {100 * 0.024 / (1.034 * 2):.5f} % by hand")
+    assert found == pytest.approx(100 * 0.024 / 2.068, rel=1e-9)
+
+
+@pytest.mark.parametrize("vin, out, words", [
+    ([-1.0, 1.0], [-1.0, 1.0], r"three or more finite points of equal count"),
+    ([-1.0, 0.0, 1.0], [-1.0, 0.0, 1.0, 2.0], r"three or more finite points of equal count"),
+    ([-1.0, 0.0, 1.0], [-1.0, math.nan, 1.0], r"three or more finite points of equal count"),
+    ([-1.0, 0.0, 1.0], [-1.0, math.inf, 1.0], r"three or more finite points of equal count"),
+    ([-1.0, math.nan, 1.0], [-1.0, 0.0, 1.0], r"three or more finite points of equal count"),
+    ([-math.inf, 0.0, 1.0], [-1.0, 0.0, 1.0], r"three or more finite points of equal count"),
+    (["a", "b", "c"], [-1.0, 0.0, 1.0], r"three or more finite points of equal count"),
+    (None, None, r"three or more finite points of equal count"),
+    ([1.0, 1.0, 1.0], [-1.0, 0.0, 1.0], r"the input does not move"),
+    ([-1.0, 0.0, 1.0], [2.0, 2.0, 2.0], r"the output does not move with the input"),
+    ([-1.0, 0.0, 1.0], [0.0, 0.0, 0.0], r"the output does not move with the input"),
+    ([1.0, 2.0, 3.0], [1.0, 1.0, 1.0], r"the output does not move with the input"),
+    ([[-1.0, 0.0, 1.0]], [[-1.0, 0.0, 1.0]], r"three or more finite points of equal count"),
+], ids=["short", "unequal", "nan_out", "inf_out", "nan_in", "inf_in", "text", "none", "flat_in", "flat_out", "zero_out", "flat_out_rounding", "rows"])
+def test_nonlinearity_garbled(vin, out, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.nonlinearity_pct(vin, out)
+    print(f"{vin} -> {out}: refused: {refused.value}")
+
+
+# Specification at the entry of size
+
+def test_size_missing_spec(tmp_path):
+    with pytest.raises(CircuitError, match=r"no such specification file") as refused:
+        sizing.size(tmp_path / "absent.toml")
+    print(f"refused: {refused.value}")
+
+
+def test_size_garbled_spec(tmp_path):
+    spec = tmp_path / "garbled.toml"
+    spec.write_text("[target]\nrx_kohm = = 2.6\n")
+    with pytest.raises(CircuitError, match=r"not valid TOML") as refused:
+        sizing.size(spec)
+    print(f"refused: {refused.value}")
+
+
+def test_size_missing_ref(tmp_path):
+    spec = spec_cases.write(tmp_path / "no_ref.toml", {"target.ref": spec_cases.DELETE})
+    with pytest.raises(CircuitError, match=r"\[target\] lacks ref") as refused:
+        sizing.size(spec)
+    print(f"refused: {refused.value}")
+
+
+def test_read_target():
+    target = sizing.read_target(spec_cases.edited({"target.source_cap_pf": spec_cases.DELETE}))
+    print(f"target without source_cap_pf: {target}")
+    assert target["source_cap_pf"] == 2.0
+    assert target["ref"] == 1.0
+    with pytest.raises(CircuitError, match=r"\[target\] lacks ref"):
+        sizing.read_target(spec_cases.edited({"target.ref": spec_cases.DELETE}))
+
+
+def default_target() -> dict:
+    return sizing.read_target(load_spec(spec_cases.DEFAULT))
+
+
+def reach_limit_kohm(target: dict) -> float:
+    """Rx at which both signal pairs draw exactly the supply current, by hand from the design gm/IDs."""
+    g_pair = target["gm_ma_v"] * 1e-3 / (0.75 * 14.0)
+    return 2 / (12.0 * (300e-6 - g_pair)) / 1e3
+
+
+def test_reach_default():
+    target = default_target()
+    sizing.check_reach(target)
+    print(f"Rx {target['rx_kohm']} kOhm, gm {target['gm_ma_v']} mA/V: within reach")
+
+
+@pytest.mark.parametrize("edits", [{"rx_kohm": 0.01}, {"gm_ma_v": 100.0}], ids=["rx_10_ohm", "gm_100"])
+def test_reach_refused(edits):
+    target = {**default_target(), **edits}
+    with pytest.raises(SizingError, match=r"out of reach: .* more than the 300 uA supply current") as refused:
+        sizing.check_reach(target)
+    print(f"Rx {target['rx_kohm']:g} kOhm, gm {target['gm_ma_v']:g} mA/V: refused: {refused.value}")
+
+
+def test_reach_limit():
+    target = default_target()
+    limit = reach_limit_kohm(target)
+    target["rx_kohm"] = limit * 1.01
+    sizing.check_reach(target)
+    print(f"Rx {target['rx_kohm']:.4g} kOhm, 1 % above the {limit:.4g} kOhm limit: within reach")
+    target["rx_kohm"] = limit * 0.99
+    with pytest.raises(SizingError, match=r"out of reach: .* more than the 300 uA supply current") as refused:
+        sizing.check_reach(target)
+    print(f"Rx {target['rx_kohm']:.4g} kOhm, 1 % below: refused: {refused.value}")
+
+
+def test_size_command_out_of_reach(tmp_path, capsys):
+    spec = spec_cases.write(tmp_path / "rx_10_ohm.toml", {"target.rx_kohm": 0.01})
+    out = tmp_path / "design.toml"
+    status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"rotor-trim size --spec {spec.name}: exit {status}, {printed.err.strip()}")
+    assert status == 2
+    assert printed.err.startswith("rotor-trim: Rx = 0.01 kOhm and gm = 0.96 mA/V are out of reach")
+    assert "300 uA supply current" in printed.err
+    assert not out.exists()
+
+
+# Bias solver
+
+def test_solve_bias_rising():
+    found = sizing.solve_bias(lambda amps: amps / 0.052, 0.96e-3, 40e-6, "IB for gm")
+    print(f"rising gm = I / 52 mV: IB {found * 1e6:.4f} uA for 0.96 mA/V")
+    assert found == pytest.approx(0.96e-3 * 0.052, rel=1e-5)
+
+
+def test_solve_bias_falling():
+    found = sizing.solve_bias(lambda amps: 0.052 / amps, 2600, 10e-6, "IA for Rx")
+    print(f"falling Rx = 52 mV / I: IA {found * 1e6:.4f} uA for 2.6 kOhm")
+    assert found == pytest.approx(20e-6, rel=1e-5)
+
+
+def test_solve_bias_out_of_reach():
+    with pytest.raises(SizingError, match=r"IA for Rx: the target 1 lies outside .* which the bias range") as refused:
+        sizing.solve_bias(lambda amps: 0.052 / amps, 1.0, 10e-6, "IA for Rx")
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.xfail(strict=True, reason="solve_bias treats a NaN figure as bracketed and returns the guess")
+def test_solve_bias_nan_figure():
+    print("a figure that is NaN everywhere must be refused")
+    with pytest.raises(SizingError):
+        sizing.solve_bias(lambda amps: math.nan, 2600, 10e-6, "IA for Rx")
+
+
+# Sized design
+
+@pytest.fixture(scope="module")
+def design():
+    if not DESIGN.is_file():
+        pytest.fail(f"no design at {DESIGN}; run make size first")
+    return tomllib.loads(DESIGN.read_text())
+
+
+def corner_names() -> list[str]:
+    return [name for name, _, _ in sizing.CORNERS + sizing.CROSSINGS]
+
+
+def test_design_codes(design):
+    for key in ("ia", "ib"):
+        trim = design["trim"][key]
+        codes = {name: trim[f"code_{name}"] for name in corner_names()}
+        print(f"{key.upper()} codes: {codes}")
+        assert all(3 <= code <= 28 for code in codes.values())
+
+
+def test_design_windows(design):
+    for name in corner_names():
+        found = design["prediction"][name]
+        print(f"{name}: Rx {found['rx_kohm']:.4f} kOhm, gm {found['gm_ma_v']:.4f} mA/V, "
+              f"nonlinearity {found['nl_op_pct']:.3f} / {found['nl_on_pct']:.3f} %")
+        assert RX_WINDOW_KOHM[0] <= found["rx_kohm"] <= RX_WINDOW_KOHM[1]
+        assert GM_WINDOW_MA_V[0] <= found["gm_ma_v"] <= GM_WINDOW_MA_V[1]
+        assert max(found["nl_op_pct"], found["nl_on_pct"]) <= NONLINEARITY_LIMIT_PCT
+
+
+def test_design_supply(design):
+    total = design["prediction"]["tt"]["idd_ua"]["total"]
+    print(f"supply current at tt: {total:.1f} uA (limit {SUPPLY_LIMIT_UA:g} uA)")
+    assert total <= SUPPLY_LIMIT_UA
