@@ -47,6 +47,15 @@ def read_design(path: Path) -> dict:
     for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua", "current_ua"):
         if key not in predicted:
             raise PredictionError(f"{path}: the {CORNER} prediction lacks {key}")
+
+    # Refuse unusable figures here, because the comparison divides by them after the simulation
+    if not isinstance(predicted["current_ua"], dict):
+        raise PredictionError(f"{path}: the {CORNER} prediction's current_ua must be a table")
+    figures = {key: predicted[key] for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua")}
+    figures.update({f"current of {name}": value for name, value in predicted["current_ua"].items()})
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise PredictionError(f"{path}: the {CORNER} prediction's {key} must be a positive number, not {value!r}")
     return design
 
 

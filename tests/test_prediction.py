@@ -1,0 +1,255 @@
+"""Prediction check against ngspice"""
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from rotor_trim import prediction, sizing
+from rotor_trim.prediction import PredictionError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "build" / "design.toml"
+FAULT = ROOT / "tests" / "faults" / "vt_for_2vt.patch"
+
+NAMES = ["x_fy", "g_cn"]
+GOOD = """\
+Circuit: * rotor-trim prediction check
+current x_fy 7.79e-06
+current g_cn -4.2e-05
+figure rx_ohm 2.61e+03
+figure izix 0.997
+figure gm_op_s 9.5e-04
+figure gm_on_s 9.49e-04
+figure done 1
+"""
+
+SMALL_DESIGN = """\
+[target]
+ref = 1.0
+vdd = 1.8
+
+[[device]]
+name = "x_fy"
+stage = "core"
+
+[prediction.tt]
+rx_kohm = 2.6
+gm_ma_v = 0.96
+ia_ua = 7.8
+ib_ua = 14.2
+
+[prediction.tt.current_ua]
+x_fy = 10.0
+"""
+
+
+@pytest.fixture(scope="module")
+def design():
+    if not DESIGN.is_file():
+        pytest.fail(f"no design at {DESIGN}; run make size first")
+    return prediction.read_design(DESIGN)
+
+
+# Parse
+
+def test_parse_good():
+    figures, currents = prediction.parse(GOOD, NAMES)
+    print(f"figures {figures}, currents {currents}")
+    assert figures == {"rx_ohm": 2610.0, "izix": 0.997, "gm_op_s": 9.5e-4, "gm_on_s": 9.49e-4, "done": 1.0}
+    assert currents == {"x_fy": 7.79e-6, "g_cn": -4.2e-5}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("figure izix 0.997\n", "", r"the simulation printed no izix"),
+    ("figure done 1\n", "", r"the simulation printed no done"),
+    ("current g_cn -4.2e-05\n", "", r"the simulation printed no g_cn"),
+    ("figure rx_ohm 2.61e+03", "figure rx_ohm $&rx", r"'figure rx_ohm \$&rx', which is not a number"),
+    ("current x_fy 7.79e-06", "current x_fy 7.79uA", r"'current x_fy 7.79uA', which is not a number"),
+    ("figure gm_op_s 9.5e-04", "figure gm_op_s nan", r"'figure gm_op_s nan', which is not finite"),
+    ("current x_fy 7.79e-06", "current x_fy -inf", r"'current x_fy -inf', which is not finite"),
+], ids=["no_figure", "no_done", "no_current", "figure_text", "current_unit", "figure_nan", "current_inf"])
+def test_parse_garbled(old, new, words):
+    text = GOOD.replace(old, new)
+    assert text != GOOD
+    with pytest.raises(PredictionError, match=words) as refused:
+        prediction.parse(text, NAMES)
+    print(f"{old.strip()!r} as {new.strip()!r}: refused: {refused.value}")
+
+
+def test_parse_empty():
+    with pytest.raises(PredictionError, match=r"the simulation printed no rx_ohm, izix, gm_op_s, gm_on_s, done, x_fy, g_cn"):
+        prediction.parse("", NAMES)
+    print("empty output: refused")
+
+
+# Compare
+
+def small() -> dict:
+    return tomllib.loads(SMALL_DESIGN)
+
+
+def figures(rx_scale: float = 1.0) -> dict[str, float]:
+    return {"rx_ohm": 2600 * rx_scale, "izix": 1.0, "gm_op_s": 0.96e-3, "gm_on_s": 0.96e-3, "done": 1.0}
+
+
+@pytest.mark.parametrize("scale, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_compare_rx(scale, passed):
+    rows = prediction.compare(small(), figures(scale), {"x_fy": 10e-6})
+    name, guess, found, error, verdict = rows[0]
+    print(f"{name}: {found:.4f} simulated against {guess:.4f} ({100 * error:+.1f} %): {'pass' if verdict else 'miss'}")
+    assert name == "Rx (kOhm)"
+    assert verdict is passed
+    assert all(row[4] for row in rows[1:])
+
+
+@pytest.mark.parametrize("side", ["gm_op_s", "gm_on_s"])
+@pytest.mark.parametrize("scale, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_compare_gm(side, scale, passed):
+    found = {**figures(), side: 0.96e-3 * scale}
+    rows = {row[0]: row for row in prediction.compare(small(), found, {"x_fy": 10e-6})}
+    verdicts = {name: row[4] for name, row in rows.items()}
+    print(f"{side} {100 * (scale - 1):+.1f} %: {verdicts}")
+    checked = "gm of io+ (mA/V)" if side == "gm_op_s" else "gm of io- (mA/V)"
+    assert verdicts.pop(checked) is passed
+    assert all(verdicts.values())
+
+
+@pytest.mark.parametrize("scale, passed", [(1.029, True), (1.031, False), (0.971, True), (0.969, False)])
+def test_compare_current(scale, passed):
+    rows = prediction.compare(small(), figures(), {"x_fy": 10e-6 * scale})
+    name, guess, found, error, verdict = rows[-1]
+    print(f"{name}: {found:.4f} simulated against {guess:.4f} ({100 * error:+.1f} %): {'pass' if verdict else 'miss'}")
+    assert name == "x_fy (uA)"
+    assert verdict is passed
+
+
+def test_compare_unpredicted_current():
+    with pytest.raises(PredictionError, match=r"the design predicts no current for x_extra") as refused:
+        prediction.compare(small(), figures(), {"x_fy": 10e-6, "x_extra": 1e-6})
+    print(f"refused: {refused.value}")
+
+
+# Read the design
+
+def test_read_small(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(SMALL_DESIGN)
+    found = prediction.read_design(path)
+    print(f"small design: tt prediction {found['prediction']['tt']}")
+    assert found["prediction"]["tt"]["rx_kohm"] == 2.6
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, r"no design at .*; run rotor-trim size first"),
+    ("[target]\nref = = 1.0\n", r"is not a readable design"),
+    (b"\xff\xfe[target]\n", r"is not a readable design"),
+    (SMALL_DESIGN.split("[prediction.tt]")[0], r"is not a design: it lacks \[prediction\]"),
+    (SMALL_DESIGN.replace("prediction.tt", "prediction.ss"), r"holds no prediction at tt"),
+    (SMALL_DESIGN.replace("rx_kohm = 2.6\n", ""), r"the tt prediction lacks rx_kohm"),
+    (SMALL_DESIGN.replace("[prediction.tt.current_ua]\nx_fy = 10.0\n", ""), r"the tt prediction lacks current_ua"),
+], ids=["missing", "garbled", "not_utf8", "no_prediction", "no_tt", "no_rx", "no_currents"])
+def test_read_garbled(tmp_path, text, words):
+    path = tmp_path / "design.toml"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    with pytest.raises(PredictionError, match=words) as refused:
+        prediction.read_design(path)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("rx_kohm = 2.6", 'rx_kohm = "2.6"', r"the tt prediction's rx_kohm must be a positive number, not '2.6'"),
+    ("gm_ma_v = 0.96", "gm_ma_v = 0.0", r"the tt prediction's gm_ma_v must be a positive number, not 0.0"),
+    ("ia_ua = 7.8", "ia_ua = nan", r"the tt prediction's ia_ua must be a positive number, not nan"),
+    ("x_fy = 10.0", "x_fy = -10.0", r"the tt prediction's current of x_fy must be a positive number, not -10.0"),
+    ("x_fy = 10.0", "x_fy = true", r"the tt prediction's current of x_fy must be a positive number, not True"),
+], ids=["rx_text", "gm_zero", "ia_nan", "current_negative", "current_bool"])
+def test_read_garbled_values(tmp_path, old, new, words):
+    path = tmp_path / "design.toml"
+    path.write_text(SMALL_DESIGN.replace(old, new))
+    with pytest.raises(PredictionError, match=words) as refused:
+        prediction.read_design(path)
+    print(f"{new}: refused: {refused.value}")
+
+
+def test_main_missing_design(tmp_path, capsys):
+    status = prediction.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "run")])
+    printed = capsys.readouterr()
+    print(f"missing design: exit {status}, {printed.err.strip()}")
+    assert status == 2
+    assert printed.err.startswith("prediction check failed: no design at ")
+
+
+# Deck
+
+def test_deck_fingers(design):
+    text = prediction.deck(design, Path("/kit/sky130.lib.spice"))
+    instances = {}
+    for line in text.splitlines():
+        if match := re.match(r"^x(\w+)_(\d+) ", line):
+            instances.setdefault(match.group(1), []).append((int(match.group(2)), line))
+    groups = prediction.core(design)
+    print(f"{len(groups)} core groups, {sum(len(lines) for lines in instances.values())} instances")
+    assert set(instances) == {item["name"] for item in groups}
+    for item in groups:
+        lines = instances[item["name"]]
+        print(f"  {item['name']}: {item['fingers']} fingers, {len(lines)} instances")
+        assert [index for index, _ in lines] == list(range(item["fingers"]))
+        for _, line in lines:
+            assert line.endswith(f"{prediction.MODELS[item['kind']]} w={item['finger_um']} l={item['l_um']}")
+    assert not re.search(r"(?<![\w])m\s*=", text, re.IGNORECASE)
+    assert "mult" not in text.lower()
+    assert "set num_threads=1" in text
+
+
+# ngspice at tt
+
+def test_prediction_check(tmp_path):
+    if not DESIGN.is_file():
+        pytest.fail(f"no design at {DESIGN}; run make size first")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    command = [sys.executable, "-m", "rotor_trim.prediction", str(DESIGN), "--out", str(tmp_path / "run")]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    print(f"python -m rotor_trim.prediction {DESIGN} --out {tmp_path / 'run'}: exit {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"  {line}")
+    assert result.returncode == 0
+    assert "prediction check passed" in result.stdout
+
+
+# Fault vt_for_2vt
+
+def digest(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def test_fault_vt_for_2vt(tmp_path):
+    clean = ROOT / "src" / "rotor_trim" / "sizing.py"
+    before = digest(clean)
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    with FAULT.open() as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True, timeout=60)
+    print(f"patch -p1 < {FAULT.name} in {copy}: exit {applied.returncode}, {applied.stdout.strip()}")
+    assert applied.returncode == 0
+
+    # Call the patched rx_ohm in its own interpreter, so that the clean module stays loaded here
+    gm_id, pair = 12.0, 16e-6
+    call = f"from rotor_trim.sizing import rx_ohm; print(repr(rx_ohm({gm_id!r}, {pair!r})))"
+    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    result = subprocess.run([sys.executable, "-c", call], env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    patched = float(result.stdout)
+    found = sizing.rx_ohm(gm_id, pair)
+    print(f"Rx at gm/ID {gm_id:g}, pair {pair * 1e6:g} uA: clean {found:.2f} Ohm, patched {patched:.2f} Ohm")
+    assert patched == pytest.approx(found / 2, rel=1e-12)
+    assert digest(clean) == before
