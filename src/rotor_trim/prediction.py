@@ -50,6 +50,15 @@ def read_design(path: Path, corner: str = CORNER) -> dict:
     for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua", "current_ua", "nl_op_pct", "nl_on_pct"):
         if key not in predicted:
             raise PredictionError(f"{path}: the {corner} prediction lacks {key}")
+
+    # Refuse unusable figures here, because the comparison divides by them after the simulation
+    if not isinstance(predicted["current_ua"], dict):
+        raise PredictionError(f"{path}: the {corner} prediction's current_ua must be a table")
+    figures = {key: predicted[key] for key in ("rx_kohm", "gm_ma_v", "ia_ua", "ib_ua")}
+    figures.update({f"current of {name}": value for name, value in predicted["current_ua"].items()})
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise PredictionError(f"{path}: the {corner} prediction's {key} must be a positive number, not {value!r}")
     return design
 
 

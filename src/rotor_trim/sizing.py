@@ -29,6 +29,7 @@ SWEEP_POINTS = 21
 
 # Trim range: the corner currents widened at each end, inside codes 3 from either end
 RANGE_MARGIN = 0.10
+LEAST_SPAN = 1.5 * (1 + RANGE_MARGIN) / (1 - RANGE_MARGIN)
 CODE_MARGIN = 3
 
 # Finger width, inside the 3 to 5 um bin of the tables
@@ -102,11 +103,19 @@ def gm_siemens(gm_id: float, pair_current: float, output_share: float) -> float:
 
 def nonlinearity_pct(vin: np.ndarray, out: np.ndarray) -> float:
     """Largest deviation from the least-squares line over |slope| x the largest input."""
-    vin, out = np.asarray(vin, float), np.asarray(out, float)
-    if vin.shape != out.shape or len(vin) < 3 or not np.all(np.isfinite(out)):
-        raise SizingError("a nonlinearity needs three or more finite points of equal count")
+    garbled = "a nonlinearity needs three or more finite points of equal count"
+    try:
+        vin, out = np.asarray(vin, float), np.asarray(out, float)
+    except (TypeError, ValueError):
+        raise SizingError(garbled) from None
+    if vin.ndim != 1 or vin.shape != out.shape or len(vin) < 3 or not np.all(np.isfinite(vin) & np.isfinite(out)):
+        raise SizingError(garbled)
+    if np.ptp(vin) == 0:
+        raise SizingError("the input does not move, so it has no nonlinearity")
     slope, offset = np.polyfit(vin, out, 1)
-    if slope == 0:
+
+    # Compare the fitted swing with the output level, because a flat output fits a slope of rounding noise
+    if abs(slope) * np.ptp(vin) <= 1e-9 * np.max(np.abs(out)):
         raise SizingError("the output does not move with the input, so it has no nonlinearity")
     return float(100 * np.max(np.abs(out - (slope * vin + offset))) / (abs(slope) * np.max(np.abs(vin))))
 
@@ -323,8 +332,14 @@ def solve_bias(figure, wanted: float, guess: float, what: str, reach: float = 8.
 
     The bracket grows from the guess by 1.5x a step, and stops on a side where the tables end.
     """
+    def checked(bias: float) -> float:
+        value = figure(bias)
+        if not math.isfinite(value):
+            raise SizingError(f"{what}: the figure is {value} at {bias * 1e6:.4g} uA")
+        return value
+
     low = high = guess
-    at_low = at_high = figure(guess)
+    at_low = at_high = checked(guess)
     while (at_low - wanted) * (at_high - wanted) > 0:
         grown = False
         for side in ("low", "high"):
@@ -332,8 +347,8 @@ def solve_bias(figure, wanted: float, guess: float, what: str, reach: float = 8.
             if not guess / reach <= trial <= guess * reach:
                 continue
             try:
-                value = figure(trial)
-            except (tables.TableError, SizingError):
+                value = checked(trial)
+            except tables.TableError:
                 continue
             grown = True
             if side == "low":
@@ -349,7 +364,7 @@ def solve_bias(figure, wanted: float, guess: float, what: str, reach: float = 8.
         if high / low - 1 < 1e-6:
             break
         middle = math.sqrt(low * high)
-        at_middle = figure(middle)
+        at_middle = checked(middle)
         if (at_low - wanted) * (at_middle - wanted) <= 0:
             high, at_high = middle, at_middle
         else:
@@ -498,6 +513,8 @@ def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, flo
            for value in needed.values()):
         raise SizingError(f"{name}: the corner currents must be positive numbers, not {needed}")
     low_code, high_code = code_window(bits)
+    if high_code <= low_code:
+        raise SizingError(f"{name}: {bits} bits leave no trim range between the {CODE_MARGIN} codes kept free at either end")
     low = least(needed, f"{name} current")[1] * (1 - RANGE_MARGIN)
     high = greatest(needed, f"{name} current")[1] * (1 + RANGE_MARGIN)
     span = high / low
@@ -516,8 +533,12 @@ def trim_range(name: str, needed: dict[str, float], bits: int) -> tuple[int, flo
 def trim_codes(name: str, needed: dict[str, float], bits: int, base: int, lsb: float) -> dict[str, int]:
     """The nearest code of every corner, refused outside the code window."""
     low_code, high_code = code_window(bits)
+    if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not (math.isfinite(lsb) and lsb > 0):
+        raise SizingError(f"{name}: an LSB of {lsb!r} A can't set codes")
     codes = {}
     for corner, amps in needed.items():
+        if isinstance(amps, bool) or not isinstance(amps, (int, float)) or not (math.isfinite(amps) and amps > 0):
+            raise SizingError(f"{name}: {corner} needs {amps!r}, not a positive current")
         code = round(amps / lsb - base)
         if not low_code <= code <= high_code:
             raise SizingError(f"{name}: {corner} needs code {code} ({amps * 1e6:.3f} uA), outside codes "
@@ -848,7 +869,12 @@ def g_nonlinearity(corner: Corner, sizes: Sizes, ib: float, target: dict) -> flo
 
 
 def check_reach(target: dict) -> None:
-    """Refuse targets whose signal pairs alone would draw more than the supply-current row allows."""
+    """Refuse targets whose signal pairs alone would draw more than the supply-current row allows,
+    and trims too short to hold the spread of the corners."""
+    low_code, high_code = code_window(target["bits"])
+    if high_code <= low_code or (2 + high_code) / (2 + low_code) < LEAST_SPAN:
+        raise SizingError(f"{target['bits']} bits leave codes {low_code} to {high_code}, which can't span "
+                          f"{LEAST_SPAN:g}x, the least that the corners need with {RANGE_MARGIN:.0%} at each end")
     rx = target["rx_kohm"] * 1e3
     x_pair = rx_ohm(X_GM_ID, 1.0) / rx
     g_pair = target["gm_ma_v"] * 1e-3 / (OUTPUT_PARTS / (OUTPUT_PARTS + FEEDBACK_PARTS) * max(G_GM_IDS))
