@@ -421,8 +421,15 @@ def g_gm(solver, corner, groups, ib, ref) -> float:
 
 def trimmed_ib(solver, corner, groups, ib, target) -> float:
     gm = target["gm_ma_v"] * 1e-3
-    return sizing.solve_bias(lambda amps_b: g_gm(solver, corner, groups, amps_b, target["ref"]), gm, ib / 3, ib * 3,
-                             f"IB for gm at {corner.name}")
+
+    # Narrow the bracket when its top is more than the pair can carry with its gates at REF
+    for span in (3.0, 2.0, 1.5):
+        try:
+            return sizing.solve_bias(lambda amps_b: g_gm(solver, corner, groups, amps_b, target["ref"]), gm,
+                                     ib / span, ib * span, f"IB for gm at {corner.name}")
+        except StudyError as error:
+            failure = error
+    raise failure
 
 
 def g_sweep(solver, corner, groups, ib, ref, sweep=SWEEP) -> dict:
