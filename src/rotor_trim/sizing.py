@@ -14,7 +14,6 @@ from .gmid import table as tables
 # Corners of the specification
 CORNERS = (("tt", "tt", 27), ("ss", "ss", 27), ("ff", "ff", 27), ("tt_cold", "tt", -40), ("tt_hot", "tt", 125))
 CROSSINGS = (("ss_cold", "ss", -40), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40), ("ff_hot", "ff", 125))
-HEADROOM_CORNERS = ("tt_cold", "ss", "tt_hot")
 
 # Pair mismatch, sigma of the gate-voltage difference of two devices times sqrt(W L)
 MISMATCH_V_UM = {"nfet": 6e-3, "pfet": 8.6e-3}
@@ -180,7 +179,7 @@ def solve_half(corner: Corner, half: Half, bias: float, follower_gate: float, si
                held: dict[str, float], vdd: float) -> dict:
     """Node voltages and currents of one half at a corner, from the tables."""
     # Start from the last solution of this half, because sweeps move it little
-    key = (corner.name, corner.folder, half.follower.name)
+    key = (corner.name, corner.folder, half.follower, half.shunt, tuple(half.signal), tuple(half.diodes.items()))
     source, drain, diode_nodes = _last.get(key, (0.25, 0.6, {name: vdd - 1.0 for name in half.diodes}))
     for _ in range(SOLVE_STEPS):
         follower = gate_voltage(corner, half.follower, bias, max(drain - source, 0.0), source)
@@ -219,8 +218,7 @@ def solve_half(corner: Corner, half: Half, bias: float, follower_gate: float, si
             "names": (half.follower.name, half.shunt.name)}
 
 
-def copy_current(corner: Corner, diode_group: Group, copy: Group, diode_node: float, drain: float,
-                 vdd: float) -> tables.Point:
+def copy_current(corner: Corner, copy: Group, diode_node: float, drain: float, vdd: float) -> tables.Point:
     return current(corner, copy, vdd - diode_node, vdd - drain, 0.0)
 
 
@@ -273,8 +271,8 @@ def solve_x(corner: Corner, sizes: Sizes, ia: float, vx: float, target: dict) ->
     y_side = solve_half(corner, on_y, ia, ref, vx, held, vdd)
     x_side = solve_half(corner, on_x, ia, vx, ref, held, vdd)
     pd_node = x_side["diodes"]["xpd"]
-    px = copy_current(corner, sizes["x_pd"], sizes["x_px"], pd_node, vx, vdd)
-    pz = copy_current(corner, sizes["x_pd"], sizes["x_pz"], pd_node, ref, vdd)
+    px = copy_current(corner, sizes["x_px"], pd_node, vx, vdd)
+    pz = copy_current(corner, sizes["x_pz"], pd_node, ref, vdd)
     into_x = y_side["parts"]["x_ma_x"][1] - px.id_per_um * sizes["x_px"].w_um
     into_z = y_side["parts"]["x_ma_z"][1] - pz.id_per_um * sizes["x_pz"].w_um
     return {"y": y_side, "x": x_side, "px": px, "pz": pz, "ix": into_x, "iz": into_z, "vx": vx}
@@ -287,8 +285,8 @@ def solve_g(corner: Corner, sizes: Sizes, ib: float, vz: float, target: dict) ->
     held = {"OP": ref, "ON": ref}
     z_side = solve_half(corner, on_z, ib, vz, ref, held, vdd)
     ref_side = solve_half(corner, on_ref, ib, ref, vz, held, vdd)
-    cp = copy_current(corner, sizes["g_dp"], sizes["g_cp"], ref_side["diodes"]["gpp"], ref, vdd)
-    cn = copy_current(corner, sizes["g_dn"], sizes["g_cn"], z_side["diodes"]["gpn"], ref, vdd)
+    cp = copy_current(corner, sizes["g_cp"], ref_side["diodes"]["gpp"], ref, vdd)
+    cn = copy_current(corner, sizes["g_cn"], z_side["diodes"]["gpn"], ref, vdd)
     into_op = ref_side["parts"]["g_mp_out"][1] - cn.id_per_um * sizes["g_cn"].w_um
     into_on = z_side["parts"]["g_mn_out"][1] - cp.id_per_um * sizes["g_cp"].w_um
     return {"z": z_side, "ref": ref_side, "cp": cp, "cn": cn, "iop": into_op, "ion": into_on}
@@ -558,9 +556,18 @@ def trimmed_ia(corner: Corner, sizes: Sizes, target: dict, guess: float) -> floa
                       f"IA for Rx = {rx / 1e3:g} kOhm at {corner.name}")
 
 
+def slope_gm(corner: Corner, sizes: Sizes, ib: float, target: dict) -> float:
+    """dio+/dvz of the table model at vz = 0, which holds the output conductances that the closed form leaves out."""
+    step = 1e-3
+    plus = solve_g(corner, sizes, ib, target["ref"] + step, target)["iop"]
+    minus = solve_g(corner, sizes, ib, target["ref"] - step, target)["iop"]
+    return (plus - minus) / (2 * step)
+
+
 def trimmed_ib(corner: Corner, sizes: Sizes, target: dict, guess: float) -> float:
+    # Trim on the output slope, because the closed form reads about 1 % high against ngspice
     gm = target["gm_ma_v"] * 1e-3
-    return solve_bias(lambda ib: predicted_gm(corner, sizes, ib, target), gm, guess,
+    return solve_bias(lambda ib: slope_gm(corner, sizes, ib, target), gm, guess,
                       f"IB for gm = {gm * 1e3:g} mA/V at {corner.name}")
 
 
