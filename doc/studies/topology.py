@@ -306,8 +306,8 @@ def choose_x(nominal: sizing.Corner, target: dict) -> tuple[dict, float, dict]:
 
     # IA for Rx depends on the pair only, so it is trimmed once
     _, groups, ia = options[0]
-    ia = sizing.solve_bias(lambda amps_a: x_rx(nominal, groups, amps_a, ref), target["rx_kohm"] * 1e3, ia / 3,
-                           ia * 3, "IA for Rx")
+    ia = sizing.solve_bias(lambda amps_a: x_rx(nominal, groups, amps_a, ref), target["rx_kohm"] * 1e3, ia,
+                           "IA for Rx")
 
     # Walk up in area to the first that meets both targets
     best = None
@@ -426,7 +426,7 @@ def trimmed_ib(solver, corner, groups, ib, target) -> float:
     for span in (3.0, 2.0, 1.5):
         try:
             return sizing.solve_bias(lambda amps_b: g_gm(solver, corner, groups, amps_b, target["ref"]), gm,
-                                     ib / span, ib * span, f"IB for gm at {corner.name}")
+                                     ib, f"IB for gm at {corner.name}", reach=span)
         except StudyError as error:
             failure = error
     raise failure
@@ -554,7 +554,7 @@ def study_alternative(name: str, every: dict, target: dict, x_chosen: dict, ia_g
     # Trim at five corners; arrays carry BIAS_SHARE of the tails
     print(f"trimming the {name} candidate at five corners", flush=True)
     needed_a = {key: sizing.solve_bias(lambda amps_a, c=corner: x_rx(c, x_chosen, amps_a, ref),
-                                       target["rx_kohm"] * 1e3, ia_guess / 3, ia_guess * 3, "IA")
+                                       target["rx_kohm"] * 1e3, ia_guess, "IA")
                 for key, corner in every.items()}
     needed_b = {key: trimmed_ib(solver, corner, g_chosen, ib_guess, target) for key, corner in every.items()}
     trims = {"ia": sizing.make_trim("IA", {k: v * BIAS_SHARE for k, v in needed_a.items()}, target["bits"]),

@@ -3,10 +3,12 @@
 rotor-trim builds a MOS-only current-controlled conveyor transconductance amplifier
 (CCCTA) on sky130A for a current-sensor front end. The block follows Section 3 of
 "Simple BiCMOS CCCTA Design and Resistorless Analog Function Realization" and the block
-definition of Section 2 of "New Modern Circuit Block CCTA and Some Its Applications". The
-x-stage and transconductor topology is not chosen yet. This page describes the parts that
-are built, which today are the two trim mirror arrays and the device tables that the
-sizing will read.
+definition of Section 2 of "New Modern Circuit Block CCTA and Some Its Applications". Both
+the x stage and the transconductor are nfet class-AB pairs on flipped voltage followers
+(the "fvf" topology). `rotor-trim size` sizes them from the targets in specs/cccta.toml and
+the gm/ID tables. This page describes the parts that are built: the topology and its
+sizing, the device tables that the sizing reads, and the two trim mirror arrays. The CCCTA
+cell itself (its netlist and layout) is not built yet.
 
 ## Terminals of the block
 
@@ -29,6 +31,204 @@ from that diode through an nfet mirror. The supply current of the block is the c
 drawn from VDD plus the IBIAS current, so the reference is counted exactly once.
 
 Code 0 gives the least current and code 31 the most, in both arrays.
+
+## Topology
+
+Both stages are built on the same cell: a flipped voltage follower (FVF) whose source node is
+shared with a signal nfet driven from the opposite input. The follower carries a fixed bias
+current, so its source follows its gate, and the shunt nfet under it takes whatever current
+the signal device sends into that node. The signal device's overdrive therefore moves by
+the full input in both directions. In square law the difference of the two signal currents
+stays linear until one side cuts off, and no output branch carries a standing current of
+its own (class AB).
+
+| stage | follower loops | signal devices | outputs |
+|---|---|---|---|
+| x stage, bias IA a follower | on Y (x_fy, shunt x_ny) and on X (x_fx, shunt x_nx) | x_ma (gate X, on the Y loop) split 1:1 into x_ma_x and x_ma_z; x_mb (gate Y, on the X loop) | X and Z each take half of x_ma and source a half copy of x_mb through the pfet diode x_pd (x_px, x_pz) |
+| transconductor, bias IB a follower | on Z (g_fp, g_np) and on REF (g_fn, g_nn) | g_mp (gate Z, on the REF loop) and g_mn (gate REF, on the Z loop), each split 3:1 | OP takes 3/4 of g_mp and sources a 3x copy of g_mn's quarter (g_dn, g_cn); ON the mirror image (g_mn_out, g_dp, g_cp) |
+
+With every current counted into its terminal, the stages give these forms, where Iq is the
+current of one whole signal device and gm/ID its inversion level:
+
+| figure | form |
+|---|---|
+| ix | (i(x_ma) - i(x_mb)) / 2, so Rx = 2 / ((gm/ID) x 2 Iq), the inverse gm of one signal device |
+| iz | the same as ix, because X and Z take equal halves |
+| io+ | 3/4 (i(g_mp) - i(g_mn)), so gm = 3/4 (gm/ID) x 2 Iq |
+| io- | -io+ |
+
+The topology was chosen over two others, the paper's plain port and a short-channel pair
+shared by both outputs, because it is the only one of the three that fits the 300 uA supply
+current at tt. The study "Topology study" gives the three candidates' current tables,
+headroom, nonlinearity and offset.
+
+REF is 1.0 V (specs/cccta.toml). The follower sources then sit near 0.2 V, and the shunt
+under the transconductor's followers has the least saturation margin of every device. The
+margin is 75 to 120 mV at the five corners except tt 125 C, where it falls to 34 mV, and
+15 mV at ss 125 C, a crossing outside the five corners.
+
+### Sizing
+
+The sizing works from the gm/ID tables at tt 27 C, then solves both stages at every corner.
+
+1. The x-stage signal devices run at gm/ID 12. Their current follows from Rx. Their length
+   and the length of the pfet copies are the pair of least gate area that keeps the z
+   offset at 0.8 uA or less at 3 sigma and the iz/ix bandwidth at 15 MHz or more. The offset
+   counts the X/Z split of x_ma and of the pfet copies, because with X open every device
+   ahead of the split moves only VX. The bandwidth combines the X-node pole (Rx with the
+   2 pF source capacitance and the gates on X) and the pole of the pfet diode.
+2. The transconductor is the one of least current, over gm/ID 14, 12, 10 and 8 and L of 0.5,
+   1 and 2 um, whose nonlinearity after trim is 0.7 % or less at every corner. It is tried
+   at tt -40 C first, where calibration lowers IB and raises gm/ID (design review DR1).
+3. Followers take a fifth of their signal device's fingers, so each signal device carries
+   about five times its follower's bias. Shunts run at gm/ID 15 with L = 0.5 um.
+4. The pfet copies are widened until no output carries a standing current at tt 27 C. The
+   correction holds both the copies' VSD against their diodes' VSG and the VDS difference
+   between the signal device's output and feedback parts.
+5. IA and IB are trimmed at each of the five corners and the four crossings until the
+   predicted Rx is 2.6 kOhm and the output slope of the transconductor's table model is
+   0.96 mA/V.
+
+Every device is written as fingers of about 4 um, the width of the tables, and the
+fingers are repeated, never given m=.
+
+The solver is a small nodal solution of each follower loop from the tables. It looks up
+each device at its own VDS and VSB, so the body effect of the followers and the VDS of each
+part are included. The predicted Rx and gm are the closed forms above at the solved
+operating point. The nonlinearity is taken from the solved output over vz of -50 to +50 mV
+in 21 points.
+
+`rotor-trim size` (or `make size`) prints the design and writes build/design.toml, which holds
+the targets, every device group, the trims and the predictions at every corner. The default
+design at commit e97b36f:
+
+| group | fingers x W (um) | L (um) | gm/ID at tt | current at tt (uA) |
+|---|---|---|---|---|
+| x_fy, x_fx (followers) | 2 x 4.0 | 3 | 12.3 | 7.80 |
+| x_ny, x_nx (shunts) | 4 x 4.0 | 0.5 | 15.4 | 39.5, 38.8 |
+| x_ma_x, x_ma_z | 4 x 4.0 each | 3 | 12.3 | 15.9 each |
+| x_mb | 8 x 4.0 | 3 | 12.3 | 31.0 |
+| x_pd (pfet diode) | 14 x 4.0 | 2 | 10.1 | 31.0 |
+| x_px, x_pz (pfet copies) | 7 x 4.12 each | 2 | 10.1 | 15.9 each |
+| g_fp, g_fn (followers) | 1 x 4.0 | 1 | 11.0 | 14.3 |
+| g_np, g_nn (shunts) | 6 x 4.0 | 0.5 | 14.3 | 72.6 |
+| g_mp_out, g_mn_out | 3 x 4.0 | 1 | 11.0 | 44.0 |
+| g_mp_fb, g_mn_fb | 1 x 4.0 | 1 | 11.0 | 14.3 |
+| g_dp, g_dn (pfet diodes) | 2 x 4.0 | 0.5 | 10.8 | 14.3 |
+| g_cp, g_cn (pfet copies) | 6 x 4.23 | 0.5 | 10.9 | 44.0 |
+
+The bias mirrors that carry the array outputs to the followers are DC devices, written to
+build/design.toml with the rest (groups b_pa to b_nref). The IA array output sinks from a
+pfet diode whose two copies feed the x-stage followers. The IB array output sources into an
+nfet diode, and an nfet copy feeds a pfet diode whose two copies feed the transconductor's
+followers. The reference of the IB array is pulled from the IBIAS diode by an nfet mirror.
+
+### Trim range
+
+The IA and IB that hold Rx and gm are found at the five corners and at the four crossings
+(ss and ff at -40 C and 125 C). The least is lowered by 10 % and the greatest raised by
+10 %, for the loss that extraction and the mirrors' VDS bring. The base is the largest even
+count for which codes 3 to 28 still span that range, and the LSB is the geometric middle
+of the LSBs that fit (design review DR8).
+
+| trim | base | LSB (uA) | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| IA | 16 | 0.2785 | 12 | 12 | 12 | 6 | 23 | 6 | 23 | 5 | 22 |
+| IB | 16 | 0.5110 | 12 | 13 | 11 | 6 | 23 | 6 | 23 | 5 | 22 |
+
+IA and IB each span 1.84x over the nine points, so the base is 16 units and one code is
+1/21 of the current at code 5. Rounding to the nearest code can therefore move Rx or gm by
+up to about 2 % before the cal bench's own trim. With the reference of 4 units of each array,
+the IBIAS current is 1.114 uA and the IB array's reference 2.044 uA.
+
+The trim arrays are still compiled from the sizes in specs/cccta.toml (a base of 32 and 20
+units, and 1 uA units), not from these figures. Until the compile reads build/design.toml,
+the arrays and the sizing disagree, which signoff/pending lists.
+
+The pfet diode that the IA array output sinks from can't keep that pin at 0.66 V at
+-40 C, where even a weakly inverted pfet needs VSG of 1.135 V or more. The pin sits at
+0.604 V at tt -40 C and 0.591 V at ss -40 C. Below 0.66 V the array loses current through
+its mirror's output conductance (3.0 to 3.5 % at 0.3 V, "Pin voltages and output
+compliance"), which the 10 % margin of the range absorbs, so the sizing holds that pin at
+0.3 V or more instead. The IB array's pin sits at 0.66 to 0.73 V, below its 1.159 V limit.
+
+### Predictions
+
+The table gives the figures that the sizing predicts at every corner and crossing, at the
+IA and IB of the corner's code. The supply current counts every VDD branch and the IBIAS
+current.
+
+| figure | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| IA (uA) | 7.80 | 7.80 | 7.80 | 6.13 | 10.86 | 6.13 | 10.86 | 5.85 | 10.58 |
+| IB (uA) | 14.31 | 14.82 | 13.80 | 11.24 | 19.93 | 11.24 | 19.93 | 10.73 | 19.42 |
+| Rx (kOhm) | 2.597 | 2.621 | 2.574 | 2.580 | 2.587 | 2.605 | 2.613 | 2.635 | 2.596 |
+| gm (mA/V) | 0.960 | 0.967 | 0.952 | 0.973 | 0.969 | 0.962 | 0.955 | 0.956 | 0.971 |
+| iz/ix at DC | 0.997 | 0.997 | 0.997 | 0.997 | 0.996 | 0.997 | 0.997 | 0.997 | 0.996 |
+| iz/ix -3 dB (MHz) | 20.3 | 20.1 | 20.5 | 20.3 | 20.6 | 20.1 | 20.4 | 19.9 | 20.5 |
+| nonlinearity io+ (%) | 0.28 | 0.33 | 0.26 | 0.38 | 0.27 | 0.30 | 0.26 | 0.37 | 0.22 |
+| nonlinearity io- (%) | 0.39 | 0.39 | 0.32 | 0.26 | 0.38 | 0.32 | 0.38 | 0.33 | 0.40 |
+| z offset 3 sigma (uA) | 0.74 | 0.74 | 0.75 | 0.75 | 0.76 | 0.74 | 0.75 | 0.73 | 0.75 |
+| io+ at vz = 0 (uA) | +0.02 | +0.11 | -0.07 | +0.92 | -1.56 | +0.96 | -1.41 | +0.84 | -1.70 |
+| supply current (uA) | 263.0 | 268.5 | 257.5 | 205.1 | 369.1 | 204.6 | 368.1 | 196.4 | 360.9 |
+
+The supply-current row of the specification holds at tt only, where the line items are:
+
+| line | uA |
+|---|---|
+| x stage: pfet diode x_pd and copies x_px, x_pz | 62.7 |
+| transconductor: pfet diodes and copies | 116.5 |
+| IA into the two x-stage followers | 15.6 |
+| IB into the two transconductor followers | 28.6 |
+| IA array output, through its pfet diode | 7.8 |
+| IB array output, its nfet diode and the pfet diode it feeds | 28.6 |
+| IB array reference | 2.0 |
+| IBIAS | 1.1 |
+| total | 263.0 |
+
+The pfet copies are balanced at tt 27 C only, so the outputs carry a standing current of
+up to 1.7 uA at the other corners (+0.9 uA at -40 C, -1.6 uA at 125 C). No row of the
+specification bounds it yet (second review S5, `unbuilt:row:standing_current`).
+
+The offset prediction counts random mismatch only, with 6 mV um (nfet) and 8.6 mV um (pfet)
+over sqrt(W L) for the gate-voltage difference of two devices. Its systematic part is below
+1 nA in the tables, because X and Z sit at the same voltage.
+
+### Prediction check
+
+`make check-prediction` writes a testbench deck of both stages from build/design.toml, with
+ideal bias sources, Y, Z, OP and ON held at REF and X fed by a current source. It runs the
+deck in ngspice at tt 27 C and fails unless Rx (dvx/dix) and gm (dio+/dvz, and -dio-/dvz)
+lie within 10 % of the prediction and every group's drain current within 3 %. It also prints
+the simulated nonlinearity beside the predicted one, which gates nothing.
+`python -m rotor_trim.prediction build/design.toml --corner NAME` runs the same check at any
+of the nine corners.
+
+The table holds the check at every corner and crossing
+(`PYTHONPATH=src .venv/bin/python doc/studies/prediction_corners.py build/design.toml` at
+commit e97b36f, 2026-12-24). The simulated nonlinearity is taken over 101 points.
+
+| corner | Rx predicted / simulated (kOhm) | gm predicted / simulated io+ / io- (mA/V) | worst branch current | nonlinearity io+ predicted / simulated (%) | nonlinearity io- predicted / simulated (%) |
+|---|---|---|---|---|---|
+| tt | 2.597 / 2.588 | 0.960 / 0.951 / 0.950 | g_cp -1.13 % | 0.279 / 0.278 | 0.389 / 0.367 |
+| ss | 2.621 / 2.611 | 0.967 / 0.958 / 0.957 | g_cp -1.00 % | 0.329 / 0.299 | 0.385 / 0.395 |
+| ff | 2.574 / 2.566 | 0.952 / 0.943 / 0.942 | g_cn -1.26 % | 0.264 / 0.258 | 0.318 / 0.337 |
+| tt -40 C | 2.580 / 2.572 | 0.973 / 0.958 / 0.957 | g_cp -1.62 % | 0.375 / 0.346 | 0.262 / 0.305 |
+| tt 125 C | 2.587 / 2.582 | 0.969 / 0.963 / 0.962 | g_cp -0.76 % | 0.273 / 0.244 | 0.377 / 0.403 |
+| ss -40 C | 2.605 / 2.594 | 0.962 / 0.948 / 0.947 | g_cp -1.48 % | 0.301 / 0.327 | 0.325 / 0.293 |
+| ss 125 C | 2.613 / 2.605 | 0.955 / 0.950 / 0.949 | g_cn -0.67 % | 0.262 / 0.269 | 0.379 / 0.398 |
+| ff -40 C | 2.635 / 2.626 | 0.956 / 0.940 / 0.939 | g_cp -1.79 % | 0.365 / 0.404 | 0.332 / 0.350 |
+| ff 125 C | 2.596 / 2.595 | 0.971 / 0.964 / 0.963 | g_cn -0.86 % | 0.220 / 0.216 | 0.402 / 0.405 |
+
+The closed form reads gm 0.6 to 1.6 % above ngspice, because it leaves out the output
+conductances, so the trim is set on the table model's output slope instead. The simulated
+gm lies from 0.939 to 0.964 mA/V, inside the 0.9312 to 0.9888 mA/V window, before the cal
+bench trims it on the extracted block. The deck holds no extraction, no mismatch and ideal
+bias sources, and no transient has been run on the follower loops.
+
+The fault vt_for_2vt (tests/faults/vt_for_2vt.patch) makes the Rx form take one device's gm
+at the whole pair current. The sizing then halves the x-stage current, and the check fails
+with Rx 5.22 kOhm simulated against 2.62 kOhm predicted.
 
 ## Device tables
 
@@ -92,7 +292,8 @@ The IB array has the shorter base because the IB that holds gm spans 1.827x over
 corners of the specification (see the study "IB over the process and temperature
 crossings"). With a base of 32 units, codes 3 to 28 would span only 1.714x. With 20 units
 they span 2.087x and the whole code range 2.550x, at the cost of a coarser LSB (4.3 % of IB
-at code 3). The sizing module will derive both bases from the gm/ID tables once it exists.
+at code 3). The sizing module now derives both bases from the gm/ID tables ("Trim range" above), but the
+compile does not read them yet.
 The 1- and 2-bit arrays span less than IA needs (1.53x over the corners), so they are
 compiled and signed off as sizes of the array, not as the block's trims.
 
