@@ -6,7 +6,9 @@ architecture", findings DR1 to DR12). A second review of the plan added the case
 S6. The trim arrays were then reviewed as first built (R1 to R8) and as landed (L1 to
 L8), the plan that repaired L1 to L8 was reviewed (A1 to A10), and the drawing was tried
 over the accepted sizes while the repair was built (B1 and B2). The gm/ID tables were held
-to a second simulation as they were built and reviewed once (G1 to G8).
+to a second simulation as they were built and reviewed once (G1 to G8). The plan of the
+topology and the sizing was reviewed before it was built (T1 to T7), and the sizing was
+tried by its topology study and its tests as it was built (Z1 to Z9).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -31,8 +33,11 @@ First review
        1.42 %.
      - Nonlinearity is sized at tt -40 C after trim, and the sizing predicts it at every
        corner at the trimmed IB.
-     - nl_op and nl_on at five corners, a sizing test
-     - open (``cccta:spec:nl_op``, ``cccta:spec:nl_on``, ``unbuilt:module:sizing``)
+     - nl_op and nl_on at five corners. The sizing tries every transconductor at tt -40 C
+       first and predicts the nonlinearity at the coded IB of every corner and crossing
+       (0.22 to 0.40 %). ngspice agrees within 0.04 points at all nine
+       (``doc/studies/prediction_corners.py`` at commit e97b36f, 2026-12-24).
+     - open (``cccta:spec:nl_op``, ``cccta:spec:nl_on``)
    * - DR2
      - high
      - A plain pair then needs IB = 177 uA for each full-gm output. Two class-A outputs,
@@ -40,7 +45,9 @@ First review
      - A line-item current table at tt. The transconductor serves both outputs from much
        less than two tail currents. Every attempt is simulated at -40 C, and three
        recorded attempts are needed before the row is called out of reach.
-     - idd at tt, the topology study in doc/studies
+     - idd at tt. The topology study holds three candidates with their line-item current
+       tables at tt: plain 632 uA, shared 858 uA and fvf 263 uA (predicted). fvf is the
+       chosen topology.
      - open (``cccta:spec:idd``, ``unbuilt:cell:cccta``)
    * - DR3
      - high
@@ -57,8 +64,12 @@ First review
        VSG of 1.098 V at tt 27 C and 1.233 V at tt -40 C (135 mV more) and an nfet VGS of
        0.712 V and 0.771 V (59 mV more), close to the figures above (lookups at commit
        38b711c, 2026-12-24).
-     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``). The headroom table is
-       built, and the node-by-node table waits for the topology study.
+     - open (``cccta:spec:bw_izix``, ``cccta:spec:offset_z``). The topology study gives
+       the node-by-node headroom of all three candidates at tt -40 C, ss 27 C and tt 125 C
+       at REF 1.0 V, and the sizing writes every device's margin at nine corners to
+       build/design.toml. fvf's least margin is its transconductor shunts, 34 mV at tt
+       125 C and 15 mV at ss 125 C. Its signal mirrors are pfets, which the fix advised
+       against, and its predicted iz/ix bandwidth is 19.9 to 20.6 MHz.
    * - DR4
      - medium
      - With 0.5 % mismatch per mirror pair, 3 sigma of the z offset is 0.79 uA at
@@ -66,7 +77,9 @@ First review
        400-sample run must pass as well.
      - The design target is 0.8 uA on 40 samples (about 0.4 % per mirror pair), and the
        mirror pole is checked again after the resize.
-     - offset_z with 40 samples, make mc with 400
+     - offset_z with 40 samples, make mc with 400. The sizing holds the predicted z offset
+       to 0.8 uA at 3 sigma by the area of the X/Z split (0.73 to 0.76 uA predicted), and
+       its bandwidth prediction holds the pfet mirror pole (42 to 45 MHz).
      - open (``cccta:spec:offset_z``, ``unbuilt:target:mc``)
    * - DR5
      - medium
@@ -97,8 +110,11 @@ First review
        needs 1.33x the current once extraction and mirror VDS loss are added.
      - The range is derived from the gm/ID tables at five corners with 10 % added at each
        end, and the predicted code of every corner lies between 3 and 28.
-     - a sizing test with cases just past codes 3 and 28
-     - open (``unbuilt:module:sizing``)
+     - ``test_sizing.py``: trim codes 3 and 28 pass, 2 and 29 fail, and unequal corner
+       currents in every order give one base and LSB. The sizing derives the range at the
+       five corners and the four crossings.
+     - fixed in the sizing. The compile still takes the arrays' bases from
+       specs/cccta.toml (``unbuilt:flow:arrays_from_design``).
    * - DR9
      - high
      - One fault entry that names both lvs and a spec row is refused. A source patch
@@ -645,4 +661,159 @@ and were not reviewed again.
      - Cells below 1 nA/um are marked, and the highest gm/ID is taken where the current is
        1 nA/um or more.
      - ``test_headroom_weak_mark``, ``test_peaks_floor``
+     - fixed
+
+Review of the topology plan
+---------------------------
+
+The plan of the fvf topology, its trim range, bias distribution and prediction check was
+reviewed before the sizing was built, by one reviewer with no part in it. The reviewer read
+the plan, the architecture, the design review, the design notes and the specification, made
+lookups in the gm/ID tables and ran one ngspice deck of the transconductor at tt -40 C with
+ideal sources. The x stage was not simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - T1
+     - high
+     - A copy widening for the pfet VSD alone leaves the VDS difference between the 3:1
+       parts of the signal nfets (0.33 V against 0.82 V, a ratio of 1.041 at tt 27 C and
+       1.056 at tt -40 C). In the reviewer's deck the nonlinearity at tt -40 C after trim
+       was 0.97 % with such a widening, and 0.67 % at a 5 % widening.
+     - The copies are widened until the standing output current is zero at tt 27 C, from
+       the solved currents of both parts and the copy, so both errors are held. The
+       nonlinearity is solved with each part at its own VDS.
+     - the predicted nonlinearity of 0.22 to 0.40 % at nine corners, held to ngspice in
+       ``doc/studies/prediction_corners.py`` (commit e97b36f)
+     - fixed
+   * - T2
+     - medium
+     - A pfet diode can't hold the IA array's output at 0.66 V at -40 C: VSG is 1.133 V
+       even at gm/ID 20 (tt) and 1.145 V at ss -40 C.
+     - The sizing holds that pin at 0.3 V or more and counts the array's loss below 0.66 V
+       (3.0 to 3.5 % at 0.3 V) against the 10 % margin of the trim range. The pin is
+       predicted at 0.591 V at ss -40 C.
+     - the IA array pin row of ``rotor-trim size``
+     - accepted; the loss is not measured (``unbuilt:rule:trim_headroom``)
+   * - T3
+     - medium
+     - The arrays compiled from specs/cccta.toml have a base of 32 (IA), whose codes 3 to
+       28 span only 1.714x, and the range rule left out the crossings.
+     - The sizing derives the range at the five corners and the four crossings, which gives
+       a base of 16 for both trims.
+     - ``test_sizing.py`` trim cases; the trim table of the design notes
+     - open (``unbuilt:flow:arrays_from_design``)
+   * - T4
+     - medium
+     - Two poles near each other (X node about 25 MHz, pfet mirror about 38 MHz) give a
+       lower -3 dB point than the lower pole.
+     - The bandwidth is predicted as 1/sqrt(1/f1^2 + 1/f2^2) of the two poles.
+     - the bw prediction at nine corners
+     - fixed; no AC run holds it yet (``cccta:spec:bw_izix``)
+   * - T5
+     - low
+     - The offset formula leaves out the systematic VDS term of the X/Z split.
+     - The sizing predicts the systematic z current with X open (below 1 nA) beside the
+       3 sigma term.
+     - the z offset mean row of ``rotor-trim size``
+     - fixed
+   * - T6
+     - low
+     - The lead's 207 uA left out the bias branches.
+     - The current table counts every bias branch and IBIAS (263.0 uA at tt).
+     - the line-item table of the design notes
+     - fixed
+   * - T7
+     - low
+     - The prediction check compares at tt 27 C only, and nothing compares the nonlinearity
+       that sizes the transconductor.
+     - The check runs at any corner (``--corner``) and prints the simulated nonlinearity
+       beside the prediction. The study ``prediction_corners.py`` ran it at all nine.
+     - the table "Prediction check" in the design notes
+     - fixed outside CI; CI gates tt 27 C only
+
+Found while building the sizing
+-------------------------------
+
+The topology study and the tests of the sizing were written by two workers other than the
+author of the sizing. Z1 to Z6 are the study's findings, and Z7 to Z9 the tests'. The
+fixes were made afterwards and were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - Z1
+     - medium
+     - IB was trimmed on the closed-form gm, which reads 0.6 to 1.6 % above ngspice, so the
+       coded gm lay 1 to 2 % low.
+     - IB is trimmed on the output slope of the table model.
+     - the prediction check; simulated gm 0.939 to 0.964 mA/V at nine corners
+     - fixed
+   * - Z2
+     - medium
+     - The bias pfets at gm/ID 18 came to 273 and 496 fingers each, about 9,200 um2 of gate.
+     - The bias pfets run at gm/ID 12 (3 and 5 fingers), and the IA pin is held as in T2.
+     - build/design.toml
+     - fixed
+   * - Z3
+     - low
+     - The nonlinearity is predicted from 21 points, where the specification sweeps 101.
+     - None. Against 101 simulated points the prediction is within 0.04 points at all nine
+       corners.
+     - ``prediction_corners.py``
+     - accepted
+   * - Z4
+     - low
+     - With base 16, one code near the low end is 1/21 of the current, so rounding moves Rx
+       or gm by up to about 2 % of their 3 % windows before the cal bench trims.
+     - None in the sizing; the cal bench trims on the extracted block.
+     - rx, gm_op, gm_on
+     - open (``cccta:spec:rx``, ``cccta:spec:gm_op``, ``cccta:spec:gm_on``)
+   * - Z5
+     - low
+     - The copies are balanced at tt 27 C only, and the outputs carry up to 1.7 uA of
+       standing current at the other corners.
+     - None yet. No row bounds it.
+     - the io+ at vz = 0 row of ``rotor-trim size``
+     - open (``unbuilt:row:standing_current``)
+   * - Z6
+     - low
+     - The solver's starting point was kept per follower name, so a result could depend on
+       the calls before it.
+     - The start is kept per device group and corner.
+     - a second ``rotor-trim size`` writes the same file
+     - fixed
+   * - Z7
+     - medium
+     - trim_codes, nonlinearity_pct and read_design let NaN, text, zero or flat inputs
+       through as raw Python errors, or as a figure (658 % for a flat output).
+     - Each refuses them with a clear message.
+     - ``test_sizing.py``, ``test_prediction.py``
+     - fixed
+   * - Z8
+     - low
+     - solve_bias returned its guess for a figure that is NaN everywhere.
+     - It refuses a non-finite figure.
+     - ``test_solve_bias_nan_figure``
+     - fixed
+   * - Z9
+     - low
+     - A trim of 1 to 3 bits was refused only after a minute of sizing.
+     - check_reach refuses a code window that can't span 1.83x before any sizing.
+     - ``test_sizing.py``
      - fixed

@@ -9,7 +9,8 @@ of the process can be trimmed out. The block is built from nfet_01v8 and pfet_01
 on one 1.8 V supply. Its structure and design equations follow "Simple BiCMOS CCCTA Design
 and Resistorless Analog Function Realization" (Section 3, eq. (1) to (8)), and the block
 definition follows "New Modern Circuit Block CCTA and Some Its Applications" (Section 2).
-Today the tool compiles the two trim arrays. The CCCTA cell itself is not built yet.
+Today the tool sizes the block from its targets and compiles the two trim arrays. The
+CCCTA cell itself is not built yet.
 
 ## Getting started
 
@@ -38,7 +39,9 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed |
 | `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
 | `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
-| `test` | `all`, `gmid`, pytest, the layout check and `signoff run`, then prints signoff/pending |
+| `size` | sizes the CCCTA from specs/cccta.toml and the gm/ID tables into build/design.toml (about 90 s) |
+| `check-prediction` | `size`, then holds the predicted Rx, gm and branch currents to an ngspice operating point at tt 27 C |
+| `test` | `all`, `gmid`, `check-prediction`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
 | `views` | copies the built netlists and LEF into netlists/ and lef/ |
 | `venv` | makes .venv |
@@ -164,6 +167,34 @@ prints "up to date" for every table. `--force` rebuilds them all.
 the headroom, which `make headroom` writes to doc/studies/headroom.md. The grid, the
 lookup and the plots are described in the study "gm/ID tables of nfet_01v8 and pfet_01v8".
 
+## Sizing
+
+`make size` runs `rotor-trim size --spec specs/cccta.toml --out build/design.toml`. It sizes
+both stages of the fvf topology (nfet class-AB pairs on flipped voltage followers) from the
+targets of the [target] table, derives the two trim ranges, and predicts every figure at
+the five corners of the specification and the four process and temperature crossings. It
+prints the design and writes it to build/design.toml. The [target] table holds these keys:
+
+| key | meaning |
+|---|---|
+| rx_kohm | Rx |
+| gm_ma_v | gm of each output |
+| source_cap_pf | capacitance of the source at X (default 2 pF) |
+| vdd | supply, which must be 1.8 V |
+| ref | REF, from 0.5 to 1.3 V |
+| bits | trim bits of IA and IB |
+
+The command refuses a target whose signal pairs alone would need more than the 300 uA
+supply current (for example Rx = 10 Ohm), a trim too short for the spread of the corners,
+and a design that the gm/ID tables can't reach. It exits with 2 and names the cause.
+
+`make check-prediction` writes a testbench deck of both sized stages with ideal bias
+sources, runs it in ngspice at tt 27 C, and fails unless Rx and gm lie within 10 % and every
+branch current within 3 % of the prediction. You run it at another corner with
+`PYTHONPATH=src .venv/bin/python -m rotor_trim.prediction build/design.toml --corner tt_cold`.
+The sizing and its checks are described in the design notes, "Topology", and the three
+candidate topologies in doc/studies/topology.md.
+
 ## Repository layout
 
 | path | contents |
@@ -172,6 +203,9 @@ lookup and the plots are described in the study "gm/ID tables of nfet_01v8 and p
 | src/rotor_trim/layout/ | unit devices, tiler and LEF writer for sky130 |
 | src/rotor_trim/layout_check.py | placement, dummies and tap rings read from the GDS |
 | src/rotor_trim/gmid/ | gm/ID sweep deck, ngspice runs, tables and lookup |
+| src/rotor_trim/reference.py | the BiCMOS paper's bipolar arithmetic (2VT/IA, IB/2VT, biquad f0, Leq) |
+| src/rotor_trim/sizing.py | targets to bias currents, device groups, trims and predictions |
+| src/rotor_trim/prediction.py | the prediction check against ngspice |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |
 | signoff/cccta.limits.toml | the locked specification (corners and rows), never edited |

@@ -35,7 +35,7 @@ core device list, one instance a finger, with ideal IB into gdp and gdn and IA i
 xdx. The decks and their logs are written to build/topology.
 
 You regenerate the figures with `PYTHONPATH=src .venv/bin/python doc/studies/topology.py`,
-which takes about 6 minutes and prints the tables below. They were made at commit 7114a88
+which takes about 6 minutes and prints the tables below. They were made at commit 94e38a3
 on 2026-12-24.
 
 ## Supply current at tt 27 C
@@ -45,13 +45,13 @@ on 2026-12-24.
 | line | uA |
 |---|---|
 | x stage: fold sources, leg source, X and Z sources (5 x IA) | 214.0 |
-| OP pair, diode and copy side (tail IB) | 186.6 |
-| ON pair, diode and copy side (tail IB) | 186.6 |
+| OP pair, diode and copy side (tail IB) | 199.5 |
+| ON pair, diode and copy side (tail IB) | 199.5 |
 | IA array output, copy into the tail diode, copy into the source diode (3 x IA/8) | 16.0 |
-| IB array output into the tail diode (IB/8) | 23.9 |
-| IB array reference | 4.2 |
+| IB array output into the tail diode (IB/8) | 25.6 |
+| IB array reference | 3.9 |
 | IBIAS | 0.5 |
-| **total** | 631.9 |
+| **total** | 659.1 |
 
 ### shared
 
@@ -71,15 +71,15 @@ on 2026-12-24.
 
 | line | uA |
 |---|---|
-| x stage pfet diode and copies | 62.3 |
-| transconductor pfet diodes and copies | 114.8 |
-| IA into the two x-stage followers | 15.5 |
-| IB into the two transconductor followers | 28.2 |
+| x stage pfet diode and copies | 62.7 |
+| transconductor pfet diodes and copies | 116.5 |
+| IA into the two x-stage followers | 15.6 |
+| IB into the two transconductor followers | 28.6 |
 | IA array output (its pfet diode) | 7.8 |
-| IB array output and its pfet diode | 28.2 |
-| IB array reference | 1.9 |
-| IBIAS | 1.0 |
-| **total** | 259.6 |
+| IB array output and its pfet diode | 28.6 |
+| IB array reference | 2.0 |
+| IBIAS | 1.1 |
+| **total** | 263.0 |
 
 ## Headroom
 
@@ -100,13 +100,13 @@ VDS less VDsat (mV):
 | x_n1x, x_n1z | 799 | 724 | 612 |
 | x_n3x, x_n3z | 799 | 724 | 612 |
 | x_px, x_pz | 574 | 518 | 442 |
-| op_tail, on_tail | 124 | 73 | 18 |
-| op_m1, on_m1 | 271 | 284 | 320 |
+| op_tail, on_tail | 119 | 69 | 18 |
+| op_m1, on_m1 | 267 | 281 | 320 |
 | op_m2, on_m2 | 672 | 630 | 542 |
-| op_dp, on_dp (diodes) | 1068 | 968 | 786 |
-| op_cp, on_cp | 668 | 623 | 564 |
-| IA array output (node ba) | 155 | 289 | 495 |
-| IB array output (node bnb) | 444 | 457 | 519 |
+| op_dp, on_dp (diodes) | 1069 | 969 | 786 |
+| op_cp, on_cp | 665 | 621 | 564 |
+| IA array output (node ba) | 298 | 369 | 503 |
+| IB array output (node bnb) | 440 | 456 | 519 |
 
 | node | tt -40 C | ss 27 C | tt 125 C |
 |---|---|---|---|
@@ -116,11 +116,11 @@ VDS less VDsat (mV):
 | xu | 0.841 | 0.878 | 0.907 |
 | X | 1.000 | 1.000 | 1.000 |
 | Z | 1.000 | 1.000 | 1.000 |
-| op_s | 0.202 | 0.186 | 0.184 |
-| op_d | 0.599 | 0.654 | 0.778 |
+| op_s | 0.199 | 0.184 | 0.184 |
+| op_d | 0.595 | 0.652 | 0.778 |
 | OP | 1.000 | 1.000 | 1.000 |
-| on_s | 0.202 | 0.186 | 0.184 |
-| on_d | 0.599 | 0.654 | 0.778 |
+| on_s | 0.199 | 0.184 | 0.184 |
+| on_d | 0.595 | 0.652 | 0.778 |
 | ON | 1.000 | 1.000 | 1.000 |
 
 ### shared
@@ -147,7 +147,7 @@ VDS less VDsat (mV):
 | s_c1l, s_c2l | 827 | 778 | 748 |
 | s_n1, s_n2 (diodes) | 699 | 665 | 578 |
 | s_n2op, s_n1on | 876 | 829 | 758 |
-| IA array output (node ba) | 155 | 289 | 495 |
+| IA array output (node ba) | 298 | 369 | 503 |
 | IB array output (node bnb) | 449 | 456 | 516 |
 
 | node | tt -40 C | ss 27 C | tt 125 C |
@@ -172,56 +172,56 @@ VDS less VDsat (mV):
 
 | device or pin | tt -40 C | ss 27 C | tt 125 C |
 |---|---|---|---|
-| x_fy | 391 | 349 | 223 |
-| x_ny | 163 | 126 | 99 |
+| x_fy | 393 | 347 | 223 |
+| x_ny | 160 | 129 | 98 |
 | x_ma_x | 660 | 619 | 533 |
 | x_ma_z | 660 | 619 | 532 |
-| x_fx | 390 | 347 | 221 |
-| x_nx | 163 | 127 | 100 |
-| x_mb | 209 | 221 | 242 |
-| g_fp | 430 | 397 | 284 |
-| g_np | 123 | 77 | 36 |
-| g_mn_out | 687 | 652 | 573 |
-| g_mn_fb | 299 | 327 | 385 |
-| g_fn | 430 | 397 | 284 |
-| g_nn | 123 | 77 | 36 |
-| g_mp_out | 687 | 652 | 573 |
-| g_mp_fb | 299 | 327 | 385 |
-| x_px | 672 | 629 | 572 |
-| x_pz | 672 | 629 | 573 |
-| g_cp | 677 | 638 | 590 |
-| g_cn | 677 | 638 | 590 |
-| IA array output | 168 | 287 | 475 |
-| b_pay | 1033 | 1024 | 1048 |
-| b_pax | 1034 | 1025 | 1049 |
-| IB array output | 449 | 447 | 478 |
-| b_nbc | 745 | 830 | 968 |
-| b_pbp | 1022 | 1009 | 1027 |
-| b_pbn | 1022 | 1009 | 1027 |
-| b_nref | 231 | 218 | 201 |
+| x_fx | 392 | 346 | 221 |
+| x_nx | 160 | 130 | 100 |
+| x_mb | 207 | 223 | 242 |
+| g_fp | 432 | 398 | 285 |
+| g_np | 120 | 75 | 34 |
+| g_mn_out | 688 | 653 | 573 |
+| g_mn_fb | 296 | 325 | 384 |
+| g_fn | 432 | 398 | 285 |
+| g_nn | 120 | 75 | 34 |
+| g_mp_out | 688 | 653 | 573 |
+| g_mp_fb | 296 | 325 | 384 |
+| x_px | 670 | 631 | 572 |
+| x_pz | 670 | 631 | 573 |
+| g_cp | 675 | 637 | 589 |
+| g_cn | 675 | 637 | 589 |
+| IA array output | 304 | 371 | 495 |
+| b_pay | 959 | 933 | 923 |
+| b_pax | 960 | 934 | 925 |
+| IB array output | 446 | 445 | 477 |
+| b_nbc | 514 | 542 | 618 |
+| b_pbp | 943 | 907 | 894 |
+| b_pbn | 943 | 907 | 894 |
+| b_nref | 230 | 217 | 199 |
 
 | node | tt -40 C | ss 27 C | tt 125 C |
 |---|---|---|---|
-| xsy | 0.235 | 0.230 | 0.248 |
-| xdy | 0.731 | 0.730 | 0.691 |
-| xsx | 0.234 | 0.230 | 0.249 |
-| xdx | 0.730 | 0.728 | 0.689 |
-| xpd | 0.550 | 0.602 | 0.709 |
+| xsy | 0.233 | 0.231 | 0.248 |
+| xdy | 0.733 | 0.728 | 0.691 |
+| xsx | 0.233 | 0.231 | 0.249 |
+| xdx | 0.732 | 0.727 | 0.689 |
+| xpd | 0.547 | 0.604 | 0.709 |
 | X | 1.000 | 1.000 | 1.001 |
-| gsp | 0.201 | 0.189 | 0.200 |
-| gdp | 0.742 | 0.744 | 0.711 |
-| gsn | 0.201 | 0.189 | 0.200 |
-| gdn | 0.742 | 0.744 | 0.711 |
-| gpp | 0.611 | 0.674 | 0.812 |
-| gpn | 0.611 | 0.674 | 0.812 |
+| gsp | 0.199 | 0.188 | 0.199 |
+| gdp | 0.744 | 0.745 | 0.712 |
+| gsn | 0.199 | 0.188 | 0.199 |
+| gdn | 0.744 | 0.745 | 0.712 |
+| gpp | 0.609 | 0.673 | 0.811 |
+| gpn | 0.609 | 0.673 | 0.811 |
 
 ## Nonlinearity at tt -40 C after trim
 
 | candidate | IB (uA) | gm io+ table / ngspice (mA/V) | NL io+ table (%) | NL io+ ngspice (%) | NL io- table (%) | NL io- ngspice (%) |
 |---|---|---|---|---|---|---|
-| plain | 143.9 | 0.928 / 0.934 | 0.897 | 0.910 | 0.913 | 0.956 |
+| plain | 153.1 | 0.962 / 0.968 | 0.866 | 0.838 | 0.875 | 0.890 |
 | shared | 171.4 | 0.938 / 0.951 | 0.658 | 0.681 | 0.859 | 0.881 |
-| fvf | 11.0 | 0.951 / 0.947 | 0.448 | 0.362 | 0.297 | 0.319 |
+| fvf | 11.5 | 0.974 / 0.970 | 0.370 | 0.333 | 0.297 | 0.294 |
 
 ## z offset and bandwidth at tt 27 C
 
@@ -229,7 +229,7 @@ VDS less VDsat (mV):
 |---|---|---|---|---|
 | plain | 0.78 | x_n1x / x_n1z, x_n3x / x_n3z, x_px / x_pz | 2.581 | 22.0 |
 | shared | 0.78 | x_n1x / x_n1z, x_n3x / x_n3z, x_px / x_pz | 2.581 | 22.0 |
-| fvf | 0.74 | x_ma_x / x_ma_z, x_px / x_pz | 2.606 | 20.2 |
+| fvf | 0.74 | x_ma_x / x_ma_z, x_px / x_pz | 2.597 | 20.3 |
 The z offset counts the devices that split the signal between X and Z, because with X open
 every device ahead of the split only moves VX. For plain and shared these are the X and Z
 copies of the two nfet folds and the two pfet output sources (x_n1x / x_n1z,
@@ -240,15 +240,15 @@ two pfet copies. The pair offset of the x stage moves VX, not iz, so it is not c
 
 | budget | plain | shared | fvf |
 |---|---|---|---|
-| supply current at tt, 300 uA | 632 uA, missed | 858 uA, missed | 260 uA, met |
-| nonlinearity at tt -40 C, 1 % (table / ngspice) | 0.91 / 0.96 %, met narrowly | 0.86 / 0.88 %, met | 0.45 / 0.36 %, met |
+| supply current at tt, 300 uA | 659 uA, missed | 858 uA, missed | 263 uA, met |
+| nonlinearity at tt -40 C, worse output, 1 % (table / ngspice) | 0.88 / 0.89 %, met narrowly | 0.86 / 0.88 %, met | 0.37 / 0.33 %, met |
 | z offset 3 sigma, 0.8 uA target | 0.78 uA | 0.78 uA | 0.74 uA |
-| iz/ix bandwidth, 10 MHz | 22.0 MHz | 22.0 MHz | 20.2 MHz |
-| least headroom margin at tt -40, ss, tt 125 C | 18 mV (tails at tt 125 C) | -22 mV, the tail leaves saturation at ss and tt 125 C | 36 mV (follower shunts at tt 125 C) |
+| iz/ix bandwidth, 10 MHz | 22.0 MHz | 22.0 MHz | 20.3 MHz |
+| least headroom margin at tt -40, ss, tt 125 C | 18 mV (tails at tt 125 C) | -22 mV, the tail leaves saturation at ss and tt 125 C | 34 mV (follower shunts at tt 125 C) |
 
 fvf is chosen because it is the only candidate that meets the supply-current row, and it
-does so with 40 uA to spare. plain misses by more than 2x. Its two class-A transconductors
-alone take 373 uA at tt, above 300 uA before the x stage is counted. shared misses by more,
+does so with 37 uA to spare. plain misses by more than 2x. Its two class-A transconductors
+alone take 399 uA at tt, above 300 uA before the x stage is counted. shared misses by more,
 because one pair serving both outputs through copies needs the pair, the two legs and the
 two output copies, each at about IB, and linearity at L = 0.15 um still holds gm/ID to 11
 (IB = 205 uA at tt). The folded x stage of both alternatives takes 5 IA (214 uA) on its own,
@@ -262,6 +262,6 @@ extraction, junction capacitance (the poles use cgg only), mismatch other than t
 pairs, the systematic VDS term of every mirror outside the listed output devices, and any
 transient or stability check of the follower loops. The headroom tables are at vz = 0 with X
 at REF, and the alternatives' x stage is not simulated in ngspice. The nonlinearity of the
-fvf design's own prediction is 0.41 % (io+) and 0.30 % (io-) at tt -40 C; it uses 21 points
-and the coded IB of 10.80 uA, where the table above uses 101 points and the exactly
-trimmed IB of 11.01 uA.
+fvf design's own prediction is 0.375 % (io+) and 0.262 % (io-) at tt -40 C. It uses 21 points
+and the coded IB of 11.24 uA, where the table above uses 101 points and the exactly
+trimmed IB of 11.5 uA.
