@@ -320,11 +320,6 @@ def output_share(sizes: Sizes) -> float:
     return out / (out + fb)
 
 
-def predicted_gm(corner: Corner, sizes: Sizes, ib: float, target: dict) -> float:
-    gm_id, pair = g_pair(solve_g(corner, sizes, ib, target["ref"], target))
-    return gm_siemens(gm_id, pair, output_share(sizes))
-
-
 def solve_bias(figure, wanted: float, guess: float, what: str, reach: float = 8.0) -> float:
     """The bias at which a monotonic figure equals wanted, by bisection on a log scale.
 
