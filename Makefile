@@ -21,6 +21,7 @@ ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
 all: $(STAMP)
 	$(ROTOR_TRIM) compile --spec $(SPEC) --out $(BUILD)
+	$(ROTOR_TRIM).dac deck --spec $(SPEC) --out $(BUILD)/benches/dac.sp
 
 # Virtual environment
 venv: $(STAMP)
@@ -65,9 +66,10 @@ signoff:
 
 # Committed small views
 views: all
-	mkdir -p netlists lef
+	mkdir -p netlists lef benches
 	cp $(BUILD)/netlists/*.spice netlists/
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/benches/dac.sp benches/
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

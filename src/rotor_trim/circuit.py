@@ -18,6 +18,8 @@ OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0}
 REF_RANGE_V = (0.5, 1.3)
 UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
 INVERTER_KEYS = ("inverter_nfet_w", "inverter_pfet_w", "inverter_l")
+BENCH_KEYS = ("unit_current_ua", "output_v")
+MAX_UNIT_CURRENT_UA = 100.0
 SUPPLY = 1.8
 
 # Smallest drawn sizes of nfet_01v8 and pfet_01v8 in um
@@ -272,6 +274,25 @@ def check_target(spec: dict) -> dict:
     return target
 
 
+def _check_bench_value(table: str, key: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CircuitError(f"[{table}] {key} must be a number, not {value!r}")
+    if key == "unit_current_ua" and not 0 < value <= MAX_UNIT_CURRENT_UA:
+        raise CircuitError(f"[{table}] unit_current_ua = {value} uA is outside 0..{MAX_UNIT_CURRENT_UA:g} uA")
+    if key == "output_v" and not 0 < value < SUPPLY:
+        raise CircuitError(f"[{table}] output_v = {value} V must lie between the rails, 0 and {SUPPLY} V")
+    return float(value)
+
+
+def bench_point(spec: dict, table: str) -> tuple[float, float]:
+    """Unit current (uA) and IOUT voltage (V) at which the benches run an array table."""
+    entry = _table(spec, table)
+    if missing := [key for key in BENCH_KEYS if key not in entry]:
+        raise CircuitError(f"[{table}] lacks {', '.join(missing)}, which the benches need")
+    current, volts = (_check_bench_value(table, key, entry[key]) for key in BENCH_KEYS)
+    return current, volts
+
+
 def arrays_from_spec(spec: dict) -> list[TrimArray]:
     """Every array of a specification, 1 to 5 bits of each polarity, once every table is checked."""
     # Import here, because the layout package imports this module
@@ -292,6 +313,9 @@ def arrays_from_spec(spec: dict) -> list[TrimArray]:
                                f"not {given!r}")
         reference_units = entry.pop("reference_units", 4)
         fraction = entry.pop("base_fraction", 1.0)
+        for key in BENCH_KEYS:
+            if key in entry:
+                _check_bench_value(table, key, entry.pop(key))
 
         # Size keys, and inverter sizes only where the array has inverters
         if unknown := set(entry) - set(UNIT_KEYS + INVERTER_KEYS):

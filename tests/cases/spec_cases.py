@@ -20,6 +20,43 @@ def both(table: str, width: float) -> dict:
     return {f"{table}.mirror_w": width, f"{table}.switch_w": width}
 
 
+# Bench points of the array tables, refused by the compile too when they are present
+BENCH_PAST = [
+    ("ia_unit_current_0", {"trim_ia.unit_current_ua": 0}, r"\[trim_ia\] unit_current_ua = 0 uA is outside 0..100 uA"),
+    ("ib_unit_current_0", {"trim_ib.unit_current_ua": 0.0}, r"\[trim_ib\] unit_current_ua = 0.0 uA is outside 0..100 uA"),
+    ("ia_unit_current_negative", {"trim_ia.unit_current_ua": -0.2785},
+     r"\[trim_ia\] unit_current_ua = -0.2785 uA is outside 0..100 uA"),
+    ("ia_unit_current_100.001", {"trim_ia.unit_current_ua": 100.001},
+     r"\[trim_ia\] unit_current_ua = 100.001 uA is outside 0..100 uA"),
+    ("ib_unit_current_100.001", {"trim_ib.unit_current_ua": 100.001},
+     r"\[trim_ib\] unit_current_ua = 100.001 uA is outside 0..100 uA"),
+    ("ia_output_v_0", {"trim_ia.output_v": 0}, r"\[trim_ia\] output_v = 0 V must lie between the rails, 0 and 1.8 V"),
+    ("ib_output_v_0", {"trim_ib.output_v": 0.0}, r"\[trim_ib\] output_v = 0.0 V must lie between the rails"),
+    ("ia_output_v_1.8", {"trim_ia.output_v": 1.8}, r"\[trim_ia\] output_v = 1.8 V must lie between the rails"),
+    ("ib_output_v_1.8", {"trim_ib.output_v": 1.8}, r"\[trim_ib\] output_v = 1.8 V must lie between the rails"),
+    ("ia_unit_current_text", {"trim_ia.unit_current_ua": "0.2785"},
+     r"\[trim_ia\] unit_current_ua must be a number, not '0.2785'"),
+    ("ib_output_v_text", {"trim_ib.output_v": "0.694"}, r"\[trim_ib\] output_v must be a number, not '0.694'"),
+    ("ia_output_v_true", {"trim_ia.output_v": True}, r"\[trim_ia\] output_v must be a number, not True"),
+    ("ib_unit_current_true", {"trim_ib.unit_current_ua": True}, r"\[trim_ib\] unit_current_ua must be a number, not True"),
+    ("ia_unit_current_nan", {"trim_ia.unit_current_ua": math.nan}, r"\[trim_ia\] unit_current_ua must be a number, not nan"),
+    ("ib_output_v_nan", {"trim_ib.output_v": math.nan}, r"\[trim_ib\] output_v must be a number, not nan"),
+    ("ib_unit_current_inf", {"trim_ib.unit_current_ua": math.inf}, r"\[trim_ib\] unit_current_ua must be a number, not inf"),
+]
+BENCH_INSIDE = [
+    ("ia_unit_current_1e-6", {"trim_ia.unit_current_ua": 1e-6}, ["trim_ia_b1"]),
+    ("ib_unit_current_1e-6", {"trim_ib.unit_current_ua": 1e-6}, ["trim_ib_b1"]),
+    ("ia_unit_current_100", {"trim_ia.unit_current_ua": 100}, ["trim_ia_b1"]),
+    ("ib_unit_current_100", {"trim_ib.unit_current_ua": 100.0}, ["trim_ib_b1"]),
+    ("ia_output_v_0.001", {"trim_ia.output_v": 0.001}, ["trim_ia_b1"]),
+    ("ib_output_v_0.001", {"trim_ib.output_v": 0.001}, ["trim_ib_b1"]),
+    ("ia_output_v_1.799", {"trim_ia.output_v": 1.799}, ["trim_ia_b1"]),
+    ("ib_output_v_1.799", {"trim_ib.output_v": 1.799}, ["trim_ib_b1"]),
+    ("no_bench_points", {"trim_ia.unit_current_ua": DELETE, "trim_ia.output_v": DELETE,
+                         "trim_ib.unit_current_ua": DELETE, "trim_ib.output_v": DELETE}, ["trim_ia_b1", "trim_ib_b1"]),
+]
+
+
 # Name, edits of the default specification ("table" or "table.key"), and the words the refusal must hold
 PAST = [
     # Tables
@@ -107,6 +144,9 @@ PAST = [
     ("ia_base_0.245", {"trim_ia.base_fraction": 0.245}, r"\[trim_ia\] base_fraction must be a number from 0.25 to 4"),
     ("ib_base_4.005", {"trim_ib.base_fraction": 4.005}, r"\[trim_ib\] base_fraction must be a number from 0.25 to 4"),
     ("ia_base_text", {"trim_ia.base_fraction": "1"}, r"\[trim_ia\] base_fraction must be a number from 0.25 to 4"),
+
+    # Bench points
+    *BENCH_PAST,
 ]
 
 # Specifications that only the placement refuses, because no grid keeps every unit within
@@ -145,6 +185,7 @@ INSIDE = [
      ["trim_ib_b1", "trim_ib_b5"]),
     ("ia_reference_2_base_0.25", {"trim_ia.reference_units": 2, "trim_ia.base_fraction": 0.25}, ["trim_ia_b1", "trim_ia_b5"]),
     ("ib_reference_64_base_4", {"trim_ib.reference_units": 64, "trim_ib.base_fraction": 4}, ["trim_ib_b5"]),
+    *BENCH_INSIDE,
 ]
 
 

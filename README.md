@@ -22,7 +22,7 @@ make test
 ```
 
 `make` builds the netlist, GDS and LEF of every cell of the default design
-(specs/cccta.toml) into build/. `make test` builds the same views and the gm/ID tables,
+(specs/cccta.toml) into build/, with the deck of the dac bench. `make test` builds the same views and the gm/ID tables,
 runs the unit tests with pytest, checks the placement, dummies and tap rings of every
 built GDS, and runs the sign-off. It then prints the open items and fails when the
 sign-off fails. `make test` needs PDK_ROOT to name the folder that holds sky130A.
@@ -35,7 +35,7 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 
 | target | what it does |
 |---|---|
-| `all` (default) | builds every netlist, GDS and LEF into build/ |
+| `all` (default) | builds every netlist, GDS and LEF and the dac bench deck into build/ |
 | `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed |
 | `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
 | `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
@@ -43,7 +43,7 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | `check-prediction` | `size`, then holds the predicted Rx, gm and branch currents to an ngspice operating point at tt 27 C |
 | `test` | `all`, `gmid`, `check-prediction`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
-| `views` | copies the built netlists and LEF into netlists/ and lef/ |
+| `views` | copies the built netlists, LEF and dac bench deck into netlists/, lef/ and benches/ |
 | `venv` | makes .venv |
 | `clean` | removes build/ and the Python caches |
 
@@ -146,9 +146,12 @@ must lie on the 5 nm grid.
 | [trim_ia], [trim_ib] | mirror_l, switch_l | 0.15 to 100 um |
 | [trim_ib] | inverter_nfet_w, inverter_pfet_w | 0.42 to 100 um (defaults 0.42 and 0.84) |
 | [trim_ib] | inverter_l | 0.15 to 100 um in steps of 10 nm (default 0.15) |
+| [trim_ia], [trim_ib] | unit_current_ua | the current of one unit at which the benches run the array, above 0 and up to 100 uA |
+| [trim_ia], [trim_ib] | output_v | the IOUT voltage at which the benches hold the array, between 0 and 1.8 V |
 
 Every key of [target] must be given, and so must the polarity and the four unit sizes of
-each array table. The least unit width of 0.8 um is set by the unit drawing, which needs
+each array table. The compile checks unit_current_ua and output_v where they are given,
+and the dac bench deck can't be written without them. The least unit width of 0.8 um is set by the unit drawing, which needs
 room for the source and drain contact stubs and the met1 space between them. The inverter
 gate is centred on its column, so its length is a multiple of 10 nm. The compiler reads
 only the two array tables and builds the arrays of 1 to 5 bits whatever [target] holds.
@@ -206,6 +209,8 @@ candidate topologies in doc/studies/topology.md.
 | src/rotor_trim/reference.py | the BiCMOS paper's bipolar arithmetic (2VT/IA, IB/2VT, biquad f0, Leq) |
 | src/rotor_trim/sizing.py | targets to bias currents, device groups, trims and predictions |
 | src/rotor_trim/prediction.py | the prediction check against ngspice |
+| src/rotor_trim/dac.py | the dac bench deck and its figures (code step, DNL, currents) |
+| benches/ | testbench decks that `signoff run` simulates, each generated and committed |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |
 | signoff/cccta.limits.toml | the locked specification (corners and rows), never edited |
