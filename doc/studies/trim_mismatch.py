@@ -1,4 +1,4 @@
-"""Code step and DNL of the 5-bit arrays over mismatch samples"""
+"""Code step and DNL of the trim arrays over mismatch samples"""
 
 import argparse
 import os
@@ -11,69 +11,149 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from rotor_trim.circuit import CircuitError, load_spec  # noqa: E402
+from rotor_trim.dac import bench_arrays  # noqa: E402
+from rotor_trim.netlist import subcircuit  # noqa: E402
+from rotor_trim.placement import place  # noqa: E402
+
 if not os.environ.get("PDK_ROOT"):
     sys.exit("PDK_ROOT is not set, so the sky130A models can't be found")
 LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CODES = 32
-REFERENCE_UA = {"trim_ia_b5": 4.0, "trim_ib_b5": 16.0}
-OUTPUT_V = 0.9
+DEFAULT_SPEC = ROOT / "specs/cccta.toml"
 
 
-def deck(section: str, temp: int, seed: int) -> str:
-    """Both arrays in one op per code; one sample of mismatch a seed."""
-    lines = [f"* 5-bit arrays, {section} {temp} C, seed {seed}", f".option seed={seed}", f".lib {LIBRARY} {section}",
-             f".include {ROOT}/netlists/trim_ia_b5.spice", f".include {ROOT}/netlists/trim_ib_b5.spice",
-             f".temp {temp}", "VDD VDD 0 1.8", "VSS VSS 0 0",
-             f"IA VDD IBA {REFERENCE_UA['trim_ia_b5']}u", f"IB IBB 0 {REFERENCE_UA['trim_ib_b5']}u",
-             f"VOA OA 0 {OUTPUT_V}", f"VOB OB 0 {OUTPUT_V}", *[f"VB{bit} B{bit} 0 0" for bit in range(5)],
-             "XA VDD VSS IBA OA B0 B1 B2 B3 B4 trim_ia_b5", "XB VDD VSS IBB OB B0 B1 B2 B3 B4 trim_ib_b5",
-             ".control", "set num_threads=1"]
-    for code in range(CODES):
-        lines += [f"alter VB{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += ["op", f"echo CODE {code} $&i(VOA) $&i(VOB)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+class StudyError(Exception):
+    pass
 
 
-def simulate(folder: Path, section: str, temp: int, seed: int) -> np.ndarray:
-    """Delivered current of each array at every code, in uA: into IOUT for the sink, out of it for the source."""
-    path = folder / f"{section}_{temp}_seed{seed}.sp"
-    path.write_text(deck(section, temp, seed))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    rows = re.findall(r"^CODE (\d+) (\S+) (\S+)", run.stdout, re.MULTILINE)
-    if run.returncode or len(rows) != CODES:
-        sys.exit(f"{path.name}: ngspice gave {len(rows)} of {CODES} codes: {run.stdout[-800:]}{run.stderr[-800:]}")
-    return np.array([[-float(sink), float(source)] for _, sink, source in rows]) * 1e6
+class Bench:
+    """Both arrays of one specification at their own bench points."""
+
+    def __init__(self, spec_path: Path, folder: Path):
+        try:
+            spec = load_spec(spec_path)
+        except CircuitError as error:
+            raise StudyError(str(error)) from None
+        try:
+            arrays = bench_arrays(spec)
+        except (CircuitError, ValueError) as error:
+            raise StudyError(f"{spec_path}: {error}") from None
+        self.sink, self.sink_unit_ua, self.sink_output_v = arrays["n"]
+        self.source, self.source_unit_ua, self.source_output_v = arrays["p"]
+        self.bits = self.sink.bits
+        self.codes = 2**self.bits
+        self.sink_reference_ua = self.sink.reference_units * self.sink_unit_ua
+        self.source_reference_ua = self.source.reference_units * self.source_unit_ua
+
+        # Write the placed arrays, dummies included
+        folder.mkdir(parents=True, exist_ok=True)
+        self.files = []
+        for array in (self.sink, self.source):
+            text = subcircuit(place(array).array, str(spec_path))
+            path = folder / f"{array.name}.spice"
+            path.write_text(text)
+            self.files.append(path)
+
+            # The default spec must reproduce the committed netlists, or the study simulates something else
+            if spec_path.resolve() == DEFAULT_SPEC.resolve():
+                committed = ROOT / "netlists" / f"{array.name}.spice"
+                if not committed.is_file() or text.split("\n", 1)[1] != committed.read_text().split("\n", 1)[1]:
+                    raise StudyError(f"{array.name} as placed from {spec_path} differs from {committed} below its "
+                                     f"first line, so rebuild the netlists with make before you run this study")
+
+    def deck(self, section: str, temp: int, seed: int) -> str:
+        """Both arrays in one op per code, and one sample of mismatch a seed."""
+        bits = range(self.bits)
+        ports = " ".join(f"B{bit}" for bit in bits)
+        lines = [f"* {self.bits}-bit arrays, {section} {temp} C, seed {seed}", f".option seed={seed}",
+                 f".lib {LIBRARY} {section}", *[f".include {path.name}" for path in self.files],
+                 f".temp {temp}", "VDD VDD 0 1.8", "VSS VSS 0 0",
+                 f"IA VDD IBA {self.sink_reference_ua:.6g}u", f"IB IBB 0 {self.source_reference_ua:.6g}u",
+                 f"VOA OA 0 {self.sink_output_v:g}", f"VOB OB 0 {self.source_output_v:g}",
+                 *[f"VB{bit} B{bit} 0 0" for bit in bits],
+                 f"XA VDD VSS IBA OA {ports} {self.sink.name}", f"XB VDD VSS IBB OB {ports} {self.source.name}",
+                 ".control", "set num_threads=1"]
+        for code in range(self.codes):
+            lines += [f"alter VB{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in bits]
+            lines += ["op", f"echo CODE {code} $&i(VOA) $&i(VOB)"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, folder: Path, section: str, temp: int, seed: int) -> np.ndarray:
+        """Delivered current of each array at every code, in uA: into IOUT for the sink, out of it for the source."""
+        path = folder / f"{section}_{temp}_seed{seed}.sp"
+        path.write_text(self.deck(section, temp, seed))
+        try:
+            run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{path.name}: ngspice took longer than 600 s") from None
+        rows = re.findall(r"^CODE (\d+) (\S+) (\S+)", run.stdout, re.MULTILINE)
+        if run.returncode or len(rows) != self.codes:
+            raise StudyError(f"{path.name}: ngspice gave {len(rows)} of {self.codes} codes (exit {run.returncode}): "
+                             f"{run.stdout[-800:]}{run.stderr[-800:]}")
+        return np.array([[-float(sink), float(source)] for _, sink, source in rows]) * 1e6
 
 
 def figures(currents: np.ndarray) -> dict:
     """Signed steps in LSB of the magnitude of the mean step, so an array that works backwards reads negative."""
+    codes = currents.shape[1]
     steps = np.diff(currents, axis=1)
-    mean = (currents[:, -1] - currents[:, 0]) / (CODES - 1)
+    mean = (currents[:, -1] - currents[:, 0]) / (codes - 1)
     lsb = steps / np.abs(mean)[:, None]
     return {"min_step": float(lsb.min()), "dnl": float(np.abs(lsb - 1).max()),
-            "msb_sigma": float(lsb[:, CODES // 2 - 1].std(ddof=1)), "code16": float(currents[:, CODES // 2].mean())}
+            "msb_sigma": float(lsb[:, codes // 2 - 1].std(ddof=1)), "code_mid": float(currents[:, codes // 2].mean())}
+
+
+def sweep(bench: Bench, folder: Path, temp: int, samples: int, jobs: int) -> np.ndarray:
+    """Every code of both arrays in seeds 1 to samples, stopping the queue at the first failed run."""
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(bench.simulate, folder, "tt_mm", temp, seed) for seed in range(1, samples + 1)]
+        try:
+            return np.array([future.result() for future in futures])
+        except StudyError:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
 
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", type=Path, default=DEFAULT_SPEC,
+                        help=f"specification (default: {DEFAULT_SPEC.relative_to(ROOT)} of the project)")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--temps", type=int, nargs="+", default=[27, -40])
     arguments = parser.parse_args()
-    folder = ROOT / "build/studies/trim_mismatch"
-    folder.mkdir(parents=True, exist_ok=True)
+    spec_path = arguments.spec.resolve()
+    folder = ROOT / "build/studies/trim_mismatch" / spec_path.stem
 
-    print("| array | temp | samples | code 16 (uA) | least step (LSB) | worst DNL (LSB) | sigma of the 15 to 16 step (LSB) |")
-    print("|---|---|---|---|---|---|---|")
-    for temp in arguments.temps:
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            samples = list(pool.map(lambda seed: simulate(folder, "tt_mm", temp, seed), range(1, arguments.samples + 1)))
-        data = np.array(samples)
-        for index, name in enumerate(("trim_ia_b5", "trim_ib_b5")):
-            found = figures(data[:, :, index])
-            print(f"| {name} | {temp} C | {len(samples)} | {found['code16']:.2f} | {found['min_step']:.3f} | "
-                  f"{found['dnl']:.3f} | {found['msb_sigma']:.3f} |", flush=True)
+    try:
+        bench = Bench(spec_path, folder)
+
+        # Operating point
+        print(f"spec: {spec_path}")
+        print(f"{bench.sink.name}: unit {bench.sink_unit_ua:g} uA, reference {bench.sink.reference_units} x "
+              f"{bench.sink_unit_ua:g} = {bench.sink_reference_ua:.6g} uA into IBIAS, "
+              f"IOUT at {bench.sink_output_v:g} V")
+        print(f"{bench.source.name}: unit {bench.source_unit_ua:g} uA, reference {bench.source.reference_units} x "
+              f"{bench.source_unit_ua:g} = {bench.source_reference_ua:.6g} uA out of IBIAS, "
+              f"IOUT at {bench.source_output_v:g} V")
+        print()
+
+        middle = bench.codes // 2
+        print(f"| array | temp | samples | code {middle} (uA) | least step (LSB) | worst DNL (LSB) | "
+              f"sigma of the {middle - 1} to {middle} step (LSB) |")
+        print("|---|---|---|---|---|---|---|", flush=True)
+        for temp in arguments.temps:
+            print(f"simulating {arguments.samples} samples at {temp} C in {folder}", file=sys.stderr, flush=True)
+            data = sweep(bench, folder, temp, arguments.samples, arguments.jobs)
+            for index, name in enumerate((bench.sink.name, bench.source.name)):
+                found = figures(data[:, :, index])
+                print(f"| {name} | {temp} C | {len(data)} | {found['code_mid']:.2f} | {found['min_step']:.3f} | "
+                      f"{found['dnl']:.3f} | {found['msb_sigma']:.3f} |", flush=True)
+    except StudyError as error:
+        sys.exit(f"trim_mismatch: {error}")
 
 
 if __name__ == "__main__":
