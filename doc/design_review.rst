@@ -8,7 +8,9 @@ L8), the plan that repaired L1 to L8 was reviewed (A1 to A10), and the drawing w
 over the accepted sizes while the repair was built (B1 and B2). The gm/ID tables were held
 to a second simulation as they were built and reviewed once (G1 to G8). The plan of the
 topology and the sizing was reviewed before it was built (T1 to T7), and the sizing was
-tried by its topology study and its tests as it was built (Z1 to Z9).
+tried by its topology study and its tests as it was built (Z1 to Z9). The dac bench was
+tried on the extracted arrays, by its tests and by the mismatch study as it was built
+(D1 to D6).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -94,8 +96,10 @@ First review
      - The DNL and trim-step rows ran without mismatch and would print a DNL near 0 LSB.
        A 2 um2 pfet unit at gm/ID 8 gives about 0.19 LSB sigma at mid-scale.
      - Both rows run 40 fixed-seed samples, as set in the locked specification.
-     - dnl_a, dnl_b, trim_step_a, trim_step_b
-     - open (``cccta:spec:trim_step_a``, ``cccta:spec:trim_step_b``, ``unbuilt:bench:dac``)
+     - dnl_a, dnl_b, trim_step_a, trim_step_b, measured by the dac bench on the extracted
+       5-bit arrays over signoff's 40 seeds at tt
+     - fixed. The least steps are 0.653 LSB (IA) and 0.409 LSB (IB), and the worst DNL
+       0.454 LSB (IA) and 0.628 LSB (IB, a stretch miss, D1)
    * - DR7
      - medium
      - No run covered the process and temperature crossings that the specification
@@ -123,8 +127,10 @@ First review
      - Two named faults, lsb_dropped_lvs and lsb_dropped_step, ``build = "make all"`` on
        every source patch, and the bit swap moved to bits 0 and 1 of arrays with two bits
        or more.
-     - the faults check of ``signoff run`` (trim_bits_swapped and lsb_dropped_lvs)
-     - covered for lvs, with lsb_dropped_step open (``unbuilt:fault:lsb_dropped_step``)
+     - the faults check of ``signoff run`` (trim_bits_swapped, lsb_dropped_lvs and
+       lsb_dropped_step)
+     - fixed. lsb_dropped_step is caught by spec:trim_step_a with a least step of
+       -1.5e-8 LSB, because signoff simulates the extracted array although its LVS fails
    * - DR10
      - medium
      - Rows of later releases stand in signoff/pending at every release, and
@@ -148,8 +154,8 @@ First review
        each process spends 4 to 5 s loading models.
      - Every bench runs one ngspice process per corner and sample, with the code sweep in
        its control loop (about 7 s a sample).
-     - CI time
-     - open (``unbuilt:bench:dac``, ``unbuilt:bench:cal``)
+     - CI time. The dac bench sweeps both 5-bit arrays in one run of about 10 s with KLU.
+     - fixed for the dac bench, open for the cal bench (``unbuilt:bench:cal``)
 
 Second review
 -------------
@@ -194,11 +200,12 @@ Second review
      - An array that works backwards passes the trim-step rows, because each step is
        divided by a mean step of the same sign.
      - The pfet array has one inverter per bit, so code 31 gives the most current in
-       both arrays. The dac bench will divide the signed step by the magnitude of the
-       mean step.
+       both arrays. The dac bench divides the signed step by the magnitude of the mean
+       step.
      - tests/test_array_direction.py (ngspice on both arrays' schematics), the dac bench;
-       the extracted 3-bit arrays rise at every code too (doc/studies/extracted_codes.py)
-     - direction tested, signed step open and not built (``unbuilt:rule:dac_signed_step``)
+       the extracted 3-bit arrays rise at every code too (doc/studies/extracted_codes.py).
+       ``test_dac.py`` gives a falling table a least step of -1.
+     - fixed
    * - S5
      - medium
      - The sampled rows were planned at tt only, although the specification holds them
@@ -252,7 +259,8 @@ measured again by the project's own study.
      - The nfet unit is 4 um long. The study "Code step and DNL of the 5-bit arrays"
        gives 0.278 LSB and a least step of 0.722 LSB at tt -40 C.
      - doc/studies/trim_mismatch.py; the dac bench
-     - fixed, dac bench open (``unbuilt:bench:dac``)
+     - fixed. At the block's unit current of 0.2785 uA the dac bench gives a worst DNL of
+       0.454 LSB at tt over 40 samples. The IB unit now misses instead (D1).
    * - R3
      - medium
      - The nfet switch is in triode, so the output mirror VDS follows V(IOUT) while the
@@ -305,7 +313,8 @@ measured again by the project's own study.
        where DC gives 191.7 uA). Gear settles to the DC value within 4.5 ns.
      - Transient benches use gear, or are held to the operating point.
      - the dac and cal benches
-     - open (``unbuilt:rule:gear_transients``)
+     - fixed for the dac bench, which holds every code to its operating point. Open for
+       the cal bench (``unbuilt:rule:gear_transients``)
 
 The reviewer found these sound: the code direction of both arrays, the match of the pfet
 reference to its outputs (within 0.23 % from 0.3 to 0.9 V at nine process and
@@ -817,3 +826,73 @@ fixes were made afterwards and were not reviewed again.
      - check_reach refuses a code window that can't span 1.83x before any sizing.
      - ``test_sizing.py``
      - fixed
+
+Found while building the dac bench
+----------------------------------
+
+The dac bench runs the extracted 5-bit arrays at the unit currents that the sizing gives
+them (0.2785 and 0.511 uA), not at the 1 and 4 uA of the earlier array studies. D4 was
+found by the bench's tests, written by a worker other than the author of the bench. The
+fixes were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - D1
+     - medium
+     - The IB array misses the 0.5 LSB DNL stretch row at its own unit current: 0.628 LSB
+       at tt (signoff's sample 19, 2 of 40 samples over 0.5 LSB). In the schematic study at
+       -40 C its least step falls to 0.375 LSB, 2.5 sigma above the 0.25 LSB row, so a
+       400-sample run would be likely to miss trim_step_b.
+     - A pfet mirror 4 um long, as the nfet unit got in R2. The schematic study gives
+       0.284 LSB DNL at 27 C and 0.322 LSB at -40 C, and a least step of 0.679 LSB at
+       -40 C.
+     - dnl_b, trim_step_b; doc/studies/trim_mismatch.py with doc/studies/ib_unit_4um.toml
+     - open, not built (``unbuilt:fix:ib_unit_dnl``)
+   * - D2
+     - medium
+     - The locked trim-step and DNL rows draw their 40 samples at tt only, so signoff
+       would judge them at no other corner.
+     - signoff/cccta.toml adds rows with the same limits at all five corners without
+       mismatch (trim_step_a_corners and trim_step_b_corners bind, dnl_a_corners and
+       dnl_b_corners are stretch rows). The samples at the other corners remain open.
+     - the added rows (least step 0.998 to 0.999 LSB at every corner)
+     - fixed without mismatch, open with it (``unbuilt:run:sampled_corners``)
+   * - D3
+     - low
+     - The bench holds IOUT at the pin voltages of tt 27 C at every corner, while the
+       sizing puts the IA pin at 0.604 to 0.795 V and the IB pin at 0.674 to 0.713 V over
+       the five corners.
+     - None. An output voltage moves every unit of an array alike and leaves the steps in
+       LSB as they are.
+     - the design notes, "Code step bench"
+     - accepted
+   * - D4
+     - low
+     - The figures took True and False as currents, because Python counts a bool as a
+       whole number.
+     - They refuse a bool like any other input that is not a finite number.
+     - ``test_figures_refuses_bool``
+     - fixed
+   * - D5
+     - low
+     - With ngspice's default solver one run of the extracted arrays took 29 s, so the
+       bench and its fault would add about 45 CPU-minutes to CI.
+     - The deck solves with KLU, 9 s a run, with currents that agree within 1e-9.
+     - CI time
+     - fixed
+   * - D6
+     - low
+     - The unit currents and IOUT voltages of the bench are copies of the sizing's figures
+       in specs/cccta.toml, so a new sizing leaves the bench at the old point.
+     - None yet. The compile and the benches will read build/design.toml.
+     - the dac bench deck, held to specs/cccta.toml by ``test_committed_deck`` and the
+       rebuilt check
+     - open (``unbuilt:flow:arrays_from_design``)

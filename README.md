@@ -198,6 +198,31 @@ branch current within 3 % of the prediction. You run it at another corner with
 The sizing and its checks are described in the design notes, "Topology", and the three
 candidate topologies in doc/studies/topology.md.
 
+## The dac bench
+
+The dac bench measures the code step and DNL of the block's two trim arrays, trim_ia_b5 and
+trim_ib_b5 for 5 bits, after extraction. `make` writes its deck to build/benches/dac.sp
+with `python -m rotor_trim.dac deck`, and benches/dac.sp is the committed copy that
+`signoff run` simulates at the five corners and over 40 mismatch samples at tt. The deck
+takes from each array table of specs/cccta.toml the reference current (reference_units
+times unit_current_ua) and the IOUT voltage (output_v), and sweeps all codes of both arrays
+in one ngspice run. After each run, `python -m rotor_trim.dac figures LOG` reads the code
+table from the run's output and prints these figures, with a for the IA array and b for the
+IB array:
+
+| figure | meaning |
+|---|---|
+| min_step_a_lsb, min_step_b_lsb | the least code step in LSB (rows trim_step_a and trim_step_b) |
+| dnl_a_lsb, dnl_b_lsb | the worst DNL in LSB (stretch rows dnl_a and dnl_b) |
+| code0_a_ua, code16_a_ua, code31_a_ua, and the same for b | the delivered current at codes 0, 16 and 31 in uA |
+| span_a, span_b | the code-31 current over the code-0 current |
+
+A missing, short, repeated or garbled code table makes the command exit with 2, so signoff
+fails the run instead of reading a figure. The definitions, the operating point and the
+figures of the default design are given in the design notes, "Code step bench". To see the
+figures of one corner while you work, run `signoff sim signoff/cccta.toml dac --corner tt
+--samples 0`.
+
 ## Repository layout
 
 | path | contents |

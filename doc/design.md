@@ -142,8 +142,9 @@ up to about 2 % before the cal bench's own trim. With the reference of 4 units o
 the IBIAS current is 1.114 uA and the IB array's reference 2.044 uA.
 
 The trim arrays are still compiled from the sizes in specs/cccta.toml (a base of 32 and 20
-units, and 1 uA units), not from these figures. Until the compile reads build/design.toml,
-the arrays and the sizing disagree, which signoff/pending lists.
+units), not from these figures. The benches run the arrays at these LSBs, which
+specs/cccta.toml repeats as unit_current_ua. Until the compile and the benches read
+build/design.toml, the arrays and the sizing disagree, which signoff/pending lists.
 
 The pfet diode that the IA array output sinks from can't keep that pin at 0.66 V at
 -40 C, where even a weakly inverted pfet needs VSG of 1.135 V or more. The pin sits at
@@ -332,8 +333,112 @@ so it cannot show the edge effect that the dummy rows remove. The trim_ib_b5 fig
 from those of the first drawing (a least step of 0.753 LSB at 27 C and 0.723 LSB at -40 C),
 because the deck now holds 52 more dummy devices of trim_ia_b5 ahead of them, each with
 its own mismatch draw, so every seed gives trim_ib_b5 other values. The trim_ia_b5 figures,
-whose units come before its dummies in the deck, did not change. The sign-off's own dac
-bench, which is not built yet, will measure the rows.
+whose units come before its dummies in the deck, did not change. These unit currents are
+3.6 and 7.8 times those at which the block runs the arrays, so the figures of "Code step
+bench" below replace them.
+
+### Code step bench
+
+The dac bench of `signoff run` measures the rows trim_step_a, trim_step_b, dnl_a and dnl_b
+on the extracted trim_ia_b5 and trim_ib_b5 (the arrays of [target] bits). `make` writes its
+deck to build/benches/dac.sp from specs/cccta.toml with `python -m rotor_trim.dac deck`, and
+benches/dac.sp is the committed copy that signoff simulates. The trim bits of both arrays
+are tied together, so one ngspice run sweeps all 32 codes of both, one operating point a
+code (design review DR12). After each run, `python -m rotor_trim.dac figures` reads the code
+table from the run's output and prints the figures. It fails the run on a missing, short,
+repeated or garbled table.
+
+| condition | trim_ia_b5 | trim_ib_b5 | taken from |
+|---|---|---|---|
+| unit current | 0.2785 uA | 0.511 uA | the sizing's LSB ("Trim range"), as unit_current_ua |
+| reference | 1.114 uA, sourced into IBIAS | 2.044 uA, pulled out of IBIAS | 4 reference units, in the directions of "Trim arrays" |
+| IOUT | held at 0.685 V | held at 0.694 V | the sizing's pin voltages at tt 27 C (ia_pin_v, ib_pin_v), as output_v |
+| trim bits | 0 or 1.8 V | 0 or 1.8 V | the supply |
+
+The sizing puts the IA pin at 0.604 to 0.795 V and the IB pin at 0.674 to 0.713 V over the
+five corners. The bench holds the tt value at every corner, because a change of the output
+voltage moves every unit of an array alike and leaves the steps in LSB as they are.
+
+The delivered current is counted positive for both arrays, into IOUT for the nfet sink and
+out of IOUT for the pfet source. A step is the signed change of that current between
+neighbouring codes, and the LSB is the magnitude of the mean step over the 31 steps.
+
+| figure | definition |
+|---|---|
+| min_step_a_lsb, min_step_b_lsb | the least step over the LSB, so an array that works backwards reads about -1 |
+| dnl_a_lsb, dnl_b_lsb | the largest of \|step / LSB - 1\| |
+| code0_a_ua, code16_a_ua, code31_a_ua (and _b_) | the delivered current at codes 0, 16 and 31 |
+| span_a, span_b | the code-31 current over the code-0 current |
+
+The locked rows draw their 40 samples at tt only. signoff/cccta.toml therefore adds four
+rows that hold the same limits at all five corners without mismatch: trim_step_a_corners
+and trim_step_b_corners, which bind, and the stretch rows dnl_a_corners and dnl_b_corners.
+
+| corner | IA least step (LSB) | IA DNL (LSB) | IA code 0 / 31 (uA) | IA span | IB least step (LSB) | IB DNL (LSB) | IB code 0 / 31 (uA) | IB span |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9993 | 0.0007 | 8.934 / 17.588 | 1.969 | 0.9987 | 0.0013 | 10.222 / 26.061 | 2.550 |
+| ss | 0.9993 | 0.0007 | 8.922 / 17.565 | 1.969 | 0.9987 | 0.0013 | 10.220 / 26.061 | 2.550 |
+| ff | 0.9993 | 0.0007 | 8.946 / 17.612 | 1.969 | 0.9987 | 0.0013 | 10.237 / 26.062 | 2.546 |
+| tt -40 C | 0.9992 | 0.0008 | 8.915 / 17.550 | 1.969 | 0.9985 | 0.0015 | 10.219 / 26.058 | 2.550 |
+| tt 125 C | 0.9994 | 0.0006 | 8.954 / 17.627 | 1.969 | 0.9984 | 0.0016 | 10.548 / 26.089 | 2.473 |
+| tt, worst of 40 samples | 0.653 (sample 23) | 0.454 (sample 12) | | | 0.409 (sample 2) | 0.628 (sample 19) | | |
+| tt, mean and sigma of 40 samples | 0.861, 0.093 | 0.194, 0.097 | | | 0.839, 0.112 | 0.247, 0.126 | | |
+
+Both trim-step rows are met at every corner and in all 40 samples. The IA DNL is met, and
+the IB DNL misses its stretch row in 2 of the 40 samples. At 125 C the code-0 current of
+the IB array rises by 0.33 uA, which the leakage of its 31 switched-off units explains, so
+its span falls to 2.473. The figures come from `signoff run signoff/cccta.toml --only spec`
+at commit 30c6d40 on 2026-12-24, and the 40 samples are signoff's seeds 1 to 40 of the
+tt_mm section.
+
+The IB unit carries 0.511 uA on W/L = 1/2 um, where its VT mismatch of 4.1 mV for one
+device gives a large current error. The sigma of its worst step, from code 15 to 16, is
+0.26 LSB in the schematic study below, against 0.16 LSB for the IA unit (0.2785 uA on W/L
+= 1/4 um). A 4 um pfet mirror, the length that the nfet unit got for the same reason
+(review R2), is the fix that the study below measures. It is not built yet, because it
+redraws all five IB arrays and moves their pin voltages, which must then be measured again
+(`unbuilt:fix:ib_unit_dnl`).
+
+The mismatch study, doc/studies/trim_mismatch.py, runs the schematics of both arrays at
+the same bench point over 40 samples of its own (seeds 1 to 40 of tt_mm, one deck a
+sample) at 27 C and at -40 C, where signoff draws no samples yet. The second design is
+specs/cccta.toml with the pfet mirror 4 um long (doc/studies/ib_unit_4um.toml).
+
+| array | pfet mirror L | temp | least step (LSB) | worst DNL (LSB) | sigma of the 15 to 16 step (LSB) |
+|---|---|---|---|---|---|
+| trim_ia_b5 | | 27 C | 0.611 | 0.389 | 0.158 |
+| trim_ia_b5 | | -40 C | 0.557 | 0.443 | 0.179 |
+| trim_ib_b5 | 2 um | 27 C | 0.463 | 0.538 | 0.260 |
+| trim_ib_b5 | 2 um | -40 C | 0.375 | 0.628 | 0.302 |
+| trim_ib_b5 | 4 um | 27 C | 0.716 | 0.284 | 0.137 |
+| trim_ib_b5 | 4 um | -40 C | 0.679 | 0.322 | 0.155 |
+
+At -40 C the IB array's least step falls to 0.375 LSB. Its 15-to-16 step lies only 2.5
+sigma above the 0.25 LSB row there, so about one sample in 150 would miss the row, and a
+400-sample run would be likely to hold a few. The 4 um mirror halves the sigma of the worst
+step. The doubled area alone gives a factor of 0.71, and halving W/L at the same current
+lowers gm/ID by about as much again in square law. Its headroom at the IB pin and at IBIAS
+was not checked. The table was made by `python3 doc/studies/trim_mismatch.py
+--jobs 4` and the same command with `--spec doc/studies/ib_unit_4um.toml`, at commit
+e9d0265 on 2026-12-24.
+
+At tt and 27 C without mismatch, the code-16 current of each array is held to the count of
+units on at that code times the unit current, (32 + 16) x 0.2785 uA = 13.368 uA and
+(20 + 16) x 0.511 uA = 18.396 uA. The extracted arrays give 13.401 uA (+0.24 %) and
+18.397 uA (+0.005 %) in the signoff run above, and the schematics give the same to the
+fourth digit (`pytest -s tests/test_dac.py -k hand_check` at commit 30c6d40 on
+2026-12-24, which fails beyond 2 %). A factor of 2 or an exchange of the two arrays, which
+differ by 38 %, would fail it.
+
+The fault lsb_dropped_step applies the patch of lsb_dropped_lvs, which leaves the bit-0
+unit out of the GDS of every array. signoff still extracts and simulates an array whose
+LVS fails, as long as its ports are drawn, and the faulty trim_ia_b5 gives a least step of
+-1.5e-8 LSB in all 40 samples, so trim_step_a catches it.
+
+The bench adds 45 ngspice runs to a sign-off run (five corners and 40 samples), and the
+fault 45 more in its copy of the project. KLU (`.options klu` in the deck) solves the
+extracted arrays in about 9 s a run, three times as fast as ngspice's default solver, with
+currents that agree within 1e-9. CI_RUN
 
 ### Pin voltages and output compliance
 
