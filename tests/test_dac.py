@@ -12,6 +12,7 @@ import pytest
 
 from rotor_trim.circuit import CircuitError, arrays_from_spec, bench_point, load_spec
 from rotor_trim.dac import DacError, bench_arrays, deck, figures, read_sweep, report
+from rotor_trim.gmid.sweep import library
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -29,16 +30,6 @@ SINGLE_EDITS = [case for case in spec_cases.BENCH_INSIDE if len(case[1]) == 1]
 
 def ids(cases) -> list[str]:
     return [case[0] for case in cases]
-
-
-def library() -> Path:
-    """The kit's combined model library under PDK_ROOT."""
-    if not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("PDK_ROOT is not set, so the sky130A models can't be found")
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"{path} is missing")
-    return path
 
 
 def run_dac(*arguments, cwd: Path = ROOT) -> subprocess.CompletedProcess:

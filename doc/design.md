@@ -386,8 +386,9 @@ and trim_step_b_corners, which bind, and the stretch rows dnl_a_corners and dnl_
 
 Both trim-step rows are met at every corner and in all 40 samples. The IA DNL is met, and
 the IB DNL misses its stretch row in 2 of the 40 samples. At 125 C the code-0 current of
-the IB array rises by 0.33 uA, which the leakage of its 31 switched-off units explains, so
-its span falls to 2.473. The figures come from `signoff run signoff/cccta.toml --only spec`
+the IB array rises by 0.33 uA and its span falls to 2.473. The 31 switched-off pfet units
+leak 0.317 uA together there (drain currents of their switches in an operating point of the
+schematic at code 0), which accounts for most of it. The figures come from `signoff run signoff/cccta.toml --only spec`
 at commit 30c6d40 on 2026-12-24, and the 40 samples are signoff's seeds 1 to 40 of the
 tt_mm section.
 
