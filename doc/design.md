@@ -439,7 +439,9 @@ LVS fails, as long as its ports are drawn, and the faulty trim_ia_b5 gives a lea
 The bench adds 45 ngspice runs to a sign-off run (five corners and 40 samples), and the
 fault 45 more in its copy of the project. KLU (`.options klu` in the deck) solves the
 extracted arrays in about 9 s a run, three times as fast as ngspice's default solver, with
-currents that agree within 1e-9. CI_RUN
+currents that agree within 1e-9. On two cores, `bash .ci/run` on a clean clone took
+26 minutes at commit 5d4f482 against 12 minutes at commit ccf5805, before the bench. The
+spec check took 352 s and the faults check 840 s, against 359 s before (2026-12-24).
 
 ### Pin voltages and output compliance
 
