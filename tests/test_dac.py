@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from rotor_trim.circuit import CircuitError, arrays_from_spec, bench_point, load_spec
-from rotor_trim.dac import DacError, bench_arrays, deck, figures, read_sweep, report
+from rotor_trim.dac import DacError, bench_arrays, deck, figures, read_sweep, report, standalone
 from rotor_trim.gmid.sweep import library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -273,9 +273,8 @@ def hand_run(tmp_path_factory):
     arrays = bench_arrays(load_spec(SPEC))
     folder = tmp_path_factory.mktemp("dac")
     path = folder / "dac_hand.sp"
-    body = BENCH.read_text().split("\n", 1)[1]
-    includes = [f".include {ROOT / 'netlists' / f'{array.name}.spice'}" for array, _, _ in arrays.values()]
-    path.write_text("\n".join(["* dac bench by hand, tt 27 C", f".lib {library()} tt", *includes, ".temp 27", body]))
+    netlists = [ROOT / "netlists" / f"{array.name}.spice" for array, _, _ in arrays.values()]
+    path.write_text(standalone(BENCH.read_text(), library(), "tt", netlists, 27))
     run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=folder)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return arrays, run.stdout

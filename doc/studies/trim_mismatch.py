@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
+from rotor_trim import dac  # noqa: E402
 from rotor_trim.circuit import CircuitError, load_spec  # noqa: E402
-from rotor_trim.dac import bench_arrays  # noqa: E402
 from rotor_trim.netlist import subcircuit  # noqa: E402
 from rotor_trim.placement import place  # noqa: E402
 
@@ -37,7 +36,8 @@ class Bench:
         except CircuitError as error:
             raise StudyError(str(error)) from None
         try:
-            arrays = bench_arrays(spec)
+            arrays = dac.bench_arrays(spec)
+            self.bench = dac.deck(spec, str(spec_path))
         except (CircuitError, ValueError) as error:
             raise StudyError(f"{spec_path}: {error}") from None
         self.sink, self.sink_unit_ua, self.sink_output_v = arrays["n"]
@@ -63,46 +63,29 @@ class Bench:
                     raise StudyError(f"{array.name} as placed from {spec_path} differs from {committed} below its "
                                      f"first line, so rebuild the netlists with make before you run this study")
 
-    def deck(self, section: str, temp: int, seed: int) -> str:
-        """Both arrays in one op per code, and one sample of mismatch a seed."""
-        bits = range(self.bits)
-        ports = " ".join(f"B{bit}" for bit in bits)
-        lines = [f"* {self.bits}-bit arrays, {section} {temp} C, seed {seed}", f".option seed={seed}",
-                 f".lib {LIBRARY} {section}", *[f".include {path.name}" for path in self.files],
-                 f".temp {temp}", "VDD VDD 0 1.8", "VSS VSS 0 0",
-                 f"IA VDD IBA {self.sink_reference_ua:.6g}u", f"IB IBB 0 {self.source_reference_ua:.6g}u",
-                 f"VOA OA 0 {self.sink_output_v:g}", f"VOB OB 0 {self.source_output_v:g}",
-                 *[f"VB{bit} B{bit} 0 0" for bit in bits],
-                 f"XA VDD VSS IBA OA {ports} {self.sink.name}", f"XB VDD VSS IBB OB {ports} {self.source.name}",
-                 ".control", "set num_threads=1"]
-        for code in range(self.codes):
-            lines += [f"alter VB{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in bits]
-            lines += ["op", f"echo CODE {code} $&i(VOA) $&i(VOB)"]
-        lines += [".endc", ".end"]
-        return "\n".join(lines) + "\n"
-
     def simulate(self, folder: Path, section: str, temp: int, seed: int) -> np.ndarray:
-        """Delivered current of each array at every code, in uA: into IOUT for the sink, out of it for the source."""
+        """Delivered current of each array at every code, in uA, from the dac bench deck of the spec."""
         path = folder / f"{section}_{temp}_seed{seed}.sp"
-        path.write_text(self.deck(section, temp, seed))
+        path.write_text(dac.standalone(self.bench, LIBRARY, section, [file.name for file in self.files], temp, seed))
         try:
             run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
         except subprocess.TimeoutExpired:
             raise StudyError(f"{path.name}: ngspice took longer than 600 s") from None
-        rows = re.findall(r"^CODE (\d+) (\S+) (\S+)", run.stdout, re.MULTILINE)
-        if run.returncode or len(rows) != self.codes:
-            raise StudyError(f"{path.name}: ngspice gave {len(rows)} of {self.codes} codes (exit {run.returncode}): "
-                             f"{run.stdout[-800:]}{run.stderr[-800:]}")
-        return np.array([[-float(sink), float(source)] for _, sink, source in rows]) * 1e6
+        try:
+            if run.returncode:
+                raise dac.DacError(f"ngspice exited with {run.returncode}")
+            return np.array(dac.read_sweep(run.stdout, self.codes)).T
+        except dac.DacError as error:
+            raise StudyError(f"{path.name}: {error}: {run.stdout[-800:]}{run.stderr[-800:]}") from None
 
 
 def figures(currents: np.ndarray) -> dict:
-    """Signed steps in LSB of the magnitude of the mean step, so an array that works backwards reads negative."""
+    """Least step and worst DNL over the samples, as the dac bench defines them, and the spread of the middle step."""
     codes = currents.shape[1]
-    steps = np.diff(currents, axis=1)
-    mean = (currents[:, -1] - currents[:, 0]) / (codes - 1)
-    lsb = steps / np.abs(mean)[:, None]
-    return {"min_step": float(lsb.min()), "dnl": float(np.abs(lsb - 1).max()),
+    each = [dac.figures(list(map(float, sample))) for sample in currents]
+    lsb = np.diff(currents, axis=1) / np.abs(currents[:, -1] - currents[:, 0])[:, None] * (codes - 1)
+    return {"min_step": min(found["min_step_{}_lsb"] for found in each),
+            "dnl": max(found["dnl_{}_lsb"] for found in each),
             "msb_sigma": float(lsb[:, codes // 2 - 1].std(ddof=1)), "code_mid": float(currents[:, codes // 2].mean())}
 
 

@@ -97,6 +97,15 @@ def _micro(amps_ua: float) -> str:
     return f"{amps_ua:.6g}u"
 
 
+def standalone(bench: str, library: Path, section: str, netlists: list[Path], temp: float,
+               seed: int | None = None) -> str:
+    """The bench as a deck of its own, with the models, cells, temperature and seed that signoff supplies."""
+    title = f"* dac bench, {section} {temp:g} C" + (f", seed {seed}" if seed is not None else "")
+    lines = [title, f".lib {library} {section}", *[f".include {path}" for path in netlists], f".temp {temp:g}"]
+    lines += [f".option seed={seed}"] * (seed is not None)
+    return "\n".join(lines) + "\n" + bench.split("\n", 1)[1]
+
+
 def read_sweep(text: str, codes: int) -> tuple[list[float], list[float]]:
     """Delivered currents of both arrays in uA, by code, from the table that the deck prints."""
     lines = text.split("\n")
