@@ -852,7 +852,7 @@ fixes were not reviewed again.
        -40 C its least step falls to 0.375 LSB, 2.5 sigma above the 0.25 LSB row, so a
        400-sample run would be likely to miss trim_step_b.
      - A pfet mirror 4 um long, as the nfet unit got in R2. The schematic study gives
-       0.284 LSB DNL at 27 C and 0.322 LSB at -40 C, and a least step of 0.679 LSB at
+       0.284 LSB DNL at 27 C and 0.321 LSB at -40 C, and a least step of 0.679 LSB at
        -40 C.
      - dnl_b, trim_step_b; doc/studies/trim_mismatch.py with doc/studies/ib_unit_4um.toml
      - open, not built (``unbuilt:fix:ib_unit_dnl``)

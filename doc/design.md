@@ -401,8 +401,8 @@ redraws all five IB arrays and moves their pin voltages, which must then be meas
 (`unbuilt:fix:ib_unit_dnl`).
 
 The mismatch study, doc/studies/trim_mismatch.py, runs the schematics of both arrays at
-the same bench point over 40 samples of its own (seeds 1 to 40 of tt_mm, one deck a
-sample) at 27 C and at -40 C, where signoff draws no samples yet. The second design is
+the same bench point over 40 samples of its own (seeds 1 to 40 of tt_mm, the dac bench
+deck once a sample) at 27 C and at -40 C, where signoff draws no samples yet. The second design is
 specs/cccta.toml with the pfet mirror 4 um long (doc/studies/ib_unit_4um.toml).
 
 | array | pfet mirror L | temp | least step (LSB) | worst DNL (LSB) | sigma of the 15 to 16 step (LSB) |
@@ -412,7 +412,7 @@ specs/cccta.toml with the pfet mirror 4 um long (doc/studies/ib_unit_4um.toml).
 | trim_ib_b5 | 2 um | 27 C | 0.463 | 0.538 | 0.260 |
 | trim_ib_b5 | 2 um | -40 C | 0.375 | 0.628 | 0.302 |
 | trim_ib_b5 | 4 um | 27 C | 0.716 | 0.284 | 0.137 |
-| trim_ib_b5 | 4 um | -40 C | 0.679 | 0.322 | 0.155 |
+| trim_ib_b5 | 4 um | -40 C | 0.679 | 0.321 | 0.155 |
 
 At -40 C the IB array's least step falls to 0.375 LSB. Its 15-to-16 step lies only 2.5
 sigma above the 0.25 LSB row there, so about one sample in 150 would miss the row, and a
@@ -420,8 +420,8 @@ sigma above the 0.25 LSB row there, so about one sample in 150 would miss the ro
 step. The doubled area alone gives a factor of 0.71, and halving W/L at the same current
 lowers gm/ID by about as much again in square law. Its headroom at the IB pin and at IBIAS
 was not checked. The table was made by `python3 doc/studies/trim_mismatch.py
---jobs 4` and the same command with `--spec doc/studies/ib_unit_4um.toml`, at commit
-e9d0265 on 2026-12-24.
+--jobs 7` and the same command with `--spec doc/studies/ib_unit_4um.toml`, at commit
+7ec8b8d on 2026-12-24.
 
 At tt and 27 C without mismatch, the code-16 current of each array is held to the count of
 units on at that code times the unit current, (32 + 16) x 0.2785 uA = 13.368 uA and
