@@ -27,6 +27,8 @@ figure rx_ohm 2.61e+03
 figure izix 0.997
 figure gm_op_s 9.5e-04
 figure gm_on_s 9.49e-04
+figure op_standing_a 5.2e-07
+figure on_standing_a -1.0e-07
 figure done 1
 """
 
@@ -64,19 +66,21 @@ def design():
 def test_parse_good():
     figures, currents = prediction.parse(GOOD, NAMES)
     print(f"figures {figures}, currents {currents}")
-    assert figures == {"rx_ohm": 2610.0, "izix": 0.997, "gm_op_s": 9.5e-4, "gm_on_s": 9.49e-4, "done": 1.0}
+    assert figures == {"rx_ohm": 2610.0, "izix": 0.997, "gm_op_s": 9.5e-4, "gm_on_s": 9.49e-4,
+                       "op_standing_a": 5.2e-7, "on_standing_a": -1e-7, "done": 1.0}
     assert currents == {"x_fy": 7.79e-6, "g_cn": -4.2e-5}
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("figure izix 0.997\n", "", r"the simulation printed no izix"),
     ("figure done 1\n", "", r"the simulation printed no done"),
+    ("figure op_standing_a 5.2e-07\n", "", r"the simulation printed no op_standing_a"),
     ("current g_cn -4.2e-05\n", "", r"the simulation printed no g_cn"),
     ("figure rx_ohm 2.61e+03", "figure rx_ohm $&rx", r"'figure rx_ohm \$&rx', which is not a number"),
     ("current x_fy 7.79e-06", "current x_fy 7.79uA", r"'current x_fy 7.79uA', which is not a number"),
     ("figure gm_op_s 9.5e-04", "figure gm_op_s nan", r"'figure gm_op_s nan', which is not finite"),
     ("current x_fy 7.79e-06", "current x_fy -inf", r"'current x_fy -inf', which is not finite"),
-], ids=["no_figure", "no_done", "no_current", "figure_text", "current_unit", "figure_nan", "current_inf"])
+], ids=["no_figure", "no_done", "no_standing", "no_current", "figure_text", "current_unit", "figure_nan", "current_inf"])
 def test_parse_garbled(old, new, words):
     text = GOOD.replace(old, new)
     assert text != GOOD
@@ -86,7 +90,7 @@ def test_parse_garbled(old, new, words):
 
 
 def test_parse_empty():
-    with pytest.raises(PredictionError, match=r"the simulation printed no rx_ohm, izix, gm_op_s, gm_on_s, done, x_fy, g_cn"):
+    with pytest.raises(PredictionError, match=r"the simulation printed no rx_ohm, izix, gm_op_s, gm_on_s, op_standing_a, on_standing_a, done, x_fy, g_cn"):
         prediction.parse("", NAMES)
     print("empty output: refused")
 
@@ -98,7 +102,8 @@ def small() -> dict:
 
 
 def figures(rx_scale: float = 1.0) -> dict[str, float]:
-    return {"rx_ohm": 2600 * rx_scale, "izix": 1.0, "gm_op_s": 0.96e-3, "gm_on_s": 0.96e-3, "done": 1.0}
+    return {"rx_ohm": 2600 * rx_scale, "izix": 1.0, "gm_op_s": 0.96e-3, "gm_on_s": 0.96e-3,
+            "op_standing_a": 0.0, "on_standing_a": 0.0, "done": 1.0}
 
 
 @pytest.mark.parametrize("scale, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
@@ -130,6 +135,137 @@ def test_compare_current(scale, passed):
     print(f"{name}: {found:.4f} simulated against {guess:.4f} ({100 * error:+.1f} %): {'pass' if verdict else 'miss'}")
     assert name == "x_fy (uA)"
     assert verdict is passed
+
+
+# Gates of the dynamic and mismatch figures
+
+@pytest.mark.parametrize("simulated, passed", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_bandwidth_gate(simulated, passed):
+    row = prediction.relative("iz/ix -3 dB at 2 pF (MHz)", 1.0, simulated, prediction.BANDWIDTH_BAR)
+    print(f"{row.name}: {row.simulated:.3f} against {row.predicted:.3f} ({row.error}): {row.passed}")
+    assert row.passed is passed
+
+
+@pytest.mark.parametrize("margins, failed", [
+    ({("x_y", 1.5): 45.01, ("x_x", 10.0): 60.0}, []),
+    ({("x_y", 1.5): 44.99, ("x_x", 10.0): 60.0}, ["margin x_y at 1.5 pF (deg)"]),
+    ({("x_y", 1.5): 60.0, ("x_x", 10.0): 44.99}, ["margin x_x at 10 pF (deg)"]),
+], ids=["just_over", "first_under", "last_under"])
+def test_loop_gate(margins, failed):
+    rows = prediction.loop_rows(margins)
+    print(f"{margins}: failed {[row.name for row in rows if not row.passed]}")
+    assert [row.name for row in rows if not row.passed] == failed
+
+
+def test_loop_gate_empty():
+    with pytest.raises(PredictionError, match=r"no loop gain was measured"):
+        prediction.loop_rows({})
+    print("no margins: refused")
+
+
+@pytest.mark.parametrize("peaking, passed", [(0.99, True), (1.01, False)])
+def test_peaking_gate(peaking, passed):
+    row = prediction.at_most("iz/ix peaking at 1.5 pF (dB)", peaking, prediction.PEAKING_MOST_DB)
+    print(f"peaking {peaking} dB: {row.passed}")
+    assert row.passed is passed
+
+
+def standing_design(op_ua: float = 0.02, on_ua: float = 0.02) -> dict:
+    return {"prediction": {"tt": {"op_standing_ua": op_ua, "on_standing_ua": on_ua}}}
+
+
+@pytest.mark.parametrize("op_a, on_a, failed", [
+    (0.199e-6, -0.15e-6, []),
+    (0.201e-6, 0.0, ["io+ balance at vz = 0 (uA)"]),
+    (0.0, -0.201e-6, ["io- balance at vz = 0 (uA)"]),
+    (0.23e-6, 0.0, ["io+ at vz = 0 (uA)", "io+ balance at vz = 0 (uA)"]),
+], ids=["inside", "op_over", "on_under", "op_off_prediction"])
+def test_standing_gate(op_a, on_a, failed):
+    # Predict io- at -0.1 uA, so that -0.201 uA holds the prediction and misses only the balance
+    rows = prediction.standing_rows(standing_design(on_ua=-0.1), {"op_standing_a": op_a, "on_standing_a": on_a})
+    print(f"io+ {op_a * 1e6:+.3f} uA, io- {on_a * 1e6:+.3f} uA: failed {[row.name for row in rows if not row.passed]}")
+    assert [row.name for row in rows if not row.passed] == failed
+
+
+def test_standing_gate_prediction_off():
+    # A prediction 0.21 uA from the simulation fails even when the balance itself holds
+    rows = prediction.standing_rows(standing_design(op_ua=-0.11), {"op_standing_a": 0.1e-6, "on_standing_a": 0.0})
+    print(f"failed {[row.name for row in rows if not row.passed]}")
+    assert [row.name for row in rows if not row.passed] == ["io+ at vz = 0 (uA)"]
+
+
+def test_standing_gate_missing_prediction():
+    with pytest.raises(PredictionError, match=r"op_standing_ua must be a number"):
+        prediction.standing_rows({"prediction": {"tt": {"on_standing_ua": 0.0}}},
+                                 {"op_standing_a": 0.0, "on_standing_a": 0.0})
+    print("missing op_standing_ua: refused")
+
+
+def sigma_design() -> dict:
+    return {"prediction": {"tt": {"offset_z_3sigma_ua": 0.6, "op_sigma_ua": 2.0, "on_sigma_ua": 2.0}}}
+
+
+def samples(iz_sigma_ua: float, io_sigma_ua: float, count: int = 40) -> list[dict[str, float]]:
+    """Samples whose sample sigma is exactly the one asked for."""
+    import numpy as np
+
+    base = np.random.default_rng(7).standard_normal(count)
+    base = (base - base.mean()) / base.std(ddof=1)
+    return [{"iz_a": value * iz_sigma_ua * 1e-6, "op_a": value * io_sigma_ua * 1e-6,
+             "on_a": -value * io_sigma_ua * 1e-6, "done": 1.0} for value in base]
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.349, True), (1.351, False), (0.651, True), (0.649, False)])
+def test_offset_gate(ratio, passed):
+    rows = prediction.sample_rows(sigma_design(), samples(0.2 * ratio, 2.0))
+    verdicts = {row.name: row.passed for row in rows}
+    print(f"3 sigma at {ratio:.3f} of the prediction: {verdicts}")
+    assert verdicts.pop("z offset 3 sigma (uA)") is passed
+    assert all(verdicts.values())
+
+
+def test_offset_gate_factor_two():
+    for ratio in (0.5, 2.0):
+        rows = prediction.sample_rows(sigma_design(), samples(0.2 * ratio, 2.0 * ratio))
+        print(f"every sigma at {ratio:g}x its prediction: {[row.passed for row in rows]}")
+        assert not any(row.passed for row in rows)
+
+
+def test_offset_gate_too_few_samples():
+    with pytest.raises(PredictionError, match=r"39 mismatch samples came back, not 40"):
+        prediction.sample_rows(sigma_design(), samples(0.2, 2.0, count=39))
+    print("39 samples: refused")
+
+
+def test_offset_gate_missing_prediction():
+    design = sigma_design()
+    del design["prediction"]["tt"]["op_sigma_ua"]
+    with pytest.raises(PredictionError, match=r"op_sigma_ua must be a positive number"):
+        prediction.sample_rows(design, samples(0.2, 2.0))
+    print("missing op_sigma_ua: refused")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("figure iz_a 1e-7\nfigure op_a 2e-7\nfigure done 1\n", r"printed no finite on_a"),
+    ("figure iz_a 1e-7\nfigure op_a 2e-7\nfigure on_a x\nfigure done 1\n", r"not a number"),
+    ("figure iz_a nan\nfigure op_a 2e-7\nfigure on_a 1e-7\nfigure done 1\n", r"printed no finite figures"),
+    ("", r"printed no finite iz_a, op_a, on_a, done"),
+], ids=["missing", "garbled", "nan", "empty"])
+def test_read_sample_refused(text, words):
+    with pytest.raises(PredictionError, match=words) as refused:
+        prediction.read_sample(text)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("design, words", [
+    ({}, r"holds no \[compensation\]"),
+    ({"compensation": {"source_cap_least_pf": 1.5}}, r"source_cap_most_pf must be a positive number"),
+    ({"compensation": {"source_cap_least_pf": "1.5", "source_cap_most_pf": 10.0}}, r"source_cap_least_pf must be"),
+], ids=["absent", "no_most", "text"])
+def test_compensation_refused(design, words):
+    with pytest.raises(PredictionError, match=words) as refused:
+        prediction.compensation(design)
+    print(f"refused: {refused.value}")
 
 
 def test_compare_unpredicted_current():
@@ -200,8 +336,18 @@ def test_deck_fingers(design):
         if match := re.match(r"^x(\w+)_(\d+) ", line):
             instances.setdefault(match.group(1), []).append((int(match.group(2)), line))
     groups = prediction.core(design)
-    print(f"{len(groups)} core groups, {sum(len(lines) for lines in instances.values())} instances")
-    assert set(instances) == {item["name"] for item in groups}
+    capacitors = prediction.capacitors(design)
+    print(f"{len(groups)} core groups, {len(capacitors)} capacitors, "
+          f"{sum(len(lines) for lines in instances.values())} instances")
+    assert capacitors, "the design holds no compensation capacitor"
+    assert set(instances) == {item["name"] for item in groups} | {item["name"] for item in capacitors}
+    for item in capacitors:
+        lines = instances[item["name"]]
+        print(f"  {item['name']}: {item['count']} units of {item['w_um']} x {item['l_um']} um, {item['top']} to {item['bottom']}")
+        assert [index for index, _ in lines] == list(range(item["count"]))
+        for _, line in lines:
+            assert line.split()[1:3] == [item["top"], item["bottom"]]
+            assert line.endswith(f"sky130_fd_pr__cap_mim_m3_1 w={item['w_um']} l={item['l_um']}")
     for item in groups:
         lines = instances[item["name"]]
         print(f"  {item['name']}: {item['fingers']} fingers, {len(lines)} instances")

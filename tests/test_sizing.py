@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -343,3 +344,61 @@ def test_design_supply(design):
     total = design["prediction"]["tt"]["idd_ua"]["total"]
     print(f"supply current at tt: {total:.1f} uA (limit {SUPPLY_LIMIT_UA:g} uA)")
     assert total <= SUPPLY_LIMIT_UA
+
+
+# iz/ix response model
+
+def test_izix_single_pole_by_hand():
+    # With no mirror share, iz/ix is one pole at 1 / (2 pi Rx C)
+    parts = {"direct_s": 1 / 2600, "mirrored_s": 0.0, "mirror_hz": 40e6, "stage_cap_f": 0.66e-12}
+    found = sizing.izix_response(parts, 2e-12)
+    expected = 1 / (2 * math.pi * 2600 * 2.66e-12)
+    print(f"single pole: {found['bw_hz'] / 1e6:.3f} MHz, by hand {expected / 1e6:.3f} MHz")
+    assert found["bw_hz"] == pytest.approx(expected, rel=2e-3)
+    assert found["peaking_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_izix_mirror_half_by_hand():
+    # Half through a mirror pole at wm: H = (1 + s / 2wm) / (1 + s (1 / wx + 1 / 2wm) + s^2 / (wx wm))
+    parts = {"direct_s": 1 / 5200, "mirrored_s": 1 / 5200, "mirror_hz": 40e6, "stage_cap_f": 0.0}
+    found = sizing.izix_response(parts, 2e-12)
+    frequency = np.logspace(6, 9, 300001)
+    s = 2j * np.pi * frequency
+    wx, wm = 1 / (2600 * 2e-12), 2 * math.pi * 40e6
+    level = np.abs((1 + s / (2 * wm)) / (1 + s * (1 / wx + 1 / (2 * wm)) + s**2 / (wx * wm)))
+    expected = frequency[np.argmax(level < 10 ** (-3.0103 / 20))]
+    print(f"half through the mirror: {found['bw_hz'] / 1e6:.3f} MHz, by hand {expected / 1e6:.3f} MHz")
+    assert found["bw_hz"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_izix_followers_widen():
+    parts = {"direct_s": 1 / 5200, "mirrored_s": 1 / 5200, "mirror_hz": 40e6, "stage_cap_f": 0.5e-12}
+    ideal = sizing.izix_response(parts, 2e-12)["bw_hz"]
+    tracked = sizing.izix_response(parts, 2e-12, (120e6, 110e6))["bw_hz"]
+    print(f"ideal followers {ideal / 1e6:.2f} MHz, followers at 120 and 110 MHz {tracked / 1e6:.2f} MHz")
+    assert tracked > ideal
+
+
+def test_izix_no_edge():
+    parts = {"direct_s": 1.0, "mirrored_s": 0.0, "mirror_hz": 40e6, "stage_cap_f": 0.0}
+    with pytest.raises(SizingError, match=r"iz/ix has no -3 dB point") as refused:
+        sizing.izix_response(parts, 1e-15)
+    print(f"refused: {refused.value}")
+
+
+# Compensation capacitor
+
+def test_mim_value_against_ngspice(tmp_path):
+    """The MIM value that the design writes, held to an ngspice AC run of the kit's model at tt."""
+    from rotor_trim.gmid.sweep import library
+    side = 7.0
+    deck = (f"* mim value\n.lib {library()} tt\nv1 a 0 dc 0 ac 1\n"
+            f"xc a 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+            ".control\nset num_threads=1\nac lin 1 1meg 1meg\nlet c = imag(-i(v1)) / (2 * pi * 1e6)\n"
+            "echo figure c_f $&c\n.endc\n.end\n")
+    (tmp_path / "mim.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-n", "-b", "mim.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = [float(line.split()[2]) for line in result.stdout.splitlines() if line.startswith("figure c_f ")]
+    assert values, result.stdout + result.stderr
+    print(f"{side:g} um MIM square: {sizing.mim_farad(side) * 1e15:.2f} fF written, {values[0] * 1e15:.2f} fF simulated")
+    assert sizing.mim_farad(side) == pytest.approx(values[0], rel=0.01)

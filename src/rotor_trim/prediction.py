@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from .gmid.sweep import SweepError, library
@@ -16,6 +17,12 @@ from .gmid.sweep import SweepError, library
 # Bars of the check
 RX_GM_BAR = 0.10
 CURRENT_BAR = 0.03
+MARGIN_LEAST_DEG = 45.0
+BANDWIDTH_BAR = 0.15
+PEAKING_MOST_DB = 1.0
+STANDING_BAR_UA = 0.2
+SIGMA_BAR = 0.35
+SAMPLES = 40
 CORNER = "tt"
 PROCESSES = {"tt": ("tt", 27), "ss": ("ss", 27), "ff": ("ff", 27), "tt_cold": ("tt", -40), "tt_hot": ("tt", 125),
              "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
@@ -23,9 +30,12 @@ SWEEP_V = 0.05
 SWEEP_POINTS = 101
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+CAPACITOR_MODELS = {"cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
+LOOPS = {"x_y": ("x_fy", "x_ny"), "x_x": ("x_fx", "x_nx"), "g_z": ("g_fp", "g_np"), "g_ref": ("g_fn", "g_nn")}
 HELD = ("X", "Y", "Z", "REF", "OP", "ON", "VDD", "VSS")
 STEP_A = 1e-6
 STEP_V = 5e-3
+FIGURES = ("rx_ohm", "izix", "gm_op_s", "gm_on_s", "op_standing_a", "on_standing_a", "done")
 LINE = re.compile(r"^(figure|current)\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -77,38 +87,97 @@ def core(design: dict) -> list[dict]:
     return devices
 
 
-def deck(design: dict, library_path: Path, corner: str = CORNER) -> str:
-    """Both stages with ideal bias sources, every terminal held at REF and X fed by a current source."""
+def capacitors(design: dict) -> list[dict]:
+    """Compensation capacitors of the design; a design without the table has none."""
+    found = design.get("capacitor", [])
+    if not isinstance(found, list):
+        raise PredictionError("the design's capacitor entries must be an array of tables")
+    for item in found:
+        for key in ("name", "model", "top", "bottom", "w_um", "l_um", "count"):
+            if key not in item:
+                raise PredictionError(f"capacitor {item.get('name', '?')} lacks {key}")
+        if item["model"] not in CAPACITOR_MODELS:
+            raise PredictionError(f"capacitor {item['name']}: unknown model {item['model']!r}")
+        if not (isinstance(item["count"], int) and item["count"] >= 1):
+            raise PredictionError(f"capacitor {item['name']}: count must be a whole number of 1 or more")
+        for key in ("w_um", "l_um"):
+            value = item[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise PredictionError(f"capacitor {item['name']}: {key} must be a positive number, not {value!r}")
+    return found
+
+
+def circuit(design: dict, library_path: Path, corner: str = CORNER, broken: tuple[str, ...] = (),
+            title: str = "prediction check", x_source: tuple[str, ...] = ("iix 0 X 0",),
+            seed: int | None = None) -> list[str]:
+    """Both stages with ideal bias sources, every terminal held at REF and X fed by a current source.
+
+    Every loop named in broken has its shunt gate, and any capacitor on that node, moved to the
+    node <gate>_b, so that a probe can join the two again. A seed takes the kit's mismatch section of the process.
+    """
     if corner not in PROCESSES:
         raise PredictionError(f"unknown corner {corner!r}; the corners are {', '.join(PROCESSES)}")
     process, temp = PROCESSES[corner]
     target, predicted = design["target"], design["prediction"][corner]
     ref, vdd = target["ref"], target["vdd"]
-    lines = [f"* rotor-trim prediction check: x stage and transconductor at {process} {temp} C",
-             f".lib {library_path} {process}", f".temp {temp}", "",
+    section = process if seed is None else f"{process}_mm"
+    lines = [f"* rotor-trim {title}: x stage and transconductor at {section} {temp} C"
+             + (f", seed {seed}" if seed is not None else ""),
+             f".lib {library_path} {section}", f".temp {temp}", *[f".option seed={seed}"] * (seed is not None), "",
              "* Supplies, terminals and bias sources",
              f"vdd VDD 0 {vdd}", "vss VSS 0 0", f"vref REF 0 {ref}", f"vy Y 0 {ref}",
-             f"vz Z 0 {ref}", f"vop OP 0 {ref}", f"von ON 0 {ref}", "iix 0 X 0",
+             f"vz Z 0 {ref}", f"vop OP 0 {ref}", f"von ON 0 {ref}", *x_source,
              f"iay VDD xdy {predicted['ia_ua']}u", f"iax VDD xdx {predicted['ia_ua']}u",
              f"ibp VDD gdp {predicted['ib_ua']}u", f"ibn VDD gdn {predicted['ib_ua']}u", ""]
 
+    # Find the shunts whose gates the probes take
+    devices = core(design)
+    shunts = set()
+    for name in broken:
+        if name not in LOOPS:
+            raise PredictionError(f"unknown loop {name!r}; the loops are {', '.join(LOOPS)}")
+        shunts.add(LOOPS[name][1])
+        if LOOPS[name][1] not in {item["name"] for item in devices}:
+            raise PredictionError(f"the design holds no shunt {LOOPS[name][1]} for loop {name}")
+
     # Repeat each finger, and sense each group's drain current with its own 0 V source
     lines.append("* Device groups, one instance a finger")
-    devices = core(design)
     for item in devices:
         sensed = f"d_{item['name']}"
         if item["kind"] == "nfet":
             lines.append(f"v_{item['name']} {item['drain']} {sensed} 0")
         else:
             lines.append(f"v_{item['name']} {sensed} {item['drain']} 0")
-        gate = item["gate"]
+        gate = item["gate"] + "_b" if item["name"] in shunts else item["gate"]
         for finger in range(item["fingers"]):
             lines.append(f"x{item['name']}_{finger} {sensed} {gate} {item['source']} {item['bulk']} "
                          f"{MODELS[item['kind']]} w={item['finger_um']} l={item['l_um']}")
 
+    # Compensation, one instance a unit
+    # Move a capacitor on a broken gate node to the load side, so that no path around it survives
+    placed = capacitors(design)
+    opened = {LOOPS[name][1] for name in broken}
+    moved = {item["gate"] for item in devices if item["name"] in opened}
+    if placed:
+        lines += ["", "* Compensation capacitors, top plate first"]
+    for item in placed:
+        top, bottom = (node + "_b" if node in moved else node for node in (item["top"], item["bottom"]))
+        for unit in range(item["count"]):
+            lines.append(f"x{item['name']}_{unit} {top} {bottom} "
+                         f"{CAPACITOR_MODELS[item['model']]} w={item['w_um']} l={item['l_um']}")
+    return lines
+
+
+def deck(design: dict, library_path: Path, corner: str = CORNER) -> str:
+    """The operating point, the Rx and gm steps and the vz sweep."""
+    ref = design["target"]["ref"]
+    devices = core(design)
+    lines = circuit(design, library_path, corner)
     lines += ["", ".control", "set num_threads=1", "op"]
     for item in devices:
         lines += [f"let c_{item['name']} = i(v_{item['name']})", f"echo current {item['name']} $&c_{item['name']}"]
+    lines += ["let op0 = -i(vop)", "let on0 = -i(von)", "echo figure op_standing_a $&op0",
+              "echo figure on_standing_a $&on0"]
     lines += [f"dc iix {-STEP_A} {STEP_A} {STEP_A}",
               f"let rx = (v(X)[2] - v(X)[0]) / {2 * STEP_A}",
               f"let izix = (i(vz)[0] - i(vz)[2]) / {2 * STEP_A}",
@@ -138,7 +207,7 @@ def parse(text: str, names: list[str]) -> tuple[dict[str, float], dict[str, floa
         if not math.isfinite(number):
             raise PredictionError(f"ngspice printed {line.strip()!r}, which is not finite")
         (figures if kind == "figure" else currents)[name] = number
-    missing = [name for name in ("rx_ohm", "izix", "gm_op_s", "gm_on_s", "done") if name not in figures]
+    missing = [name for name in FIGURES if name not in figures]
     missing += [name for name in names if name not in currents]
     if missing:
         raise PredictionError(f"the simulation printed no {', '.join(missing)}")
@@ -204,16 +273,170 @@ def sweep_nonlinearity(folder: Path, ref: float) -> tuple[float, float]:
         raise PredictionError(f"{path}: {error}") from None
 
 
+# Gates
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    predicted: float | None
+    simulated: float
+    error: str
+    bar: str
+    passed: bool
+
+
+def relative(name: str, predicted: float, simulated: float, bar: float) -> Row:
+    error = simulated / predicted - 1
+    return Row(name, predicted, simulated, f"{100 * error:+.1f} %", f"{100 * bar:g} %", abs(error) <= bar)
+
+
+def difference(name: str, predicted: float, simulated: float, bar: float) -> Row:
+    error = simulated - predicted
+    return Row(name, predicted, simulated, f"{error:+.3f}", f"{bar:g}", abs(error) <= bar)
+
+
+def at_least(name: str, simulated: float, least: float) -> Row:
+    return Row(name, None, simulated, "", f">= {least:g}", simulated >= least)
+
+
+def at_most(name: str, simulated: float, most: float) -> Row:
+    return Row(name, None, simulated, "", f"<= {most:g}", abs(simulated) <= most)
+
+
+def loop_rows(margins: dict[tuple[str, float], float]) -> list[Row]:
+    """One row a loop and source capacitance, each held to the least phase margin."""
+    if not margins:
+        raise PredictionError("no loop gain was measured")
+    return [at_least(f"margin {loop} at {cap:g} pF (deg)", margin, MARGIN_LEAST_DEG)
+            for (loop, cap), margin in margins.items()]
+
+
+def sample_rows(design: dict, samples: list[dict[str, float]], corner: str = CORNER) -> list[Row]:
+    """The 3-sigma z offset and the sigma of io+ and io- over the samples against their predictions."""
+    import numpy as np
+
+    if len(samples) < SAMPLES:
+        raise PredictionError(f"{len(samples)} mismatch samples came back, not {SAMPLES}")
+    predicted = design["prediction"][corner]
+    for key in ("offset_z_3sigma_ua", "op_sigma_ua", "on_sigma_ua"):
+        value = predicted.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise PredictionError(f"the {corner} prediction's {key} must be a positive number, not {value!r}")
+    spread = {name: float(np.std([sample[name] for sample in samples], ddof=1)) * 1e6
+              for name in ("iz_a", "op_a", "on_a")}
+    return [relative("z offset 3 sigma (uA)", predicted["offset_z_3sigma_ua"], 3 * spread["iz_a"], SIGMA_BAR),
+            relative("io+ sigma (uA)", predicted["op_sigma_ua"], spread["op_a"], SIGMA_BAR),
+            relative("io- sigma (uA)", predicted["on_sigma_ua"], spread["on_a"], SIGMA_BAR)]
+
+
+def read_sample(text: str) -> dict[str, float]:
+    figures = {}
+    for line in text.splitlines():
+        if match := LINE.match(line.strip()):
+            kind, name, value = match.groups()
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise PredictionError(f"ngspice printed {line.strip()!r}, which is not a number") from None
+    missing = [name for name in ("iz_a", "op_a", "on_a", "done") if name not in figures]
+    if missing or not all(math.isfinite(value) for value in figures.values()):
+        raise PredictionError(f"a mismatch sample printed no finite {', '.join(missing) or 'figures'}")
+    return figures
+
+
+def sample_deck(design: dict, library_path: Path, corner: str, seed: int) -> str:
+    """The operating point with X open, on one mismatch draw of the kit."""
+    lines = circuit(design, library_path, corner, title="mismatch sample", seed=seed)
+    lines += ["", ".control", "set num_threads=1", "op", "let iz = -i(vz)", "let op0 = -i(vop)",
+              "let on0 = -i(von)", "echo figure iz_a $&iz", "echo figure op_a $&op0", "echo figure on_a $&on0",
+              "echo figure done 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compensation(design: dict) -> dict:
+    found = design.get("compensation")
+    if not isinstance(found, dict):
+        raise PredictionError("the design holds no [compensation]; size it again")
+    for key in ("source_cap_least_pf", "source_cap_most_pf"):
+        value = found.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise PredictionError(f"the design's compensation {key} must be a positive number, not {value!r}")
+    return found
+
+
+def dynamic_rows(design: dict, folder: Path, corner: str = CORNER) -> list[Row]:
+    """Loop gain at both ends of the source capacitance range, iz/ix against its prediction, and
+    the mismatch samples."""
+    from . import loops
+
+    stated = compensation(design)
+    least_pf, most_pf = stated["source_cap_least_pf"], stated["source_cap_most_pf"]
+    cap = design["target"]["source_cap_pf"]
+    predicted = design["prediction"][corner]
+    for key in ("bw_izix_mhz",):
+        if key not in predicted:
+            raise PredictionError(f"the {corner} prediction lacks {key}")
+    try:
+        kit = library()
+    except SweepError as error:
+        raise PredictionError(str(error)) from None
+
+    # Run every deck, one ngspice a core
+    jobs = {folder / f"loop_{value:g}pf": loops.loop_deck(design, kit, corner, value) for value in (least_pf, most_pf)}
+    jobs[folder / f"response_{cap:g}pf"] = loops.response_deck(design, kit, corner, cap)
+    jobs[folder / f"response_{least_pf:g}pf"] = loops.response_deck(design, kit, corner, least_pf)
+    seeds = range(1, SAMPLES + 1)
+    jobs.update({folder / "samples" / f"seed_{seed}": sample_deck(design, kit, corner, seed) for seed in seeds})
+    print(f"running {len(jobs)} decks: loop gain, iz/ix and {SAMPLES} mismatch samples", flush=True)
+    try:
+        loops.run_all(jobs)
+        margins = {}
+        for value in (least_pf, most_pf):
+            for loop in LOOPS:
+                found = loops.phase_margin(*loops.read_complex(folder / f"loop_{value:g}pf" / f"loop_{loop}.txt"))
+                margins[(loop, value)] = found["margin_deg"]
+        at_design = loops.bandwidth(*loops.read_complex(folder / f"response_{cap:g}pf" / "response.txt"))
+        at_least_cap = loops.bandwidth(*loops.read_complex(folder / f"response_{least_pf:g}pf" / "response.txt"))
+    except loops.LoopError as error:
+        raise PredictionError(str(error)) from None
+    samples = [read_sample((folder / "samples" / f"seed_{seed}" / "ngspice.log").read_text()) for seed in seeds]
+
+    rows = loop_rows(margins)
+    rows.append(relative(f"iz/ix -3 dB at {cap:g} pF (MHz)", predicted["bw_izix_mhz"], at_design["bw_hz"] / 1e6,
+                         BANDWIDTH_BAR))
+    rows.append(at_most(f"iz/ix peaking at {least_pf:g} pF (dB)", at_least_cap["peaking_db"], PEAKING_MOST_DB))
+    rows += sample_rows(design, samples, corner)
+    return rows
+
+
+def standing_rows(design: dict, figures: dict[str, float], corner: str = CORNER) -> list[Row]:
+    """io+ and io- at vz = 0 against their predictions, and the copy balance itself."""
+    predicted = design["prediction"][corner]
+    rows = []
+    for output, key, name in (("io+", "op_standing_ua", "op_standing_a"), ("io-", "on_standing_ua", "on_standing_a")):
+        value = predicted.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PredictionError(f"the {corner} prediction's {key} must be a number, not {value!r}")
+        rows.append(difference(f"{output} at vz = 0 (uA)", value, figures[name] * 1e6, STANDING_BAR_UA))
+        rows.append(at_most(f"{output} balance at vz = 0 (uA)", figures[name] * 1e6, STANDING_BAR_UA))
+    return rows
+
+
 def check(design_path: Path, folder: Path, corner: str = CORNER) -> int:
     design = read_design(design_path, corner)
     names = [item["name"] for item in core(design)]
     process, temp = PROCESSES.get(corner, ("?", "?"))
     print(f"simulating the sized stages at {process} {temp} C in {folder}", flush=True)
     figures, currents = parse(simulate(design, folder, corner), names)
-    rows = compare(design, figures, currents, corner)
-    print(f"{'figure':24} {'predicted':>10} {'simulated':>10} {'error':>8}")
-    for name, guess, found, error, passed in rows:
-        print(f"{name:24} {guess:10.4g} {found:10.4g} {100 * error:+7.2f}% {'' if passed else 'MISS'}")
+    rows = [Row(name, guess, found, f"{100 * error:+.2f} %", f"{100 * (CURRENT_BAR if '(uA)' in name else RX_GM_BAR):g} %",
+                passed) for name, guess, found, error, passed in compare(design, figures, currents, corner)]
+    rows += standing_rows(design, figures, corner)
+    rows += dynamic_rows(design, folder, corner)
+
+    print(f"{'figure':34} {'predicted':>10} {'simulated':>10} {'error':>9} {'bar':>8}")
+    for row in rows:
+        guess = f"{row.predicted:10.4g}" if row.predicted is not None else f"{'':10}"
+        print(f"{row.name:34} {guess} {row.simulated:10.4g} {row.error:>9} {row.bar:>8} {'' if row.passed else 'MISS'}")
     print(f"iz/ix at DC: {figures['izix']:.4f} simulated")
 
     # Print the nonlinearity beside its prediction; it gates nothing here
@@ -222,15 +445,13 @@ def check(design_path: Path, folder: Path, corner: str = CORNER) -> int:
     print(f"nonlinearity io+ {nl_op:.3f} % simulated against {predicted['nl_op_pct']:.3f} % predicted, "
           f"io- {nl_on:.3f} % against {predicted['nl_on_pct']:.3f} % (not gated)")
 
-    failed = [row for row in rows if not row[4]]
-    for name, guess, found, error, _ in failed:
-        bar = RX_GM_BAR if "(uA)" not in name else CURRENT_BAR
-        print(f"prediction check failed: {name.split(' (')[0]} {found:.4g} simulated against {guess:.4g} predicted "
-              f"({100 * error:+.1f} %, bar {100 * bar:g} %)")
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        against = f" against {row.predicted:.4g} predicted ({row.error}," if row.predicted is not None else " ("
+        print(f"prediction check failed: {row.name.split(' (')[0]} {row.simulated:.4g} simulated{against} bar {row.bar})")
     if failed:
         return 1
-    print(f"prediction check passed: Rx and gm within {100 * RX_GM_BAR:g} %, {len(currents)} branch currents "
-          f"within {100 * CURRENT_BAR:g} %")
+    print(f"prediction check passed: {len(rows)} figures within their bars")
     return 0
 
 

@@ -8,15 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import PROJECT, mismatch
 from .circuit import CircuitError, check_target, load_spec
 from .gmid import table as tables
 
 # Corners of the specification
 CORNERS = (("tt", "tt", 27), ("ss", "ss", 27), ("ff", "ff", 27), ("tt_cold", "tt", -40), ("tt_hot", "tt", 125))
 CROSSINGS = (("ss_cold", "ss", -40), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40), ("ff_hot", "ff", 125))
-
-# Pair mismatch, sigma of the gate-voltage difference of two devices times sqrt(W L)
-MISMATCH_V_UM = {"nfet": 6e-3, "pfet": 8.6e-3}
 
 # Design targets inside the specification's limits
 SUPPLY_LIMIT_A = 300e-6
@@ -379,6 +377,10 @@ FOLLOWER_RATIO = 5
 LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
 OUTPUT_PARTS, FEEDBACK_PARTS = 3, 1
 
+# Copy balance in whole fingers: the error allowed, and how far the diodes may grow for it
+COPY_ROUNDING = 0.002
+COPY_DIODE_MOST = 8
+
 # Operating points that the first sizing assumes, before the loops are solved
 SIGNAL_VDS, SIGNAL_VSB = 0.7, 0.25
 SHUNT_VDS = 0.25
@@ -454,11 +456,33 @@ def widen(sizes: Sizes, names: tuple[str, ...], scale: float) -> Sizes:
     return Sizes(groups, sizes.choices)
 
 
+def refinger(sizes: Sizes, names: tuple[str, ...], fingers: int) -> Sizes:
+    groups = dict(sizes.groups)
+    for name in names:
+        item = groups[name]
+        groups[name] = group(item.name, item.kind, item.drain, item.gate, item.source, fingers, item.l_um, item.role)
+    return Sizes(groups, sizes.choices)
+
+
+def copy_ratio(nominal: Corner, sizes: Sizes, ib: float, target: dict) -> float:
+    """Copy width over diode width at which io+ carries no standing current, from the tables."""
+    for _ in range(4):
+        g = solve_g(nominal, sizes, ib, target["ref"], target)
+        wanted = g["ref"]["parts"]["g_mp_out"][1]
+        given = g["cn"].id_per_um * sizes["g_cn"].w_um
+        sizes = widen(sizes, ("g_cp", "g_cn"), wanted / given)
+    return sizes["g_cn"].w_um / sizes["g_dn"].w_um
+
+
 def balance_copies(nominal: Corner, sizes: Sizes, ia: float, ib: float, target: dict) -> Sizes:
-    """Widen the pfet copies so that no output carries a standing current at the nominal corner.
+    """Size the pfet copies so that no output carries a standing current at the nominal corner.
 
     The copies sit at VSD = VDD - REF while their diodes sit at their own VSG, so a plain ratio
     leaves a standing current that the class-AB common-mode current turns into nonlinearity.
+    The transconductor's copies and diodes keep the tables' finger width and take the ratio
+    in whole fingers, because a finger of another width draws a current that the tables don't
+    scale to (a 4.232 um pfet finger at L = 0.5 um draws 1.1 % less than 4.232 / 4 of a 4 um one).
+    The x stage's copies are widened, because X takes up any ratio error and Z copies X.
     """
     ref = target["ref"]
     for _ in range(4):
@@ -466,11 +490,23 @@ def balance_copies(nominal: Corner, sizes: Sizes, ia: float, ib: float, target: 
         wanted = x["y"]["parts"]["x_ma_x"][1]
         given = x["px"].id_per_um * sizes["x_px"].w_um
         sizes = widen(sizes, ("x_px", "x_pz"), wanted / given)
-        g = solve_g(nominal, sizes, ib, ref, target)
-        wanted = g["ref"]["parts"]["g_mp_out"][1]
-        given = g["cn"].id_per_um * sizes["g_cn"].w_um
-        sizes = widen(sizes, ("g_cp", "g_cn"), wanted / given)
-    return sizes
+
+    # Whole fingers: the fewest diode fingers whose copy count lands within COPY_ROUNDING
+    least_diode = sizes["g_dn"].fingers
+    best = None
+    for diode_fingers in range(least_diode, COPY_DIODE_MOST * least_diode + 1):
+        trial = refinger(sizes, ("g_dp", "g_dn"), diode_fingers)
+        trial = refinger(trial, ("g_cp", "g_cn"), OUTPUT_PARTS * diode_fingers // FEEDBACK_PARTS)
+        ratio = copy_ratio(nominal, trial, ib, target)
+        copies = max(1, round(ratio * diode_fingers))
+        error = abs(copies / (ratio * diode_fingers) - 1)
+        if best is None or error < best[0]:
+            best = (error, diode_fingers, copies)
+        if error <= COPY_ROUNDING:
+            break
+    _, diode_fingers, copies = best
+    sizes = refinger(sizes, ("g_dp", "g_dn"), diode_fingers)
+    return refinger(sizes, ("g_cp", "g_cn"), copies)
 
 
 # Trim
@@ -588,27 +624,98 @@ def open_x(corner: Corner, sizes: Sizes, ia: float, target: dict) -> tuple[float
     return vx, solve_x(corner, sizes, ia, vx, target)
 
 
+def group_sigma(group: Group) -> float:
+    """Sigma of the mean threshold shift of a group's fingers, from the kit's mismatch term."""
+    try:
+        return mismatch.vth_sigma(MODELS[group.kind], group.finger_um, group.l_um) / math.sqrt(group.fingers)
+    except mismatch.MismatchError as error:
+        raise SizingError(f"{group.name}: {error}") from None
+
+
 def x_offset_sigma(solution: dict, sizes: Sizes) -> float:
-    """Sigma of iz with X open: the X/Z split of the nfet signal device and of the pfet copies."""
+    """Sigma of iz with X open: the X/Z split of the nfet signal device and of the pfet copies.
+
+    A shift common to both halves moves X and cancels, so only the differences count.
+    """
     point, amps, _ = solution["y"]["parts"]["x_ma_z"]
-    half = sizes["x_ma_z"]
-    nfet = point.gm_id * amps * MISMATCH_V_UM["nfet"] / math.sqrt(half.area_um2)
-    copy = sizes["x_pz"]
-    pfet = solution["pz"].gm_id * solution["pz"].id_per_um * copy.w_um * MISMATCH_V_UM["pfet"] / math.sqrt(copy.area_um2)
+    nfet = point.gm_id * amps * math.hypot(group_sigma(sizes["x_ma_x"]), group_sigma(sizes["x_ma_z"]))
+    copy = solution["pz"].gm_id * solution["pz"].id_per_um * sizes["x_pz"].w_um
+    pfet = copy * math.hypot(group_sigma(sizes["x_px"]), group_sigma(sizes["x_pz"]))
     return math.hypot(nfet, pfet)
 
 
-def x_poles(corner: Corner, solution: dict, sizes: Sizes, rx: float, target: dict) -> tuple[float, float]:
-    """Pole of the X node with the source capacitance, and pole of the pfet mirror node."""
-    at_x = target["source_cap_pf"] * 1e-12
-    at_x += solution["x"]["follower"].cgg_per_um * sizes["x_fx"].w_um
+def output_sigma(g: dict, sizes: Sizes) -> dict[str, dict[str, float]]:
+    """Sigma of io+ and io- at vz = 0 by group, each threshold shift times its gain to the output.
+
+    A follower's shift moves the shared source of the signal devices by the same amount, because
+    its shunt holds its current. A diode's shift moves its copy's gate.
+    """
+    parts = {**g["z"]["parts"], **g["ref"]["parts"]}
+
+    def gm(name: str) -> float:
+        point, amps, _ = parts[name]
+        return point.gm_id * amps
+
+    cp = g["cp"].gm_id * g["cp"].id_per_um * sizes["g_cp"].w_um
+    cn = g["cn"].gm_id * g["cn"].id_per_um * sizes["g_cn"].w_um
+    ratio_p = g["cp"].id_per_um * sizes["g_cp"].w_um / parts["g_mp_fb"][1]
+    ratio_n = g["cn"].id_per_um * sizes["g_cn"].w_um / parts["g_mn_fb"][1]
+    gains = {
+        "io+": {"g_fn": gm("g_mp_out"), "g_mp_out": gm("g_mp_out"), "g_fp": ratio_n * gm("g_mn_fb"),
+                "g_mn_fb": ratio_n * gm("g_mn_fb"), "g_dn": cn, "g_cn": cn},
+        "io-": {"g_fp": gm("g_mn_out"), "g_mn_out": gm("g_mn_out"), "g_fn": ratio_p * gm("g_mp_fb"),
+                "g_mp_fb": ratio_p * gm("g_mp_fb"), "g_dp": cp, "g_cp": cp},
+    }
+    return {output: {name: gain * group_sigma(sizes[name]) for name, gain in by_group.items()}
+            for output, by_group in gains.items()}
+
+
+def x_response(corner: Corner, solution: dict, sizes: Sizes) -> dict[str, float]:
+    """Small-signal parts of the x stage: the direct and mirrored conductance at X, the mirror pole
+    and the capacitance that the stage adds at X.
+
+    The X follower's gate-source capacitance is left out, because its source follows X.
+    """
+    point, amps, _ = solution["y"]["parts"]["x_ma_x"]
+    direct = point.gm_id * amps
+    mb_point, mb_amps, _ = solution["x"]["parts"]["x_mb"]
+    share = solution["px"].id_per_um * sizes["x_px"].w_um / mb_amps
+    mirrored = share * mb_point.gm_id * mb_amps
+    at_x = solution["x"]["follower"].cgg_per_um * sizes["x_fx"].w_um
+    at_x -= solution["x"]["follower"].cgs_per_um * sizes["x_fx"].w_um
     for name in ("x_ma_x", "x_ma_z"):
         at_x += solution["y"]["parts"][name][0].cgg_per_um * sizes[name].w_um
-    pd = diode(corner, sizes["x_pd"], solution["x"]["parts"]["x_mb"][1])
+    pd = diode(corner, sizes["x_pd"], mb_amps)
     at_mirror = pd.cgg_per_um * sizes["x_pd"].w_um
     at_mirror += (solution["px"].cgg_per_um * sizes["x_px"].w_um + solution["pz"].cgg_per_um * sizes["x_pz"].w_um)
-    gm = pd.gm_id * pd.id_per_um * sizes["x_pd"].w_um
-    return 1 / (2 * math.pi * rx * at_x), gm / (2 * math.pi * at_mirror)
+    mirror_hz = pd.gm_id * pd.id_per_um * sizes["x_pd"].w_um / (2 * math.pi * at_mirror)
+    return {"direct_s": direct, "mirrored_s": mirrored, "mirror_hz": mirror_hz, "stage_cap_f": at_x}
+
+
+def izix_response(parts: dict[str, float], source_cap_f: float, follower_hz: tuple[float, float] = (math.inf, math.inf),
+                  frequency: np.ndarray | None = None) -> dict[str, float]:
+    """-3 dB point and peaking of iz/ix with a source capacitance at X.
+
+    Half of ix reaches Z through the X/Z split of the signal device and half through the pfet
+    mirror, so the mirror pole brings a zero at twice its frequency. The Y and X followers track
+    their gates only up to their loops' unity-gain frequencies, which makes X look inductive and
+    extends the band.
+    """
+    if frequency is None:
+        frequency = np.logspace(5, 10, 5001)
+    s = 2j * np.pi * frequency
+    on_y, on_x = (1 + s / (2 * math.pi * hz) if math.isfinite(hz) else 1 for hz in follower_hz)
+    stage = (parts["direct_s"] / on_y
+             + parts["mirrored_s"] / (on_x * (1 + s / (2 * math.pi * parts["mirror_hz"]))))
+    response = stage / (s * (source_cap_f + parts["stage_cap_f"]) + stage)
+    relative = 20 * np.log10(np.abs(response) / abs(response[0]))
+    below = np.flatnonzero(relative < -3.0103)
+    if len(below) == 0 or below[0] == 0:
+        raise SizingError(f"iz/ix has no -3 dB point between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
+    index = below[0]
+    share = (-3.0103 - relative[index - 1]) / (relative[index] - relative[index - 1])
+    edge = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    return {"bw_hz": float(edge), "peaking_db": float(max(0.0, relative[:index].max()))}
 
 
 def branch_currents(x: dict, g: dict, sizes: Sizes, ia: float, ib: float) -> dict[str, float]:
@@ -719,8 +826,10 @@ def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x
 
 # One corner
 
-def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) -> dict:
-    """Every predicted figure at a corner at the given IA and IB."""
+def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict,
+            follower_hz: tuple[float, float] = (math.inf, math.inf)) -> dict:
+    """Every predicted figure at a corner at the given IA and IB, with the x-stage followers'
+    loops at the given unity-gain frequencies."""
     ref = target["ref"]
     vx, x = open_x(corner, sizes, ia, target)
     gm_id, pair = x_pair(x)
@@ -729,7 +838,8 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) ->
     plus, minus = solve_x(corner, sizes, ia, vx + step, target), solve_x(corner, sizes, ia, vx - step, target)
     rx_model = 2 * step / (plus["ix"] - minus["ix"])
     izix = (plus["iz"] - minus["iz"]) / (plus["ix"] - minus["ix"])
-    x_pole, mirror_pole = x_poles(corner, x, sizes, rx, target)
+    parts = x_response(corner, x, sizes)
+    response = izix_response(parts, target["source_cap_pf"] * 1e-12, follower_hz)
 
     g = solve_g(corner, sizes, ib, ref, target)
     g_gm_id, g_total = g_pair(g)
@@ -740,19 +850,128 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) ->
     on = np.array([item["ion"] for item in swept])
 
     currents = branch_currents(x, g, sizes, ia, ib)
+    output_sigmas = output_sigma(g, sizes)
     return {
         "gm_id": group_gm_ids(corner, x, g, sizes, currents),
         "ia_ua": ia * 1e6, "ib_ua": ib * 1e6,
         "rx_kohm": rx / 1e3, "rx_model_kohm": rx_model / 1e3, "x_gm_id": gm_id, "vx_v": vx,
         "gm_ma_v": gm * 1e3, "gm_op_model_ma_v": np.polyfit(sweep, op, 1)[0] * 1e3,
         "gm_on_model_ma_v": -np.polyfit(sweep, on, 1)[0] * 1e3, "g_gm_id": g_gm_id,
-        "izix": izix, "x_pole_mhz": x_pole / 1e6, "mirror_pole_mhz": mirror_pole / 1e6,
-        "bw_izix_mhz": 1 / math.sqrt(x_pole**-2 + mirror_pole**-2) / 1e6,
+        "izix": izix, "mirror_pole_mhz": parts["mirror_hz"] / 1e6, "stage_cap_pf": parts["stage_cap_f"] * 1e12,
+        "bw_izix_mhz": response["bw_hz"] / 1e6, "peaking_izix_db": response["peaking_db"], "x_parts": parts,
         "nl_op_pct": nonlinearity_pct(sweep, op), "nl_on_pct": nonlinearity_pct(sweep, on),
         "op_standing_ua": op[SWEEP_POINTS // 2] * 1e6, "on_standing_ua": on[SWEEP_POINTS // 2] * 1e6,
         "offset_z_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6, "offset_z_mean_ua": x["iz"] * 1e6,
         "offset_z_ua": (abs(x["iz"]) + 3 * x_offset_sigma(x, sizes)) * 1e6,
+        "op_sigma_ua": math.hypot(*output_sigmas["io+"].values()) * 1e6,
+        "on_sigma_ua": math.hypot(*output_sigmas["io-"].values()) * 1e6, "output_sigmas": output_sigmas,
         "currents": currents, "margins": margins(x, g, sizes, target), "x": x, "g": g,
+    }
+
+
+# Compensation of the x-stage follower loops
+
+# A MIM capacitor from gate to drain of each x-stage shunt. The kit's MIM figures are
+# sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_nom.spice and parameters_cap_low.spice.
+# The bottom plate sits on the follower source, which the loop holds. The margins are taken
+# with the capacitor at its low value, drawn as the nominal square of equal capacitance,
+# because the tt, ss and ff sections hold the MIM at nominal.
+MIM_MODEL = "cap_mim_m3_1"
+MIM_F_PER_UM2, MIM_GROW_UM = 2e-15, 0.15
+MIM_LOW_F_PER_UM2, MIM_LOW_GROW_UM = 1.78e-15, 0.055
+MIM_SIDES_UM = (5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0)
+LOOP_MARGIN_TARGET_DEG = 55.0
+SOURCE_CAP_RANGE_PF = (1.5, 6.0)
+COMPENSATED = (("x_cy", "xdy", "xsy", "x_ny"), ("x_cx", "xdx", "xsx", "x_nx"))
+
+
+def mim_farad(side_um: float) -> float:
+    return MIM_F_PER_UM2 * (side_um + MIM_GROW_UM) ** 2
+
+
+def mim_low_side(side_um: float) -> float:
+    """The nominal square whose capacitance equals a square's value at the low MIM corner."""
+    low = MIM_LOW_F_PER_UM2 * (side_um + MIM_LOW_GROW_UM) ** 2
+    return round(math.sqrt(low / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
+
+
+def compensation_capacitors(side_um: float) -> list[dict]:
+    return [{"name": name, "model": MIM_MODEL, "top": top, "bottom": bottom, "w_um": side_um, "l_um": side_um,
+             "count": 1, "value_ff": mim_farad(side_um) * 1e15, "role": f"compensation, gate to drain of {shunt}"}
+            for name, top, bottom, shunt in COMPENSATED]
+
+
+def compensate(design: Design, runs: Path, log=print) -> None:
+    """The least MIM square whose follower loops keep the target margin at every corner and crossing
+    and at both ends of the source capacitance range, then the bandwidths with the loops as found."""
+    import tomllib
+
+    from . import loops
+    from .gmid.sweep import SweepError, library
+
+    least_pf, most_pf = SOURCE_CAP_RANGE_PF
+    if not least_pf <= design.target["source_cap_pf"] <= most_pf:
+        raise SizingError(f"a source capacitance of {design.target['source_cap_pf']:g} pF at X is outside the "
+                          f"{least_pf:g} to {most_pf:g} pF over which the compensation is chosen")
+    try:
+        kit = library()
+    except SweepError as error:
+        raise SizingError(str(error)) from None
+    names = list(design.predictions)
+
+    def margins(folder: Path, caps: tuple[float, ...]) -> dict[tuple[str, str, float], dict]:
+        written = tomllib.loads(design_toml(design, "the compensation runs"))
+        jobs = {folder / f"{corner}_{cap:g}pf": loops.loop_deck(written, kit, corner, cap)
+                for corner in names for cap in caps}
+        loops.run_all(jobs)
+        found = {}
+        for corner in names:
+            for cap in caps:
+                for loop in loops.LOOPS:
+                    path = folder / f"{corner}_{cap:g}pf" / f"loop_{loop}.txt"
+                    found[(loop, corner, cap)] = loops.phase_margin(*loops.read_complex(path))
+        return found
+
+    # Try the squares from the least
+    tried = []
+    try:
+        for side in MIM_SIDES_UM:
+            design.capacitors = compensation_capacitors(mim_low_side(side))
+            found = margins(runs / f"mim_{side:g}um", (least_pf, most_pf))
+            where, margin = least({key: item["margin_deg"] for key, item in found.items()}, "phase margin")
+            tried.append((side, margin, where))
+            log(f"compensation {mim_farad(side) * 1e15:.0f} fF ({side:g} um square, "
+                f"{mim_farad(mim_low_side(side)) * 1e15:.0f} fF at its low corner): least margin "
+                f"{margin:.1f} degrees, loop {where[0]} at {where[1]} with {where[2]:g} pF at X")
+            if margin >= LOOP_MARGIN_TARGET_DEG:
+                break
+        else:
+            raise SizingError(f"no MIM square up to {MIM_SIDES_UM[-1]:g} um gives the follower loops "
+                              f"{LOOP_MARGIN_TARGET_DEG:g} degrees (the sizing's target inside the 45 degrees "
+                              f"that the loops must keep); the largest gives {margin:.1f} degrees, loop {where[0]} "
+                              f"at {where[1]} with {where[2]:g} pF at X")
+
+        # Bandwidth with the followers' loops at the design's source capacitance
+        design.capacitors = compensation_capacitors(side)
+        cap = design.target["source_cap_pf"]
+        at_design = margins(runs / "design", (cap,))
+    except loops.LoopError as error:
+        raise SizingError(f"compensation: {error}") from None
+
+    for corner in names:
+        found = design.predictions[corner]
+        for loop in loops.LOOPS:
+            found[f"loop_{loop}_margin_deg"] = at_design[(loop, corner, cap)]["margin_deg"]
+            found[f"loop_{loop}_unity_mhz"] = at_design[(loop, corner, cap)]["unity_hz"] / 1e6
+        follower_hz = tuple(at_design[(loop, corner, cap)]["unity_hz"] for loop in ("x_y", "x_x"))
+        response = izix_response(found["x_parts"], cap * 1e-12, follower_hz)
+        found["bw_izix_mhz"] = response["bw_hz"] / 1e6
+        found["peaking_izix_db"] = response["peaking_db"]
+    design.compensation = {
+        "model": MIM_MODEL, "side_um": side, "value_ff": mim_farad(side) * 1e15,
+        "margin_target_deg": LOOP_MARGIN_TARGET_DEG, "source_cap_least_pf": least_pf, "source_cap_most_pf": most_pf,
+        "least_margin_deg": margin, "least_margin_at": f"{where[0]} {where[1]} {where[2]:g} pF",
+        "tried": ", ".join(f"{item[0]:g} um {item[1]:.1f} deg" for item in tried),
     }
 
 
@@ -769,6 +988,8 @@ class Design:
     predictions: dict[str, dict]
     searched: list[dict]
     reference_units: dict[str, int]
+    capacitors: list[dict] = field(default_factory=list)
+    compensation: dict = field(default_factory=dict)
 
 
 def read_target(spec: dict) -> dict:
@@ -806,8 +1027,9 @@ def choose_x(nominal: Corner, target: dict) -> tuple[dict[str, Group], float, li
             found = {"l_signal": l_signal, "l_pfet": l_pfet, "ia_ua": ia * 1e6,
                      "offset_3sigma_ua": 3 * x_offset_sigma(x, sizes) * 1e6,
                      "area_um2": sum(item.area_um2 for item in groups.values())}
-            x_pole, mirror_pole = x_poles(nominal, x, sizes, rx_ohm(*x_pair(x)), target)
-            found["bw_mhz"] = 1 / math.sqrt(x_pole**-2 + mirror_pole**-2) / 1e6
+            # Take the followers as ideal here, because their loops are compensated later and only widen the band
+            parts = x_response(nominal, x, sizes)
+            found["bw_mhz"] = izix_response(parts, target["source_cap_pf"] * 1e-12)["bw_hz"] / 1e6
             found["fits"] = found["offset_3sigma_ua"] <= OFFSET_TARGET_A * 1e6 and found["bw_mhz"] * 1e6 >= BANDWIDTH_TARGET_HZ
             tried.append(found)
 
@@ -887,7 +1109,7 @@ def check_reach(target: dict) -> None:
                           "of the specification")
 
 
-def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design:
+def size(spec_path: str | Path, folder: Path | None = None, log=print, runs: Path | None = None) -> Design:
     spec = load_spec(spec_path)
     target = read_target(spec)
     check_reach(target)
@@ -928,7 +1150,9 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design
     except tables.TableError as error:
         raise SizingError(f"the gm/ID tables can't reach this design: {error}") from None
     sizes.choices.update({"x_gm_id": X_GM_ID, "follower_ratio": FOLLOWER_RATIO})
-    return Design(target, sizes, bias, trims, ibias, ib_reference, predictions, x_tried + g_tried, units)
+    design = Design(target, sizes, bias, trims, ibias, ib_reference, predictions, x_tried + g_tried, units)
+    compensate(design, runs or PROJECT / "build" / "compensation", log)
+    return design
 
 
 # Design file
@@ -962,6 +1186,12 @@ def design_toml(design: Design, source: str) -> str:
         lines += [f"code_{corner} = {code}" for corner, code in trim.codes.items()]
         lines += [f"needed_{corner}_ua = {_value(amps * 1e6)}" for corner, amps in trim.needed.items()]
 
+    if design.compensation:
+        lines += ["", "[compensation]"]
+        lines += [f"{key} = {_value(value)}" for key, value in design.compensation.items()]
+    for item in design.capacitors:
+        lines += ["", "[[capacitor]]"] + [f"{key} = {_value(value)}" for key, value in item.items()]
+
     for stage, groups in (("core", design.sizes.groups), ("bias", design.bias)):
         for item in groups.values():
             lines += ["", "[[device]]", f'name = "{item.name}"', f'stage = "{stage}"', f'kind = "{item.kind}"',
@@ -991,8 +1221,12 @@ SUMMARY_ROWS = (
     ("Rx (kOhm)", "rx_kohm", "{:.3f}"), ("gm (mA/V)", "gm_ma_v", "{:.4f}"),
     ("iz/ix at DC", "izix", "{:.4f}"), ("iz/ix -3 dB (MHz)", "bw_izix_mhz", "{:.1f}"),
     ("nonlinearity io+ (%)", "nl_op_pct", "{:.2f}"), ("nonlinearity io- (%)", "nl_on_pct", "{:.2f}"),
+    ("iz/ix peaking (dB)", "peaking_izix_db", "{:.2f}"),
+    ("loop x_y margin (deg)", "loop_x_y_margin_deg", "{:.1f}"), ("loop x_x margin (deg)", "loop_x_x_margin_deg", "{:.1f}"),
+    ("loop g_z margin (deg)", "loop_g_z_margin_deg", "{:.1f}"), ("loop g_ref margin (deg)", "loop_g_ref_margin_deg", "{:.1f}"),
     ("z offset mean (uA)", "offset_z_mean_ua", "{:+.3f}"), ("z offset 3 sigma (uA)", "offset_z_3sigma_ua", "{:.2f}"),
-    ("io+ at vz = 0 (uA)", "op_standing_ua", "{:+.2f}"),
+    ("io+ at vz = 0 (uA)", "op_standing_ua", "{:+.2f}"), ("io+ sigma (uA)", "op_sigma_ua", "{:.2f}"),
+    ("io- at vz = 0 (uA)", "on_standing_ua", "{:+.2f}"), ("io- sigma (uA)", "on_sigma_ua", "{:.2f}"),
     ("IA array pin (V)", "ia_pin_v", "{:.3f}"), ("IB array pin (V)", "ib_pin_v", "{:.3f}"),
 )
 
@@ -1007,6 +1241,12 @@ def summary(design: Design) -> str:
         lines.append(f"{trim.name:6} {trim.base:5d} {trim.lsb * 1e6:9.4f} {trim.span:6.3f}        "
                      + " ".join(f"{trim.codes[name]:8d}" for name in names))
     lines.append(f"IBIAS {design.ibias * 1e6:.3f} uA, IB array reference {design.ib_reference * 1e6:.3f} uA")
+    if design.compensation:
+        found = design.compensation
+        lines.append(f"compensation {found['value_ff']:.0f} fF {found['model']} ({found['side_um']:g} um square) gate to "
+                     f"drain of x_ny and x_nx: least margin {found['least_margin_deg']:.1f} degrees "
+                     f"({found['least_margin_at']}) over {found['source_cap_least_pf']:g} to "
+                     f"{found['source_cap_most_pf']:g} pF at X")
     lines.append("")
 
     # Groups
@@ -1026,6 +1266,9 @@ def summary(design: Design) -> str:
         lines.append(f"{label:24} " + " ".join(f"{form.format(design.predictions[name][key]):>8}" for name in names))
     lines.append(f"{'supply current (uA)':24} "
                  + " ".join(f"{design.predictions[name]['idd']['total'] * 1e6:8.1f}" for name in names))
+    for output in ("io+", "io-"):
+        by_group = sorted(nominal["output_sigmas"][output].items(), key=lambda item: -item[1])
+        lines.append(f"{output} sigma at tt from " + ", ".join(f"{name} {amps * 1e6:.2f}" for name, amps in by_group) + " uA")
     tightest = {name: least(found["margins"], "saturation margin") for name, found in design.predictions.items()}
     lines.append(f"{'least margin (mV)':24} " + " ".join(f"{tightest[name][1] * 1e3:8.0f}" for name in names))
     lines.append(f"{'  at':24} " + " ".join(f"{tightest[name][0][:8]:>8}" for name in names))

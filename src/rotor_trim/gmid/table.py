@@ -38,6 +38,7 @@ class Point:
     vdsat: float
     cgg_per_um: float
     gmb_gm: float
+    cgs_per_um: float = 0.0
 
 
 class Table:
@@ -200,7 +201,7 @@ class Table:
             raise TableError(f"{self.label}: no current, gm, output conductance or gate capacitance at this point")
         return Point(gm_id=gm / current, id_per_um=current, vgs=between("vgs_axis"), gm_gds=gm / gds,
                      ft_hz=gm / (2 * math.pi * cgg), vth=between("vth"), vdsat=between("vdsat"), cgg_per_um=cgg,
-                     gmb_gm=between("gmb") / gm)
+                     gmb_gm=between("gmb") / gm, cgs_per_um=between("cgs"))
 
     def at_vgs(self, vgs: float, l: float, vds: float, vsb: float = 0.0) -> Point:
         """The operating point at a gate-source voltage."""
@@ -242,7 +243,7 @@ class Table:
         found = self.point(column, index, fraction)
         return Point(gm_id=float(gm_id), id_per_um=found.id_per_um, vgs=found.vgs, gm_gds=found.gm_gds,
                      ft_hz=found.ft_hz, vth=found.vth, vdsat=found.vdsat, cgg_per_um=found.cgg_per_um,
-                     gmb_gm=found.gmb_gm)
+                     gmb_gm=found.gmb_gm, cgs_per_um=found.cgs_per_um)
 
     def at_current(self, id_per_um: float, l: float, vds: float, vsb: float = 0.0) -> Point:
         """The operating point at a current density; refused where the current never reaches it."""
