@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -280,6 +281,90 @@ def test_size_command_out_of_reach(tmp_path, capsys):
     assert printed.err.startswith("rotor-trim: Rx = 0.01 kOhm and gm = 0.96 mA/V are out of reach")
     assert "300 uA supply current" in printed.err
     assert not out.exists()
+
+
+# Supply current at tt
+
+SUPPLY_LINES_UA = {"x stage pfet diode and copies": 62.7, "transconductor pfet diodes and copies": 125.6,
+                   "IA into the two x-stage followers": 15.6, "IB into the two transconductor followers": 20.6,
+                   "IA array output (its pfet diode)": 7.8, "IB array output and its pfet diode": 20.7,
+                   "IB array reference": 1.3, "IBIAS": 1.1}
+
+
+def supply_table(total_ua: float, order=None) -> dict[str, float]:
+    """The default design's idd lines, with the transconductor line moved so that the total is total_ua."""
+    lines = dict(SUPPLY_LINES_UA)
+    lines["transconductor pfet diodes and copies"] += total_ua - sum(lines.values())
+    names = order or list(lines)
+    table = {name: lines[name] * 1e-6 for name in names}
+    table["total"] = sum(table.values())
+    return table
+
+
+@pytest.mark.parametrize("total_ua", [299.9, 255.3])
+def test_supply_under_limit(total_ua):
+    sizing.check_supply(supply_table(total_ua))
+    print(f"{total_ua:g} uA at tt: accepted")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_supply_over_limit(reverse):
+    order = list(reversed(SUPPLY_LINES_UA)) if reverse else None
+    table = supply_table(300.1, order)
+    transconductor = table["transconductor pfet diodes and copies"] * 1e6
+    with pytest.raises(SizingError) as refused:
+        sizing.check_supply(table)
+    print(f"300.1 uA at tt, {'reversed' if reverse else 'listed'} order: refused: {refused.value}")
+    assert str(refused.value) == (
+        "the sized design draws 300.1 uA from the supply at tt, more than the 300 uA that the specification "
+        f"allows there; the largest lines are transconductor pfet diodes and copies ({transconductor:.1f} uA), "
+        "x stage pfet diode and copies (62.7 uA), IB array output and its pfet diode (20.7 uA)")
+
+
+@pytest.mark.parametrize("edit, words", [
+    ({"total": None}, r"supply current of total is None, not a number"),
+    ({"IBIAS": math.nan}, r"supply current of IBIAS is nan, not a number"),
+    ({"IBIAS": "1.1e-6"}, r"supply current of IBIAS is '1.1e-6', not a number"),
+    ({"total": 250e-6}, r"totals 250.000 uA, but its lines add up to 300.100 uA"),
+    ({"total": 400e-6}, r"totals 400.000 uA, but its lines add up to 300.100 uA"),
+], ids=["total_none", "line_nan", "line_text", "total_short", "total_long"])
+def test_supply_garbled(edit, words):
+    table = {**supply_table(300.1), **edit}
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.check_supply(table)
+    print(f"{edit}: refused: {refused.value}")
+
+
+@pytest.mark.parametrize("table, words", [
+    (None, r"no total to hold to the limit"),
+    ({}, r"no total to hold to the limit"),
+    ({"IBIAS": 1.1e-6}, r"no total to hold to the limit"),
+    ({"total": 1.1e-6}, r"a total but no lines"),
+], ids=["none", "empty", "no_total", "no_lines"])
+def test_supply_missing(table, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.check_supply(table)
+    print(f"{table}: refused: {refused.value}")
+
+
+def test_size_command_over_supply(tmp_path, capsys):
+    # A gm of 1.8 mA/V sizes to about 417 uA at tt. The run takes about 40 s.
+    spec = spec_cases.write(tmp_path / "gm_1.8.toml", {"target.gm_ma_v": 1.8})
+    out = tmp_path / "design.toml"
+    print(f"sizing {spec.name}, which must be refused on its supply current at tt", flush=True)
+    status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"rotor-trim size --spec {spec.name}: exit {status}\n{printed.out}{printed.err}")
+    assert status == 2
+    found = re.match(r"rotor-trim: the sized design draws (\d+\.\d) uA from the supply at tt, more than the 300 uA "
+                     r"that the specification allows there; the largest lines are (.*)$", printed.err.strip())
+    assert found, printed.err
+    assert float(found.group(1)) > SUPPLY_LIMIT_UA
+    named = re.findall(r"([^,]+) \((\d+\.\d) uA\)", found.group(2))
+    assert len(named) == 3
+    assert [float(amps) for _, amps in named] == sorted((float(amps) for _, amps in named), reverse=True)
+    assert "predicting tt" in printed.out and "predicting ss" not in printed.out
+    assert not out.exists() and not out.with_suffix(".partial").exists()
 
 
 # Bias solver

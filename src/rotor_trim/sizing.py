@@ -887,6 +887,30 @@ def check_reach(target: dict) -> None:
                           "of the specification")
 
 
+def check_supply(lines: dict[str, float]) -> None:
+    """Refuse a design whose supply current at tt, the total of its idd lines, is over the limit."""
+    if not isinstance(lines, dict) or "total" not in lines:
+        raise SizingError("the supply current at tt has no total to hold to the limit")
+    parts = {name: amps for name, amps in lines.items() if name != "total"}
+    if not parts:
+        raise SizingError("the supply current at tt has a total but no lines")
+
+    # Refuse a value that is not a number, so that a garbled table never passes
+    greatest(lines, "supply current")
+    total = float(lines["total"])
+    if not math.isclose(total, sum(parts.values()), rel_tol=1e-9, abs_tol=1e-12):
+        raise SizingError(f"the supply current at tt totals {total * 1e6:.3f} uA, but its lines add up to "
+                          f"{sum(parts.values()) * 1e6:.3f} uA")
+    if total <= SUPPLY_LIMIT_A:
+        return
+
+    # Name the three largest lines, largest first
+    largest = sorted(parts.items(), key=lambda item: item[1], reverse=True)[:3]
+    named = ", ".join(f"{name} ({amps * 1e6:.1f} uA)" for name, amps in largest)
+    raise SizingError(f"the sized design draws {total * 1e6:.1f} uA from the supply at tt, more than the "
+                      f"{SUPPLY_LIMIT_A * 1e6:.0f} uA that the specification allows there; the largest lines are {named}")
+
+
 def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design:
     spec = load_spec(spec_path)
     target = read_target(spec)
@@ -925,6 +949,10 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print) -> Design
             found["margins"].update(bias_found)
             found["idd"] = idd(found["currents"], sizes, ia_code, ib_code, ibias, ib_reference)
             predictions[corner.name] = found
+
+            # Refuse before the other corners, because the specification sets the supply current at tt only
+            if corner.name == "tt":
+                check_supply(found["idd"])
     except tables.TableError as error:
         raise SizingError(f"the gm/ID tables can't reach this design: {error}") from None
     sizes.choices.update({"x_gm_id": X_GM_ID, "follower_ratio": FOLLOWER_RATIO})

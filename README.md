@@ -189,7 +189,10 @@ prints the design and writes it to build/design.toml. The [target] table holds t
 
 The command refuses a target whose signal pairs alone would need more than the 300 uA
 supply current (for example Rx = 10 Ohm), a trim too short for the spread of the corners,
-and a design that the gm/ID tables can't reach. It exits with 2 and names the cause.
+and a design that the gm/ID tables can't reach. It also refuses a sized design whose
+predicted supply current at tt is over 300 uA, and names the total and its three largest
+lines. The supply current at the other corners is printed but not held to the limit,
+because the specification sets that row at tt only. A refusal exits with 2 and names the cause.
 
 `make check-prediction` writes a testbench deck of both sized stages with ideal bias
 sources, runs it in ngspice at tt 27 C, and fails unless Rx and gm lie within 10 % and every
