@@ -162,6 +162,93 @@ def test_greatest_least_garbled(values, words, pick):
     print(f"{pick.__name__} of {values}: refused: {refused.value}")
 
 
+# Nearest x stages when none fits
+
+def x_stage(l_signal: float, l_pfet: float, offset_ua: float, bw_mhz: float) -> dict:
+    return {"l_signal": l_signal, "l_pfet": l_pfet, "offset_3sigma_ua": offset_ua, "bw_mhz": bw_mhz}
+
+
+# Two stages meet the bandwidth (B has less offset), two meet the offset (C has more bandwidth)
+X_STAGES = {"A": x_stage(0.5, 0.5, 1.2, 25.0), "B": x_stage(1.0, 0.5, 0.9, 18.0),
+            "C": x_stage(2.0, 1.0, 0.7, 14.0), "D": x_stage(3.0, 2.0, 0.5, 9.0)}
+
+
+def x_names(picked: tuple) -> tuple:
+    return tuple(next((name for name, item in X_STAGES.items() if item is stage), None) for stage in picked)
+
+
+def test_nearest_x_orders():
+    for order in itertools.permutations(X_STAGES):
+        picked = x_names(sizing.nearest_x([X_STAGES[name] for name in order]))
+        print(f"order {''.join(order)}: offset side {picked[0]}, bandwidth side {picked[1]}")
+        assert picked == ("C", "B")
+
+
+@pytest.mark.parametrize("names, picked", [
+    ("AB", (None, "B")), ("BA", (None, "B")),
+    ("CD", ("C", None)), ("DC", ("C", None)),
+    ("A", (None, "A")), ("D", ("D", None)),
+])
+def test_nearest_x_one_side(names, picked):
+    found = x_names(sizing.nearest_x([X_STAGES[name] for name in names]))
+    print(f"stages {names}: offset side {found[0]}, bandwidth side {found[1]}")
+    assert found == picked
+
+
+def test_nearest_x_none():
+    stages = [x_stage(0.5, 0.5, 0.9, 12.0), x_stage(1.0, 0.5, 1.1, 14.9)]
+    print(f"{stages}: {sizing.nearest_x(stages)}")
+    assert sizing.nearest_x(stages) == (None, None)
+
+
+def test_nearest_x_near_targets():
+    stages = [x_stage(0.5, 0.5, 0.799, 14.999), x_stage(1.0, 0.5, 0.801, 15.001)]
+    picked = sizing.nearest_x(stages)
+    print(f"just inside 0.8 uA and just short of 15 MHz, and the reverse: {picked}")
+    assert picked == (stages[0], stages[1])
+
+
+@pytest.mark.parametrize("stages, words", [
+    ([], r"no x stage was tried"),
+    ([x_stage(0.5, 0.5, math.nan, 20.0)], r"offset_3sigma_ua = nan, not a number"),
+    ([x_stage(0.5, 0.5, 0.7, None)], r"bw_mhz = None, not a number"),
+    ([x_stage(0.5, 0.5, 0.7, 20.0), {"l_signal": 1.0, "l_pfet": 0.5, "bw_mhz": 20.0}],
+     r"offset_3sigma_ua = None, not a number"),
+    ([x_stage("0.5", 0.5, 0.7, 20.0)], r"l_signal = '0.5', not a number"),
+], ids=["empty", "offset_nan", "bandwidth_none", "offset_missing", "length_text"])
+def test_nearest_x_garbled(stages, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.nearest_x(stages)
+    print(f"refused: {refused.value}")
+
+
+X_TARGETS = ("no x stage meets both of the sizing's targets, a z offset of 0.8 uA or less at 3 sigma and an "
+             "iz/ix bandwidth of 15 MHz or more, which sit inside the specification's 1 uA (offset_z) and "
+             "10 MHz (bw_izix); ")
+X_BY_OFFSET = ("the stage that meets the offset with the most bandwidth is signal L = 2 um with pfet L = 1 um "
+               "(0.70 uA, 14.0 MHz, 6.7 % short of 15 MHz)")
+X_BY_BANDWIDTH = ("the stage that meets the bandwidth with the least offset is signal L = 1 um with pfet L = 0.5 um "
+                  "(0.90 uA, 18.0 MHz, 12.5 % over 0.8 uA)")
+
+
+@pytest.mark.parametrize("names, words", [
+    ("ABCD", "the two bind together, because every stage that meets one misses the other; "
+             + X_BY_OFFSET + "; " + X_BY_BANDWIDTH),
+    ("AB", "the offset binds, because no stage meets it; " + X_BY_BANDWIDTH),
+    ("CD", "the bandwidth binds, because no stage meets it; " + X_BY_OFFSET),
+], ids=["both_sides", "bandwidth_side_only", "offset_side_only"])
+def test_x_refusal(names, words):
+    found = sizing.x_refusal([X_STAGES[name] for name in reversed(names)])
+    print(f"stages {names}: {found}")
+    assert found == X_TARGETS + words
+
+
+def test_x_refusal_neither():
+    found = sizing.x_refusal([x_stage(0.5, 0.5, 0.9, 12.0)])
+    print(found)
+    assert found == X_TARGETS + "no stage meets either target"
+
+
 # Nonlinearity
 
 SWEEP = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
@@ -345,6 +432,20 @@ def test_supply_missing(table, words):
     with pytest.raises(SizingError, match=words) as refused:
         sizing.check_supply(table)
     print(f"{table}: refused: {refused.value}")
+
+
+def test_size_command_x_refused(tmp_path, capsys):
+    # Rx = 20 kOhm with 2 pF at X puts the X pole near 4 MHz, so no x stage reaches 15 MHz
+    spec = spec_cases.write(tmp_path / "rx_20k.toml", {"target.rx_kohm": 20.0})
+    out = tmp_path / "design.toml"
+    status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"rotor-trim size --spec {spec.name}: exit {status}\n{printed.out}{printed.err}")
+    assert status == 2
+    assert printed.err.startswith("rotor-trim: " + X_TARGETS + "the bandwidth binds, because no stage meets it; "
+                                  "the stage that meets the offset with the most bandwidth is signal L = ")
+    assert "meets the bandwidth with the least offset" not in printed.err
+    assert not out.exists()
 
 
 def test_size_command_over_supply(tmp_path, capsys):

@@ -794,6 +794,59 @@ def idd(currents: dict[str, float], sizes: Sizes, ia: float, ib: float, ibias: f
     return lines
 
 
+# Specification limits that the x-stage targets sit inside (offset_z at 3 sigma, bw_izix)
+OFFSET_LIMIT_A = 1e-6
+BANDWIDTH_LIMIT_HZ = 10e6
+
+
+def nearest_x(tried: list[dict]) -> tuple[dict | None, dict | None]:
+    """The x stage that meets the offset target with the most bandwidth, and the one that meets the
+    bandwidth target with the least offset; None on a side that no stage reaches."""
+    if not tried:
+        raise SizingError("no x stage was tried, so none can be named")
+    for item in tried:
+        for key in ("l_signal", "l_pfet", "offset_3sigma_ua", "bw_mhz"):
+            value = item.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"an x stage tried has {key} = {value!r}, not a number")
+    offset_side = [item for item in tried if item["offset_3sigma_ua"] <= OFFSET_TARGET_A * 1e6]
+    bandwidth_side = [item for item in tried if item["bw_mhz"] * 1e6 >= BANDWIDTH_TARGET_HZ]
+    return (max(offset_side, key=lambda item: item["bw_mhz"], default=None),
+            min(bandwidth_side, key=lambda item: item["offset_3sigma_ua"], default=None))
+
+
+def x_refusal(tried: list[dict]) -> str:
+    """Why no x stage fits: the binding target and the nearest stage on each side."""
+    offset_ua, bandwidth_mhz = OFFSET_TARGET_A * 1e6, BANDWIDTH_TARGET_HZ / 1e6
+    by_offset, by_bandwidth = nearest_x(tried)
+    if by_offset is None and by_bandwidth is None:
+        binding = "no stage meets either target"
+    elif by_offset is None:
+        binding = "the offset binds, because no stage meets it"
+    elif by_bandwidth is None:
+        binding = "the bandwidth binds, because no stage meets it"
+    else:
+        binding = "the two bind together, because every stage that meets one misses the other"
+
+    def stage(item: dict) -> str:
+        return (f"signal L = {item['l_signal']:g} um with pfet L = {item['l_pfet']:g} um "
+                f"({item['offset_3sigma_ua']:.2f} uA, {item['bw_mhz']:.1f} MHz")
+
+    sides = []
+    if by_offset is not None:
+        short = 100 * (1 - by_offset["bw_mhz"] / bandwidth_mhz)
+        sides.append(f"the stage that meets the offset with the most bandwidth is {stage(by_offset)}, "
+                     f"{short:.1f} % short of {bandwidth_mhz:g} MHz)")
+    if by_bandwidth is not None:
+        over = 100 * (by_bandwidth["offset_3sigma_ua"] / offset_ua - 1)
+        sides.append(f"the stage that meets the bandwidth with the least offset is {stage(by_bandwidth)}, "
+                     f"{over:.1f} % over {offset_ua:g} uA)")
+    return (f"no x stage meets both of the sizing's targets, a z offset of {offset_ua:g} uA or less at 3 sigma "
+            f"and an iz/ix bandwidth of {bandwidth_mhz:g} MHz or more, which sit inside the specification's "
+            f"{OFFSET_LIMIT_A * 1e6:g} uA (offset_z) and {BANDWIDTH_LIMIT_HZ / 1e6:g} MHz (bw_izix); {binding}"
+            + "".join(f"; {side}" for side in sides))
+
+
 def choose_x(nominal: Corner, target: dict) -> tuple[dict[str, Group], float, list[dict]]:
     """The x stage of least gate area that meets the offset and bandwidth targets at the nominal corner."""
     rx = target["rx_kohm"] * 1e3
@@ -816,10 +869,7 @@ def choose_x(nominal: Corner, target: dict) -> tuple[dict[str, Group], float, li
                 break
     fitting = [item for item in tried if item["fits"]]
     if not fitting:
-        best = min(tried, key=lambda item: item["offset_3sigma_ua"])
-        raise SizingError(f"no x stage meets a z offset of {OFFSET_TARGET_A * 1e6:g} uA (3 sigma) and "
-                          f"{BANDWIDTH_TARGET_HZ / 1e6:g} MHz; the best gives {best['offset_3sigma_ua']:.2f} uA "
-                          f"at {best['bw_mhz']:.1f} MHz")
+        raise SizingError(x_refusal(tried))
     chosen = min(fitting, key=lambda item: item["area_um2"])
     groups, ia = x_groups(nominal, rx, chosen["l_signal"], chosen["l_pfet"])
     return groups, ia, tried
