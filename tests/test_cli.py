@@ -154,6 +154,45 @@ def test_no_command():
     assert "usage: rotor-trim" in result.stderr
 
 
+# Sizing refusals and the design file
+
+def stale_design(out: Path) -> list[Path]:
+    """A design and a .partial left by an earlier run at out."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("# rotor-trim design, written by rotor-trim size from specs/cccta.toml\n")
+    partial = out.with_suffix(".partial")
+    partial.write_text("cut off\n")
+    return [out, partial]
+
+
+def test_refused_size_removes_design(tmp_path):
+    spec = spec_cases.write(tmp_path / "rx_10_ohm.toml", {"target.rx_kohm": 0.01})
+    out = tmp_path / "build" / "design.toml"
+    left = stale_design(out)
+    result = run("size", "--spec", spec, "--out", out)
+    assert_refused(result, r"Rx = 0.01 kOhm and gm = 0.96 mA/V are out of reach", out)
+    for path in left:
+        assert not path.exists()
+        assert f"removed {path}" in result.stdout
+
+
+def test_missing_spec_removes_design(tmp_path):
+    out = tmp_path / "build" / "design.toml"
+    left = stale_design(out)
+    assert_refused(run("size", "--spec", tmp_path / "absent.toml", "--out", out), "no such specification", out)
+    assert not any(path.exists() for path in left)
+
+
+@pytest.mark.parametrize("spec_name", ["cccta.toml", "cccta.partial"], ids=["design", "partial"])
+def test_size_out_is_spec(tmp_path, spec_name):
+    spec = spec_cases.write(tmp_path / spec_name, {})
+    text = spec.read_text()
+    result = run("size", "--spec", spec, "--out", tmp_path / "cccta.toml")
+    assert result.returncode == 2
+    assert re.search(r"rotor-trim: --out .* would overwrite the specification", result.stderr)
+    assert spec.read_text() == text
+
+
 def test_case_writer_round_trip(tmp_path):
     from rotor_trim.circuit import load_spec
 

@@ -449,9 +449,11 @@ def test_size_command_x_refused(tmp_path, capsys):
 
 
 def test_size_command_over_supply(tmp_path, capsys):
-    # A gm of 1.8 mA/V sizes to about 417 uA at tt. The run takes about 40 s.
+    # A gm of 1.8 mA/V sizes to about 417 uA at tt. The run takes about 60 s.
     spec = spec_cases.write(tmp_path / "gm_1.8.toml", {"target.gm_ma_v": 1.8})
     out = tmp_path / "design.toml"
+    out.write_text("# rotor-trim design, written by rotor-trim size from specs/cccta.toml\n")
+    out.with_suffix(".partial").write_text("cut off\n")
     print(f"sizing {spec.name}, which must be refused on its supply current at tt", flush=True)
     status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
     printed = capsys.readouterr()

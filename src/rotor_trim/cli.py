@@ -104,6 +104,16 @@ def main(argv: list[str] | None = None) -> int:
                 return 2
         elif arguments.command == "size":
             from . import sizing
+            named = arguments.spec or PROJECT / DEFAULT_SPEC
+            partial = arguments.out.with_suffix(".partial")
+            if named.resolve() in (arguments.out.resolve(), partial.resolve()):
+                raise CircuitError(f"--out {arguments.out} would overwrite the specification; name another design file")
+
+            # Remove the last design before sizing, so that a refusal leaves none to be checked
+            for path in (arguments.out, partial):
+                if path.exists() or path.is_symlink():
+                    path.unlink()
+                    print(f"removed {path}", flush=True)
             spec = arguments.spec or default_spec()
             try:
                 design = sizing.size(spec, arguments.tables, log=lambda line: print(line, flush=True))
@@ -113,7 +123,6 @@ def main(argv: list[str] | None = None) -> int:
             print(sizing.summary(design), end="")
             source = DEFAULT_SPEC.as_posix() if arguments.spec is None else str(arguments.spec)
             arguments.out.parent.mkdir(parents=True, exist_ok=True)
-            partial = arguments.out.with_suffix(".partial")
             partial.write_text(sizing.design_toml(design, source))
             partial.replace(arguments.out)
             print(f"wrote {arguments.out}")
