@@ -15,6 +15,10 @@ from rotor_trim import prediction, sizing
 from rotor_trim.prediction import PredictionError
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import prediction_cases  # noqa: E402
+
 DESIGN = ROOT / "build" / "design.toml"
 FAULT = ROOT / "tests" / "faults" / "vt_for_2vt.patch"
 
@@ -191,6 +195,56 @@ def test_main_missing_design(tmp_path, capsys):
     assert printed.err.startswith("prediction check failed: no design at ")
 
 
+# Specification of the design and run folder
+
+def offline(monkeypatch, runs: list) -> None:
+    """Stand in for ngspice with the canned output of the sourced design, and note every run folder."""
+    def simulate(design, folder, corner=prediction.CORNER):
+        runs.append(folder)
+        return prediction_cases.SOURCED_OUTPUT
+
+    monkeypatch.setattr(prediction, "simulate", simulate)
+    monkeypatch.setattr(prediction, "sweep_nonlinearity", lambda folder, ref: (0.3, 0.4))
+
+
+def test_check_prints_spec(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "design.toml"
+    path.write_text(prediction_cases.SOURCED_DESIGN)
+    runs = []
+    offline(monkeypatch, runs)
+    status = prediction.main([str(path), "--out", str(tmp_path / "run")])
+    printed = capsys.readouterr()
+    print(f"sourced design, ngspice stood in: exit {status}\n{printed.out}{printed.err}")
+    assert status == 0
+    assert printed.out.splitlines()[0] == f"design {path}, sized from specs/small.toml"
+    assert "prediction check passed" in printed.out
+    assert runs == [tmp_path / "run"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('[source]\nspec = "specs/small.toml"\n', "", r"names no specification \(\[source\] spec\); size it again"),
+    ('spec = "specs/small.toml"\n', "", r"names no specification \(\[source\] spec\)"),
+    ('[source]\nspec = "specs/small.toml"\n', 'source = "specs/small.toml"\n', r"names no specification"),
+    ('spec = "specs/small.toml"', "spec = 3", r"\[source\] spec must name the specification file, not 3"),
+    ('spec = "specs/small.toml"', 'spec = " "', r"\[source\] spec must name the specification file, not ' '"),
+], ids=["no_table", "no_key", "not_table", "number", "blank"])
+def test_check_no_spec(tmp_path, monkeypatch, capsys, old, new, words):
+    path = tmp_path / "design.toml"
+    text = prediction_cases.SOURCED_DESIGN.replace(old, new)
+    assert text != prediction_cases.SOURCED_DESIGN
+    path.write_text(text)
+    runs = []
+    offline(monkeypatch, runs)
+    status = prediction.main([str(path), "--out", str(tmp_path / "run")])
+    printed = capsys.readouterr()
+    print(f"{old.strip()!r} as {new.strip()!r}: exit {status}, {printed.err.strip()}")
+    assert status == 2
+    assert printed.err.startswith("prediction check failed: ")
+    assert re.search(words, printed.err)
+    assert "sized from" not in printed.out
+    assert runs == []
+
+
 # Deck
 
 def test_deck_fingers(design):
@@ -226,6 +280,8 @@ def test_prediction_check(tmp_path):
         print(f"  {line}")
     assert result.returncode == 0
     assert "prediction check passed" in result.stdout
+    spec = tomllib.loads(DESIGN.read_text())["source"]["spec"]
+    assert result.stdout.splitlines()[0] == f"design {DESIGN}, sized from {spec}"
 
 
 # Fault vt_for_2vt

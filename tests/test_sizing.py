@@ -527,6 +527,13 @@ def test_design_windows(design):
         assert max(found["nl_op_pct"], found["nl_on_pct"]) <= NONLINEARITY_LIMIT_PCT
 
 
+def test_design_source(design):
+    first = DESIGN.read_text().splitlines()[0]
+    print(f"[source] spec = {design['source']['spec']!r}, first line {first!r}")
+    assert isinstance(design["source"]["spec"], str)
+    assert first == f"# rotor-trim design, written by rotor-trim size from {design['source']['spec']}"
+
+
 def test_design_supply(design):
     total = design["prediction"]["tt"]["idd_ua"]["total"]
     print(f"supply current at tt: {total:.1f} uA (limit {SUPPLY_LIMIT_UA:g} uA)")

@@ -206,6 +206,15 @@ def sweep_nonlinearity(folder: Path, ref: float) -> tuple[float, float]:
 
 def check(design_path: Path, folder: Path, corner: str = CORNER) -> int:
     design = read_design(design_path, corner)
+
+    # Name the specification of the design, and refuse a design that names none
+    source = design.get("source")
+    spec = source.get("spec") if isinstance(source, dict) else None
+    if spec is None:
+        raise PredictionError(f"{design_path} names no specification ([source] spec); size it again with rotor-trim size")
+    if not isinstance(spec, str) or not spec.strip():
+        raise PredictionError(f"{design_path}: [source] spec must name the specification file, not {spec!r}")
+    print(f"design {design_path}, sized from {spec}", flush=True)
     names = [item["name"] for item in core(design)]
     process, temp = PROCESSES.get(corner, ("?", "?"))
     print(f"simulating the sized stages at {process} {temp} C in {folder}", flush=True)

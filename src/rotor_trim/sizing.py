@@ -1024,6 +1024,7 @@ def _value(value) -> str:
 def design_toml(design: Design, source: str) -> str:
     """The design as TOML: targets, groups, trims and the predictions at every corner."""
     lines = [f"# rotor-trim design, written by rotor-trim size from {source}", ""]
+    lines += ["[source]", f"spec = {_value(source)}", ""]
     lines.append("[target]")
     lines += [f"{key} = {_value(value)}" for key, value in design.target.items()]
 
