@@ -51,7 +51,7 @@ size: gmid
 
 # Predicted Rx, gm and branch currents against an ngspice operating point at tt 27 C
 check-prediction: size
-	$(ROTOR_TRIM).prediction $(DESIGN) --out $(BUILD)/prediction
+	$(ROTOR_TRIM).prediction $(DESIGN) --out $(BUILD)/prediction/tt
 
 # Unit tests, layout check and sign-off
 test: all gmid check-prediction

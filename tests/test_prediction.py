@@ -245,6 +245,21 @@ def test_check_no_spec(tmp_path, monkeypatch, capsys, old, new, words):
     assert runs == []
 
 
+@pytest.mark.parametrize("corner", list(prediction.PROCESSES))
+def test_default_run_folder(tmp_path, monkeypatch, corner):
+    called = []
+
+    def check(path, folder, name):
+        called.append((folder, name))
+        return 0
+
+    monkeypatch.setattr(prediction, "check", check)
+    assert prediction.main([str(tmp_path / "design.toml"), "--corner", corner]) == 0
+    assert prediction.main([str(tmp_path / "design.toml"), "--corner", corner, "--out", str(tmp_path / "run")]) == 0
+    print(f"{corner}: run folders {[str(folder) for folder, _ in called]}")
+    assert called == [(Path("build") / "prediction" / corner, corner), (tmp_path / "run", corner)]
+
+
 # Deck
 
 def test_deck_fingers(design):

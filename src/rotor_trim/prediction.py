@@ -247,11 +247,12 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m rotor_trim.prediction",
                                      description="Hold the sizing's predictions to an ngspice operating point.")
     parser.add_argument("design", type=Path, help="design file that rotor-trim size wrote")
-    parser.add_argument("--out", type=Path, default=Path("build") / "prediction", help="run folder")
+    parser.add_argument("--out", type=Path, help="run folder (default: build/prediction/CORNER)")
     parser.add_argument("--corner", default=CORNER, choices=list(PROCESSES), help=f"corner (default: {CORNER})")
     arguments = parser.parse_args(argv)
+    folder = arguments.out or Path("build") / "prediction" / arguments.corner
     try:
-        return check(arguments.design, arguments.out, arguments.corner)
+        return check(arguments.design, folder, arguments.corner)
     except PredictionError as error:
         print(f"prediction check failed: {error}", file=sys.stderr)
         return 2
