@@ -12,6 +12,8 @@ SPEC := specs/cccta.toml
 BUILD := build
 CONFIG := signoff/cccta.toml
 GMID := $(BUILD)/gmid
+# ngspice processes at a time in make gmid, left empty for the tool's default
+JOBS :=
 
 # Run from src and never install the package, because signoff points PYTHONPATH at a
 # patched copy of the project.
@@ -34,7 +36,7 @@ $(STAMP):
 
 # gm/ID tables; the tool rebuilds only those whose deck, generator, kit files or ngspice changed
 gmid: $(STAMP)
-	$(ROTOR_TRIM) gmid --out $(GMID)
+	$(ROTOR_TRIM) gmid --out $(GMID) $(if $(JOBS),--jobs $(JOBS))
 
 headroom: gmid
 	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md.partial || { rm -f doc/studies/headroom.md.partial; exit 1; }

@@ -193,6 +193,19 @@ def test_size_out_is_spec(tmp_path, spec_name):
     assert spec.read_text() == text
 
 
+@pytest.mark.parametrize("jobs, words", [(None, None), ("3", "--jobs 3")], ids=["default", "jobs_3"])
+def test_make_gmid_jobs(jobs, words):
+    command = ["make", "-n", "gmid"] + ([f"JOBS={jobs}"] if jobs else [])
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    lines = [line for line in result.stdout.splitlines() if "-m rotor_trim gmid" in line]
+    print(f"{' '.join(command)}: exit {result.returncode}, {lines}")
+    assert result.returncode == 0 and len(lines) == 1
+    if words:
+        assert lines[0].split()[-2:] == words.split()
+    else:
+        assert "--jobs" not in lines[0]
+
+
 def test_case_writer_round_trip(tmp_path):
     from rotor_trim.circuit import load_spec
 
