@@ -36,11 +36,11 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | target | what it does |
 |---|---|
 | `all` (default) | builds every netlist, GDS and LEF and the dac bench deck into build/ |
-| `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed |
+| `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed, with `JOBS=` ngspice processes at a time when given |
 | `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
 | `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
-| `size` | sizes the CCCTA from specs/cccta.toml and the gm/ID tables into build/design.toml (about 90 s) |
-| `check-prediction` | `size`, then holds the predicted Rx, gm and branch currents to an ngspice operating point at tt 27 C |
+| `size` | sizes the CCCTA from specs/cccta.toml, or the file given with `SPEC=`, and the gm/ID tables into build/design.toml (about 90 s) |
+| `check-prediction` | `size` with the same `SPEC=`, then holds the predicted Rx, gm and branch currents to an ngspice operating point at tt 27 C |
 | `test` | `all`, `gmid`, `check-prediction`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
 | `views` | copies the built netlists, LEF and dac bench deck into netlists/, lef/ and benches/ |
@@ -135,8 +135,10 @@ must lie on the 5 nm grid.
 
 | table | key | accepted values |
 |---|---|---|
-| [target] | rx_kohm, gm_ma_v, source_cap_pf | positive numbers |
+| [target] | rx_kohm, gm_ma_v | positive numbers |
+| [target] | source_cap_pf | a positive number (default 2) |
 | [target] | vdd | 1.8, the only supply |
+| [target] | ref | 0.5 to 1.3 V |
 | [target] | bits | a whole number from 1 to 5 |
 | [trim_ia] | polarity | "n" |
 | [trim_ib] | polarity | "p" |
@@ -149,8 +151,8 @@ must lie on the 5 nm grid.
 | [trim_ia], [trim_ib] | unit_current_ua | the current of one unit at which the benches run the array, above 0 and up to 100 uA |
 | [trim_ia], [trim_ib] | output_v | the IOUT voltage at which the benches hold the array, between 0 and 1.8 V |
 
-Every key of [target] must be given, and so must the polarity and the four unit sizes of
-each array table. The compile checks unit_current_ua and output_v where they are given,
+Every key of [target] except source_cap_pf must be given, and so must the polarity and
+the four unit sizes of each array table. The compile checks unit_current_ua and output_v where they are given,
 and the dac bench deck can't be written without them. The least unit width of 0.8 um is set by the unit drawing, which needs
 room for the source and drain contact stubs and the met1 space between them. The inverter
 gate is centred on its column, so its length is a multiple of 10 nm. The compiler reads
@@ -161,10 +163,10 @@ only the two array tables and builds the arrays of 1 to 5 bits whatever [target]
 The sizing reads gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40, 27
 and 125 C, 18 in all. You build them with `make gmid`, which runs
 `rotor-trim gmid --out build/gmid`. Each table is swept by one ngspice process with one
-thread, and as many processes run at once as the command may use cores (`--jobs` sets
-another count). A table is rebuilt only when its deck, the generator or one of the kit's
-model files that its corner reads has changed, so a second `make gmid` builds nothing and
-prints "up to date" for every table. `--force` rebuilds them all.
+thread, and as many processes run at once as the command may use cores. `--jobs` sets
+another count, which you give to make as `make gmid JOBS=4`. A table is rebuilt only when
+its deck, the generator or one of the kit's model files that its corner reads has changed,
+so a second `make gmid` builds nothing and prints "up to date" for every table. `--force` rebuilds them all.
 
 `rotor-trim headroom --tables build/gmid` prints VGS and VDsat at the corners that bound
 the headroom, which `make headroom` writes to doc/studies/headroom.md. The grid, the
@@ -172,20 +174,23 @@ lookup and the plots are described in the study "gm/ID tables of nfet_01v8 and p
 
 ## Sizing
 
-`make size` runs `rotor-trim size --spec specs/cccta.toml --out build/design.toml`. It sizes
+`make size` runs `rotor-trim size --spec specs/cccta.toml --out build/design.toml`, and
+`make size SPEC=specs/other.toml` sizes another specification. The command sizes
 both stages of the fvf topology (nfet class-AB pairs on flipped voltage followers) from the
 targets of the [target] table, derives the two trim ranges, and predicts every figure at
 the five corners of the specification and the four process and temperature crossings. It
-prints the design and writes it to build/design.toml. The [target] table holds these keys:
+prints the design and writes it to build/design.toml, with the specification it was sized
+from in the design's [source] table. The [target] table holds these keys, whose accepted
+values are listed under "The specification":
 
-| key | meaning |
-|---|---|
-| rx_kohm | Rx |
-| gm_ma_v | gm of each output |
-| source_cap_pf | capacitance of the source at X (default 2 pF) |
-| vdd | supply, which must be 1.8 V |
-| ref | REF, from 0.5 to 1.3 V |
-| bits | trim bits of IA and IB |
+| key | meaning | given |
+|---|---|---|
+| rx_kohm | Rx (kOhm) | required |
+| gm_ma_v | gm of each output (mA/V) | required |
+| source_cap_pf | capacitance of the source at X (pF) | default 2 |
+| vdd | supply (V) | required |
+| ref | REF (V) | required |
+| bits | trim bits of IA and IB | required |
 
 The command refuses a target whose signal pairs alone would need more than the 300 uA
 supply current (for example Rx = 10 Ohm), a trim too short for the spread of the corners,
@@ -193,11 +198,18 @@ and a design that the gm/ID tables can't reach. It also refuses a sized design w
 predicted supply current at tt is over 300 uA, and names the total and its three largest
 lines. The supply current at the other corners is printed but not held to the limit,
 because the specification sets that row at tt only. A refusal exits with 2 and names the cause.
+The design file given with `--out` and any .partial file beside it (build/design.partial)
+are removed before the sizing starts, so a refused sizing leaves no design behind.
 
 `make check-prediction` writes a testbench deck of both sized stages with ideal bias
 sources, runs it in ngspice at tt 27 C, and fails unless Rx and gm lie within 10 % and every
-branch current within 3 % of the prediction. You run it at another corner with
-`PYTHONPATH=src .venv/bin/python -m rotor_trim.prediction build/design.toml --corner tt_cold`.
+branch current within 3 % of the prediction. It sizes the design again first, from
+specs/cccta.toml unless you give another specification as for `make size`
+(`make check-prediction SPEC=specs/other.toml`). The check prints the specification named
+in the design's [source] table, and refuses with exit status 2 a design that names none,
+such as one written before that table existed. You run it at another corner with
+`PYTHONPATH=src .venv/bin/python -m rotor_trim.prediction build/design.toml --corner tt_cold`,
+which runs in build/prediction/tt_cold unless you name another folder with `--out`.
 The sizing and its checks are described in the design notes, "Topology", and the three
 candidate topologies in doc/studies/topology.md.
 
