@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -162,6 +163,93 @@ def test_greatest_least_garbled(values, words, pick):
     print(f"{pick.__name__} of {values}: refused: {refused.value}")
 
 
+# Nearest x stages when none fits
+
+def x_stage(l_signal: float, l_pfet: float, offset_ua: float, bw_mhz: float) -> dict:
+    return {"l_signal": l_signal, "l_pfet": l_pfet, "offset_3sigma_ua": offset_ua, "bw_mhz": bw_mhz}
+
+
+# Two stages meet the bandwidth (B has less offset), two meet the offset (C has more bandwidth)
+X_STAGES = {"A": x_stage(0.5, 0.5, 1.2, 25.0), "B": x_stage(1.0, 0.5, 0.9, 18.0),
+            "C": x_stage(2.0, 1.0, 0.7, 14.0), "D": x_stage(3.0, 2.0, 0.5, 9.0)}
+
+
+def x_names(picked: tuple) -> tuple:
+    return tuple(next((name for name, item in X_STAGES.items() if item is stage), None) for stage in picked)
+
+
+def test_nearest_x_orders():
+    for order in itertools.permutations(X_STAGES):
+        picked = x_names(sizing.nearest_x([X_STAGES[name] for name in order]))
+        print(f"order {''.join(order)}: offset side {picked[0]}, bandwidth side {picked[1]}")
+        assert picked == ("C", "B")
+
+
+@pytest.mark.parametrize("names, picked", [
+    ("AB", (None, "B")), ("BA", (None, "B")),
+    ("CD", ("C", None)), ("DC", ("C", None)),
+    ("A", (None, "A")), ("D", ("D", None)),
+])
+def test_nearest_x_one_side(names, picked):
+    found = x_names(sizing.nearest_x([X_STAGES[name] for name in names]))
+    print(f"stages {names}: offset side {found[0]}, bandwidth side {found[1]}")
+    assert found == picked
+
+
+def test_nearest_x_none():
+    stages = [x_stage(0.5, 0.5, 0.9, 12.0), x_stage(1.0, 0.5, 1.1, 14.9)]
+    print(f"{stages}: {sizing.nearest_x(stages)}")
+    assert sizing.nearest_x(stages) == (None, None)
+
+
+def test_nearest_x_near_targets():
+    stages = [x_stage(0.5, 0.5, 0.799, 14.999), x_stage(1.0, 0.5, 0.801, 15.001)]
+    picked = sizing.nearest_x(stages)
+    print(f"just inside 0.8 uA and just short of 15 MHz, and the reverse: {picked}")
+    assert picked == (stages[0], stages[1])
+
+
+@pytest.mark.parametrize("stages, words", [
+    ([], r"no x stage was tried"),
+    ([x_stage(0.5, 0.5, math.nan, 20.0)], r"offset_3sigma_ua = nan, not a number"),
+    ([x_stage(0.5, 0.5, 0.7, None)], r"bw_mhz = None, not a number"),
+    ([x_stage(0.5, 0.5, 0.7, 20.0), {"l_signal": 1.0, "l_pfet": 0.5, "bw_mhz": 20.0}],
+     r"offset_3sigma_ua = None, not a number"),
+    ([x_stage("0.5", 0.5, 0.7, 20.0)], r"l_signal = '0.5', not a number"),
+], ids=["empty", "offset_nan", "bandwidth_none", "offset_missing", "length_text"])
+def test_nearest_x_garbled(stages, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.nearest_x(stages)
+    print(f"refused: {refused.value}")
+
+
+X_TARGETS = ("no x stage meets both of the sizing's targets, a z offset of 0.8 uA or less at 3 sigma and an "
+             "iz/ix bandwidth of 15 MHz or more, which sit inside the specification's 1 uA (offset_z) and "
+             "10 MHz (bw_izix); ")
+X_BY_OFFSET = ("the stage that meets the offset with the most bandwidth is signal L = 2 um with pfet L = 1 um "
+               "(0.70 uA, 14.0 MHz, 6.7 % short of 15 MHz)")
+X_BY_BANDWIDTH = ("the stage that meets the bandwidth with the least offset is signal L = 1 um with pfet L = 0.5 um "
+                  "(0.90 uA, 18.0 MHz, 12.5 % over 0.8 uA)")
+
+
+@pytest.mark.parametrize("names, words", [
+    ("ABCD", "the two bind together, because every stage that meets one misses the other; "
+             + X_BY_OFFSET + "; " + X_BY_BANDWIDTH),
+    ("AB", "the offset binds, because no stage meets it; " + X_BY_BANDWIDTH),
+    ("CD", "the bandwidth binds, because no stage meets it; " + X_BY_OFFSET),
+], ids=["both_sides", "bandwidth_side_only", "offset_side_only"])
+def test_x_refusal(names, words):
+    found = sizing.x_refusal([X_STAGES[name] for name in reversed(names)])
+    print(f"stages {names}: {found}")
+    assert found == X_TARGETS + words
+
+
+def test_x_refusal_neither():
+    found = sizing.x_refusal([x_stage(0.5, 0.5, 0.9, 12.0)])
+    print(found)
+    assert found == X_TARGETS + "no stage meets either target"
+
+
 # Nonlinearity
 
 SWEEP = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
@@ -283,6 +371,106 @@ def test_size_command_out_of_reach(tmp_path, capsys):
     assert not out.exists()
 
 
+# Supply current at tt
+
+SUPPLY_LINES_UA = {"x stage pfet diode and copies": 62.7, "transconductor pfet diodes and copies": 125.6,
+                   "IA into the two x-stage followers": 15.6, "IB into the two transconductor followers": 20.6,
+                   "IA array output (its pfet diode)": 7.8, "IB array output and its pfet diode": 20.7,
+                   "IB array reference": 1.3, "IBIAS": 1.1}
+
+
+def supply_table(total_ua: float, order=None) -> dict[str, float]:
+    """The default design's idd lines, with the transconductor line moved so that the total is total_ua."""
+    lines = dict(SUPPLY_LINES_UA)
+    lines["transconductor pfet diodes and copies"] += total_ua - sum(lines.values())
+    names = order or list(lines)
+    table = {name: lines[name] * 1e-6 for name in names}
+    table["total"] = sum(table.values())
+    return table
+
+
+@pytest.mark.parametrize("total_ua", [299.9, 255.3])
+def test_supply_under_limit(total_ua):
+    sizing.check_supply(supply_table(total_ua))
+    print(f"{total_ua:g} uA at tt: accepted")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_supply_over_limit(reverse):
+    order = list(reversed(SUPPLY_LINES_UA)) if reverse else None
+    table = supply_table(300.1, order)
+    transconductor = table["transconductor pfet diodes and copies"] * 1e6
+    with pytest.raises(SizingError) as refused:
+        sizing.check_supply(table)
+    print(f"300.1 uA at tt, {'reversed' if reverse else 'listed'} order: refused: {refused.value}")
+    assert str(refused.value) == (
+        "the sized design draws 300.1 uA from the supply at tt, more than the 300 uA that the specification "
+        f"allows there; the largest lines are transconductor pfet diodes and copies ({transconductor:.1f} uA), "
+        "x stage pfet diode and copies (62.7 uA), IB array output and its pfet diode (20.7 uA)")
+
+
+@pytest.mark.parametrize("edit, words", [
+    ({"total": None}, r"supply current of total is None, not a number"),
+    ({"IBIAS": math.nan}, r"supply current of IBIAS is nan, not a number"),
+    ({"IBIAS": "1.1e-6"}, r"supply current of IBIAS is '1.1e-6', not a number"),
+    ({"total": 250e-6}, r"totals 250.000 uA, but its lines add up to 300.100 uA"),
+    ({"total": 400e-6}, r"totals 400.000 uA, but its lines add up to 300.100 uA"),
+], ids=["total_none", "line_nan", "line_text", "total_short", "total_long"])
+def test_supply_garbled(edit, words):
+    table = {**supply_table(300.1), **edit}
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.check_supply(table)
+    print(f"{edit}: refused: {refused.value}")
+
+
+@pytest.mark.parametrize("table, words", [
+    (None, r"no total to hold to the limit"),
+    ({}, r"no total to hold to the limit"),
+    ({"IBIAS": 1.1e-6}, r"no total to hold to the limit"),
+    ({"total": 1.1e-6}, r"a total but no lines"),
+], ids=["none", "empty", "no_total", "no_lines"])
+def test_supply_missing(table, words):
+    with pytest.raises(SizingError, match=words) as refused:
+        sizing.check_supply(table)
+    print(f"{table}: refused: {refused.value}")
+
+
+def test_size_command_x_refused(tmp_path, capsys):
+    # Rx = 20 kOhm with 2 pF at X puts the X pole near 4 MHz, so no x stage reaches 15 MHz
+    spec = spec_cases.write(tmp_path / "rx_20k.toml", {"target.rx_kohm": 20.0})
+    out = tmp_path / "design.toml"
+    status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"rotor-trim size --spec {spec.name}: exit {status}\n{printed.out}{printed.err}")
+    assert status == 2
+    assert printed.err.startswith("rotor-trim: " + X_TARGETS + "the bandwidth binds, because no stage meets it; "
+                                  "the stage that meets the offset with the most bandwidth is signal L = ")
+    assert "meets the bandwidth with the least offset" not in printed.err
+    assert not out.exists()
+
+
+def test_size_command_over_supply(tmp_path, capsys):
+    # A gm of 1.8 mA/V sizes to about 417 uA at tt. The run takes about 60 s.
+    spec = spec_cases.write(tmp_path / "gm_1.8.toml", {"target.gm_ma_v": 1.8})
+    out = tmp_path / "design.toml"
+    out.write_text("# rotor-trim design, written by rotor-trim size from specs/cccta.toml\n")
+    out.with_suffix(".partial").write_text("cut off\n")
+    print(f"sizing {spec.name}, which must be refused on its supply current at tt", flush=True)
+    status = cli.main(["size", "--spec", str(spec), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"rotor-trim size --spec {spec.name}: exit {status}\n{printed.out}{printed.err}")
+    assert status == 2
+    found = re.match(r"rotor-trim: the sized design draws (\d+\.\d) uA from the supply at tt, more than the 300 uA "
+                     r"that the specification allows there; the largest lines are (.*)$", printed.err.strip())
+    assert found, printed.err
+    assert float(found.group(1)) > SUPPLY_LIMIT_UA
+    named = re.findall(r"([^,]+) \((\d+\.\d) uA\)", found.group(2))
+    assert len(named) == 3
+    assert [float(amps) for _, amps in named] == sorted((float(amps) for _, amps in named), reverse=True)
+    assert "predicting tt" in printed.out and "predicting ss" not in printed.out
+    assert not out.exists() and not out.with_suffix(".partial").exists()
+
+
 # Bias solver
 
 def test_solve_bias_rising():
@@ -338,6 +526,13 @@ def test_design_windows(design):
         assert RX_WINDOW_KOHM[0] <= found["rx_kohm"] <= RX_WINDOW_KOHM[1]
         assert GM_WINDOW_MA_V[0] <= found["gm_ma_v"] <= GM_WINDOW_MA_V[1]
         assert max(found["nl_op_pct"], found["nl_on_pct"]) <= NONLINEARITY_LIMIT_PCT
+
+
+def test_design_source(design):
+    first = DESIGN.read_text().splitlines()[0]
+    print(f"[source] spec = {design['source']['spec']!r}, first line {first!r}")
+    assert isinstance(design["source"]["spec"], str)
+    assert first == f"# rotor-trim design, written by rotor-trim size from {design['source']['spec']}"
 
 
 def test_design_supply(design):

@@ -424,6 +424,15 @@ def standing_rows(design: dict, figures: dict[str, float], corner: str = CORNER)
 
 def check(design_path: Path, folder: Path, corner: str = CORNER) -> int:
     design = read_design(design_path, corner)
+
+    # Name the specification of the design, and refuse a design that names none
+    source = design.get("source")
+    spec = source.get("spec") if isinstance(source, dict) else None
+    if spec is None:
+        raise PredictionError(f"{design_path} names no specification ([source] spec); size it again with rotor-trim size")
+    if not isinstance(spec, str) or not spec.strip():
+        raise PredictionError(f"{design_path}: [source] spec must name the specification file, not {spec!r}")
+    print(f"design {design_path}, sized from {spec}", flush=True)
     names = [item["name"] for item in core(design)]
     process, temp = PROCESSES.get(corner, ("?", "?"))
     print(f"simulating the sized stages at {process} {temp} C in {folder}", flush=True)
@@ -459,11 +468,12 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m rotor_trim.prediction",
                                      description="Hold the sizing's predictions to an ngspice operating point.")
     parser.add_argument("design", type=Path, help="design file that rotor-trim size wrote")
-    parser.add_argument("--out", type=Path, default=Path("build") / "prediction", help="run folder")
+    parser.add_argument("--out", type=Path, help="run folder (default: build/prediction/CORNER)")
     parser.add_argument("--corner", default=CORNER, choices=list(PROCESSES), help=f"corner (default: {CORNER})")
     arguments = parser.parse_args(argv)
+    folder = arguments.out or Path("build") / "prediction" / arguments.corner
     try:
-        return check(arguments.design, arguments.out, arguments.corner)
+        return check(arguments.design, folder, arguments.corner)
     except PredictionError as error:
         print(f"prediction check failed: {error}", file=sys.stderr)
         return 2
