@@ -3,6 +3,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -228,3 +229,28 @@ def test_run_failed_deck(tmp_path):
     with pytest.raises(LoopError, match=r"ngspice failed") as refused:
         loops.run("* broken deck\nr1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end\n", tmp_path / "broken")
     print(f"refused: {refused.value}")
+
+
+# Decks of the sized design
+
+DESIGN = Path(__file__).resolve().parents[1] / "build" / "design.toml"
+
+
+def test_loop_deck_breaks_every_path():
+    # The compensation capacitor on a broken node moves to the load side with the shunt gate
+    if not DESIGN.is_file():
+        pytest.fail(f"no design at {DESIGN}; run make size first")
+    from rotor_trim import prediction
+    design = prediction.read_design(DESIGN)
+    broken = loops.loop_deck(design, Path("/kit/sky130.lib.spice"), "tt", 2.0).splitlines()
+    closed = loops.response_deck(design, Path("/kit/sky130.lib.spice"), "tt", 2.0).splitlines()
+    for name, node in (("x_cy", "xdy"), ("x_cx", "xdx")):
+        moved = [line for line in broken if line.startswith(f"x{name}_")]
+        kept = [line for line in closed if line.startswith(f"x{name}_")]
+        print(f"{name}: broken {moved}, closed {kept}")
+        assert moved and all(line.split()[1] == f"{node}_b" for line in moved)
+        assert kept and all(line.split()[1] == node for line in kept)
+    for shunt, node in (("x_ny", "xdy"), ("x_nx", "xdx"), ("g_np", "gdp"), ("g_nn", "gdn")):
+        fingers = [line for line in broken if line.startswith(f"x{shunt}_")]
+        assert fingers and all(line.split()[2] == f"{node}_b" for line in fingers)
+    assert "set num_threads=1" in broken

@@ -879,10 +879,12 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict,
 MIM_MODEL = "cap_mim_m3_1"
 MIM_F_PER_UM2, MIM_GROW_UM = 2e-15, 0.15
 MIM_LOW_F_PER_UM2, MIM_LOW_GROW_UM = 1.78e-15, 0.055
+MIM_HIGH_F_PER_UM2, MIM_HIGH_GROW_UM = 2.23e-15, 0.245
 MIM_SIDES_UM = (5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0)
 LOOP_MARGIN_TARGET_DEG = 55.0
 SOURCE_CAP_RANGE_PF = (1.5, 6.0)
 COMPENSATED = (("x_cy", "xdy", "xsy", "x_ny"), ("x_cx", "xdx", "xsx", "x_nx"))
+COMPENSATED_LOOPS = ("x_y", "x_x")
 
 
 def mim_farad(side_um: float) -> float:
@@ -895,6 +897,12 @@ def mim_low_side(side_um: float) -> float:
     return round(math.sqrt(low / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
 
 
+def mim_high_side(side_um: float) -> float:
+    """The nominal square whose capacitance equals a square's value at the high MIM corner."""
+    high = MIM_HIGH_F_PER_UM2 * (side_um + MIM_HIGH_GROW_UM) ** 2
+    return round(math.sqrt(high / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
+
+
 def compensation_capacitors(side_um: float) -> list[dict]:
     return [{"name": name, "model": MIM_MODEL, "top": top, "bottom": bottom, "w_um": side_um, "l_um": side_um,
              "count": 1, "value_ff": mim_farad(side_um) * 1e15, "role": f"compensation, gate to drain of {shunt}"}
@@ -902,8 +910,12 @@ def compensation_capacitors(side_um: float) -> list[dict]:
 
 
 def compensate(design: Design, runs: Path, log=print) -> None:
-    """The least MIM square whose follower loops keep the target margin at every corner and crossing
-    and at both ends of the source capacitance range, then the bandwidths with the loops as found."""
+    """The least MIM square whose x-stage loops keep the target margin at every corner and crossing
+    and at both ends of the source capacitance range, then every loop and the bandwidths at the
+    design's source capacitance.
+
+    The transconductor's loops don't see X, so they are run once, with the chosen square.
+    """
     import tomllib
 
     from . import loops
@@ -919,15 +931,15 @@ def compensate(design: Design, runs: Path, log=print) -> None:
         raise SizingError(str(error)) from None
     names = list(design.predictions)
 
-    def margins(folder: Path, caps: tuple[float, ...]) -> dict[tuple[str, str, float], dict]:
+    def margins(folder: Path, caps: tuple[float, ...], chosen: tuple[str, ...]) -> dict[tuple[str, str, float], dict]:
         written = tomllib.loads(design_toml(design, "the compensation runs"))
-        jobs = {folder / f"{corner}_{cap:g}pf": loops.loop_deck(written, kit, corner, cap)
+        jobs = {folder / f"{corner}_{cap:g}pf": loops.loop_deck(written, kit, corner, cap, chosen)
                 for corner in names for cap in caps}
         loops.run_all(jobs)
         found = {}
         for corner in names:
             for cap in caps:
-                for loop in loops.LOOPS:
+                for loop in chosen:
                     path = folder / f"{corner}_{cap:g}pf" / f"loop_{loop}.txt"
                     found[(loop, corner, cap)] = loops.phase_margin(*loops.read_complex(path))
         return found
@@ -937,7 +949,7 @@ def compensate(design: Design, runs: Path, log=print) -> None:
     try:
         for side in MIM_SIDES_UM:
             design.capacitors = compensation_capacitors(mim_low_side(side))
-            found = margins(runs / f"mim_{side:g}um", (least_pf, most_pf))
+            found = margins(runs / f"mim_{side:g}um", (least_pf, most_pf), COMPENSATED_LOOPS)
             where, margin = least({key: item["margin_deg"] for key, item in found.items()}, "phase margin")
             tried.append((side, margin, where))
             log(f"compensation {mim_farad(side) * 1e15:.0f} fF ({side:g} um square, "
@@ -954,9 +966,15 @@ def compensate(design: Design, runs: Path, log=print) -> None:
         # Bandwidth with the followers' loops at the design's source capacitance
         design.capacitors = compensation_capacitors(side)
         cap = design.target["source_cap_pf"]
-        at_design = margins(runs / "design", (cap,))
+        at_design = margins(runs / "design", (cap,), tuple(loops.LOOPS))
     except loops.LoopError as error:
         raise SizingError(f"compensation: {error}") from None
+
+    # Hold the uncompensated loops to the target too, at the design's source capacitance
+    where_design, margin_design = least({key: item["margin_deg"] for key, item in at_design.items()}, "phase margin")
+    if margin_design < LOOP_MARGIN_TARGET_DEG:
+        raise SizingError(f"loop {where_design[0]} keeps {margin_design:.1f} degrees at {where_design[1]} with "
+                          f"{cap:g} pF at X, under the sizing's target of {LOOP_MARGIN_TARGET_DEG:g} degrees")
 
     for corner in names:
         found = design.predictions[corner]
