@@ -10,7 +10,8 @@ to a second simulation as they were built and reviewed once (G1 to G8). The plan
 topology and the sizing was reviewed before it was built (T1 to T7), and the sizing was
 tried by its topology study and its tests as it was built (Z1 to Z9). The dac bench was
 tried on the extracted arrays, by its tests and by the mismatch study as it was built
-(D1 to D6).
+(D1 to D6). A second simulation of the sized design found F1 to F7, and the
+review of its compensation C1 to C4.
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -896,3 +897,175 @@ fixes were not reviewed again.
      - the dac bench deck, held to specs/cccta.toml by ``test_committed_deck`` and the
        rebuilt check
      - open (``unbuilt:flow:arrays_from_design``)
+
+Found by a second simulation of the sized design
+------------------------------------------------
+
+The sized design at commit ccf5805 was simulated again, apart from the sizing, on the deck
+of the prediction check with the changes that each case names (findings F1 to F7). The
+compensation that fixes F1 was reviewed once before it was built, by a reviewer with no
+part in it (C1 to C4). Helpers that built parts of the fixes reported the weaknesses W1 to
+W4 in their own parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - F1
+     - high
+     - The x-stage follower loops (x_fy/x_ny, x_fx/x_nx) show -15 to +2 degrees of phase
+       margin at nine points and 0.2, 2 and 10 pF at X, and a 2 uA step into X grows into
+       a limit cycle at 235 to 273 MHz. An AC sweep of iz/ix shows none of it.
+     - A cap_mim_m3_1 square from gate to drain of each x-stage shunt, chosen by the sizing
+       as the least square (8 um, 133 fF) whose loops keep 55 degrees at all nine points at
+       1.5 and 6 pF with the capacitor at its low corner. The stated range of source
+       capacitance is 1.5 to 6 pF, where iz/ix peaks 0.98 dB or less with the capacitor at
+       its high corner. The loops keep 45 degrees from 1 pF to at least 10 pF. At 0.2 pF
+       the x_x loop keeps 34 degrees and iz/ix peaks 4.8 dB, a mode of the X node and x_pd
+       that a larger capacitor does not restore.
+     - the prediction check (margin of all four loops at 1.5 and 6 pF at tt 27 C, 45
+       degrees or more; peaking at 1.5 pF, 1 dB or less), ``test_loop_gate``,
+       ``test_peaking_gate``, ``test_tian_against_hand``; the study "Follower loops and
+       iz/ix over corners and source capacitance" (``doc/studies/loops.py`` at commit
+       22455a6, 2026-12-24), which holds nine points at six capacitances and gear steps at
+       five corners
+     - fixed inside 1.5 to 6 pF; below 1 pF not fixed and outside the stated range
+   * - F2
+     - high
+     - The sizing predicts iz/ix -3 dB of 20.3 MHz at 2 pF, and AC simulation gives 32.6 to
+       33.4 MHz (35.7 to 36.5 MHz compensated).
+     - The pole model cascaded the mirror pole with the X pole as if all of ix passed the
+       mirror. Half of it reaches Z through the X/Z split, so the mirror pole brings a zero
+       at twice its frequency. The followers track only up to their loops' unity-gain
+       frequencies, which makes X inductive, and the X follower's gate-source capacitance is
+       bootstrapped. The model holds all three: 34.0 MHz predicted against 35.9 MHz
+       simulated at tt 27 C.
+     - the prediction check (15 %), ``test_bandwidth_gate``,
+       ``test_izix_single_pole_by_hand``, ``test_izix_mirror_half_by_hand``
+     - fixed
+   * - F3
+     - medium
+     - The offset prediction took 6 and 8.6 mV um for a pair, not the kit's coefficients,
+       and predicted 0.74 uA at 3 sigma against 0.624 uA over 40 samples.
+     - The sizing reads sw_mm_vth0 and the delvto expression of each device from the kit's
+       model files (rotor_trim.mismatch) and takes each group's spread one finger at a
+       time: 0.669 uA predicted, 0.624 uA over seeds 1 to 40 of tt_mm.
+     - the prediction check (40 samples, 35 %), ``test_offset_gate``,
+       ``test_offset_gate_factor_two``, tests/test_mismatch.py (written model files, the
+       ESD subcircuit first, a missing or garbled file)
+     - fixed
+   * - F4
+     - medium
+     - io+ at vz = 0 is +0.52 uA simulated against +0.02 uA predicted at tt 27 C, the
+       -1.13 % of g_cp/g_cn, and the 40 samples spread io+ and io- by 2.0 to 2.6 uA sigma
+       with no prediction.
+     - The kit's pfet draws 1.1 % less per um at a 4.232 um finger than at the tables'
+       4 um (its narrow-width terms, mostly k3). The transconductor's diodes and copies now
+       keep 4 um fingers and take their ratio in whole fingers (8 and 25): -0.013 uA
+       predicted, -0.014 uA simulated. The sizing prints the sigma of io+ and io- by group
+       (1.99 uA predicted, 2.35 and 1.76 uA over 40 samples).
+     - the prediction check (0.2 uA of the prediction and of zero; 35 % on the sigma),
+       ``test_standing_gate``, ``test_standing_gate_prediction_off``
+     - fixed at tt 27 C; the other corners remain (``unbuilt:row:standing_current``)
+   * - F5
+     - medium
+     - A target sized to 347.9 uA at tt was written with exit 0.
+     - The sizing refuses a design over 300 uA at tt after the tt prediction, with exit 2,
+       the total and its three largest lines, and writes no design file.
+     - ``test_supply_over_limit``, ``test_supply_under_limit``,
+       ``test_size_command_over_supply``
+     - fixed
+   * - F6
+     - low
+     - The x-stage refusal named the stage of least offset, whatever its bandwidth, and
+       called the sizing's margins limits.
+     - It names the binding target and the nearest stage on each side, and calls 0.8 uA
+       and 15 MHz the sizing's targets inside the specification's 1 uA and 10 MHz.
+     - ``test_nearest_x_orders``, ``test_x_refusal``, ``test_size_command_x_refused``
+     - fixed
+   * - F7
+     - low
+     - SPEC= was not documented, a refused sizing left the older design in place, every
+       corner of the check ran in one folder, make gmid had no job count, and the README's
+       [target] table was wrong.
+     - size removes the design before it starts, the design names its specification in
+       [source] and the check prints it, the check runs in build/prediction/CORNER, make
+       gmid takes JOBS=, and the README follows the code.
+     - ``test_refused_size_removes_design``, ``test_check_prints_spec``,
+       ``test_check_no_spec``, ``test_default_run_folder``, ``test_make_gmid_jobs``
+     - fixed
+   * - C1
+     - high
+     - The plan broke each loop between the follower drain and the shunt gate with the
+       capacitor on the driving side, which leaves the path through the capacitor closed
+       and reads 10 to 26 degrees high (54.7 against 42.2 degrees on x_y at tt, 0.2 pF).
+     - The probe takes the shunt gate and every capacitor on that node to the load side.
+     - ``test_loop_deck_breaks_every_path``
+     - fixed
+   * - C2
+     - medium
+     - The tt, ss and ff sections hold the MIM at nominal, so its own spread of -13 to
+       +15 % was seen by no run.
+     - The sizing takes the margins with the capacitor at its low corner, and the study
+       takes the peaking at its high corner, each drawn as the nominal square of equal
+       value.
+     - the study's table "Capacitor at its corners" (55.8 degrees and 0.98 dB at worst)
+     - fixed
+   * - C3
+     - medium
+     - The plan stated 1.5 to 10 pF, but iz/ix falls to 6.8 MHz at 10 pF, under the
+       specification's 10 MHz, and the claim that the loops keep 45 degrees below the range
+       held only down to 1 pF.
+     - The stated range is 1.5 to 6 pF (12.1 MHz or more at 6 pF), and the design notes
+       give the margin and peaking at 1, 0.2 and 10 pF as measured.
+     - the study; the prediction check at 1.5 and 6 pF
+     - fixed
+   * - C4
+     - low
+     - The drain nodes xdy and xdx leave the top plate on metal 4 with 55 dB of loop gain
+       behind them, and the MIM rules (capm.11, capm.2a, capm.3) take room between and
+       around the two squares.
+     - None yet. The layout of the block must keep xdy and xdx short and away from X, Z,
+       xpd and each other, and route nothing under the metal-3 plates but xsy, xsx or VSS.
+     - the layout of the CCCTA
+     - open (``unbuilt:cell:cccta``)
+   * - W1
+     - low
+     - The transconductor is now the first candidate tried (gm/ID 14 before trim), whose
+       shunts are 5 fingers, not 6, so the least saturation margin falls from 34 to 22 mV
+       at tt 125 C and from 15 to 2 mV at ss 125 C.
+     - None yet. No row of the specification reads the shunt margin, and the crossings'
+       bench (``make crossings``) is not built.
+     - the sizing's printed margins
+     - open (``unbuilt:fix:g_shunt_margin_hot``)
+   * - W2
+     - low
+     - The kit's mismatch is read with every other kit parameter set to 0, so a later kit
+       that scaled the AGAUSS term by such a parameter would read 0 (refused) or a biased
+       sigma (not refused).
+     - None. The present kit scales neither term for nfet_01v8 or pfet_01v8.
+     - tests/test_mismatch.py against the installed kit
+     - accepted
+   * - W3
+     - low
+     - ``rotor-trim size`` removes whatever --out names before it sizes, so a mistyped
+       --out loses that file even when the sizing is refused. Only the specification is
+       guarded.
+     - The command refuses an --out whose first line is not that of a rotor-trim design,
+       and leaves it in place.
+     - ``test_size_out_not_a_design``
+     - fixed
+   * - W4
+     - low
+     - The x stage's pfet copies keep 4.12 um fingers, which draw 0.85 % less per um than
+       the tables say. X settles 0.35 mV low and Rx reads 0.34 % under its prediction.
+     - None. Z copies X, so iz stays balanced (-0.4 nA), and Rx is trimmed by the cal
+       bench.
+     - the prediction check (branch currents within 0.5 %)
+     - accepted

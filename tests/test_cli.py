@@ -193,6 +193,18 @@ def test_size_out_is_spec(tmp_path, spec_name):
     assert spec.read_text() == text
 
 
+def test_size_out_not_a_design(tmp_path):
+    # A mistyped --out that names some other file is refused and left as it was
+    spec = spec_cases.write(tmp_path / "cccta.toml", {})
+    other = tmp_path / "notes.txt"
+    other.write_text("bench notes\n")
+    result = run("size", "--spec", spec, "--out", other)
+    print(f"size --out {other.name}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert re.search(r"rotor-trim: --out .*notes.txt is not a rotor-trim design, so it is left in place", result.stderr)
+    assert other.read_text() == "bench notes\n"
+
+
 @pytest.mark.parametrize("jobs, words", [(None, None), ("3", "--jobs 3")], ids=["default", "jobs_3"])
 def test_make_gmid_jobs(jobs, words):
     command = ["make", "-n", "gmid"] + ([f"JOBS={jobs}"] if jobs else [])

@@ -109,6 +109,14 @@ def main(argv: list[str] | None = None) -> int:
             if named.resolve() in (arguments.out.resolve(), partial.resolve()):
                 raise CircuitError(f"--out {arguments.out} would overwrite the specification; name another design file")
 
+            # Refuse to remove a file that is not a design, in case --out is mistyped
+            if arguments.out.is_file():
+                with arguments.out.open(errors="replace") as text:
+                    first = text.readline()
+                if not first.startswith("# rotor-trim design"):
+                    raise CircuitError(f"--out {arguments.out} is not a rotor-trim design, so it is left in place; "
+                                       "name a design file")
+
             # Remove the last design before sizing, so that a refusal leaves none to be checked
             for path in (arguments.out, partial):
                 if path.exists() or path.is_symlink():

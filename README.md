@@ -39,8 +39,8 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed, with `JOBS=` ngspice processes at a time when given |
 | `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
 | `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
-| `size` | sizes the CCCTA from specs/cccta.toml, or the file given with `SPEC=`, and the gm/ID tables into build/design.toml (about 90 s) |
-| `check-prediction` | `size` with the same `SPEC=`, then holds the predicted Rx, gm and branch currents to an ngspice operating point at tt 27 C |
+| `size` | sizes the CCCTA from specs/cccta.toml, or the file given with `SPEC=`, and the gm/ID tables into build/design.toml, with the compensation chosen on ngspice loop-gain runs (about 2.5 min on 8 cores) |
+| `check-prediction` | `size` with the same `SPEC=`, then holds the predictions to ngspice at tt 27 C: Rx, gm, branch and standing currents, loop margins, iz/ix and 40 mismatch samples |
 | `test` | `all`, `gmid`, `check-prediction`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
 | `views` | copies the built netlists, LEF and dac bench deck into netlists/, lef/ and benches/ |
@@ -180,14 +180,17 @@ both stages of the fvf topology (nfet class-AB pairs on flipped voltage follower
 targets of the [target] table, derives the two trim ranges, and predicts every figure at
 the five corners of the specification and the four process and temperature crossings. It
 prints the design and writes it to build/design.toml, with the specification it was sized
-from in the design's [source] table. The [target] table holds these keys, whose accepted
+from in the design's [source] table. It then chooses the MIM capacitor that compensates the
+x stage's follower loops from ngspice runs of their loop gain (Tian's method) at all nine
+points, so it needs ngspice and runs one process a core (build/compensation holds the
+runs). The [target] table holds these keys, whose accepted
 values are listed under "The specification":
 
 | key | meaning | given |
 |---|---|---|
 | rx_kohm | Rx (kOhm) | required |
 | gm_ma_v | gm of each output (mA/V) | required |
-| source_cap_pf | capacitance of the source at X (pF) | default 2 |
+| source_cap_pf | capacitance of the source at X (pF), from 1.5 to 6 | default 2 |
 | vdd | supply (V) | required |
 | ref | REF (V) | required |
 | bits | trim bits of IA and IB | required |
@@ -199,11 +202,16 @@ predicted supply current at tt is over 300 uA, and names the total and its three
 lines. The supply current at the other corners is printed but not held to the limit,
 because the specification sets that row at tt only. A refusal exits with 2 and names the cause.
 The design file given with `--out` and any .partial file beside it (build/design.partial)
-are removed before the sizing starts, so a refused sizing leaves no design behind.
+are removed before the sizing starts, so a refused sizing leaves no design behind. A file at
+`--out` whose first line is not that of a rotor-trim design is refused and left in place.
 
-`make check-prediction` writes a testbench deck of both sized stages with ideal bias
-sources, runs it in ngspice at tt 27 C, and fails unless Rx and gm lie within 10 % and every
-branch current within 3 % of the prediction. It sizes the design again first, from
+`make check-prediction` writes testbench decks of both sized stages with ideal bias
+sources and runs them in ngspice at tt 27 C. It fails unless Rx and gm lie within 10 % and
+every branch current within 3 % of the prediction, io+ and io- at vz = 0 within 0.2 uA of
+the prediction and of zero, every follower loop keeps 45 degrees at 1.5 and 6 pF at X,
+iz/ix -3 dB lies within 15 % of the prediction with iz/ix peaking 1 dB or less at 1.5 pF,
+and the z offset and the spread of io+ and io- over 40 mismatch samples lie within 35 % of
+their predictions. It takes about 45 s on 8 cores. It sizes the design again first, from
 specs/cccta.toml unless you give another specification as for `make size`
 (`make check-prediction SPEC=specs/other.toml`). The check prints the specification named
 in the design's [source] table, and refuses with exit status 2 a design that names none,
@@ -211,7 +219,10 @@ such as one written before that table existed. You run it at another corner with
 `PYTHONPATH=src .venv/bin/python -m rotor_trim.prediction build/design.toml --corner tt_cold`,
 which runs in build/prediction/tt_cold unless you name another folder with `--out`.
 The sizing and its checks are described in the design notes, "Topology", and the three
-candidate topologies in doc/studies/topology.md.
+candidate topologies in doc/studies/topology.md. The loop gain and iz/ix at every corner
+and source capacitance, and gear steps into X, are in doc/studies/loops.md, which
+`PYTHONPATH=src .venv/bin/python doc/studies/loops.py build/design.toml` writes to its
+standard output.
 
 ## The dac bench
 
@@ -249,6 +260,8 @@ figures of one corner while you work, run `signoff sim signoff/cccta.toml dac --
 | src/rotor_trim/reference.py | the BiCMOS paper's bipolar arithmetic (2VT/IA, IB/2VT, biquad f0, Leq) |
 | src/rotor_trim/sizing.py | targets to bias currents, device groups, trims and predictions |
 | src/rotor_trim/prediction.py | the prediction check against ngspice |
+| src/rotor_trim/loops.py | loop gain (Tian), iz/ix and step decks of the sized stages, and their figures |
+| src/rotor_trim/mismatch.py | threshold mismatch of nfet_01v8 and pfet_01v8 read from the kit's model files |
 | src/rotor_trim/dac.py | the dac bench deck and its figures (code step, DNL, currents) |
 | benches/ | testbench decks that `signoff run` simulates, each generated and committed |
 | specs/cccta.toml | the targets, which are also the default design |

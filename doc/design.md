@@ -64,8 +64,31 @@ headroom, nonlinearity and offset.
 
 REF is 1.0 V (specs/cccta.toml). The follower sources then sit near 0.2 V, and the shunt
 under the transconductor's followers has the least saturation margin of every device. The
-margin is 75 to 120 mV at the five corners except tt 125 C, where it falls to 34 mV, and
-15 mV at ss 125 C, a crossing outside the five corners.
+margin is 67 to 115 mV at the five corners except tt 125 C, where it falls to 22 mV, and
+2 mV at ss 125 C, a crossing outside the five corners.
+
+Each x-stage follower loop is compensated by a MIM capacitor (cap_mim_m3_1, 8 um square,
+133 fF nominal) from gate to drain of its shunt: x_cy from xdy to xsy across x_ny and x_cx
+from xdx to xsx across x_nx. The top plate (c0) is on the follower drain and the bottom
+plate (c1, metal 3) on the follower source, which the loop holds. Without it both loops
+have 0 to 2 degrees of phase margin or less, and a step into X grows into a limit cycle
+near 250 MHz. A MOS capacitor can't take this place, because both nodes are internal and
+sit a few hundred mV apart, so its value would move with corner and signal through
+depletion and weak inversion. The transconductor's loops keep 69 to 74 degrees without one.
+
+| node pair | device | value | why |
+|---|---|---|---|
+| xdy to xsy, xdx to xsx | cap_mim_m3_1, w = l = 8 um, one a loop | 133 fF (115 to 152 fF over the kit's MIM corners) | phase margin of the x-stage follower loops |
+
+The block holds its margin and its iz/ix response over a source capacitance of 1.5 to
+6 pF at X, which includes the specification's 2 pF. Over that range every loop keeps 55.8
+degrees or more with the capacitor at its low corner, iz/ix peaks 0.98 dB or less with it at
+its high corner, and iz/ix stays above 10 MHz. The loops keep 45 degrees or more from 1 pF
+up to at least 10 pF, but iz/ix peaks 1.6 to 1.8 dB at 1 pF and falls to 6.8 MHz at 10 pF.
+Below 1 pF the x_x loop loses margin (34 degrees and 4.8 dB of peaking at 0.2 pF), which a
+larger capacitor does not restore, because the mode belongs to the X node and the pfet diode
+x_pd. The study "Follower loops and iz/ix over corners and source capacitance" holds every
+point.
 
 ### Sizing
 
@@ -73,21 +96,40 @@ The sizing works from the gm/ID tables at tt 27 C, then solves both stages at ev
 
 1. The x-stage signal devices run at gm/ID 12. Their current follows from Rx. Their length
    and the length of the pfet copies are the pair of least gate area that keeps the z
-   offset at 0.8 uA or less at 3 sigma and the iz/ix bandwidth at 15 MHz or more. The offset
-   counts the X/Z split of x_ma and of the pfet copies, because with X open every device
-   ahead of the split moves only VX. The bandwidth combines the X-node pole (Rx with the
-   2 pF source capacitance and the gates on X) and the pole of the pfet diode.
+   offset at 0.8 uA or less at 3 sigma and the iz/ix bandwidth at 15 MHz or more. These are
+   the sizing's own targets inside the specification's 1 uA and 10 MHz. The offset counts
+   the X/Z split of x_ma and of the pfet copies, because with X open every device ahead of
+   the split moves only VX. Each group's threshold spread is read from the kit's model files
+   (the sw_mm_vth0 term of delvto, with the nfet's geometry factor), one finger at a time.
+   The bandwidth is solved from a small-signal model of the stage. Half of ix reaches Z
+   through the X/Z split and half through the pfet mirror, so the mirror pole brings a zero
+   at twice its frequency. The followers track their gates only up to their loops'
+   unity-gain frequencies, which makes X look inductive and widens the band. The X follower's
+   gate-source capacitance is left out of the load on X, because its source follows X.
 2. The transconductor is the one of least current, over gm/ID 14, 12, 10 and 8 and L of 0.5,
    1 and 2 um, whose nonlinearity after trim is 0.7 % or less at every corner. It is tried
    at tt -40 C first, where calibration lowers IB and raises gm/ID (design review DR1).
 3. Followers take a fifth of their signal device's fingers, so each signal device carries
    about five times its follower's bias. Shunts run at gm/ID 15 with L = 0.5 um.
-4. The pfet copies are widened until no output carries a standing current at tt 27 C. The
+4. The pfet copies are sized until no output carries a standing current at tt 27 C. The
    correction holds both the copies' VSD against their diodes' VSG and the VDS difference
-   between the signal device's output and feedback parts.
+   between the signal device's output and feedback parts. The transconductor's diodes and
+   copies keep the tables' 4 um finger and take their ratio in whole fingers (the fewest
+   diode fingers whose copy count lands within 0.2 %), because the kit's pfet draws 1.1 %
+   less per um at a 4.232 um finger than at 4 um, which the tables can't see. The x stage's
+   copies are widened instead, because X takes up their ratio error and Z copies X.
 5. IA and IB are trimmed at each of the five corners and the four crossings until the
    predicted Rx is 2.6 kOhm and the output slope of the transconductor's table model is
    0.96 mA/V.
+6. The compensation is the least MIM square, from 5 to 12 um, for which the Tian loop gain
+   of both x-stage loops shows 55 degrees or more at all nine points and at 1.5 and 6 pF at
+   X, with the capacitor at its low corner (drawn as the nominal square of equal value,
+   because the tt, ss and ff sections hold the MIM at nominal). The loops are then run with
+   the nominal capacitor at the design's source capacitance. Every loop must keep 55 degrees
+   there, and the x-stage loops' unity-gain frequencies enter the bandwidth model. These
+   runs take ngspice, so `make size` needs it as well as the tables.
+7. A design whose predicted supply current at tt is over 300 uA is refused with the total
+   and its three largest lines, and no design file is written.
 
 Every device is written as fingers of about 4 um, the width of the tables, and the
 fingers are repeated, never given m=.
@@ -99,8 +141,9 @@ operating point. The nonlinearity is taken from the solved output over vz of -50
 in 21 points.
 
 `rotor-trim size` (or `make size`) prints the design and writes build/design.toml, which holds
-the targets, every device group, the trims and the predictions at every corner. The default
-design at commit e97b36f:
+the targets, every device group, the compensation capacitors, the trims and the
+predictions at every corner. The default design at commit 22455a6, where the transconductor
+is the first candidate tried (gm/ID 14 and L = 1 um before trim):
 
 | group | fingers x W (um) | L (um) | gm/ID at tt | current at tt (uA) |
 |---|---|---|---|---|
@@ -111,11 +154,12 @@ design at commit e97b36f:
 | x_pd (pfet diode) | 14 x 4.0 | 2 | 10.1 | 31.0 |
 | x_px, x_pz (pfet copies) | 7 x 4.12 each | 2 | 10.1 | 15.9 each |
 | g_fp, g_fn (followers) | 1 x 4.0 | 1 | 11.0 | 14.3 |
-| g_np, g_nn (shunts) | 6 x 4.0 | 0.5 | 14.3 | 72.6 |
+| g_np, g_nn (shunts) | 5 x 4.0 | 0.5 | 13.4 | 72.7 |
 | g_mp_out, g_mn_out | 3 x 4.0 | 1 | 11.0 | 44.0 |
-| g_mp_fb, g_mn_fb | 1 x 4.0 | 1 | 11.0 | 14.3 |
-| g_dp, g_dn (pfet diodes) | 2 x 4.0 | 0.5 | 10.8 | 14.3 |
-| g_cp, g_cn (pfet copies) | 6 x 4.23 | 0.5 | 10.9 | 44.0 |
+| g_mp_fb, g_mn_fb | 1 x 4.0 | 1 | 11.0 | 14.4 |
+| g_dp, g_dn (pfet diodes) | 8 x 4.0 | 0.5 | 15.4 | 14.4 |
+| g_cp, g_cn (pfet copies) | 25 x 4.0 | 0.5 | 15.5 | 44.0 |
+| x_cy, x_cx (MIM) | 1 x 8.0 x 8.0 | | | |
 
 The bias mirrors that carry the array outputs to the followers are DC devices, written to
 build/design.toml with the rest (groups b_pa to b_nref). The IA array output sinks from a
@@ -134,12 +178,12 @@ of the LSBs that fit (design review DR8).
 | trim | base | LSB (uA) | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | IA | 16 | 0.2785 | 12 | 12 | 12 | 6 | 23 | 6 | 23 | 5 | 22 |
-| IB | 16 | 0.5110 | 12 | 13 | 11 | 6 | 23 | 6 | 23 | 5 | 22 |
+| IB | 16 | 0.5113 | 12 | 13 | 11 | 6 | 23 | 6 | 23 | 6 | 22 |
 
 IA and IB each span 1.84x over the nine points, so the base is 16 units and one code is
 1/21 of the current at code 5. Rounding to the nearest code can therefore move Rx or gm by
 up to about 2 % before the cal bench's own trim. With the reference of 4 units of each array,
-the IBIAS current is 1.114 uA and the IB array's reference 2.044 uA.
+the IBIAS current is 1.114 uA and the IB array's reference 2.045 uA.
 
 The trim arrays are still compiled from the sizes in specs/cccta.toml (a base of 32 and 20
 units), not from these figures. The benches run the arrays at these LSBs, which
@@ -162,16 +206,23 @@ current.
 | figure | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|
 | IA (uA) | 7.80 | 7.80 | 7.80 | 6.13 | 10.86 | 6.13 | 10.86 | 5.85 | 10.58 |
-| IB (uA) | 14.31 | 14.82 | 13.80 | 11.24 | 19.93 | 11.24 | 19.93 | 10.73 | 19.42 |
+| IB (uA) | 14.32 | 14.83 | 13.81 | 11.25 | 19.94 | 11.25 | 19.94 | 11.25 | 19.43 |
 | Rx (kOhm) | 2.597 | 2.621 | 2.574 | 2.580 | 2.587 | 2.605 | 2.613 | 2.635 | 2.596 |
-| gm (mA/V) | 0.960 | 0.967 | 0.952 | 0.973 | 0.969 | 0.962 | 0.955 | 0.956 | 0.971 |
+| gm (mA/V) | 0.962 | 0.969 | 0.954 | 0.974 | 0.971 | 0.964 | 0.957 | 0.986 | 0.973 |
 | iz/ix at DC | 0.997 | 0.997 | 0.997 | 0.997 | 0.996 | 0.997 | 0.997 | 0.997 | 0.996 |
-| iz/ix -3 dB (MHz) | 20.3 | 20.1 | 20.5 | 20.3 | 20.6 | 20.1 | 20.4 | 19.9 | 20.5 |
-| nonlinearity io+ (%) | 0.28 | 0.33 | 0.26 | 0.38 | 0.27 | 0.30 | 0.26 | 0.37 | 0.22 |
-| nonlinearity io- (%) | 0.39 | 0.39 | 0.32 | 0.26 | 0.38 | 0.32 | 0.38 | 0.33 | 0.40 |
-| z offset 3 sigma (uA) | 0.74 | 0.74 | 0.75 | 0.75 | 0.76 | 0.74 | 0.75 | 0.73 | 0.75 |
-| io+ at vz = 0 (uA) | +0.02 | +0.11 | -0.07 | +0.92 | -1.56 | +0.96 | -1.41 | +0.84 | -1.70 |
-| supply current (uA) | 263.0 | 268.5 | 257.5 | 205.1 | 369.1 | 204.6 | 368.1 | 196.4 | 360.9 |
+| iz/ix -3 dB at 2 pF (MHz) | 34.0 | 33.7 | 34.3 | 33.9 | 34.4 | 33.6 | 34.1 | 33.3 | 34.3 |
+| iz/ix peaking at 2 pF (dB) | 0.52 | 0.52 | 0.51 | 0.56 | 0.47 | 0.55 | 0.48 | 0.56 | 0.47 |
+| nonlinearity io+ (%) | 0.20 | 0.25 | 0.19 | 0.37 | 0.19 | 0.29 | 0.18 | 0.36 | 0.19 |
+| nonlinearity io- (%) | 0.23 | 0.22 | 0.18 | 0.21 | 0.20 | 0.25 | 0.20 | 0.26 | 0.24 |
+| margin x_y / x_x at 2 pF (deg) | 59.7 / 61.6 | 59.7 / 61.5 | 59.8 / 61.7 | 59.3 / 61.3 | 60.2 / 61.7 | 59.3 / 61.3 | 60.3 / 61.6 | 59.4 / 61.3 | 60.3 / 61.9 |
+| margin g_z and g_ref (deg) | 69.3 | 69.8 | 69.1 | 68.9 | 72.4 | 69.0 | 73.9 | 68.9 | 71.2 |
+| z offset 3 sigma (uA) | 0.67 | 0.66 | 0.68 | 0.67 | 0.68 | 0.67 | 0.68 | 0.66 | 0.68 |
+| io+ and io- at vz = 0 (uA) | -0.01 | +0.09 | -0.11 | +1.07 | -1.96 | +1.11 | -1.79 | +1.03 | -2.12 |
+| io+ and io- sigma (uA) | 1.99 | 2.01 | 1.96 | 1.97 | 2.09 | 1.95 | 2.06 | 1.99 | 2.09 |
+| supply current (uA) | 263.3 | 268.8 | 257.8 | 205.0 | 370.1 | 204.5 | 369.1 | 202.4 | 362.0 |
+
+The bandwidth takes the x-stage loops' unity-gain frequencies from the sizing's own loop
+runs. The loop margins are those of that run, with the nominal capacitor and 2 pF at X.
 
 The supply-current row of the specification holds at tt only, where the line items are:
 
@@ -188,48 +239,97 @@ The supply-current row of the specification holds at tt only, where the line ite
 | total | 263.0 |
 
 The pfet copies are balanced at tt 27 C only, so the outputs carry a standing current of
-up to 1.7 uA at the other corners (+0.9 uA at -40 C, -1.6 uA at 125 C). No row of the
+up to 2.1 uA at the other corners (+1.1 uA at -40 C, -2.0 uA at 125 C). No row of the
 specification bounds it yet (second review S5, `unbuilt:row:standing_current`).
 
-The offset prediction counts random mismatch only, with 6 mV um (nfet) and 8.6 mV um (pfet)
-over sqrt(W L) for the gate-voltage difference of two devices. Its systematic part is below
-1 nA in the tables, because X and Z sit at the same voltage.
+The offset prediction counts random mismatch only. Each group's threshold spread is the
+kit's one-finger sigma over the square root of its finger count (1.011 mV for an nfet
+finger of 4 x 3 um, 2.040 mV for a pfet finger of 4.12 x 2 um). Its systematic part is
+below 1 nA in the tables, because X and Z sit at the same voltage. The spread of io+ and
+io- at vz = 0 counts each group's threshold shift times its gain to the output. A
+follower's shift moves the shared source of its signal devices by the same amount, because
+its shunt holds its current, so the single-finger followers carry as much as the signal
+devices. `rotor-trim size` prints the share of each group at tt (g_dn 1.00 uA, each
+follower 0.89 uA, g_mn_fb 0.89 uA, g_cn 0.56 uA and g_mp_out 0.51 uA for io+).
 
 ### Prediction check
 
-`make check-prediction` writes a testbench deck of both stages from build/design.toml, with
-ideal bias sources, Y, Z, OP and ON held at REF and X fed by a current source. It runs the
-deck in ngspice at tt 27 C and fails unless Rx (dvx/dix) and gm (dio+/dvz, and -dio-/dvz)
-lie within 10 % of the prediction and every group's drain current within 3 %. It also prints
+`make check-prediction` sizes the design again (give `SPEC=` for another specification),
+then writes testbench decks of both stages from build/design.toml, with ideal bias
+sources, Y, Z, OP and ON held at REF and X fed by a current source, and runs them in ngspice
+at tt 27 C. It prints the specification that the design came from. The check fails unless
+every row below holds.
+
+| figure | how it is measured | bar |
+|---|---|---|
+| Rx, gm of io+ and io- | dvx/dix, dio+/dvz and -dio-/dvz at the operating point | 10 % of the prediction |
+| drain current of every group | a 0 V source in each group's drain | 3 % of the prediction |
+| io+ and io- at vz = 0 | the operating point | 0.2 uA of the prediction, and 0.2 uA of zero |
+| phase margin of x_y, x_x, g_z and g_ref | Tian's double injection at the follower drain, with the shunt gate and the capacitor on the load side and the other loops closed, at 1.5 and 6 pF at X | 45 degrees or more |
+| iz/ix -3 dB | AC with 2 pF at X | 15 % of the prediction |
+| iz/ix peaking | AC with 1.5 pF at X | 1 dB or less |
+| z offset 3 sigma, sigma of io+ and io- | 40 samples of the tt_mm section, seeds 1 to 40, X open | 35 % of the prediction |
+
+The 35 % bar is three times the sampling error of a 40-sample sigma, and it fails a
+prediction off by a factor of 2 either way. The margin at a unity crossing is the angle
+between the loop gain and -1, taken at the least of the crossings. The check also prints
 the simulated nonlinearity beside the predicted one, which gates nothing.
-`python -m rotor_trim.prediction build/design.toml --corner NAME` runs the same check at any
-of the nine corners.
+`python -m rotor_trim.prediction build/design.toml --corner NAME` runs the same check at
+any of the nine corners, in build/prediction/NAME unless --out is given.
 
-The table holds the check at every corner and crossing
-(`PYTHONPATH=src .venv/bin/python doc/studies/prediction_corners.py build/design.toml` at
-commit e97b36f, 2026-12-24). The simulated nonlinearity is taken over 101 points.
+The run at commit 22455a6 (2026-12-24, `PYTHONPATH=src .venv/bin/python -m
+rotor_trim.prediction build/design.toml`) gave:
 
-| corner | Rx predicted / simulated (kOhm) | gm predicted / simulated io+ / io- (mA/V) | worst branch current | nonlinearity io+ predicted / simulated (%) | nonlinearity io- predicted / simulated (%) |
-|---|---|---|---|---|---|
-| tt | 2.597 / 2.588 | 0.960 / 0.951 / 0.950 | g_cp -1.13 % | 0.279 / 0.278 | 0.389 / 0.367 |
-| ss | 2.621 / 2.611 | 0.967 / 0.958 / 0.957 | g_cp -1.00 % | 0.329 / 0.299 | 0.385 / 0.395 |
-| ff | 2.574 / 2.566 | 0.952 / 0.943 / 0.942 | g_cn -1.26 % | 0.264 / 0.258 | 0.318 / 0.337 |
-| tt -40 C | 2.580 / 2.572 | 0.973 / 0.958 / 0.957 | g_cp -1.62 % | 0.375 / 0.346 | 0.262 / 0.305 |
-| tt 125 C | 2.587 / 2.582 | 0.969 / 0.963 / 0.962 | g_cp -0.76 % | 0.273 / 0.244 | 0.377 / 0.403 |
-| ss -40 C | 2.605 / 2.594 | 0.962 / 0.948 / 0.947 | g_cp -1.48 % | 0.301 / 0.327 | 0.325 / 0.293 |
-| ss 125 C | 2.613 / 2.605 | 0.955 / 0.950 / 0.949 | g_cn -0.67 % | 0.262 / 0.269 | 0.379 / 0.398 |
-| ff -40 C | 2.635 / 2.626 | 0.956 / 0.940 / 0.939 | g_cp -1.79 % | 0.365 / 0.404 | 0.332 / 0.350 |
-| ff 125 C | 2.596 / 2.595 | 0.971 / 0.964 / 0.963 | g_cn -0.86 % | 0.220 / 0.216 | 0.402 / 0.405 |
+| figure | predicted | simulated |
+|---|---|---|
+| Rx (kOhm) | 2.597 | 2.588 |
+| gm of io+ / io- (mA/V) | 0.962 | 0.954 / 0.954 |
+| io+ and io- at vz = 0 (uA) | -0.013 | -0.014 |
+| margin x_y / x_x / g_z / g_ref at 1.5 pF (deg) | | 58.0 / 58.0 / 69.3 / 69.3 |
+| margin x_y / x_x / g_z / g_ref at 6 pF (deg) | | 64.1 / 66.4 / 69.3 / 69.3 |
+| iz/ix -3 dB at 2 pF (MHz) | 34.0 | 35.9 |
+| iz/ix peaking at 1.5 pF (dB) | | 0.74 |
+| z offset 3 sigma (uA) | 0.669 | 0.624 |
+| sigma of io+ / io- (uA) | 1.99 | 2.35 / 1.76 |
 
-The closed form reads gm 0.6 to 1.6 % above ngspice, because it leaves out the output
+Every group's drain current lies within 0.5 % of its prediction. The x stage's copies read
+0.4 % low and its diode side 0.4 % high, because X settles 0.35 mV low to take up the
+width error of the 4.12 um pfet fingers.
+
+The table holds the operating-point part of the check at every corner and crossing
+(`PYTHONPATH=src .venv/bin/python doc/studies/prediction_corners.py build/design.toml` on
+the code of commit 22455a6, 2026-12-24). The simulated nonlinearity is taken over 101
+points.
+
+| corner | Rx predicted (kOhm) | Rx simulated | gm predicted (mA/V) | gm of io+ simulated | gm of io- simulated | worst branch current | nonlinearity io+ predicted / simulated (%) | nonlinearity io- predicted / simulated (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.597 | 2.588 | 0.9619 | 0.9540 | 0.9535 | x_ma_x -0.43 % | 0.198 / 0.216 | 0.234 / 0.228 |
+| ss | 2.621 | 2.611 | 0.9687 | 0.9607 | 0.9601 | x_pz -0.41 % | 0.246 / 0.235 | 0.217 / 0.245 |
+| ff | 2.574 | 2.566 | 0.9539 | 0.9461 | 0.9457 | x_pz -0.45 % | 0.188 / 0.198 | 0.177 / 0.207 |
+| tt_cold | 2.580 | 2.572 | 0.9744 | 0.9595 | 0.9586 | x_pz -0.48 % | 0.370 / 0.349 | 0.210 / 0.263 |
+| tt_hot | 2.587 | 2.582 | 0.9711 | 0.9684 | 0.9683 | x_pz -0.33 % | 0.189 / 0.176 | 0.204 / 0.245 |
+| ss_cold | 2.605 | 2.594 | 0.9641 | 0.9492 | 0.9482 | x_pz -0.46 % | 0.288 / 0.331 | 0.251 / 0.250 |
+| ss_hot | 2.613 | 2.605 | 0.9570 | 0.9543 | 0.9541 | x_pz -0.31 % | 0.176 / 0.201 | 0.203 / 0.235 |
+| ff_cold | 2.635 | 2.626 | 0.9855 | 0.9699 | 0.9690 | x_ma_x -0.50 % | 0.361 / 0.368 | 0.260 / 0.275 |
+| ff_hot | 2.596 | 2.595 | 0.9727 | 0.9699 | 0.9698 | x_pz -0.35 % | 0.187 / 0.199 | 0.238 / 0.253 |
+
+The closed form of gm reads 0.8 to 1.6 % above ngspice, because it leaves out the output
 conductances, so the trim is set on the table model's output slope instead. The simulated
-gm lies from 0.939 to 0.964 mA/V, inside the 0.9312 to 0.9888 mA/V window, before the cal
-bench trims it on the extracted block. The deck holds no extraction, no mismatch and ideal
-bias sources, and no transient has been run on the follower loops.
+gm lies from 0.946 to 0.970 mA/V, inside the 0.9312 to 0.9888 mA/V window, before the cal
+bench trims it on the extracted block.
+
+The study "Follower loops and iz/ix over corners and source capacitance"
+(`doc/studies/loops.py`) runs the loop gain and iz/ix at all nine points at 0.2, 1, 1.5, 2,
+6 and 10 pF at X, the capacitor at its low and high corners, and a gear step of 2 uA into X
+at the five corners. At 2 pF every step settles to 1 % in 31 to 32 ns with 8 to 9 %
+overshoot (13 % and 39 ns at 1.5 pF). The design with its capacitors taken out rings with a
+peak to peak 18 times the step.
 
 The fault vt_for_2vt (tests/faults/vt_for_2vt.patch) makes the Rx form take one device's gm
-at the whole pair current. The sizing then halves the x-stage current, and the check fails
-with Rx 5.22 kOhm simulated against 2.62 kOhm predicted.
+at the whole pair current, so the sizing halves the x-stage current. The sizing's own
+bandwidth search now reads each device's gm, sees Rx twice too high, and refuses every x
+stage ("no x stage meets both of the sizing's targets"), so the fault stops at
+`make check-prediction` before the check runs.
 
 ## Device tables
 
