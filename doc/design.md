@@ -70,9 +70,9 @@ margin is 67 to 115 mV at the five corners except tt 125 C, where it falls to 22
 Each x-stage follower loop is compensated by a MIM capacitor (cap_mim_m3_1, 8 um square,
 133 fF nominal) from gate to drain of its shunt: x_cy from xdy to xsy across x_ny and x_cx
 from xdx to xsx across x_nx. The top plate (c0) is on the follower drain and the bottom
-plate (c1, metal 3) on the follower source, which the loop holds. Without it both loops
-have 0 to 2 degrees of phase margin or less, and a step into X grows into a limit cycle
-near 250 MHz. A MOS capacitor can't take this place, because both nodes are internal and
+plate (c1, metal 3) on the follower source, which the loop holds. Without it the loops
+keep -15 to +2 degrees of phase margin at the five corners from 0.2 to 10 pF at X, and a
+2 uA step into X ends in a ring of 18 times the step, peak to peak. A MOS capacitor can't take this place, because both nodes are internal and
 sit a few hundred mV apart, so its value would move with corner and signal through
 depletion and weak inversion. The transconductor's loops keep 69 to 74 degrees without one.
 
@@ -82,8 +82,9 @@ depletion and weak inversion. The transconductor's loops keep 69 to 74 degrees w
 
 The block holds its margin and its iz/ix response over a source capacitance of 1.5 to
 6 pF at X, which includes the specification's 2 pF. Over that range every loop keeps 55.8
-degrees or more with the capacitor at its low corner, iz/ix peaks 0.98 dB or less with it at
-its high corner, and iz/ix stays above 10 MHz. The loops keep 45 degrees or more from 1 pF
+degrees or more with the capacitor at its low corner, and iz/ix stays above 10 MHz (12.1 MHz
+at 6 pF). iz/ix peaks most at 1.5 pF, 0.98 dB with the capacitor at its high corner, and
+0.21 dB at 2 pF with it at nominal. The loops keep 45 degrees or more from 1 pF
 up to at least 10 pF, but iz/ix peaks 1.6 to 1.8 dB at 1 pF and falls to 6.8 MHz at 10 pF.
 Below 1 pF the x_x loop loses margin (34 degrees and 4.8 dB of peaking at 0.2 pF), which a
 larger capacitor does not restore, because the mode belongs to the X node and the pfet diode
