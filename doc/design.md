@@ -278,6 +278,11 @@ the simulated nonlinearity beside the predicted one, which gates nothing.
 `python -m rotor_trim.prediction build/design.toml --corner NAME` runs the same check at
 any of the nine corners, in build/prediction/NAME unless --out is given.
 
+The compensation search in `make size` and the check's 44 decks lengthen CI. On a clean
+clone at commit b2e4671 (2026-12-24), `bash .ci/run` took 23.5 minutes on 8 cores and
+42 minutes under `taskset -c 0,1`, where the faults check took 1135 s and the spec check
+494 s.
+
 The run at commit 22455a6 (2026-12-24, `PYTHONPATH=src .venv/bin/python -m
 rotor_trim.prediction build/design.toml`) gave:
 
