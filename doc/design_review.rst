@@ -903,8 +903,8 @@ Found by a second simulation of the sized design
 
 The sized design at commit ccf5805 was simulated again, apart from the sizing, on the deck
 of the prediction check with the changes that each case names (findings F1 to F7). The
-compensation that fixes F1 was reviewed once before it was built, by a reviewer with no
-part in it (C1 to C4). Helpers that built parts of the fixes reported the weaknesses W1 to
+compensation plan that fixes F1 was reviewed once, by a reviewer with no part in it, while
+its first version was being tried and before it was committed (C1 to C4). Helpers that built parts of the fixes reported the weaknesses W1 to
 W4 in their own parts.
 
 .. list-table::
@@ -947,7 +947,7 @@ W4 in their own parts.
        bootstrapped. The model holds all three: 34.0 MHz predicted against 35.9 MHz
        simulated at tt 27 C.
      - the prediction check (15 %), ``test_bandwidth_gate``,
-       ``test_izix_single_pole_by_hand``, ``test_izix_mirror_half_by_hand``
+       ``test_izix_single_pole_closed_form``, ``test_izix_mirror_half_closed_form``
      - fixed
    * - F3
      - medium

@@ -19,7 +19,7 @@ def two_pole(gain: float, first_hz: float, second_hz: float) -> np.ndarray:
     return gain / ((1 + s / first_hz) * (1 + s / second_hz))
 
 
-def margin_by_hand(gain: float, first_hz: float, second_hz: float) -> float:
+def margin_closed_form(gain: float, first_hz: float, second_hz: float) -> float:
     """Unity crossing of a two-pole loop from |T| = 1 solved in closed form, then 180 less both lags."""
     a, b = first_hz**-2 + second_hz**-2, (first_hz * second_hz) ** -2
     unity = math.sqrt((-a + math.sqrt(a * a + 4 * b * (gain**2 - 1))) / (2 * b))
@@ -31,9 +31,9 @@ def margin_by_hand(gain: float, first_hz: float, second_hz: float) -> float:
 @pytest.mark.parametrize("second_hz", [30e6, 100e6, 300e6])
 def test_margin_two_pole(second_hz):
     found = loops.phase_margin(FREQUENCY, two_pole(1000, 1e5, second_hz))
-    expected = margin_by_hand(1000, 1e5, second_hz)
+    expected = margin_closed_form(1000, 1e5, second_hz)
     print(f"A 1000, poles 100 kHz and {second_hz / 1e6:g} MHz: {found['margin_deg']:.2f} degrees at "
-          f"{found['unity_hz'] / 1e6:.1f} MHz, by hand {expected:.2f}")
+          f"{found['unity_hz'] / 1e6:.1f} MHz, closed form {expected:.2f}")
     assert found["margin_deg"] == pytest.approx(expected, abs=0.2)
     assert found["dc_db"] == pytest.approx(60, abs=0.01)
     assert found["crossings"] == 1
@@ -86,15 +86,15 @@ def test_bandwidth_single_pole():
     assert found["dc"] == pytest.approx(0.997, rel=1e-6)
 
 
-def test_bandwidth_peaking_by_hand():
+def test_bandwidth_peaking_closed_form():
     # Second order at Q = 1: peak 20 log(Q / sqrt(1 - 1 / (4 Q^2))) = 1.249 dB
     s = 1j * FREQUENCY / 50e6
     found = loops.bandwidth(FREQUENCY, 1 / (1 + s + s**2))
     expected_peak = 20 * math.log10(1 / math.sqrt(1 - 0.25))
     x = 1 + 1 / 2 - 1   # (1 - 1 / (2 Q^2)) at Q = 1
     expected_edge = 50e6 * math.sqrt(x + math.sqrt(x * x + 1))
-    print(f"Q = 1 at 50 MHz: peak {found['peaking_db']:.3f} dB (by hand {expected_peak:.3f}), -3 dB at "
-          f"{found['bw_hz'] / 1e6:.2f} MHz (by hand {expected_edge / 1e6:.2f})")
+    print(f"Q = 1 at 50 MHz: peak {found['peaking_db']:.3f} dB (closed form {expected_peak:.3f}), -3 dB at "
+          f"{found['bw_hz'] / 1e6:.2f} MHz (closed form {expected_edge / 1e6:.2f})")
     assert found["peaking_db"] == pytest.approx(expected_peak, abs=0.02)
     assert found["bw_hz"] == pytest.approx(expected_edge, rel=5e-3)
 
@@ -120,7 +120,7 @@ def test_step_first_order():
     # A 2 ns time constant settles to 1 % in 2 ns x ln(100)
     iz = np.where(TIME < 10e-9, 0, 2e-6 * (1 - np.exp(-(TIME - 10e-9) / 2e-9)))
     found = loops.step_figures(TIME, iz, 10e-9, 150e-9, 2e-6)
-    print(f"first order: settles in {found['settle_ns']:.2f} ns (by hand {2 * math.log(100):.2f}), "
+    print(f"first order: settles in {found['settle_ns']:.2f} ns (closed form {2 * math.log(100):.2f}), "
           f"overshoot {found['overshoot_pct']:.2f} %")
     assert found["settled"]
     assert found["settle_ns"] == pytest.approx(2 * math.log(100), abs=0.05)
@@ -215,12 +215,12 @@ def test_tian_against_hand(tmp_path):
     expected = 100 * z / (1e3 + z)
     worst = float(np.max(np.abs(gain / expected - 1)))
     found = loops.phase_margin(frequency, gain)
-    by_hand = loops.phase_margin(frequency, expected)
+    closed = loops.phase_margin(frequency, expected)
     print(f"known loop: worst deviation {100 * worst:.2e} %, margin {found['margin_deg']:.2f} degrees "
-          f"(by hand {by_hand['margin_deg']:.2f}) at {found['unity_hz'] / 1e6:.2f} MHz, DC {found['dc_db']:.2f} dB")
+          f"(closed form {closed['margin_deg']:.2f}) at {found['unity_hz'] / 1e6:.2f} MHz, DC {found['dc_db']:.2f} dB")
     assert worst < 1e-4
     assert found["dc_db"] == pytest.approx(20 * math.log10(100 * 10 / 11), abs=1e-3)
-    assert found["margin_deg"] == pytest.approx(by_hand["margin_deg"], abs=1e-3)
+    assert found["margin_deg"] == pytest.approx(closed["margin_deg"], abs=1e-3)
 
 
 def test_run_failed_deck(tmp_path):

@@ -250,10 +250,10 @@ def test_offset_gate_missing_prediction():
 
 
 @pytest.mark.parametrize("text, words", [
-    ("figure iz_a 1e-7\nfigure op_a 2e-7\nfigure done 1\n", r"printed no finite on_a"),
+    ("figure iz_a 1e-7\nfigure op_a 2e-7\nfigure done 1\n", r"the simulation printed no on_a"),
     ("figure iz_a 1e-7\nfigure op_a 2e-7\nfigure on_a x\nfigure done 1\n", r"not a number"),
-    ("figure iz_a nan\nfigure op_a 2e-7\nfigure on_a 1e-7\nfigure done 1\n", r"printed no finite figures"),
-    ("", r"printed no finite iz_a, op_a, on_a, done"),
+    ("figure iz_a nan\nfigure op_a 2e-7\nfigure on_a 1e-7\nfigure done 1\n", r"'figure iz_a nan', which is not finite"),
+    ("", r"the simulation printed no iz_a, op_a, on_a, done"),
 ], ids=["missing", "garbled", "nan", "empty"])
 def test_read_sample_refused(text, words):
     with pytest.raises(PredictionError, match=words) as refused:

@@ -359,6 +359,18 @@ def test_reach_limit():
     print(f"Rx {target['rx_kohm']:.4g} kOhm, 1 % below: refused: {refused.value}")
 
 
+@pytest.mark.parametrize("cap_pf, refused", [(1.49, True), (1.5, False), (6.0, False), (6.01, True)])
+def test_reach_source_cap(cap_pf, refused):
+    target = {**default_target(), "source_cap_pf": cap_pf}
+    if refused:
+        with pytest.raises(SizingError, match=r"outside the 1.5 to 6 pF over which the compensation is chosen") as error:
+            sizing.check_reach(target)
+        print(f"{cap_pf} pF at X: refused: {error.value}")
+    else:
+        sizing.check_reach(target)
+        print(f"{cap_pf} pF at X: within the range")
+
+
 def test_size_command_out_of_reach(tmp_path, capsys):
     spec = spec_cases.write(tmp_path / "rx_10_ohm.toml", {"target.rx_kohm": 0.01})
     out = tmp_path / "design.toml"
@@ -543,18 +555,18 @@ def test_design_supply(design):
 
 # iz/ix response model
 
-def test_izix_single_pole_by_hand():
+def test_izix_single_pole_closed_form():
     # With no mirror share, iz/ix is one pole at 1 / (2 pi Rx C)
     parts = {"direct_s": 1 / 2600, "mirrored_s": 0.0, "mirror_hz": 40e6, "stage_cap_f": 0.66e-12}
     found = sizing.izix_response(parts, 2e-12)
     expected = 1 / (2 * math.pi * 2600 * 2.66e-12)
-    print(f"single pole: {found['bw_hz'] / 1e6:.3f} MHz, by hand {expected / 1e6:.3f} MHz")
+    print(f"single pole: {found['bw_hz'] / 1e6:.3f} MHz, closed form {expected / 1e6:.3f} MHz")
     assert found["bw_hz"] == pytest.approx(expected, rel=2e-3)
     assert found["peaking_db"] == pytest.approx(0, abs=1e-9)
 
 
-def test_izix_mirror_half_by_hand():
-    # Half through a mirror pole at wm: H = (1 + s / 2wm) / (1 + s (1 / wx + 1 / 2wm) + s^2 / (wx wm))
+def test_izix_mirror_half_closed_form():
+    # Half through a mirror pole at wm, in closed form: H = (1 + s / 2wm) / (1 + s (1 / wx + 1 / 2wm) + s^2 / (wx wm))
     parts = {"direct_s": 1 / 5200, "mirrored_s": 1 / 5200, "mirror_hz": 40e6, "stage_cap_f": 0.0}
     found = sizing.izix_response(parts, 2e-12)
     frequency = np.logspace(6, 9, 300001)
@@ -562,7 +574,7 @@ def test_izix_mirror_half_by_hand():
     wx, wm = 1 / (2600 * 2e-12), 2 * math.pi * 40e6
     level = np.abs((1 + s / (2 * wm)) / (1 + s * (1 / wx + 1 / (2 * wm)) + s**2 / (wx * wm)))
     expected = frequency[np.argmax(level < 10 ** (-3.0103 / 20))]
-    print(f"half through the mirror: {found['bw_hz'] / 1e6:.3f} MHz, by hand {expected / 1e6:.3f} MHz")
+    print(f"half through the mirror: {found['bw_hz'] / 1e6:.3f} MHz, closed form {expected / 1e6:.3f} MHz")
     assert found["bw_hz"] == pytest.approx(expected, rel=2e-3)
 
 

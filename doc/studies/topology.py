@@ -630,7 +630,9 @@ def study_fvf(design: sizing.Design, every: dict) -> dict:
             "design_nl": (predictions["tt_cold"]["nl_op_pct"], predictions["tt_cold"]["nl_on_pct"]),
             "ib_cold": ib_cold, "ia_cold": design.trims["ia"].needed["tt_cold"],
             "offset_3sigma": nominal["offset_z_3sigma_ua"] * 1e-6, "bw": nominal["bw_izix_mhz"] * 1e6,
-            "poles": {"X": nominal["x_pole_mhz"] * 1e6, "xpd": nominal["mirror_pole_mhz"] * 1e6},
+            "poles": {"X": 1 / (2 * np.pi * nominal["rx_kohm"] * 1e3
+                                * (target["source_cap_pf"] + nominal["stage_cap_pf"]) * 1e-12),
+                      "xpd": nominal["mirror_pole_mhz"] * 1e6},
             "headroom": headroom, "rx_tt": nominal["rx_kohm"] * 1e3, "gm_tt": nominal["gm_ma_v"] * 1e-3,
             "groups": design.sizes.groups}
 

@@ -36,6 +36,7 @@ HELD = ("X", "Y", "Z", "REF", "OP", "ON", "VDD", "VSS")
 STEP_A = 1e-6
 STEP_V = 5e-3
 FIGURES = ("rx_ohm", "izix", "gm_op_s", "gm_on_s", "op_standing_a", "on_standing_a", "done")
+SAMPLE_FIGURES = ("iz_a", "op_a", "on_a", "done")
 LINE = re.compile(r"^(figure|current)\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -112,8 +113,9 @@ def circuit(design: dict, library_path: Path, corner: str = CORNER, broken: tupl
             seed: int | None = None) -> list[str]:
     """Both stages with ideal bias sources, every terminal held at REF and X fed by a current source.
 
-    Every loop named in broken has its shunt gate, and any capacitor on that node, moved to the
-    node <gate>_b, so that a probe can join the two again. A seed takes the kit's mismatch section of the process.
+    Every loop named in broken has each gate and capacitor on its shunt's gate node moved to the
+    node <gate>_b, so that a probe can join the two again. A seed takes the kit's mismatch
+    section of the process.
     """
     if corner not in PROCESSES:
         raise PredictionError(f"unknown corner {corner!r}; the corners are {', '.join(PROCESSES)}")
@@ -130,7 +132,7 @@ def circuit(design: dict, library_path: Path, corner: str = CORNER, broken: tupl
              f"iay VDD xdy {predicted['ia_ua']}u", f"iax VDD xdx {predicted['ia_ua']}u",
              f"ibp VDD gdp {predicted['ib_ua']}u", f"ibn VDD gdn {predicted['ib_ua']}u", ""]
 
-    # Find the shunts whose gates the probes take
+    # Find the shunts whose gates the probes take, and their gate nodes
     devices = core(design)
     shunts = set()
     for name in broken:
@@ -139,6 +141,7 @@ def circuit(design: dict, library_path: Path, corner: str = CORNER, broken: tupl
         shunts.add(LOOPS[name][1])
         if LOOPS[name][1] not in {item["name"] for item in devices}:
             raise PredictionError(f"the design holds no shunt {LOOPS[name][1]} for loop {name}")
+    moved = {item["gate"] for item in devices if item["name"] in shunts}
 
     # Repeat each finger, and sense each group's drain current with its own 0 V source
     lines.append("* Device groups, one instance a finger")
@@ -148,16 +151,13 @@ def circuit(design: dict, library_path: Path, corner: str = CORNER, broken: tupl
             lines.append(f"v_{item['name']} {item['drain']} {sensed} 0")
         else:
             lines.append(f"v_{item['name']} {sensed} {item['drain']} 0")
-        gate = item["gate"] + "_b" if item["name"] in shunts else item["gate"]
+        gate = item["gate"] + "_b" if item["gate"] in moved else item["gate"]
         for finger in range(item["fingers"]):
             lines.append(f"x{item['name']}_{finger} {sensed} {gate} {item['source']} {item['bulk']} "
                          f"{MODELS[item['kind']]} w={item['finger_um']} l={item['l_um']}")
 
-    # Compensation, one instance a unit
-    # Move a capacitor on a broken gate node to the load side, so that no path around it survives
+    # Compensation, one instance a unit, moved to the load side of a broken node so that no path survives
     placed = capacitors(design)
-    opened = {LOOPS[name][1] for name in broken}
-    moved = {item["gate"] for item in devices if item["name"] in opened}
     if placed:
         lines += ["", "* Compensation capacitors, top plate first"]
     for item in placed:
@@ -192,7 +192,7 @@ def deck(design: dict, library_path: Path, corner: str = CORNER) -> str:
     return "\n".join(lines) + "\n"
 
 
-def parse(text: str, names: list[str]) -> tuple[dict[str, float], dict[str, float]]:
+def parse(text: str, names: list[str], wanted: tuple[str, ...] = FIGURES) -> tuple[dict[str, float], dict[str, float]]:
     """Figures and group currents from the deck's echo lines; anything short or garbled fails."""
     figures, currents = {}, {}
     for line in text.splitlines():
@@ -207,7 +207,7 @@ def parse(text: str, names: list[str]) -> tuple[dict[str, float], dict[str, floa
         if not math.isfinite(number):
             raise PredictionError(f"ngspice printed {line.strip()!r}, which is not finite")
         (figures if kind == "figure" else currents)[name] = number
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in wanted if name not in figures]
     missing += [name for name in names if name not in currents]
     if missing:
         raise PredictionError(f"the simulation printed no {', '.join(missing)}")
@@ -330,18 +330,7 @@ def sample_rows(design: dict, samples: list[dict[str, float]], corner: str = COR
 
 
 def read_sample(text: str) -> dict[str, float]:
-    figures = {}
-    for line in text.splitlines():
-        if match := LINE.match(line.strip()):
-            kind, name, value = match.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise PredictionError(f"ngspice printed {line.strip()!r}, which is not a number") from None
-    missing = [name for name in ("iz_a", "op_a", "on_a", "done") if name not in figures]
-    if missing or not all(math.isfinite(value) for value in figures.values()):
-        raise PredictionError(f"a mismatch sample printed no finite {', '.join(missing) or 'figures'}")
-    return figures
+    return parse(text, [], SAMPLE_FIGURES)[0]
 
 
 def sample_deck(design: dict, library_path: Path, corner: str, seed: int) -> str:
@@ -373,9 +362,9 @@ def dynamic_rows(design: dict, folder: Path, corner: str = CORNER) -> list[Row]:
     least_pf, most_pf = stated["source_cap_least_pf"], stated["source_cap_most_pf"]
     cap = design["target"]["source_cap_pf"]
     predicted = design["prediction"][corner]
-    for key in ("bw_izix_mhz",):
-        if key not in predicted:
-            raise PredictionError(f"the {corner} prediction lacks {key}")
+    bandwidth = predicted.get("bw_izix_mhz")
+    if isinstance(bandwidth, bool) or not isinstance(bandwidth, (int, float)) or not 0 < bandwidth < math.inf:
+        raise PredictionError(f"the {corner} prediction's bw_izix_mhz must be a positive number, not {bandwidth!r}")
     try:
         kit = library()
     except SweepError as error:
@@ -402,8 +391,7 @@ def dynamic_rows(design: dict, folder: Path, corner: str = CORNER) -> list[Row]:
     samples = [read_sample((folder / "samples" / f"seed_{seed}" / "ngspice.log").read_text()) for seed in seeds]
 
     rows = loop_rows(margins)
-    rows.append(relative(f"iz/ix -3 dB at {cap:g} pF (MHz)", predicted["bw_izix_mhz"], at_design["bw_hz"] / 1e6,
-                         BANDWIDTH_BAR))
+    rows.append(relative(f"iz/ix -3 dB at {cap:g} pF (MHz)", bandwidth, at_design["bw_hz"] / 1e6, BANDWIDTH_BAR))
     rows.append(at_most(f"iz/ix peaking at {least_pf:g} pF (dB)", at_least_cap["peaking_db"], PEAKING_MOST_DB))
     rows += sample_rows(design, samples, corner)
     return rows

@@ -701,21 +701,19 @@ def izix_response(parts: dict[str, float], source_cap_f: float, follower_hz: tup
     their gates only up to their loops' unity-gain frequencies, which makes X look inductive and
     extends the band.
     """
+    from . import loops
+
     if frequency is None:
         frequency = np.logspace(5, 10, 5001)
     s = 2j * np.pi * frequency
     on_y, on_x = (1 + s / (2 * math.pi * hz) if math.isfinite(hz) else 1 for hz in follower_hz)
     stage = (parts["direct_s"] / on_y
              + parts["mirrored_s"] / (on_x * (1 + s / (2 * math.pi * parts["mirror_hz"]))))
-    response = stage / (s * (source_cap_f + parts["stage_cap_f"]) + stage)
-    relative = 20 * np.log10(np.abs(response) / abs(response[0]))
-    below = np.flatnonzero(relative < -3.0103)
-    if len(below) == 0 or below[0] == 0:
-        raise SizingError(f"iz/ix has no -3 dB point between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
-    index = below[0]
-    share = (-3.0103 - relative[index - 1]) / (relative[index] - relative[index - 1])
-    edge = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
-    return {"bw_hz": float(edge), "peaking_db": float(max(0.0, relative[:index].max()))}
+    try:
+        found = loops.bandwidth(frequency, stage / (s * (source_cap_f + parts["stage_cap_f"]) + stage))
+    except loops.LoopError as error:
+        raise SizingError(f"iz/ix has no -3 dB point: {error}") from None
+    return {"bw_hz": found["bw_hz"], "peaking_db": found["peaking_db"]}
 
 
 def branch_currents(x: dict, g: dict, sizes: Sizes, ia: float, ib: float) -> dict[str, float]:
@@ -826,10 +824,9 @@ def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x
 
 # One corner
 
-def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict,
-            follower_hz: tuple[float, float] = (math.inf, math.inf)) -> dict:
-    """Every predicted figure at a corner at the given IA and IB, with the x-stage followers'
-    loops at the given unity-gain frequencies."""
+def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict) -> dict:
+    """Every predicted figure at a corner at the given IA and IB; the bandwidth takes the followers
+    as ideal until the compensation runs give their loops' unity-gain frequencies."""
     ref = target["ref"]
     vx, x = open_x(corner, sizes, ia, target)
     gm_id, pair = x_pair(x)
@@ -839,7 +836,7 @@ def predict(corner: Corner, sizes: Sizes, ia: float, ib: float, target: dict,
     rx_model = 2 * step / (plus["ix"] - minus["ix"])
     izix = (plus["iz"] - minus["iz"]) / (plus["ix"] - minus["ix"])
     parts = x_response(corner, x, sizes)
-    response = izix_response(parts, target["source_cap_pf"] * 1e-12, follower_hz)
+    response = izix_response(parts, target["source_cap_pf"] * 1e-12)
 
     g = solve_g(corner, sizes, ib, ref, target)
     g_gm_id, g_total = g_pair(g)
@@ -891,16 +888,17 @@ def mim_farad(side_um: float) -> float:
     return MIM_F_PER_UM2 * (side_um + MIM_GROW_UM) ** 2
 
 
+def mim_equal_side(side_um: float, per_um2: float, grow_um: float) -> float:
+    """The nominal square whose capacitance equals a square's value at a MIM corner."""
+    return round(math.sqrt(per_um2 * (side_um + grow_um) ** 2 / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
+
+
 def mim_low_side(side_um: float) -> float:
-    """The nominal square whose capacitance equals a square's value at the low MIM corner."""
-    low = MIM_LOW_F_PER_UM2 * (side_um + MIM_LOW_GROW_UM) ** 2
-    return round(math.sqrt(low / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
+    return mim_equal_side(side_um, MIM_LOW_F_PER_UM2, MIM_LOW_GROW_UM)
 
 
 def mim_high_side(side_um: float) -> float:
-    """The nominal square whose capacitance equals a square's value at the high MIM corner."""
-    high = MIM_HIGH_F_PER_UM2 * (side_um + MIM_HIGH_GROW_UM) ** 2
-    return round(math.sqrt(high / MIM_F_PER_UM2) - MIM_GROW_UM, 3)
+    return mim_equal_side(side_um, MIM_HIGH_F_PER_UM2, MIM_HIGH_GROW_UM)
 
 
 def compensation_capacitors(side_um: float) -> list[dict]:
@@ -922,9 +920,6 @@ def compensate(design: Design, runs: Path, log=print) -> None:
     from .gmid.sweep import SweepError, library
 
     least_pf, most_pf = SOURCE_CAP_RANGE_PF
-    if not least_pf <= design.target["source_cap_pf"] <= most_pf:
-        raise SizingError(f"a source capacitance of {design.target['source_cap_pf']:g} pF at X is outside the "
-                          f"{least_pf:g} to {most_pf:g} pF over which the compensation is chosen")
     try:
         kit = library()
     except SweepError as error:
@@ -970,7 +965,7 @@ def compensate(design: Design, runs: Path, log=print) -> None:
     except loops.LoopError as error:
         raise SizingError(f"compensation: {error}") from None
 
-    # Hold the uncompensated loops to the target too, at the design's source capacitance
+    # Hold every loop, the transconductor's too, to the target at the design's source capacitance
     where_design, margin_design = least({key: item["margin_deg"] for key, item in at_design.items()}, "phase margin")
     if margin_design < LOOP_MARGIN_TARGET_DEG:
         raise SizingError(f"loop {where_design[0]} keeps {margin_design:.1f} degrees at {where_design[1]} with "
@@ -1162,7 +1157,12 @@ def g_nonlinearity(corner: Corner, sizes: Sizes, ib: float, target: dict) -> flo
 
 def check_reach(target: dict) -> None:
     """Refuse targets whose signal pairs alone would draw more than the supply-current row allows,
-    and trims too short to hold the spread of the corners."""
+    trims too short to hold the spread of the corners, and a source capacitance outside the range
+    over which the compensation is chosen."""
+    least_pf, most_pf = SOURCE_CAP_RANGE_PF
+    if not least_pf <= target["source_cap_pf"] <= most_pf:
+        raise SizingError(f"a source capacitance of {target['source_cap_pf']:g} pF at X is outside the "
+                          f"{least_pf:g} to {most_pf:g} pF over which the compensation is chosen")
     low_code, high_code = code_window(target["bits"])
     if high_code <= low_code or (2 + high_code) / (2 + low_code) < LEAST_SPAN:
         raise SizingError(f"{target['bits']} bits leave codes {low_code} to {high_code}, which can't span "
