@@ -14,7 +14,7 @@ MIN_BITS, MAX_BITS = 1, 5
 # Specification tables, each with the polarity of its array
 TABLES = {name: polarity for polarity, name in ARRAY_NAMES.items()}
 TARGET_KEYS = ("rx_kohm", "gm_ma_v", "vdd", "ref", "bits")
-OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0}
+OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0, "ibias_ua": 1.0}
 REF_RANGE_V = (0.5, 1.3)
 UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
 INVERTER_KEYS = ("inverter_nfet_w", "inverter_pfet_w", "inverter_l")
@@ -263,7 +263,7 @@ def check_target(spec: dict) -> dict:
     _check_whole(target["bits"], "[target] bits", MIN_BITS, MAX_BITS)
     for key, default in OPTIONAL_TARGET_KEYS.items():
         target.setdefault(key, default)
-    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "ref"):
+    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "ibias_ua", "vdd", "ref"):
         value = target[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise CircuitError(f"[target] {key} must be a positive number, not {value!r}")

@@ -521,9 +521,14 @@ class Trim:
     lsb: float
     needed: dict[str, float]
     codes: dict[str, int]
+    lsbs: dict[str, float] = field(default_factory=dict)
 
     def at(self, code: int) -> float:
         return (self.base + code) * self.lsb
+
+    def delivered(self, corner: str) -> float:
+        """The current at a corner's own code and LSB."""
+        return (self.base + self.codes[corner]) * self.lsbs.get(corner, self.lsb)
 
     @property
     def span(self) -> float:
@@ -775,14 +780,13 @@ IB_PIN_MOST_V = 1.159
 IB_MIRROR_DRAIN_V = 0.279
 
 
-def bias_groups(nominal: Corner, ia: float, ib: float, ibias: float, ib_reference: float) -> dict[str, Group]:
-    """Mirrors that carry the array outputs to the followers; DC only, so sized for headroom."""
+def bias_groups(nominal: Corner, ia: float, ib: float, reference: Reference) -> dict[str, Group]:
+    """Mirrors that carry the array outputs to the followers, then the IBIAS chain; DC only."""
     pfet = density(nominal, "pfet", BIAS_PFET_GM_ID, BIAS_L_UM, 0.8)
     nfet = density(nominal, "nfet", SHUNT_GM_ID, BIAS_L_UM, 0.6)
     pa = fingers_for(ia / pfet.id_per_um)
     pb = fingers_for(ib / pfet.id_per_um)
     nb = fingers_for(ib / nfet.id_per_um)
-    reference = fingers_for(ibias / nfet.id_per_um)
     items = [
         group("b_pa", "pfet", "ba", "ba", "VDD", pa, BIAS_L_UM, "pfet diode fed by the IA array"),
         group("b_pay", "pfet", "xdy", "ba", "VDD", pa, BIAS_L_UM, "IA into the Y follower"),
@@ -792,14 +796,14 @@ def bias_groups(nominal: Corner, ia: float, ib: float, ibias: float, ib_referenc
         group("b_pb", "pfet", "bp", "bp", "VDD", pb, BIAS_L_UM, "pfet diode of IB"),
         group("b_pbp", "pfet", "gdp", "bp", "VDD", pb, BIAS_L_UM, "IB into the Z follower"),
         group("b_pbn", "pfet", "gdn", "bp", "VDD", pb, BIAS_L_UM, "IB into the REF follower"),
-        group("b_nref", "nfet", "IBREF", "IBIAS", "VSS", max(1, round(reference * ib_reference / ibias)),
-              BIAS_L_UM, "nfet mirror that pulls the IB array's reference"),
     ]
-    return {item.name: item for item in items}
+    found = {item.name: item for item in items}
+    found.update(reference_groups(reference.diode, reference.ia_copy, reference.ib_copy, reference.pfet))
+    return found
 
 
 def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x: dict, g: dict,
-                 ib_reference: float, target: dict) -> dict[str, float]:
+                 reference: Reference, target: dict) -> dict[str, float]:
     vdd = target["vdd"]
     found = {}
     pa = diode(corner, bias["b_pa"], ia)
@@ -817,9 +821,233 @@ def bias_margins(corner: Corner, bias: dict[str, Group], ia: float, ib: float, x
     for name, node in (("b_pbp", g["z"]["drain"]), ("b_pbn", g["ref"]["drain"])):
         point = current(corner, bias[name], pb.vgs, vdd - node, 0.0)
         found[name] = vdd - node - point.vdsat
-    reference = gate_voltage(corner, bias["b_nref"], ib_reference, IB_MIRROR_DRAIN_V, 0.0)
-    found["b_nref"] = IB_MIRROR_DRAIN_V - reference.vdsat
+
+    # IBIAS chain, each copy at the drain voltage that its load gives it
+    nodes = reference.nodes[corner.name]
+    for name, amps, drain in (("b_nd", None, nodes["ibias_v"]),
+                              ("b_nref", reference.ib_reference[corner.name], nodes["ibref_v"]),
+                              ("b_nra", reference.ia_pull[corner.name], nodes["bra_v"])):
+        point = gate_voltage(corner, bias[name], amps if amps is not None else target["ibias_ua"] * 1e-6, drain, 0.0)
+        found[name] = drain - point.vdsat
+    found["b_pra"] = vdd - nodes["bra_v"] - diode(corner, bias["b_pra"], reference.ia_pull[corner.name]).vdsat
+    copy = current(corner, bias["b_prc"], vdd - nodes["bra_v"], vdd - nodes["iaref_v"], 0.0)
+    found["b_prc"] = vdd - nodes["iaref_v"] - copy.vdsat
+    found["ibref_v"] = nodes["ibref_v"]
     return found
+
+
+# Reference currents from IBIAS
+
+# The IBIAS diode and its copies run in weak inversion at about 60 nA a finger, where a copy's
+# current still moves with its VDS. Each copy is therefore worked out at its own drain voltage,
+# and the ratio is chosen from those currents at all nine points, never from the finger counts.
+REFERENCE_L_UM = 4.0
+REFERENCE_DIODE_MOST = 24
+REFERENCE_COPY_MOST = 64
+REFERENCE_PFET_FINGERS = 2
+IBIAS_RANGE_UA = (0.25, 10.0)
+BIT_PINS = {"ia": "TA", "ib": "TB"}
+ARRAY_NETS = {"ia": ("trim_ia", "IAREF", "ba"), "ib": ("trim_ib", "IBREF", "bb")}
+
+
+@dataclass(frozen=True)
+class Reference:
+    """Finger counts of the IBIAS diode and its copies, and what they deliver at each point."""
+
+    diode: int
+    ia_copy: int
+    ib_copy: int
+    pfet: int
+    ia_reference: dict[str, float]
+    ib_reference: dict[str, float]
+    ia_pull: dict[str, float]
+    pulldown: dict[str, float]
+    nodes: dict[str, dict[str, float]]
+
+
+def reference_groups(diode_fingers: int, ia_copy: int, ib_copy: int, pfet: int) -> dict[str, Group]:
+    items = [
+        group("b_nd", "nfet", "IBIAS", "IBIAS", "VSS", diode_fingers, REFERENCE_L_UM, "IBIAS diode"),
+        group("b_nref", "nfet", "IBREF", "IBIAS", "VSS", ib_copy, REFERENCE_L_UM,
+              "nfet copy that pulls the IB array's reference"),
+        group("b_nra", "nfet", "bra", "IBIAS", "VSS", ia_copy, REFERENCE_L_UM,
+              "nfet copy that pulls the IA reference from b_pra"),
+        group("b_pra", "pfet", "bra", "bra", "VDD", pfet, REFERENCE_L_UM, "pfet diode of the IA reference"),
+        group("b_prc", "pfet", "IAREF", "bra", "VDD", pfet, REFERENCE_L_UM, "pfet copy into the IA array's reference"),
+    ]
+    return {item.name: item for item in items}
+
+
+def pulldown_group() -> Group:
+    return group("pulldown", "nfet", "PIN", "IBIAS", "VSS", 1, REFERENCE_L_UM, "weak pull-down of a trim pin")
+
+
+def array_unit(kind: str, unit: dict) -> Group:
+    """One array unit's mirror device, looked up per um of width like every group."""
+    return Group("unit", kind, "", "", "", 1, float(unit["mirror_w"]), float(unit["mirror_l"]), "array unit")
+
+
+def _settle(update, start: float, what: str) -> float:
+    value = start
+    for _ in range(SOLVE_STEPS):
+        found = update(value)
+        if abs(found - value) < SOLVE_TOLERANCE_V:
+            return found
+        value = found
+    raise SizingError(f"{what} did not settle")
+
+
+def ib_branch(corner: Corner, copy: Group, gate: float, units: int, unit: Group, vdd: float) -> tuple[float, float]:
+    """The IB reference and b_nref's drain, which sits one pfet unit diode below VDD."""
+    def drain(volts: float) -> float:
+        amps = current(corner, copy, gate, volts, 0.0).id_per_um * copy.w_um
+        return vdd - diode(corner, unit, amps / units).vgs
+    ibref = _settle(drain, vdd / 2, f"the IB reference at {corner.name}")
+    return current(corner, copy, gate, ibref, 0.0).id_per_um * copy.w_um, ibref
+
+
+def ia_branch(corner: Corner, groups: dict[str, Group], gate: float, units: int, unit: Group,
+              vdd: float) -> tuple[float, float, float, float]:
+    """The IA reference through b_nra, b_pra and b_prc into the nfet unit diodes."""
+    pull, pfet_diode, copy = groups["b_nra"], groups["b_pra"], groups["b_prc"]
+
+    def bra_node(volts: float) -> float:
+        amps = current(corner, pull, gate, volts, 0.0).id_per_um * pull.w_um
+        return vdd - diode(corner, pfet_diode, amps).vgs
+    bra = _settle(bra_node, vdd / 2, f"the IA reference mirror at {corner.name}")
+    pulled = current(corner, pull, gate, bra, 0.0).id_per_um * pull.w_um
+
+    def pin(volts: float) -> float:
+        amps = current(corner, copy, vdd - bra, vdd - volts, 0.0).id_per_um * copy.w_um
+        return diode(corner, unit, amps / units).vgs
+    iaref = _settle(pin, vdd / 3, f"the IA reference at {corner.name}")
+    delivered = current(corner, copy, vdd - bra, vdd - iaref, 0.0).id_per_um * copy.w_um
+    return delivered, pulled, bra, iaref
+
+
+def reference_point(corner: Corner, groups: dict[str, Group], ibias: float, units: dict[str, int],
+                    unit_sizes: dict[str, dict], vdd: float) -> dict[str, float]:
+    """Currents and node voltages of the IBIAS chain at one point, each copy at its own VDS."""
+    gate = diode(corner, groups["b_nd"], ibias).vgs
+    unit_a, unit_b = array_unit("nfet", unit_sizes["ia"]), array_unit("pfet", unit_sizes["ib"])
+    ib_reference, ibref = ib_branch(corner, groups["b_nref"], gate, units["ib"], unit_b, vdd)
+    ia_reference, pulled, bra, iaref = ia_branch(corner, groups, gate, units["ia"], unit_a, vdd)
+    pulldown = current(corner, pulldown_group(), gate, vdd, 0.0).id_per_um * pulldown_group().w_um
+    return {"ia_reference": ia_reference, "ib_reference": ib_reference, "ia_pull": pulled, "pulldown": pulldown,
+            "ibias_v": gate, "ibref_v": ibref, "bra_v": bra, "iaref_v": iaref}
+
+
+def code_slack(needed: dict[str, float], lsbs: dict[str, float], bits: int, base: int) -> float:
+    """The least distance, in codes, from any point's widened need to the edge of the code window."""
+    low_code, high_code = code_window(bits)
+    return min(min((1 - RANGE_MARGIN) * needed[name] / lsbs[name] - (base + low_code),
+                   (base + high_code) - (1 + RANGE_MARGIN) * needed[name] / lsbs[name]) for name in needed)
+
+
+def choose_reference(widest: list[Corner], ibias: float, needed: dict[str, dict[str, float]], bits: int,
+                     units: dict[str, int], unit_sizes: dict[str, dict], vdd: float, log=print) -> tuple[Reference, dict[str, int]]:
+    """The most centred finger counts from IBIAS to both references, at the largest base that any reaches."""
+    bases = {key: trim_range(key.upper(), needed[key], bits)[0] for key in ("ia", "ib")}
+    pfet = REFERENCE_PFET_FINGERS
+
+    # LSB of each copy at every point, each at its own VDS
+    gates = {}
+    unit = {"ia": array_unit("nfet", unit_sizes["ia"]), "ib": array_unit("pfet", unit_sizes["ib"])}
+
+    def ratios(diode_fingers: int, copy: str, fingers: int) -> dict[str, float]:
+        groups = reference_groups(diode_fingers, fingers, fingers, pfet)
+        found = {}
+        for corner in widest:
+            if (corner.name, diode_fingers) not in gates:
+                gates[(corner.name, diode_fingers)] = diode(corner, groups["b_nd"], ibias).vgs
+            gate = gates[(corner.name, diode_fingers)]
+            if copy == "ib":
+                amps = ib_branch(corner, groups["b_nref"], gate, units["ib"], unit["ib"], vdd)[0]
+            else:
+                amps = ia_branch(corner, groups, gate, units["ia"], unit["ia"], vdd)[0]
+            found[corner.name] = amps / units[copy]
+        return found
+
+    while True:
+        best = {}
+        for key in ("ia", "ib"):
+            ideal = math.sqrt(min(needed[key].values()) * max(needed[key].values())) / (bases[key] + 2**bits / 2)
+            for diode_fingers in range(1, REFERENCE_DIODE_MOST + 1):
+                guess = ideal * units[key] * diode_fingers / ibias
+                for fingers in range(max(1, math.floor(0.9 * guess)), min(REFERENCE_COPY_MOST, math.ceil(1.1 * guess)) + 1):
+                    lsbs = ratios(diode_fingers, key, fingers)
+                    slack = code_slack(needed[key], lsbs, bits, bases[key])
+                    best.setdefault(key, {})
+                    if slack > best[key].get(diode_fingers, (-math.inf,))[0]:
+                        best[key][diode_fingers] = (slack, fingers)
+
+        # Take the diode count whose worse side is most centred, then the fewest fingers
+        scored = []
+        for diode_fingers in range(1, REFERENCE_DIODE_MOST + 1):
+            sides = [best.get(key, {}).get(diode_fingers) for key in ("ia", "ib")]
+            if None in sides:
+                continue
+            score = min(side[0] for side in sides)
+            scored.append((round(score, 1), -(diode_fingers + sides[0][1] + sides[1][1]), diode_fingers, sides))
+        feasible = [item for item in scored if item[0] >= 0]
+        if feasible:
+            _, _, diode_fingers, sides = max(feasible)
+            break
+
+        # Lower the base of every side that no finger count centres
+        lowered = False
+        for key in ("ia", "ib"):
+            if max((side[0] for side in best.get(key, {}).values()), default=-math.inf) < 0 and bases[key] > 2:
+                bases[key] -= 2
+                lowered = True
+                log(f"no IBIAS ratio fits {key.upper()} at a base of {bases[key] + 2}; trying {bases[key]}")
+        if not lowered:
+            raise SizingError(f"no ratio of up to {REFERENCE_DIODE_MOST} diode and {REFERENCE_COPY_MOST} copy fingers "
+                              f"from IBIAS = {ibias * 1e6:g} uA reaches every point's IA and IB with a "
+                              f"{RANGE_MARGIN:.0%} margin, even at a base of 2 units")
+
+    groups = reference_groups(diode_fingers, sides[0][1], sides[1][1], pfet)
+    points = {corner.name: reference_point(corner, groups, ibias, units, unit_sizes, vdd) for corner in widest}
+    reference = Reference(diode_fingers, sides[0][1], sides[1][1], pfet,
+                          {name: point["ia_reference"] for name, point in points.items()},
+                          {name: point["ib_reference"] for name, point in points.items()},
+                          {name: point["ia_pull"] for name, point in points.items()},
+                          {name: point["pulldown"] for name, point in points.items()},
+                          {name: {key: point[key] for key in ("ibias_v", "ibref_v", "bra_v", "iaref_v")}
+                           for name, point in points.items()})
+    return reference, bases
+
+
+def reference_trims(reference: Reference, bases: dict[str, int], needed: dict[str, dict[str, float]], bits: int,
+                    units: dict[str, int]) -> dict[str, Trim]:
+    trims = {}
+    for key, delivered in (("ia", reference.ia_reference), ("ib", reference.ib_reference)):
+        lsbs = {name: amps / units[key] for name, amps in delivered.items()}
+        codes = {}
+        low_code, high_code = code_window(bits)
+        for name, amps in needed[key].items():
+            code = round(amps / lsbs[name] - bases[key])
+            if not low_code <= code <= high_code:
+                raise SizingError(f"{key.upper()}: {name} needs code {code}, outside codes {low_code} to {high_code}")
+            codes[name] = code
+        trims[key] = Trim(key.upper(), bits, bases[key], lsbs["tt"], dict(needed[key]), codes, lsbs)
+    return trims
+
+
+def ibias_reach(trims: dict[str, Trim], ibias: float, bits: int) -> dict[str, float]:
+    """The IBIAS range over which codes 0 to 2^bits - 1 still reach every point, and the narrower one
+    that keeps codes within the window with the trim range's margin."""
+    low_code, high_code = code_window(bits)
+    reach, margin = [0.0, math.inf], [0.0, math.inf]
+    for trim in trims.values():
+        for name, amps in trim.needed.items():
+            lsb = trim.lsbs[name]
+            reach[0] = max(reach[0], amps / (lsb * (trim.base + 2**bits - 1)))
+            reach[1] = min(reach[1], amps / (lsb * trim.base))
+            margin[0] = max(margin[0], (1 + RANGE_MARGIN) * amps / (lsb * (trim.base + high_code)))
+            margin[1] = min(margin[1], (1 - RANGE_MARGIN) * amps / (lsb * (trim.base + low_code)))
+    return {"reach_least_ua": reach[0] * ibias * 1e6, "reach_most_ua": reach[1] * ibias * 1e6,
+            "margin_least_ua": margin[0] * ibias * 1e6, "margin_most_ua": margin[1] * ibias * 1e6}
 
 
 # One corner
@@ -1003,17 +1231,34 @@ class Design:
     reference_units: dict[str, int]
     capacitors: list[dict] = field(default_factory=list)
     compensation: dict = field(default_factory=dict)
+    reference: Reference | None = None
+    unit_sizes: dict = field(default_factory=dict)
 
 
 def read_target(spec: dict) -> dict:
     target = check_target(spec)
     target = dict(target)
     target.setdefault("source_cap_pf", 2.0)
+    target.setdefault("ibias_ua", 1.0)
+    if not IBIAS_RANGE_UA[0] <= target["ibias_ua"] <= IBIAS_RANGE_UA[1]:
+        raise SizingError(f"[target] ibias_ua = {target['ibias_ua']!r} is outside {IBIAS_RANGE_UA[0]:g} to "
+                          f"{IBIAS_RANGE_UA[1]:g} uA, the currents that the IBIAS diode's fingers can carry")
     return target
 
 
-def idd(currents: dict[str, float], sizes: Sizes, ia: float, ib: float, ibias: float, ib_reference: float) -> dict[str, float]:
-    """Supply current by line: the VDD branches and the IBIAS current."""
+def bias_currents(corner: str, ia: float, ib: float, ibias: float, reference: Reference) -> dict[str, float]:
+    """Currents of the bias groups, taking every follower copy as equal to its diode."""
+    found = {name: ia for name in ("b_pa", "b_pay", "b_pax")}
+    found.update({name: ib for name in ("b_nb", "b_nbc", "b_pb", "b_pbp", "b_pbn")})
+    found.update({"b_nd": ibias, "b_nref": reference.ib_reference[corner], "b_nra": reference.ia_pull[corner],
+                  "b_pra": reference.ia_pull[corner], "b_prc": reference.ia_reference[corner]})
+    return found
+
+
+def idd(currents: dict[str, float], sizes: Sizes, ia: float, ib: float, ibias: float, ib_reference: float,
+        ia_reference: float = 0.0, ia_pull: float = 0.0, pulldowns: float = 0.0) -> dict[str, float]:
+    """Supply current by line: the VDD branches, the IBIAS current and the pull-downs of the trim
+    pins driven high, which their drivers supply."""
     lines = {
         "x stage pfet diode and copies": sum(currents[name] for name in ("x_pd", "x_px", "x_pz")),
         "transconductor pfet diodes and copies": sum(currents[name] for name in ("g_dp", "g_dn", "g_cp", "g_cn")),
@@ -1022,7 +1267,9 @@ def idd(currents: dict[str, float], sizes: Sizes, ia: float, ib: float, ibias: f
         "IA array output (its pfet diode)": ia,
         "IB array output and its pfet diode": 2 * ib,
         "IB array reference": ib_reference,
+        "IA reference mirror (b_pra and b_prc)": ia_pull + ia_reference,
         "IBIAS": ibias,
+        "pull-downs of the trim pins driven high": pulldowns,
     }
     lines["total"] = sum(lines.values())
     return lines
@@ -1217,27 +1464,37 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print, runs: Pat
 
         # Trim currents at every corner
         log("trimming IA and IB at every corner")
-        needed_a = {corner.name: trimmed_ia(corner, sizes, target, ia) for corner in widest}
-        needed_b = {corner.name: trimmed_ib(corner, sizes, target, ib) for corner in widest}
-        trims = {"ia": make_trim("IA", needed_a, bits), "ib": make_trim("IB", needed_b, bits)}
+        needed = {"ia": {corner.name: trimmed_ia(corner, sizes, target, ia) for corner in widest},
+                  "ib": {corner.name: trimmed_ib(corner, sizes, target, ib) for corner in widest}}
 
-        units = {"ia": int(spec["trim_ia"]["reference_units"]), "ib": int(spec["trim_ib"]["reference_units"])}
-        ibias = units["ia"] * trims["ia"].lsb
-        ib_reference = units["ib"] * trims["ib"].lsb
-        bias = bias_groups(nominal, trims["ia"].at(trims["ia"].codes["tt"]), trims["ib"].at(trims["ib"].codes["tt"]),
-                           ibias, ib_reference)
+        # Reference ratios from the specification's IBIAS, then the codes from what they deliver
+        log(f"choosing the reference ratios from IBIAS = {target['ibias_ua']:g} uA")
+        units = {key: int(spec[f"trim_{key}"]["reference_units"]) for key in ("ia", "ib")}
+        unit_sizes = {key: spec[f"trim_{key}"] for key in ("ia", "ib")}
+        ibias = target["ibias_ua"] * 1e-6
+        reference, bases = choose_reference(widest, ibias, needed, bits, units, unit_sizes, target["vdd"], log)
+        trims = reference_trims(reference, bases, needed, bits, units)
+        bias = bias_groups(nominal, trims["ia"].delivered("tt"), trims["ib"].delivered("tt"), reference)
 
         predictions = {}
         for corner in widest:
             log(f"predicting {corner.name}")
-            ia_code = trims["ia"].at(trims["ia"].codes[corner.name])
-            ib_code = trims["ib"].at(trims["ib"].codes[corner.name])
+            ia_code = trims["ia"].delivered(corner.name)
+            ib_code = trims["ib"].delivered(corner.name)
             found = predict(corner, sizes, ia_code, ib_code, target)
-            bias_found = bias_margins(corner, bias, ia_code, ib_code, found["x"], found["g"], ib_reference, target)
+            bias_found = bias_margins(corner, bias, ia_code, ib_code, found["x"], found["g"], reference, target)
             found["ia_pin_v"] = bias_found.pop("ia_pin_v")
             found["ib_pin_v"] = bias_found.pop("ib_pin_v")
+            found["ibref_v"] = bias_found.pop("ibref_v")
             found["margins"].update(bias_found)
-            found["idd"] = idd(found["currents"], sizes, ia_code, ib_code, ibias, ib_reference)
+            found["currents"].update(bias_currents(corner.name, ia_code, ib_code, ibias, reference))
+            high = sum(bin(trims[key].codes[corner.name]).count("1") for key in ("ia", "ib"))
+            found["idd"] = idd(found["currents"], sizes, ia_code, ib_code, ibias, reference.ib_reference[corner.name],
+                               reference.ia_reference[corner.name], reference.ia_pull[corner.name],
+                               high * reference.pulldown[corner.name])
+            found["ibias_v"] = reference.nodes[corner.name]["ibias_v"]
+            found["iaref_v"] = reference.nodes[corner.name]["iaref_v"]
+            found["pulldown_ua"] = reference.pulldown[corner.name] * 1e6
             predictions[corner.name] = found
 
             # Refuse before the other corners, because the specification sets the supply current at tt only
@@ -1246,7 +1503,8 @@ def size(spec_path: str | Path, folder: Path | None = None, log=print, runs: Pat
     except tables.TableError as error:
         raise SizingError(f"the gm/ID tables can't reach this design: {error}") from None
     sizes.choices.update({"x_gm_id": X_GM_ID, "follower_ratio": FOLLOWER_RATIO})
-    design = Design(target, sizes, bias, trims, ibias, ib_reference, predictions, x_tried + g_tried, units)
+    design = Design(target, sizes, bias, trims, ibias, reference.ib_reference["tt"], predictions, x_tried + g_tried,
+                    units, reference=reference, unit_sizes=unit_sizes)
     compensate(design, runs or PROJECT / "build" / "compensation", log)
     return design
 
@@ -1274,14 +1532,42 @@ def design_toml(design: Design, source: str) -> str:
               f"x_gm_id = {_value(X_GM_ID)}", f"g_gm_id = {_value(design.sizes.choices.get('g_gm_id', 0.0))}",
               f"follower_ratio = {FOLLOWER_RATIO}", f"output_share = {_value(output_share(design.sizes))}"]
 
-    lines += ["", "[bias]", f"ibias_ua = {_value(design.ibias * 1e6)}",
-              f"ib_reference_ua = {_value(design.ib_reference * 1e6)}"]
+    lines += ["", "[bias]", f"ibias_ua = {_value(design.ibias * 1e6)}"]
+    reference = design.reference
+    if reference is not None:
+        lines += [f"ia_reference_ua = {_value(reference.ia_reference['tt'] * 1e6)}",
+                  f"ib_reference_ua = {_value(reference.ib_reference['tt'] * 1e6)}",
+                  f"diode_fingers = {reference.diode}", f"ia_copy_fingers = {reference.ia_copy}",
+                  f"ib_copy_fingers = {reference.ib_copy}"]
+        reach = ibias_reach(design.trims, design.ibias, design.target["bits"])
+        lines += [f"ibias_{key} = {_value(value)}" for key, value in reach.items()]
+    else:
+        lines.append(f"ib_reference_ua = {_value(design.ib_reference * 1e6)}")
     for key, trim in design.trims.items():
         lines += ["", f"[trim.{key}]", f"bits = {trim.bits}", f"base = {trim.base}",
                   f"lsb_ua = {_value(trim.lsb * 1e6)}", f"span = {_value(trim.span)}",
                   f"reference_units = {design.reference_units[key]}"]
         lines += [f"code_{corner} = {code}" for corner, code in trim.codes.items()]
         lines += [f"needed_{corner}_ua = {_value(amps * 1e6)}" for corner, amps in trim.needed.items()]
+        lines += [f"lsb_{corner}_ua = {_value(amps * 1e6)}" for corner, amps in trim.lsbs.items()]
+
+    # Trim inputs and arrays of the block
+    if reference is not None:
+        inverter = design.unit_sizes["ib"]
+        pull = pulldown_group()
+        lines += ["", "[input]", 'cell = "trim_input"', f"pulldown_finger_um = {_value(pull.finger_um)}",
+                  f"pulldown_l_um = {_value(pull.l_um)}",
+                  f"inverter_nfet_w_um = {_value(float(inverter.get('inverter_nfet_w', 0.42)))}",
+                  f"inverter_pfet_w_um = {_value(float(inverter.get('inverter_pfet_w', 0.84)))}",
+                  f"inverter_l_um = {_value(float(inverter.get('inverter_l', 0.15)))}",
+                  f"pulldown_ua = {_value(reference.pulldown['tt'] * 1e6)}"]
+        for key, trim in design.trims.items():
+            name, reference_net, output = ARRAY_NETS[key]
+            pins = [f"{BIT_PINS[key]}{bit}" for bit in range(trim.bits)]
+            lines += ["", "[[array]]", f'name = "{name}"', f'cell = "{name}_b{trim.bits}"',
+                      f'reference = "{reference_net}"', f'output = "{output}"',
+                      "pins = [" + ", ".join(f'"{pin}"' for pin in pins) + "]",
+                      "bits = [" + ", ".join(f'"{pin.lower()}_buffered"' for pin in pins) + "]"]
 
     if design.compensation:
         lines += ["", "[compensation]"]
@@ -1337,7 +1623,17 @@ def summary(design: Design) -> str:
     for trim in design.trims.values():
         lines.append(f"{trim.name:6} {trim.base:5d} {trim.lsb * 1e6:9.4f} {trim.span:6.3f}        "
                      + " ".join(f"{trim.codes[name]:8d}" for name in names))
-    lines.append(f"IBIAS {design.ibias * 1e6:.3f} uA, IB array reference {design.ib_reference * 1e6:.3f} uA")
+    if design.reference is not None:
+        found = design.reference
+        reach = ibias_reach(design.trims, design.ibias, design.target["bits"])
+        lines.append(f"IBIAS {design.ibias * 1e6:g} uA into {found.diode} diode fingers; IA reference "
+                     f"{found.ia_reference['tt'] * 1e6:.3f} uA from {found.ia_copy}, IB reference "
+                     f"{found.ib_reference['tt'] * 1e6:.3f} uA from {found.ib_copy} (at tt)")
+        lines.append(f"IBIAS reaches every point from {reach['reach_least_ua']:.3f} to {reach['reach_most_ua']:.3f} uA, "
+                     f"and keeps the {RANGE_MARGIN:.0%} margin from {reach['margin_least_ua']:.3f} to "
+                     f"{reach['margin_most_ua']:.3f} uA")
+    else:
+        lines.append(f"IBIAS {design.ibias * 1e6:.3f} uA, IB array reference {design.ib_reference * 1e6:.3f} uA")
     if design.compensation:
         found = design.compensation
         lines.append(f"compensation {found['value_ff']:.0f} fF {found['model']} ({found['side_um']:g} um square) gate to "
@@ -1353,8 +1649,10 @@ def summary(design: Design) -> str:
         lines.append(f"{item.name:9} {item.kind:4} {item.fingers:7d} {item.w_um:7.2f} {item.l_um:6.2f} "
                      f"{nominal['gm_id'][item.name]:6.2f} {nominal['currents'][item.name] * 1e6:8.2f}  {item.role}")
     for item in design.bias.values():
+        amps = nominal["currents"].get(item.name)
+        shown = f"{amps * 1e6:8.3f}" if amps is not None else f"{'':>8}"
         lines.append(f"{item.name:9} {item.kind:4} {item.fingers:7d} {item.w_um:7.2f} {item.l_um:6.2f} "
-                     f"{'':>6} {'':>8}  {item.role}")
+                     f"{'':>6} {shown}  {item.role}")
     lines.append("")
 
     # Predictions at every corner
