@@ -12,6 +12,7 @@ SPEC := specs/cccta.toml
 BUILD := build
 CONFIG := signoff/cccta.toml
 GMID := $(BUILD)/gmid
+DESIGN := $(BUILD)/design.toml
 # ngspice processes at a time in make gmid, left empty for the tool's default
 JOBS :=
 
@@ -21,9 +22,10 @@ ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
 .PHONY: all venv gmid headroom gmid-plots size check-prediction test signoff views clean
 
-all: $(STAMP)
-	$(ROTOR_TRIM) compile --spec $(SPEC) --out $(BUILD)
-	$(ROTOR_TRIM).dac deck --spec $(SPEC) --out $(BUILD)/benches/dac.sp
+all: $(DESIGN) | $(STAMP)
+	$(ROTOR_TRIM) compile --spec $(SPEC) --design $(DESIGN) --out $(BUILD)
+	$(ROTOR_TRIM).block $(DESIGN) --out $(BUILD)/netlists/cccta.spice
+	$(ROTOR_TRIM).dac deck --spec $(SPEC) --design $(DESIGN) --out $(BUILD)/benches/dac.sp
 
 # Virtual environment
 venv: $(STAMP)
@@ -34,9 +36,23 @@ $(STAMP):
 	$(PYTHON) -m pip install --progress-bar off $(PACKAGES)
 	touch $@
 
-# gm/ID tables; the tool rebuilds only those whose deck, generator, kit files or ngspice changed
-gmid: $(STAMP)
+# gm/ID tables; the tool rebuilds only those whose deck, generator, kit files or ngspice changed.
+# The sizing depends on GMID_LIST, which lists each table's size and time and is rewritten only
+# when that list changes, so a run that rebuilds nothing does not resize. make all runs the tool
+# only when the list is missing, and make gmid or make size every time.
+GMID_LIST := $(BUILD)/gmid.list
+
+define gmid_tables
 	$(ROTOR_TRIM) gmid --out $(GMID) $(if $(JOBS),--jobs $(JOBS))
+	find $(GMID)/ -maxdepth 1 -name '*.npz' -printf '%f %s %T@\n' | LC_ALL=C sort > $(GMID_LIST).partial
+	if cmp -s $(GMID_LIST).partial $(GMID_LIST); then rm $(GMID_LIST).partial; else mv $(GMID_LIST).partial $(GMID_LIST); fi
+endef
+
+gmid: | $(STAMP)
+	$(gmid_tables)
+
+$(GMID_LIST): | $(STAMP)
+	$(gmid_tables)
 
 headroom: gmid
 	$(ROTOR_TRIM) headroom --tables $(GMID) > doc/studies/headroom.md.partial || { rm -f doc/studies/headroom.md.partial; exit 1; }
@@ -45,14 +61,26 @@ headroom: gmid
 gmid-plots: gmid
 	PYTHONPATH=src $(PYTHON) doc/studies/gmid_plots.py --tables $(GMID) --out doc/studies
 
-# Sizing from the targets and the tables
-DESIGN := $(BUILD)/design.toml
+# Sizing from the targets and the tables, again only when one of them or the sizing's code changed
+SIZING_SOURCES := $(addprefix src/rotor_trim/,sizing.py mismatch.py loops.py prediction.py circuit.py) \
+	$(wildcard src/rotor_trim/gmid/*.py)
 
-size: gmid
+# Keep the name of the specification in a file of its own, rewritten only when SPEC names
+# another one, so that make size SPEC=specs/other.toml sizes again.
+SPEC_NAME := $(BUILD)/design.spec
+$(shell mkdir -p $(BUILD) && { echo '$(SPEC)' | cmp -s - $(SPEC_NAME) || echo '$(SPEC)' > $(SPEC_NAME); })
+
+# Run the table check ahead of the sizing in a make of its own, because a parallel make
+# could otherwise size from tables that are still being rebuilt.
+size: | $(STAMP)
+	$(MAKE) gmid
+	$(MAKE) $(DESIGN)
+
+$(DESIGN): $(SPEC) $(SPEC_NAME) $(SIZING_SOURCES) $(GMID_LIST) | $(STAMP)
 	$(ROTOR_TRIM) size --spec $(SPEC) --out $(DESIGN)
 
 # Predicted Rx, gm and branch currents against an ngspice operating point at tt 27 C
-check-prediction: size
+check-prediction: $(DESIGN) | $(STAMP)
 	$(ROTOR_TRIM).prediction $(DESIGN) --out $(BUILD)/prediction/tt
 
 # Unit tests, layout check and sign-off
@@ -66,10 +94,10 @@ test: all gmid check-prediction
 signoff:
 	signoff run $(CONFIG)
 
-# Committed small views
+# Committed small views, the block's netlist among them
 views: all
 	mkdir -p netlists lef benches
-	cp $(BUILD)/netlists/*.spice netlists/
+	cp $(BUILD)/netlists/trim_*.spice $(BUILD)/netlists/cccta.spice netlists/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/benches/dac.sp benches/
 

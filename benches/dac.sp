@@ -1,5 +1,5 @@
 * dac bench: code sweep of trim_ia_b5 and trim_ib_b5
-* written by rotor_trim.dac from specs/cccta.toml; rebuild with make, do not edit
+* written by rotor_trim.dac from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .param vdd=1.8
 .csparam vhigh={vdd}
 
@@ -8,12 +8,12 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * References: sourced into the nfet array's IBIAS, pulled out of the pfet array's
-IREFA VDD IBA 1.114u
-IREFB IBB VSS 2.044u
+IREFA VDD IBA 1.11405u
+IREFB IBB VSS 2.04518u
 
 * Outputs held at the block's pin voltages
-VOUTA OUTA 0 0.685
-VOUTB OUTB 0 0.694
+VOUTA OUTA 0 0.685075
+VOUTB OUTB 0 0.693599
 
 * Trim bits, shared by both arrays
 VB0 B0 0 0
@@ -30,6 +30,7 @@ XIB VDD VSS IBB OUTB B0 B1 B2 B3 B4 trim_ib_b5
 
 .control
 set numdgt=10
+set num_threads=1
 let codes = 32
 let dac_code = vector(codes)
 let dac_ia = vector(codes) * 0

@@ -6,14 +6,14 @@ MACRO trim_ia_b2
   CLASS BLOCK ;
   FOREIGN trim_ia_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 20.865 BY 30.005 ;
+  SIZE 16.465 BY 30.005 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 19.255 29.405 19.585 30.005 ;
+        RECT 14.855 29.405 15.185 30.005 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 17.365 29.405 17.695 30.005 ;
+        RECT 12.965 29.405 13.295 30.005 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.995 29.405 18.325 30.005 ;
+        RECT 13.595 29.405 13.925 30.005 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.625 29.405 18.955 30.005 ;
+        RECT 14.225 29.405 14.555 30.005 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 19.885 29.405 20.215 30.005 ;
+        RECT 15.485 29.405 15.815 30.005 ;
     END
   END B0
   PIN B1
@@ -53,18 +53,18 @@ MACRO trim_ia_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 20.515 29.405 20.845 30.005 ;
+        RECT 16.115 29.405 16.445 30.005 ;
     END
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 16.720 28.320 ;
+      RECT 0.210 0.210 12.320 28.320 ;
     LAYER met1 ;
-      RECT 0.165 0.165 16.765 28.365 ;
+      RECT 0.165 0.165 12.365 28.365 ;
     LAYER met2 ;
-      RECT 0.135 0.945 20.865 24.925 ;
+      RECT 0.135 0.945 16.465 24.925 ;
     LAYER met3 ;
-      RECT 17.365 0.920 20.845 29.405 ;
+      RECT 12.965 0.920 16.445 29.405 ;
   END
 END trim_ia_b2
 

@@ -6,14 +6,14 @@ MACRO trim_ia_b3
   CLASS BLOCK ;
   FOREIGN trim_ia_b3 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 25.895 BY 30.005 ;
+  SIZE 21.495 BY 30.005 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 23.655 29.405 23.985 30.005 ;
+        RECT 19.255 29.405 19.585 30.005 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b3
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 21.765 29.405 22.095 30.005 ;
+        RECT 17.365 29.405 17.695 30.005 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.395 29.405 22.725 30.005 ;
+        RECT 17.995 29.405 18.325 30.005 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.025 29.405 23.355 30.005 ;
+        RECT 18.625 29.405 18.955 30.005 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.285 29.405 24.615 30.005 ;
+        RECT 19.885 29.405 20.215 30.005 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ia_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.915 29.405 25.245 30.005 ;
+        RECT 20.515 29.405 20.845 30.005 ;
     END
   END B1
   PIN B2
@@ -61,18 +61,18 @@ MACRO trim_ia_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.545 29.405 25.875 30.005 ;
+        RECT 21.145 29.405 21.475 30.005 ;
     END
   END B2
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 21.120 28.320 ;
+      RECT 0.210 0.210 16.720 28.320 ;
     LAYER met1 ;
-      RECT 0.165 0.165 21.165 28.365 ;
+      RECT 0.165 0.165 16.765 28.365 ;
     LAYER met2 ;
-      RECT 0.135 0.945 25.895 25.345 ;
+      RECT 0.135 0.945 21.495 25.345 ;
     LAYER met3 ;
-      RECT 21.765 0.920 25.875 29.405 ;
+      RECT 17.365 0.920 21.475 29.405 ;
   END
 END trim_ia_b3
 

@@ -6,14 +6,14 @@ MACRO trim_ia_b4
   CLASS BLOCK ;
   FOREIGN trim_ia_b4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 26.525 BY 40.805 ;
+  SIZE 30.925 BY 30.005 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 23.655 40.205 23.985 40.805 ;
+        RECT 28.055 29.405 28.385 30.005 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b4
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 21.765 40.205 22.095 40.805 ;
+        RECT 26.165 29.405 26.495 30.005 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.395 40.205 22.725 40.805 ;
+        RECT 26.795 29.405 27.125 30.005 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.025 40.205 23.355 40.805 ;
+        RECT 27.425 29.405 27.755 30.005 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.285 40.205 24.615 40.805 ;
+        RECT 28.685 29.405 29.015 30.005 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 24.915 40.205 25.245 40.805 ;
+        RECT 29.315 29.405 29.645 30.005 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.545 40.205 25.875 40.805 ;
+        RECT 29.945 29.405 30.275 30.005 ;
     END
   END B2
   PIN B3
@@ -69,18 +69,18 @@ MACRO trim_ia_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 26.175 40.205 26.505 40.805 ;
+        RECT 30.575 29.405 30.905 30.005 ;
     END
   END B3
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 21.120 39.120 ;
+      RECT 0.210 0.210 25.520 28.320 ;
     LAYER met1 ;
-      RECT 0.165 0.165 21.165 39.165 ;
+      RECT 0.165 0.165 25.565 28.365 ;
     LAYER met2 ;
-      RECT 0.135 0.945 26.525 36.565 ;
+      RECT 0.135 0.945 30.925 25.765 ;
     LAYER met3 ;
-      RECT 21.765 0.920 26.505 40.205 ;
+      RECT 26.165 0.920 30.905 29.405 ;
   END
 END trim_ia_b4
 

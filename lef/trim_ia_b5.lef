@@ -6,14 +6,14 @@ MACRO trim_ia_b5
   CLASS BLOCK ;
   FOREIGN trim_ia_b5 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 35.955 BY 51.605 ;
+  SIZE 35.955 BY 40.805 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 32.455 51.005 32.785 51.605 ;
+        RECT 32.455 40.205 32.785 40.805 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ia_b5
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 30.565 51.005 30.895 51.605 ;
+        RECT 30.565 40.205 30.895 40.805 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.195 51.005 31.525 51.605 ;
+        RECT 31.195 40.205 31.525 40.805 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.825 51.005 32.155 51.605 ;
+        RECT 31.825 40.205 32.155 40.805 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 33.085 51.005 33.415 51.605 ;
+        RECT 33.085 40.205 33.415 40.805 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 33.715 51.005 34.045 51.605 ;
+        RECT 33.715 40.205 34.045 40.805 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 34.345 51.005 34.675 51.605 ;
+        RECT 34.345 40.205 34.675 40.805 ;
     END
   END B2
   PIN B3
@@ -69,7 +69,7 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 34.975 51.005 35.305 51.605 ;
+        RECT 34.975 40.205 35.305 40.805 ;
     END
   END B3
   PIN B4
@@ -77,18 +77,18 @@ MACRO trim_ia_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 35.605 51.005 35.935 51.605 ;
+        RECT 35.605 40.205 35.935 40.805 ;
     END
   END B4
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 29.920 49.920 ;
+      RECT 0.210 0.210 29.920 39.120 ;
     LAYER met1 ;
-      RECT 0.165 0.165 29.965 49.965 ;
+      RECT 0.165 0.165 29.965 39.165 ;
     LAYER met2 ;
-      RECT 0.135 0.945 35.955 47.785 ;
+      RECT 0.135 0.945 35.955 36.985 ;
     LAYER met3 ;
-      RECT 30.565 0.920 35.935 51.005 ;
+      RECT 30.565 0.920 35.935 40.205 ;
   END
 END trim_ia_b5
 

@@ -6,14 +6,14 @@ MACRO trim_ib_b3
   CLASS BLOCK ;
   FOREIGN trim_ib_b3 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 26.545 BY 29.325 ;
+  SIZE 22.145 BY 29.325 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 22.415 28.725 22.745 29.325 ;
+        RECT 18.015 28.725 18.345 29.325 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b3
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 24.305 28.725 24.635 29.325 ;
+        RECT 19.905 28.725 20.235 29.325 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.045 28.725 23.375 29.325 ;
+        RECT 18.645 28.725 18.975 29.325 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.675 28.725 24.005 29.325 ;
+        RECT 19.275 28.725 19.605 29.325 ;
     END
   END IOUT
   PIN B0
@@ -66,13 +66,13 @@ MACRO trim_ib_b3
   END B2
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 24.555 27.760 ;
+      RECT 0.210 0.210 20.155 27.760 ;
     LAYER met1 ;
-      RECT 0.165 0.165 24.600 27.845 ;
+      RECT 0.165 0.165 20.200 27.845 ;
     LAYER met2 ;
-      RECT 0.785 1.595 26.545 27.865 ;
+      RECT 0.785 1.595 22.145 27.865 ;
     LAYER met3 ;
-      RECT 1.850 1.570 26.525 28.725 ;
+      RECT 1.850 1.570 22.125 28.725 ;
   END
 END trim_ib_b3
 

@@ -6,14 +6,14 @@ MACRO trim_ib_b4
   CLASS BLOCK ;
   FOREIGN trim_ib_b4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 35.975 BY 29.745 ;
+  SIZE 31.575 BY 29.745 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 31.215 29.145 31.545 29.745 ;
+        RECT 26.815 29.145 27.145 29.745 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b4
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 33.105 29.145 33.435 29.745 ;
+        RECT 28.705 29.145 29.035 29.745 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.845 29.145 32.175 29.745 ;
+        RECT 27.445 29.145 27.775 29.745 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b4
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 32.475 29.145 32.805 29.745 ;
+        RECT 28.075 29.145 28.405 29.745 ;
     END
   END IOUT
   PIN B0
@@ -74,13 +74,13 @@ MACRO trim_ib_b4
   END B3
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 33.355 28.180 ;
+      RECT 0.210 0.210 28.955 28.180 ;
     LAYER met1 ;
-      RECT 0.165 0.165 33.400 28.265 ;
+      RECT 0.165 0.165 29.000 28.265 ;
     LAYER met2 ;
-      RECT 0.785 1.595 35.975 28.285 ;
+      RECT 0.785 1.595 31.575 28.285 ;
     LAYER met3 ;
-      RECT 1.850 1.570 35.955 29.145 ;
+      RECT 1.850 1.570 31.555 29.145 ;
   END
 END trim_ib_b4
 

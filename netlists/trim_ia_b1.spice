@@ -1,4 +1,4 @@
-* trim_ia_b1: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ia_b1: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ia_b1 VDD VSS IBIAS IOUT B0
 Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -1,4 +1,4 @@
-* trim_ia_b2: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ia_b2: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ia_b2 VDD VSS IBIAS IOUT B0 B1
 Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -12,10 +12,6 @@ Xbase0_mirror base0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase0_switch IOUT VDD base0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xbase1_mirror base1_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase1_switch IOUT VDD base1_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase2_mirror base2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase2_switch IOUT VDD base2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase3_mirror base3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase3_switch IOUT VDD base3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0 b0_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -54,20 +50,4 @@ Xdummy14_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy14_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xdummy15_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy15_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy16_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy16_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy17_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy17_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy18_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy18_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy19_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy19_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy20_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy20_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy21_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy21_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy22_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy22_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy23_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy23_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b2

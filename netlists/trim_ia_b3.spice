@@ -1,4 +1,4 @@
-* trim_ia_b3: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ia_b3: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ia_b3 VDD VSS IBIAS IOUT B0 B1 B2
 Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -16,14 +16,6 @@ Xbase2_mirror base2_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase2_switch IOUT VDD base2_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xbase3_mirror base3_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase3_switch IOUT VDD base3_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase4_mirror base4_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase4_switch IOUT VDD base4_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase5_mirror base5_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase5_switch IOUT VDD base5_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase6_mirror base6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase6_switch IOUT VDD base6_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase7_mirror base7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase7_switch IOUT VDD base7_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0 b0_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -78,16 +70,4 @@ Xdummy18_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy18_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xdummy19_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy19_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy20_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy20_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy21_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy21_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy22_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy22_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy23_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy23_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy24_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy24_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy25_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy25_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b3

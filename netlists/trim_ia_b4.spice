@@ -1,4 +1,4 @@
-* trim_ia_b4: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ia_b4: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ia_b4 VDD VSS IBIAS IOUT B0 B1 B2 B3
 Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -24,22 +24,6 @@ Xbase6_mirror base6_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase6_switch IOUT VDD base6_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xbase7_mirror base7_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase7_switch IOUT VDD base7_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase8_mirror base8_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase8_switch IOUT VDD base8_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase9_mirror base9_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase9_switch IOUT VDD base9_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase10_mirror base10_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase10_switch IOUT VDD base10_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase11_mirror base11_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase11_switch IOUT VDD base11_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase12_mirror base12_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase12_switch IOUT VDD base12_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase13_mirror base13_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase13_switch IOUT VDD base13_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase14_mirror base14_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase14_switch IOUT VDD base14_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase15_mirror base15_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase15_switch IOUT VDD base15_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0 b0_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4

@@ -1,4 +1,4 @@
-* trim_ia_b5: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ia_b5: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ia_b5 VDD VSS IBIAS IOUT B0 B1 B2 B3 B4
 Xref0_mirror ref0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xref0_switch IBIAS VDD ref0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -40,38 +40,6 @@ Xbase14_mirror base14_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase14_switch IOUT VDD base14_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xbase15_mirror base15_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xbase15_switch IOUT VDD base15_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase16_mirror base16_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase16_switch IOUT VDD base16_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase17_mirror base17_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase17_switch IOUT VDD base17_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase18_mirror base18_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase18_switch IOUT VDD base18_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase19_mirror base19_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase19_switch IOUT VDD base19_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase20_mirror base20_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase20_switch IOUT VDD base20_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase21_mirror base21_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase21_switch IOUT VDD base21_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase22_mirror base22_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase22_switch IOUT VDD base22_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase23_mirror base23_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase23_switch IOUT VDD base23_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase24_mirror base24_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase24_switch IOUT VDD base24_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase25_mirror base25_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase25_switch IOUT VDD base25_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase26_mirror base26_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase26_switch IOUT VDD base26_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase27_mirror base27_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase27_switch IOUT VDD base27_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase28_mirror base28_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase28_switch IOUT VDD base28_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase29_mirror base29_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase29_switch IOUT VDD base29_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase30_mirror base30_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase30_switch IOUT VDD base30_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xbase31_mirror base31_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xbase31_switch IOUT VDD base31_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0 b0_0_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -214,24 +182,4 @@ Xdummy38_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy38_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xdummy39_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 Xdummy39_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy40_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy40_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy41_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy41_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy42_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy42_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy43_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy43_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy44_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy44_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy45_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy45_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy46_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy46_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy47_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy47_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy48_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy48_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdummy49_mirror VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-Xdummy49_switch VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends trim_ia_b5

@@ -1,4 +1,4 @@
-* trim_ib_b1: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ib_b1: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ib_b1 VDD VSS IBIAS IOUT B0
 Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xref0_switch IBIAS VSS ref0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15

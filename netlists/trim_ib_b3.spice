@@ -1,4 +1,4 @@
-* trim_ib_b3: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ib_b3: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ib_b3 VDD VSS IBIAS IOUT B0 B1 B2
 Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xref0_switch IBIAS VSS ref0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -16,10 +16,6 @@ Xbase2_mirror base2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase2_switch IOUT VSS base2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase3_mirror base3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase3_switch IOUT VSS base3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase4_mirror base4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase4_switch IOUT VSS base4_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase5_mirror base5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase5_switch IOUT VSS base5_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -80,20 +76,4 @@ Xdummy18_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy18_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy19_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy19_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy20_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy20_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy21_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy21_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy22_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy22_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy23_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy23_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy24_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy24_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy25_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy25_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy26_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy26_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy27_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy27_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b3

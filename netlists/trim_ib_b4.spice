@@ -1,4 +1,4 @@
-* trim_ib_b4: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ib_b4: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ib_b4 VDD VSS IBIAS IOUT B0 B1 B2 B3
 Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xref0_switch IBIAS VSS ref0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -24,10 +24,6 @@ Xbase6_mirror base6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase6_switch IOUT VSS base6_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase7_mirror base7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase7_switch IOUT VSS base7_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase8_mirror base8_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase8_switch IOUT VSS base8_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase9_mirror base9_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase9_switch IOUT VSS base9_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -122,20 +118,4 @@ Xdummy26_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy26_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy27_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy27_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy28_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy28_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy29_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy29_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy30_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy30_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy31_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy31_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy32_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy32_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy33_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy33_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy34_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy34_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy35_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xdummy35_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b4

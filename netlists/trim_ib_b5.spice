@@ -1,4 +1,4 @@
-* trim_ib_b5: written by rotor_trim.netlist from specs/cccta.toml; rebuild with make, do not edit
+* trim_ib_b5: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ib_b5 VDD VSS IBIAS IOUT B0 B1 B2 B3 B4
 Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xref0_switch IBIAS VSS ref0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -40,14 +40,6 @@ Xbase14_mirror base14_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase14_switch IOUT VSS base14_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xbase15_mirror base15_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xbase15_switch IOUT VSS base15_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase16_mirror base16_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase16_switch IOUT VSS base16_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase17_mirror base17_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase17_switch IOUT VSS base17_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase18_mirror base18_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase18_switch IOUT VSS base18_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase19_mirror base19_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-Xbase19_switch IOUT VSS base19_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
@@ -192,4 +184,12 @@ Xdummy34_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy34_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xdummy35_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 Xdummy35_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy36_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy36_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy37_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy37_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy38_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy38_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xdummy39_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy39_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b5

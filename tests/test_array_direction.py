@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rotor_trim.circuit import arrays_from_spec, load_spec
+from rotor_trim.circuit import arrays_from_spec, load_design, load_spec
 from rotor_trim.netlist import subcircuit
 from rotor_trim.placement import place
 
@@ -64,7 +64,7 @@ def delivered(array, folder: Path) -> list[float]:
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_code_raises_current(polarity, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    arrays = arrays_from_spec(load_spec(ROOT / "specs/cccta.toml"))
+    arrays = arrays_from_spec(load_spec(ROOT / "specs/cccta.toml"), load_design(ROOT / "tests/cases/design.toml"))
     array = place(next(array for array in arrays if array.polarity == polarity and array.bits == 3)).array
     currents = delivered(array, tmp_path)
     print(f"{array.name}: " + " ".join(f"{value:.3f}" for value in currents) + " uA")

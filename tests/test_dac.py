@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from rotor_trim.circuit import CircuitError, arrays_from_spec, bench_point, load_spec
+from rotor_trim.circuit import CircuitError, arrays_from_spec, bench_point, load_design, load_spec
 from rotor_trim.dac import DacError, bench_arrays, deck, figures, read_sweep, report, standalone
 from rotor_trim.gmid.sweep import library
 
@@ -18,14 +18,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import dac_cases  # noqa: E402
+import design_cases  # noqa: E402
 import spec_cases  # noqa: E402
 
 SPEC = ROOT / "specs" / "cccta.toml"
+DESIGN = design_cases.DEFAULT
+BUILT_DESIGN = ROOT / "build" / "design.toml"
 BENCH = ROOT / "benches" / "dac.sp"
 CODES = dac_cases.CODES
 FIGURES = ["min_step_{}_lsb", "dnl_{}_lsb", "code0_{}_ua", "code16_{}_ua", "code31_{}_ua", "span_{}"]
 NAMES = [name.format(letter) for letter in "ab" for name in FIGURES]
-SINGLE_EDITS = [case for case in spec_cases.BENCH_INSIDE if len(case[1]) == 1]
 
 
 def ids(cases) -> list[str]:
@@ -163,37 +165,56 @@ def test_cli_deck(tmp_path):
     out = tmp_path / "benches" / "dac.sp"
     result = run_dac("deck", "--out", out)
     assert result.returncode == 0, result.stderr
-    assert out.read_text() == deck(load_spec(SPEC))
+    assert out.read_text() == deck(load_spec(SPEC), load_design(BUILT_DESIGN))
 
-    # Check a named specification, which the deck names as its source
-    spec = spec_cases.write(tmp_path / "wide.toml", {"trim_ia.unit_current_ua": 0.5})
-    result = run_dac("deck", "--spec", spec, "--out", out)
+    # Check a named specification and design, which the deck names as its sources
+    spec = spec_cases.write(tmp_path / "wide.toml", spec_cases.both("trim_ia", 1.2))
+    design = design_cases.write(tmp_path / "design.toml", {"trim.ia.lsb_ua": 0.5})
+    result = run_dac("deck", "--spec", spec, "--design", design, "--out", out)
     assert result.returncode == 0, result.stderr
-    assert out.read_text() == deck(load_spec(spec), str(spec))
-    assert element(out.read_text(), "IREFA") == "IREFA VDD IBA 2u"
+    text = out.read_text()
+    assert text == deck(load_spec(spec), load_design(design), f"{spec} and {design}")
+    assert text.splitlines()[1].startswith(f"* written by rotor_trim.dac from {spec} and {design};")
+    assert element(text, "IREFA") == "IREFA VDD IBA 2u"
 
 
-def test_cli_deck_refused(tmp_path):
-    spec = spec_cases.write(tmp_path / "bare.toml", {"trim_ib.output_v": spec_cases.DELETE})
+@pytest.mark.parametrize("name, spec_edits, design_edits, words", [
+    ("ib_no_pin_v", {}, {"prediction.tt.ib_pin_v": spec_cases.DELETE},
+     r"dac: the design's \[prediction.tt\] lacks ib_pin_v; run `make size`"),
+    ("ia_odd_base", {}, {"trim.ia.base": 15}, r"dac: the design's \[trim.ia\] base must be even"),
+    ("old_spec", {"trim_ia.unit_current_ua": 0.2785}, {}, r"dac: \[trim_ia\] unit_current_ua: the design holds these now"),
+], ids=["ib_no_pin_v", "ia_odd_base", "old_spec"])
+def test_cli_deck_refused(tmp_path, name, spec_edits, design_edits, words):
+    spec = spec_cases.write(tmp_path / "spec.toml", spec_edits)
+    design = design_cases.write(tmp_path / "design.toml", design_edits)
     out = tmp_path / "dac.sp"
-    result = run_dac("deck", "--spec", spec, "--out", out)
+    result = run_dac("deck", "--spec", spec, "--design", design, "--out", out)
     assert result.returncode == 2
-    assert result.stderr.startswith("dac: [trim_ib] lacks output_v, which the benches need")
+    assert re.match(words, result.stderr)
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_cli_deck_no_design(tmp_path):
+    out = tmp_path / "dac.sp"
+    result = run_dac("deck", "--design", tmp_path / "absent.toml", "--out", out)
+    assert result.returncode == 2
+    assert re.match(r"dac: no design at .*absent.toml; `make size` writes it", result.stderr)
     assert not out.exists()
 
 
 def test_committed_deck():
     text = BENCH.read_text()
     print(text.splitlines()[1])
-    assert text.splitlines()[1].startswith("* written by rotor_trim.dac from specs/cccta.toml")
-    assert text == deck(load_spec(SPEC))
+    assert text.splitlines()[1].startswith("* written by rotor_trim.dac from specs/cccta.toml and build/design.toml;")
+    assert text == deck(load_spec(SPEC), load_design(BUILT_DESIGN))
 
 
-# Deck against the specification
+# Deck against the design
 
 def test_deck_default_lines():
-    text = deck(load_spec(SPEC))
-    for name, line in dac_cases.DECK_DEFAULT.items():
+    text = deck(load_spec(SPEC), load_design(DESIGN))
+    for name, line in design_cases.DECK_DEFAULT.items():
         print(element(text, name))
         assert element(text, name) == line
     assert element(text, "XIA") == "XIA VDD VSS IBA OUTA B0 B1 B2 B3 B4 trim_ia_b5"
@@ -201,67 +222,59 @@ def test_deck_default_lines():
     assert "let codes = 32" in text.splitlines()
 
 
-@pytest.mark.parametrize("name, edits, changed", dac_cases.DECK_EDITS, ids=ids(dac_cases.DECK_EDITS))
-def test_deck_follows_spec(name, edits, changed):
-    text = deck(spec_cases.edited(edits))
-    for element_name, line in {**dac_cases.DECK_DEFAULT, **changed}.items():
+@pytest.mark.parametrize("name, edits, changed", design_cases.DECK_EDITS, ids=ids(design_cases.DECK_EDITS))
+def test_deck_follows_design(name, edits, changed):
+    text = deck(load_spec(SPEC), design_cases.edited(edits))
+    for element_name, line in {**design_cases.DECK_DEFAULT, **changed}.items():
         print(f"{name}: {element(text, element_name)}")
         assert element(text, element_name) == line
 
 
 def test_deck_follows_bits():
-    text = deck(spec_cases.edited({"target.bits": 3}))
+    design = design_cases.edited({"trim.ia.bits": 3, "trim.ia.base": 4, "trim.ib.bits": 3, "trim.ib.base": 4})
+    text = deck(spec_cases.edited({"target.bits": 3}), design)
     assert element(text, "XIA") == "XIA VDD VSS IBA OUTA B0 B1 B2 trim_ia_b3"
     assert element(text, "XIB") == "XIB VDD VSS IBB OUTB B0 B1 B2 trim_ib_b3"
     assert "let codes = 8" in text.splitlines()
     assert "VB3" not in text
 
 
+def test_deck_refuses_other_bits():
+    with pytest.raises(CircuitError, match=r"sized for 5 bits and \[target\] bits is 3"):
+        deck(spec_cases.edited({"target.bits": 3}), load_design(DESIGN))
+
+
 # Bench points
 
 def test_bench_point_default():
-    spec = load_spec(SPEC)
-    assert bench_point(spec, "trim_ia") == (0.2785, 0.685)
-    assert bench_point(spec, "trim_ib") == (0.511, 0.694)
+    design = load_design(DESIGN)
+    reference, volts = bench_point(design, "n")
+    print(f"IA: {reference} uA, {volts} V; IB: {bench_point(design, 'p')}")
+    assert reference == pytest.approx(4 * 0.278512, rel=1e-12) and volts == 0.685075
+    assert bench_point(design, "p") == (2.045184, 0.693599)
 
 
-@pytest.mark.parametrize("name, edits, words", spec_cases.BENCH_PAST, ids=ids(spec_cases.BENCH_PAST))
+def test_bench_point_from_bias():
+    # The sizing's [bias] references win over the reference units times the LSB
+    design = design_cases.edited({"bias.ia_reference_ua": 1.125, "bias.ib_reference_ua": 2.0625})
+    assert bench_point(design, "n") == (1.125, 0.685075)
+    assert bench_point(design, "p") == (2.0625, 0.693599)
+    arrays = bench_arrays(load_spec(SPEC), design)
+    assert arrays["n"].unit_ua == pytest.approx(1.125 / 4) and arrays["p"].unit_ua == pytest.approx(2.0625 / 4)
+
+
+@pytest.mark.parametrize("name, edits, words", design_cases.BENCH_PAST, ids=ids(design_cases.BENCH_PAST))
 def test_bench_point_past(name, edits, words):
-    spec = spec_cases.edited(edits)
-    table = next(iter(edits)).split(".")[0]
+    design = design_cases.edited(edits)
+    polarity = "p" if "ib" in name else "n"
     with pytest.raises(CircuitError, match=words) as refused:
-        bench_point(spec, table)
+        bench_point(design, polarity)
     print(f"{name}: refused: {refused.value}")
     with pytest.raises(CircuitError, match=words):
-        arrays_from_spec(spec)
-    with pytest.raises(CircuitError, match=words):
-        deck(spec)
+        deck(load_spec(SPEC), design)
 
-
-@pytest.mark.parametrize("name, edits, cells", SINGLE_EDITS, ids=ids(SINGLE_EDITS))
-def test_bench_point_inside(name, edits, cells):
-    (where, value), = edits.items()
-    table, key = where.split(".")
-    found = dict(zip(("unit_current_ua", "output_v"), bench_point(spec_cases.edited(edits), table)))
-    print(f"{name}: {found}")
-    assert found[key] == value
-    assert all(type(number) is float for number in found.values())
-
-
-@pytest.mark.parametrize("name, edits, table, words", dac_cases.BENCH_MISSING, ids=ids(dac_cases.BENCH_MISSING))
-def test_bench_point_missing(name, edits, table, words):
-    spec = spec_cases.edited(edits)
-    assert len(arrays_from_spec(spec)) == 10
-    with pytest.raises(CircuitError, match=words) as refused:
-        bench_point(spec, table)
-    print(f"{name}: refused: {refused.value}")
-    with pytest.raises(CircuitError, match=words):
-        deck(spec)
-
-
-def test_bench_point_no_table():
-    with pytest.raises(CircuitError, match=r"the specification has no \[trim_ib\] table"):
-        bench_point(spec_cases.edited({"trim_ib": spec_cases.DELETE}), "trim_ib")
+    # The compile needs no bench point
+    assert len(arrays_from_spec(load_spec(SPEC), design)) == 10
 
 
 # Hand check in ngspice
@@ -270,10 +283,10 @@ def test_bench_point_no_table():
 def hand_run(tmp_path_factory):
     """The committed deck on the committed netlists, tt 27 C, no mismatch."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    arrays = bench_arrays(load_spec(SPEC))
+    arrays = bench_arrays(load_spec(SPEC), load_design(BUILT_DESIGN))
     folder = tmp_path_factory.mktemp("dac")
     path = folder / "dac_hand.sp"
-    netlists = [ROOT / "netlists" / f"{array.name}.spice" for array, _, _ in arrays.values()]
+    netlists = [ROOT / "netlists" / f"{bench.array.name}.spice" for bench in arrays.values()]
     path.write_text(standalone(BENCH.read_text(), library(), "tt", netlists, 27))
     run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=folder)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
@@ -283,7 +296,7 @@ def hand_run(tmp_path_factory):
 def test_hand_check_code16(hand_run):
     arrays, log = hand_run
     for polarity, currents in zip("np", read_sweep(log, CODES)):
-        array, unit_ua, _ = arrays[polarity]
+        array, unit_ua = arrays[polarity].array, arrays[polarity].unit_ua
         expected = array.output_units(16) * unit_ua
         print(f"{array.name}: code 16 {currents[16]:.3f} uA, {expected:.3f} uA expected "
               f"from {array.output_units(16)} units of {unit_ua} uA")

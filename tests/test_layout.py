@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rotor_trim.circuit import UnitSize, arrays_from_spec, load_spec, trim_array  # noqa: E402
+from rotor_trim.circuit import UnitSize, arrays_from_spec, load_design, load_spec, trim_array  # noqa: E402
 from rotor_trim.layout import reach, write_array  # noqa: E402
 from rotor_trim.layout.array import _most_slots, draw_array  # noqa: E402
 from rotor_trim.layout.devices import inverter_geometry, unit_geometry  # noqa: E402
@@ -21,7 +21,8 @@ CELLS = ["trim_ia_b2", "trim_ib_b2", "trim_ib_b5"]
 
 
 def _placement(name):
-    arrays = {array.name: array for array in arrays_from_spec(load_spec(ROOT / "specs" / "cccta.toml"))}
+    arrays = {array.name: array for array in arrays_from_spec(load_spec(ROOT / "specs" / "cccta.toml"),
+                                                                            load_design(ROOT / "tests/cases/design.toml"))}
     return place(arrays[name])
 
 
@@ -140,7 +141,7 @@ def test_reach_names_the_keys():
     with pytest.raises(ValueError) as refused:
         reach(_array(bits=5, reference_units=64, base_units=128, mirror_w=1.04))
     print(refused.value)
-    for key in ("mirror_w", "reference_units", "base_fraction"):
+    for key in ("mirror_w", "reference_units", "base of"):
         assert key in str(refused.value)
 
 

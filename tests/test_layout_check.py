@@ -17,6 +17,7 @@ from rotor_trim.layout_check import check_gds, main
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "cccta.toml"
+DESIGN = ROOT / "tests" / "cases" / "design.toml"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import layout_cases  # noqa: E402
@@ -71,7 +72,7 @@ GUARD_FAULTS = {
 }
 
 # The four islands whose deleted gate went unseen, as (cell, island)
-SURVIVORS = [("trim_ia_b2", "fill"), ("trim_ia_b2", "end"), ("trim_ia_b1", "end"), ("trim_ib_b1", "end")]
+SURVIVORS = [("trim_ia_b5", "fill"), ("trim_ia_b2", "end"), ("trim_ia_b1", "end"), ("trim_ib_b1", "end")]
 
 CENTROID = re.compile(r"centroid of the (\d+) units with drain on (\S+) and switch gate on (\S+) lies "
                       r"\(([-+.\d]+), ([-+.\d]+)\) nm, \(([-+.\d]+), ([-+.\d]+)\) unit pitches")
@@ -103,15 +104,15 @@ def built(tmp_path_factory) -> Path:
     out = tmp_path_factory.mktemp("build")
     print(f"compiling {len(CELLS)} arrays into {out}", flush=True)
     started = time.monotonic()
-    compile_arrays(str(SPEC), out, CELLS)
+    compile_arrays(SPEC, DESIGN, out, CELLS)
     print(f"compiled in {time.monotonic() - started:.1f} s", flush=True)
     return out / "gds"
 
 
 def clean_array(source: str, request, folder: Path) -> Path:
-    # Take built arrays that hold fill dummies inside their unit rows, which the 1-bit arrays lack
+    # Take built arrays that hold fill dummies inside their unit rows; with a base of 16 only the 5-bit ones do
     if source.startswith("built"):
-        return request.getfixturevalue("built") / {"built_ia": "trim_ia_b2.gds", "built_ib": "trim_ib_b3.gds"}[source]
+        return request.getfixturevalue("built") / {"built_ia": "trim_ia_b5.gds", "built_ib": "trim_ib_b5.gds"}[source]
     polarity = source[-1]
     name = "trim_ia_b1" if polarity == "n" else "trim_ib_b1"
     return synthetic_array.write_array(folder / f"{name}.gds", polarity, name=name)
@@ -196,14 +197,14 @@ def expected_offsets(placement, first: str, second: str) -> dict[str, tuple[floa
     return offsets
 
 
-@pytest.mark.parametrize("first,second", [("b4_8", "base31"), ("base31", "b4_8"), ("twin", "twin")])
+@pytest.mark.parametrize("first,second", [("b4_8", "base15"), ("base15", "b4_8"), ("twin", "twin")])
 def test_swapped_groups_fail(tmp_path, first, second):
     cell = "trim_ia_b5"
-    placement = swapped_units.placement_of(SPEC, cell)
+    placement = swapped_units.placement_of(SPEC, DESIGN, cell)
     if first == "twin":
-        first, second = swapped_units.twin(placement, "b4_8"), swapped_units.twin(placement, "base31")
-    clean, clean_netlist = swapped_units.write_swapped(SPEC, tmp_path / "clean", cell)
-    path, swapped_netlist = swapped_units.write_swapped(SPEC, tmp_path / "swapped", cell, first, second)
+        first, second = swapped_units.twin(placement, "b4_8"), swapped_units.twin(placement, "base15")
+    clean, clean_netlist = swapped_units.write_swapped(SPEC, DESIGN, tmp_path / "clean", cell)
+    path, swapped_netlist = swapped_units.write_swapped(SPEC, DESIGN, tmp_path / "swapped", cell, first, second)
     assert swapped_netlist.read_text() == clean_netlist.read_text()
 
     faults = new_faults(path, clean)
@@ -219,11 +220,11 @@ def test_swapped_groups_fail(tmp_path, first, second):
         assert found[key] == pytest.approx((x, y), abs=0.0011)
 
 
-@pytest.mark.parametrize("first,second", [("base0", "base31"), ("b4_0", "b4_15")])
+@pytest.mark.parametrize("first,second", [("base0", "base15"), ("b4_0", "b4_15")])
 def test_swapped_in_group_passes(tmp_path, first, second):
     cell = "trim_ia_b5"
-    clean, _ = swapped_units.write_swapped(SPEC, tmp_path / "clean", cell)
-    path, _ = swapped_units.write_swapped(SPEC, tmp_path / "swapped", cell, first, second)
+    clean, _ = swapped_units.write_swapped(SPEC, DESIGN, tmp_path / "clean", cell)
+    path, _ = swapped_units.write_swapped(SPEC, DESIGN, tmp_path / "swapped", cell, first, second)
     faults = check_gds(path)
     print(f"{first} and {second} traded: {faults}")
     assert faults == check_gds(clean)

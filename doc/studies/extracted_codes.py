@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "src"), str(ROOT / "tests")]
 
-from rotor_trim.circuit import arrays_from_spec, load_spec  # noqa: E402
+from rotor_trim.circuit import arrays_from_spec, load_design, load_spec  # noqa: E402
 from rotor_trim.netlist import subcircuit  # noqa: E402
 from rotor_trim.placement import place  # noqa: E402
 from test_array_direction import deck  # noqa: E402
@@ -17,7 +17,8 @@ from test_array_direction import deck  # noqa: E402
 def main() -> None:
     folder = ROOT / "build/studies/extracted_codes"
     folder.mkdir(parents=True, exist_ok=True)
-    arrays = [place(array).array for array in arrays_from_spec(load_spec(ROOT / "specs/cccta.toml")) if array.bits == 3]
+    every = arrays_from_spec(load_spec(ROOT / "specs/cccta.toml"), load_design(ROOT / "build/design.toml"))
+    arrays = [place(array).array for array in every if array.bits == 3]
 
     # Extract with signoff's own Magic run
     print("extracting " + " ".join(array.name for array in arrays), flush=True)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from rotor_trim import dac  # noqa: E402
-from rotor_trim.circuit import CircuitError, load_spec  # noqa: E402
+from rotor_trim.circuit import CircuitError, load_design, load_spec  # noqa: E402
 from rotor_trim.netlist import subcircuit  # noqa: E402
 from rotor_trim.placement import place  # noqa: E402
 
@@ -21,6 +21,7 @@ if not os.environ.get("PDK_ROOT"):
     sys.exit("PDK_ROOT is not set, so the sky130A models can't be found")
 LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 DEFAULT_SPEC = ROOT / "specs/cccta.toml"
+DEFAULT_DESIGN = ROOT / "build/design.toml"
 
 
 class StudyError(Exception):
@@ -28,39 +29,42 @@ class StudyError(Exception):
 
 
 class Bench:
-    """Both arrays of one specification at their own bench points."""
+    """Both arrays of one specification and design at their own bench points."""
 
-    def __init__(self, spec_path: Path, folder: Path):
+    def __init__(self, spec_path: Path, design_path: Path, folder: Path):
         try:
             spec = load_spec(spec_path)
+            design = load_design(design_path)
         except CircuitError as error:
             raise StudyError(str(error)) from None
+        source = f"{spec_path} and {design_path}"
         try:
-            arrays = dac.bench_arrays(spec)
-            self.bench = dac.deck(spec, str(spec_path))
+            arrays = dac.bench_arrays(spec, design)
+            self.bench = dac.deck(spec, design, source)
         except (CircuitError, ValueError) as error:
-            raise StudyError(f"{spec_path}: {error}") from None
-        self.sink, self.sink_unit_ua, self.sink_output_v = arrays["n"]
-        self.source, self.source_unit_ua, self.source_output_v = arrays["p"]
+            raise StudyError(f"{source}: {error}") from None
+        sink, source_array = arrays["n"], arrays["p"]
+        self.sink, self.sink_unit_ua, self.sink_output_v = sink.array, sink.unit_ua, sink.output_v
+        self.source, self.source_unit_ua, self.source_output_v = source_array.array, source_array.unit_ua, source_array.output_v
         self.bits = self.sink.bits
         self.codes = 2**self.bits
-        self.sink_reference_ua = self.sink.reference_units * self.sink_unit_ua
-        self.source_reference_ua = self.source.reference_units * self.source_unit_ua
+        self.sink_reference_ua = sink.reference_ua
+        self.source_reference_ua = source_array.reference_ua
 
         # Write the placed arrays, dummies included
         folder.mkdir(parents=True, exist_ok=True)
         self.files = []
         for array in (self.sink, self.source):
-            text = subcircuit(place(array).array, str(spec_path))
+            text = subcircuit(place(array).array, source)
             path = folder / f"{array.name}.spice"
             path.write_text(text)
             self.files.append(path)
 
-            # The default spec must reproduce the committed netlists, or the study simulates something else
-            if spec_path.resolve() == DEFAULT_SPEC.resolve():
+            # The default spec and design must reproduce the committed netlists, or the study simulates something else
+            if spec_path.resolve() == DEFAULT_SPEC.resolve() and design_path.resolve() == DEFAULT_DESIGN.resolve():
                 committed = ROOT / "netlists" / f"{array.name}.spice"
                 if not committed.is_file() or text.split("\n", 1)[1] != committed.read_text().split("\n", 1)[1]:
-                    raise StudyError(f"{array.name} as placed from {spec_path} differs from {committed} below its "
+                    raise StudyError(f"{array.name} as placed from {source} differs from {committed} below its "
                                      f"first line, so rebuild the netlists with make before you run this study")
 
     def simulate(self, folder: Path, section: str, temp: int, seed: int) -> np.ndarray:
@@ -104,6 +108,8 @@ def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=DEFAULT_SPEC,
                         help=f"specification (default: {DEFAULT_SPEC.relative_to(ROOT)} of the project)")
+    parser.add_argument("--design", type=Path, default=DEFAULT_DESIGN,
+                        help=f"sized design (default: {DEFAULT_DESIGN.relative_to(ROOT)} of the project)")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--temps", type=int, nargs="+", default=[27, -40])
@@ -112,7 +118,7 @@ def main() -> None:
     folder = ROOT / "build/studies/trim_mismatch" / spec_path.stem
 
     try:
-        bench = Bench(spec_path, folder)
+        bench = Bench(spec_path, arguments.design.resolve(), folder)
 
         # Operating point
         print(f"spec: {spec_path}")

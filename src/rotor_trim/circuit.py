@@ -14,13 +14,20 @@ MIN_BITS, MAX_BITS = 1, 5
 # Specification tables, each with the polarity of its array
 TABLES = {name: polarity for polarity, name in ARRAY_NAMES.items()}
 TARGET_KEYS = ("rx_kohm", "gm_ma_v", "vdd", "ref", "bits")
-OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0}
+OPTIONAL_TARGET_KEYS = {"source_cap_pf": 2.0, "ibias_ua": 1.0}
 REF_RANGE_V = (0.5, 1.3)
+IBIAS_RANGE_UA = (0.25, 10.0)
 UNIT_KEYS = ("mirror_w", "mirror_l", "switch_w", "switch_l")
 INVERTER_KEYS = ("inverter_nfet_w", "inverter_pfet_w", "inverter_l")
-BENCH_KEYS = ("unit_current_ua", "output_v")
 MAX_UNIT_CURRENT_UA = 100.0
 SUPPLY = 1.8
+
+# Array keys that moved from the specification to the design
+DESIGN_HELD = ("unit_current_ua", "output_v", "base_fraction")
+
+# Design tables of each array, by polarity
+DESIGN_TRIMS = {"n": "ia", "p": "ib"}
+TRIM_KEYS = ("bits", "base", "reference_units")
 
 # Smallest drawn sizes of nfet_01v8 and pfet_01v8 in um
 MIN_WIDTH = {"n": 0.42, "p": 0.42}
@@ -238,11 +245,15 @@ def load_spec(path: str | Path) -> dict:
         raise CircuitError(f"{path}: not valid TOML ({error})") from None
 
 
-def base_for(bits: int, fraction: float) -> int:
-    """Base units of an array: fraction of 2^bits, rounded to an even count of at least 2."""
-    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0.25 <= fraction <= 4:
-        raise CircuitError(f"base_fraction must be a number from 0.25 to 4, not {fraction!r}")
-    return max(2, 2 * math.floor(fraction * 2**bits / 2 + 0.5))
+def base_for(bits: int, base: int, sized_bits: int = MAX_BITS) -> int:
+    """Base units of a bits-wide array, from the base of the sized_bits-wide one.
+
+    The base is scaled by 2^bits / 2^sized_bits and rounded to an even count of at least 2.
+    """
+    base = _check_whole(base, "base", 2, 256)
+    if base % 2:
+        raise CircuitError(f"base must be even for a common-centroid placement, not {base}")
+    return max(2, 2 * math.floor(base * 2.0**(bits - sized_bits) / 2 + 0.5))
 
 
 def _table(spec: dict, name: str) -> dict:
@@ -271,37 +282,97 @@ def check_target(spec: dict) -> dict:
         raise CircuitError(f"[target] vdd must be {SUPPLY} V, the only supply of the design, not {target['vdd']!r}")
     if not REF_RANGE_V[0] <= target["ref"] <= REF_RANGE_V[1]:
         raise CircuitError(f"[target] ref must lie from {REF_RANGE_V[0]:g} to {REF_RANGE_V[1]:g} V, not {target['ref']!r}")
+    low, high = IBIAS_RANGE_UA
+    ibias = target["ibias_ua"]
+    if isinstance(ibias, bool) or not isinstance(ibias, (int, float)) or not low <= ibias <= high:
+        raise CircuitError(f"[target] ibias_ua must be a number from {low:g} to {high:g} uA, not {ibias!r}")
     return target
 
 
-def _check_bench_value(table: str, key: str, value) -> float:
+def load_design(path: str | Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise CircuitError(f"no design at {path}; `make size` writes it")
+    try:
+        return tomllib.loads(path.read_bytes().decode("utf-8"))
+    except UnicodeDecodeError:
+        raise CircuitError(f"{path}: not a valid design (not UTF-8 text)") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CircuitError(f"{path}: not a valid design ({error})") from None
+
+
+def _design_table(design: dict, *names: str) -> dict:
+    found = design
+    for depth in range(len(names)):
+        name = ".".join(names[:depth + 1])
+        if not isinstance(found, dict) or names[depth] not in found:
+            raise CircuitError(f"the design has no [{name}] table; run `make size` to write it again")
+        found = found[names[depth]]
+        if not isinstance(found, dict):
+            raise CircuitError(f"the design's [{name}] must be a table, not {found!r}")
+    return found
+
+
+def _design_number(table: dict, name: str, key: str, low: float, high: float, unit: str) -> float:
+    if key not in table:
+        raise CircuitError(f"the design's [{name}] lacks {key}; run `make size` to write it again")
+    value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CircuitError(f"[{table}] {key} must be a number, not {value!r}")
-    if key == "unit_current_ua" and not 0 < value <= MAX_UNIT_CURRENT_UA:
-        raise CircuitError(f"[{table}] unit_current_ua = {value} uA is outside 0..{MAX_UNIT_CURRENT_UA:g} uA")
-    if key == "output_v" and not 0 < value < SUPPLY:
-        raise CircuitError(f"[{table}] output_v = {value} V must lie between the rails, 0 and {SUPPLY} V")
+        raise CircuitError(f"the design's [{name}] {key} must be a number, not {value!r}")
+    if not low < value <= high:
+        raise CircuitError(f"the design's [{name}] {key} = {value} {unit} is outside {low:g}..{high:g} {unit}")
     return float(value)
 
 
-def bench_point(spec: dict, table: str) -> tuple[float, float]:
-    """Unit current (uA) and IOUT voltage (V) at which the benches run an array table."""
-    entry = _table(spec, table)
-    if missing := [key for key in BENCH_KEYS if key not in entry]:
-        raise CircuitError(f"[{table}] lacks {', '.join(missing)}, which the benches need")
-    current, volts = (_check_bench_value(table, key, entry[key]) for key in BENCH_KEYS)
-    return current, volts
+def design_trim(design: dict, polarity: str) -> dict:
+    """Bits, base and reference units of one array's [trim.*] table, checked."""
+    name = f"trim.{DESIGN_TRIMS[polarity]}"
+    table = _design_table(design, "trim", DESIGN_TRIMS[polarity])
+    if missing := [key for key in TRIM_KEYS if key not in table]:
+        raise CircuitError(f"the design's [{name}] lacks {', '.join(missing)}; run `make size` to write it again")
+    try:
+        found = {
+            "bits": _check_whole(table["bits"], "bits", MIN_BITS, MAX_BITS),
+            "base": _check_whole(table["base"], "base", 2, 256),
+            "reference_units": _check_whole(table["reference_units"], "reference_units", 2, 64),
+        }
+    except CircuitError as error:
+        raise CircuitError(f"the design's [{name}] {error}") from None
+    for key in ("base", "reference_units"):
+        if found[key] % 2:
+            raise CircuitError(f"the design's [{name}] {key} must be even for a common-centroid placement, "
+                               f"not {found[key]}")
+    return found
 
 
-def arrays_from_spec(spec: dict) -> list[TrimArray]:
-    """Every array of a specification, 1 to 5 bits of each polarity, once every table is checked."""
+def bench_point(design: dict, polarity: str) -> tuple[float, float]:
+    """Reference current (uA) and IOUT voltage (V) of one array at tt, from the design."""
+    key = DESIGN_TRIMS[polarity]
+    trim = design_trim(design, polarity)
+    units = trim["reference_units"]
+    bias = _design_table(design, "bias") if "bias" in design else {}
+    if f"{key}_reference_ua" in bias:
+        reference = _design_number(bias, "bias", f"{key}_reference_ua", 0, MAX_UNIT_CURRENT_UA * units, "uA")
+    else:
+        reference = units * _design_number(_design_table(design, "trim", key), f"trim.{key}", "lsb_ua", 0,
+                                           MAX_UNIT_CURRENT_UA, "uA")
+    pins = _design_table(design, "prediction", "tt")
+    volts = _design_number(pins, "prediction.tt", f"{key}_pin_v", 0, SUPPLY, "V")
+    if volts == SUPPLY:
+        raise CircuitError(f"the design's [prediction.tt] {key}_pin_v = {volts} V must lie between the rails, "
+                           f"0 and {SUPPLY} V")
+    return reference, volts
+
+
+def arrays_from_spec(spec: dict, design: dict) -> list[TrimArray]:
+    """Every array, 1 to 5 bits of each polarity: unit sizes from the specification, bases from the design."""
     # Import here, because the layout package imports this module
     from .layout.limits import check_drawable
 
     if unknown := set(spec) - {"target", *TABLES}:
         names = ", ".join(f"[{name}]" for name in sorted(unknown))
         raise CircuitError(f"the specification holds only [target], [trim_ia] and [trim_ib], not {names}")
-    check_target(spec)
+    bits = check_target(spec)["bits"]
 
     made = []
     for table, polarity in TABLES.items():
@@ -311,11 +382,14 @@ def arrays_from_spec(spec: dict) -> list[TrimArray]:
         if (given := entry.pop("polarity")) != polarity:
             raise CircuitError(f"[{table}] polarity must be {polarity!r} for {MODELS[polarity]} units, "
                                f"not {given!r}")
-        reference_units = entry.pop("reference_units", 4)
-        fraction = entry.pop("base_fraction", 1.0)
-        for key in BENCH_KEYS:
-            if key in entry:
-                _check_bench_value(table, key, entry.pop(key))
+        if held := [key for key in DESIGN_HELD if key in entry]:
+            raise CircuitError(f"[{table}] {', '.join(held)}: the design holds these now (build/design.toml, "
+                               f"written by `make size`), so remove them from the specification")
+
+        # The sizing reads reference_units, and the arrays take the count that it wrote to the design
+        units = _check_whole(entry.pop("reference_units", 4), f"[{table}] reference_units", 2, 64)
+        if units % 2:
+            raise CircuitError(f"[{table}] reference_units must be even for a common-centroid placement, not {units}")
 
         # Size keys, and inverter sizes only where the array has inverters
         if unknown := set(entry) - set(UNIT_KEYS + INVERTER_KEYS):
@@ -326,9 +400,15 @@ def arrays_from_spec(spec: dict) -> list[TrimArray]:
             raise CircuitError(f"[{table}] lacks {', '.join(missing)}")
         size = UnitSize(**entry)
 
+        # Base and reference units of the design, sized for the block's trim width
+        trim = design_trim(design, polarity)
+        if trim["bits"] != bits:
+            raise CircuitError(f"the design's [trim.{DESIGN_TRIMS[polarity]}] is sized for {trim['bits']} bits and "
+                               f"[target] bits is {bits}; run `make size` to size the design again")
         try:
-            for bits in range(MIN_BITS, MAX_BITS + 1):
-                made.append(trim_array(polarity, bits, size, reference_units, base_for(bits, fraction)))
+            for width in range(MIN_BITS, MAX_BITS + 1):
+                made.append(trim_array(polarity, width, size, trim["reference_units"],
+                                       base_for(width, trim["base"], trim["bits"])))
         except CircuitError as error:
             raise CircuitError(f"[{table}] {error}") from None
         check_drawable(table, size, inverters=polarity == "p")

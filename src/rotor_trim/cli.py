@@ -8,10 +8,11 @@ import time
 from pathlib import Path
 
 from . import PROJECT, netlist
-from .circuit import ARRAY_NAMES, CircuitError, arrays_from_spec, load_spec
+from .circuit import ARRAY_NAMES, CircuitError, arrays_from_spec, load_design, load_spec
 from .placement import place
 
 DEFAULT_SPEC = Path("specs") / "cccta.toml"
+DEFAULT_DESIGN = Path("build") / "design.toml"
 
 
 def default_spec() -> Path:
@@ -21,17 +22,18 @@ def default_spec() -> Path:
     return path
 
 
-def compile_arrays(spec_path: str | Path, out: Path, cells: list[str] | None = None,
+def compile_arrays(spec_path: str | Path, design_path: str | Path, out: Path, cells: list[str] | None = None,
                    source: str | None = None) -> list[str]:
     """Write the netlist, GDS and LEF of every trim array from one placement each.
 
     Every array is checked and placed before the first file is written. The netlists name
-    source, or else spec_path, as their specification.
+    source, or else both paths, as what they were written from.
     """
     from . import layout
 
     spec = load_spec(spec_path)
-    arrays = arrays_from_spec(spec)
+    design = load_design(design_path)
+    arrays = arrays_from_spec(spec, design)
     known = [array.name for array in arrays]
     if cells and (unknown := set(cells) - set(known)):
         raise CircuitError(f"unknown cells {', '.join(sorted(unknown))}; the cells are {', '.join(known)}")
@@ -50,7 +52,7 @@ def compile_arrays(spec_path: str | Path, out: Path, cells: list[str] | None = N
     for placement in placements:
         started = time.monotonic()
         name = placement.array.name
-        netlist.write(placement.array, out / "netlists" / f"{name}.spice", source or str(spec_path))
+        netlist.write(placement.array, out / "netlists" / f"{name}.spice", source or f"{spec_path} and {design_path}")
         layout.write_array(placement, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef")
         print(f"compiled {name}: {placement.rows} rows of {placement.columns} slots, "
               f"{len(placement.array.devices())} devices, {time.monotonic() - started:.1f} s", flush=True)
@@ -64,6 +66,9 @@ def main(argv: list[str] | None = None) -> int:
     compiler = commands.add_parser("compile", help="write netlists, GDS and LEF of the trim arrays")
     compiler.add_argument("--spec", type=Path,
                           help=f"specification (default: {DEFAULT_SPEC} of the project that holds the package)")
+    compiler.add_argument("--design", type=Path,
+                          help=f"sized design that sets each array's base and reference units "
+                               f"(default: {DEFAULT_DESIGN} of the project)")
     compiler.add_argument("--out", default="build", type=Path, help="output folder (default: build)")
     compiler.add_argument("cells", nargs="*", help="cells to compile (default: all)")
     tables = commands.add_parser("gmid", help="rebuild the gm/ID tables whose deck, generator, kit files or ngspice changed")
@@ -82,10 +87,11 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         if arguments.command == "compile":
-            if arguments.spec is None:
-                compile_arrays(default_spec(), arguments.out, arguments.cells or None, DEFAULT_SPEC.as_posix())
-            else:
-                compile_arrays(arguments.spec, arguments.out, arguments.cells or None)
+            spec = arguments.spec or default_spec()
+            design = arguments.design or PROJECT / DEFAULT_DESIGN
+            names = (DEFAULT_SPEC.as_posix() if arguments.spec is None else str(arguments.spec),
+                     DEFAULT_DESIGN.as_posix() if arguments.design is None else str(arguments.design))
+            compile_arrays(spec, design, arguments.out, arguments.cells or None, " and ".join(names))
         elif arguments.command == "gmid":
             from .gmid import sweep
             if arguments.jobs is not None and arguments.jobs < 1:

@@ -6,12 +6,15 @@ import argparse
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import PROJECT
-from .circuit import ARRAY_NAMES, CircuitError, arrays_from_spec, bench_point, check_target, load_spec
+from .circuit import CircuitError, TrimArray, arrays_from_spec, bench_point, check_target, load_design, load_spec
 
 DEFAULT_SPEC = Path("specs") / "cccta.toml"
+DEFAULT_DESIGN = Path("build") / "design.toml"
+DEFAULT_SOURCE = f"{DEFAULT_SPEC.as_posix()} and {DEFAULT_DESIGN.as_posix()}"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HEADER = re.compile(r"^Index\s+dac_code\s+dac_ia\s+dac_ib\s*$")
 ROW = re.compile(rf"^(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
@@ -21,23 +24,32 @@ class DacError(Exception):
     pass
 
 
-def bench_arrays(spec: dict) -> dict:
-    """The block's two arrays at the trim width of [target], with their bench points."""
+@dataclass(frozen=True)
+class BenchArray:
+    array: TrimArray
+    reference_ua: float
+    output_v: float
+
+    @property
+    def unit_ua(self) -> float:
+        return self.reference_ua / self.array.reference_units
+
+
+def bench_arrays(spec: dict, design: dict) -> dict[str, BenchArray]:
+    """The block's two arrays at the trim width of [target], with the design's reference and pin voltage."""
     bits = check_target(spec)["bits"]
     found = {}
-    for array in arrays_from_spec(spec):
-        if array.bits != bits:
-            continue
-        unit_ua, output_v = bench_point(spec, ARRAY_NAMES[array.polarity])
-        found[array.polarity] = (array, unit_ua, output_v)
+    for array in arrays_from_spec(spec, design):
+        if array.bits == bits:
+            found[array.polarity] = BenchArray(array, *bench_point(design, array.polarity))
     return found
 
 
-def deck(spec: dict, source: str = DEFAULT_SPEC.as_posix()) -> str:
+def deck(spec: dict, design: dict, source: str = DEFAULT_SOURCE) -> str:
     """The dac bench: one operating point per code of both arrays, in one ngspice run."""
-    arrays = bench_arrays(spec)
-    nfet, unit_a, out_a = arrays["n"]
-    pfet, unit_b, out_b = arrays["p"]
+    arrays = bench_arrays(spec, design)
+    ia, ib = arrays["n"], arrays["p"]
+    nfet, pfet = ia.array, ib.array
     bits = nfet.bits
     ports = " ".join(f"B{bit}" for bit in range(bits))
     lines = [
@@ -51,12 +63,12 @@ def deck(spec: dict, source: str = DEFAULT_SPEC.as_posix()) -> str:
         "VSS VSS 0 0",
         "",
         "* References: sourced into the nfet array's IBIAS, pulled out of the pfet array's",
-        f"IREFA VDD IBA {_micro(nfet.reference_units * unit_a)}",
-        f"IREFB IBB VSS {_micro(pfet.reference_units * unit_b)}",
+        f"IREFA VDD IBA {_micro(ia.reference_ua)}",
+        f"IREFB IBB VSS {_micro(ib.reference_ua)}",
         "",
         "* Outputs held at the block's pin voltages",
-        f"VOUTA OUTA 0 {out_a:g}",
-        f"VOUTB OUTB 0 {out_b:g}",
+        f"VOUTA OUTA 0 {ia.output_v:g}",
+        f"VOUTB OUTB 0 {ib.output_v:g}",
         "",
         "* Trim bits, shared by both arrays",
         *[f"VB{bit} B{bit} 0 0" for bit in range(bits)],
@@ -69,6 +81,7 @@ def deck(spec: dict, source: str = DEFAULT_SPEC.as_posix()) -> str:
         "",
         ".control",
         "set numdgt=10",
+        "set num_threads=1",
         f"let codes = {2**bits}",
         "let dac_code = vector(codes)",
         "let dac_ia = vector(codes) * 0",
@@ -179,6 +192,8 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     writer = commands.add_parser("deck", help="write the dac bench deck")
     writer.add_argument("--spec", type=Path, help=f"specification (default: {DEFAULT_SPEC} of the project)")
+    writer.add_argument("--design", type=Path,
+                        help=f"sized design that sets the references and pin voltages (default: {DEFAULT_DESIGN} of the project)")
     writer.add_argument("--out", type=Path, required=True, help="deck to write")
     reader = commands.add_parser("figures", help="print least step, DNL and currents from a run's log")
     reader.add_argument("log", type=Path, help="ngspice output of the dac bench")
@@ -189,8 +204,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         spec = load_spec(spec_path)
         if arguments.command == "deck":
-            source = DEFAULT_SPEC.as_posix() if arguments.spec is None else str(arguments.spec)
-            text = deck(spec, source)
+            design = load_design(arguments.design or PROJECT / DEFAULT_DESIGN)
+            names = (DEFAULT_SPEC.as_posix() if arguments.spec is None else str(arguments.spec),
+                     DEFAULT_DESIGN.as_posix() if arguments.design is None else str(arguments.design))
+            text = deck(spec, design, " and ".join(names))
             arguments.out.parent.mkdir(parents=True, exist_ok=True)
             arguments.out.write_text(text)
             print(f"wrote {arguments.out}")

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 
-from spec_cases import DELETE
 
 CODES = 32
 START_UA, LSB_UA = 8.93, 0.2792
@@ -151,30 +150,3 @@ SWEEP_REFUSED = [
     ("repeated_row", run_log(GOOD_ROWS[:10] + [GOOD_ROWS[9]] + GOOD_ROWS[11:]), r"where code 10 belongs"),
     ("code_column_off", run_log(spoiled(6, 1, "7.0000000000e+00")), r"where code 6 belongs"),
 ]
-
-# Bench points that only the benches need, so the compile accepts a table without them
-BENCH_MISSING = [
-    ("ia_no_unit_current", {"trim_ia.unit_current_ua": DELETE}, "trim_ia",
-     r"\[trim_ia\] lacks unit_current_ua, which the benches need"),
-    ("ib_no_output_v", {"trim_ib.output_v": DELETE}, "trim_ib", r"\[trim_ib\] lacks output_v, which the benches need"),
-    ("ia_no_bench_point", {"trim_ia.unit_current_ua": DELETE, "trim_ia.output_v": DELETE}, "trim_ia",
-     r"\[trim_ia\] lacks unit_current_ua, output_v, which the benches need"),
-]
-
-# Deck lines that follow each edit, every other line as in the default deck
-DECK_EDITS = [
-    ("ia_unit_current", {"trim_ia.unit_current_ua": 0.3}, {"IREFA": "IREFA VDD IBA 1.2u"}),
-    ("ia_reference_units", {"trim_ia.reference_units": 8}, {"IREFA": "IREFA VDD IBA 2.228u"}),
-    ("ia_output_v", {"trim_ia.output_v": 0.7}, {"VOUTA": "VOUTA OUTA 0 0.7"}),
-    ("ib_unit_current", {"trim_ib.unit_current_ua": 0.6}, {"IREFB": "IREFB IBB VSS 2.4u"}),
-    ("ib_reference_units", {"trim_ib.reference_units": 6}, {"IREFB": "IREFB IBB VSS 3.066u"}),
-    ("ib_output_v", {"trim_ib.output_v": 1.1}, {"VOUTB": "VOUTB OUTB 0 1.1"}),
-    ("both_unit_currents", {"trim_ia.unit_current_ua": 0.5, "trim_ib.unit_current_ua": 0.25},
-     {"IREFA": "IREFA VDD IBA 2u", "IREFB": "IREFB IBB VSS 1u"}),
-]
-DECK_DEFAULT = {
-    "IREFA": "IREFA VDD IBA 1.114u",
-    "IREFB": "IREFB IBB VSS 2.044u",
-    "VOUTA": "VOUTA OUTA 0 0.685",
-    "VOUTB": "VOUTB OUTB 0 0.694",
-}

@@ -20,40 +20,16 @@ def both(table: str, width: float) -> dict:
     return {f"{table}.mirror_w": width, f"{table}.switch_w": width}
 
 
-# Bench points of the array tables, refused by the compile too when they are present
-BENCH_PAST = [
-    ("ia_unit_current_0", {"trim_ia.unit_current_ua": 0}, r"\[trim_ia\] unit_current_ua = 0 uA is outside 0..100 uA"),
-    ("ib_unit_current_0", {"trim_ib.unit_current_ua": 0.0}, r"\[trim_ib\] unit_current_ua = 0.0 uA is outside 0..100 uA"),
-    ("ia_unit_current_negative", {"trim_ia.unit_current_ua": -0.2785},
-     r"\[trim_ia\] unit_current_ua = -0.2785 uA is outside 0..100 uA"),
-    ("ia_unit_current_100.001", {"trim_ia.unit_current_ua": 100.001},
-     r"\[trim_ia\] unit_current_ua = 100.001 uA is outside 0..100 uA"),
-    ("ib_unit_current_100.001", {"trim_ib.unit_current_ua": 100.001},
-     r"\[trim_ib\] unit_current_ua = 100.001 uA is outside 0..100 uA"),
-    ("ia_output_v_0", {"trim_ia.output_v": 0}, r"\[trim_ia\] output_v = 0 V must lie between the rails, 0 and 1.8 V"),
-    ("ib_output_v_0", {"trim_ib.output_v": 0.0}, r"\[trim_ib\] output_v = 0.0 V must lie between the rails"),
-    ("ia_output_v_1.8", {"trim_ia.output_v": 1.8}, r"\[trim_ia\] output_v = 1.8 V must lie between the rails"),
-    ("ib_output_v_1.8", {"trim_ib.output_v": 1.8}, r"\[trim_ib\] output_v = 1.8 V must lie between the rails"),
-    ("ia_unit_current_text", {"trim_ia.unit_current_ua": "0.2785"},
-     r"\[trim_ia\] unit_current_ua must be a number, not '0.2785'"),
-    ("ib_output_v_text", {"trim_ib.output_v": "0.694"}, r"\[trim_ib\] output_v must be a number, not '0.694'"),
-    ("ia_output_v_true", {"trim_ia.output_v": True}, r"\[trim_ia\] output_v must be a number, not True"),
-    ("ib_unit_current_true", {"trim_ib.unit_current_ua": True}, r"\[trim_ib\] unit_current_ua must be a number, not True"),
-    ("ia_unit_current_nan", {"trim_ia.unit_current_ua": math.nan}, r"\[trim_ia\] unit_current_ua must be a number, not nan"),
-    ("ib_output_v_nan", {"trim_ib.output_v": math.nan}, r"\[trim_ib\] output_v must be a number, not nan"),
-    ("ib_unit_current_inf", {"trim_ib.unit_current_ua": math.inf}, r"\[trim_ib\] unit_current_ua must be a number, not inf"),
-]
-BENCH_INSIDE = [
-    ("ia_unit_current_1e-6", {"trim_ia.unit_current_ua": 1e-6}, ["trim_ia_b1"]),
-    ("ib_unit_current_1e-6", {"trim_ib.unit_current_ua": 1e-6}, ["trim_ib_b1"]),
-    ("ia_unit_current_100", {"trim_ia.unit_current_ua": 100}, ["trim_ia_b1"]),
-    ("ib_unit_current_100", {"trim_ib.unit_current_ua": 100.0}, ["trim_ib_b1"]),
-    ("ia_output_v_0.001", {"trim_ia.output_v": 0.001}, ["trim_ia_b1"]),
-    ("ib_output_v_0.001", {"trim_ib.output_v": 0.001}, ["trim_ib_b1"]),
-    ("ia_output_v_1.799", {"trim_ia.output_v": 1.799}, ["trim_ia_b1"]),
-    ("ib_output_v_1.799", {"trim_ib.output_v": 1.799}, ["trim_ib_b1"]),
-    ("no_bench_points", {"trim_ia.unit_current_ua": DELETE, "trim_ia.output_v": DELETE,
-                         "trim_ib.unit_current_ua": DELETE, "trim_ib.output_v": DELETE}, ["trim_ia_b1", "trim_ib_b1"]),
+# Array keys that the design holds now, refused in a specification
+HELD = ("unit_current_ua", "output_v", "base_fraction")
+HELD_PAST = [
+    *[(f"ia_{key}", {f"trim_ia.{key}": value}, rf"\[trim_ia\] {key}: the design holds these now")
+      for key, value in zip(HELD, (0.2785, 0.685, 1.0))],
+    *[(f"ib_{key}", {f"trim_ib.{key}": value}, rf"\[trim_ib\] {key}: the design holds these now")
+      for key, value in zip(HELD, (0.511, 0.694, 0.625))],
+    ("ib_old_spec", {"trim_ib.base_fraction": 0.625, "trim_ib.unit_current_ua": 0.511, "trim_ib.output_v": 0.694},
+     r"\[trim_ib\] unit_current_ua, output_v, base_fraction: the design holds these now \(build/design.toml, "
+     r"written by `make size`\)"),
 ]
 
 
@@ -88,6 +64,13 @@ PAST = [
     ("ref_above", {"target.ref": 1.305}, r"\[target\] ref must lie from 0.5 to 1.3 V, not 1.305"),
     ("ref_text", {"target.ref": "1.0"}, r"\[target\] ref must be a positive number"),
     ("ref_nan", {"target.ref": math.nan}, r"\[target\] ref must be a positive number"),
+    ("ibias_0.249", {"target.ibias_ua": 0.249}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not 0.249"),
+    ("ibias_10.01", {"target.ibias_ua": 10.01}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not 10.01"),
+    ("ibias_0", {"target.ibias_ua": 0}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not 0"),
+    ("ibias_negative", {"target.ibias_ua": -1.0}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA"),
+    ("ibias_text", {"target.ibias_ua": "1.0"}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not '1.0'"),
+    ("ibias_true", {"target.ibias_ua": True}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not True"),
+    ("ibias_nan", {"target.ibias_ua": math.nan}, r"\[target\] ibias_ua must be a number from 0.25 to 10 uA, not nan"),
 
     # Polarity of each table
     ("ia_no_polarity", {"trim_ia.polarity": DELETE}, r"\[trim_ia\] lacks polarity"),
@@ -141,51 +124,51 @@ PAST = [
     ("ib_reference_66", {"trim_ib.reference_units": 66}, r"\[trim_ib\] reference_units must lie between 2 and 64"),
     ("ia_reference_odd", {"trim_ia.reference_units": 3}, r"\[trim_ia\] reference_units must be even"),
     ("ib_reference_fraction", {"trim_ib.reference_units": 4.0}, r"\[trim_ib\] reference_units must be a whole number"),
-    ("ia_base_0.245", {"trim_ia.base_fraction": 0.245}, r"\[trim_ia\] base_fraction must be a number from 0.25 to 4"),
-    ("ib_base_4.005", {"trim_ib.base_fraction": 4.005}, r"\[trim_ib\] base_fraction must be a number from 0.25 to 4"),
-    ("ia_base_text", {"trim_ia.base_fraction": "1"}, r"\[trim_ia\] base_fraction must be a number from 0.25 to 4"),
 
-    # Bench points
-    *BENCH_PAST,
+    # Keys that the design holds now
+    *HELD_PAST,
 ]
 
-# Specifications that only the placement refuses, because no grid keeps every unit within
-# LU.2 of the tap ring; the compiler checks them, arrays_from_spec does not
-MANY_UNITS = {"trim_ia.reference_units": 64, "trim_ia.base_fraction": 4}
+# Specifications and design edits that only the placement refuses, because no grid keeps every
+# unit within LU.2 of the tap ring; the compiler checks them, arrays_from_spec does not
+MANY_UNITS = {"trim.ia.reference_units": 64, "trim.ia.base": 128}
 PAST_REACH = [
-    ("ia_reach_1.04", {**MANY_UNITS, **both("trim_ia", 1.04)},
+    ("ia_reach_1.04", both("trim_ia", 1.04), MANY_UNITS,
      r"\[trim_ia\] mirror_w = 1.04 um, .* no grid keeps every diffusion within 15 um of the tap ring \(LU.2\)"),
 ]
 
-# Name, edits, and the cells to compile from them
+# Name, edits of the specification and of the test design, and the cells to compile from them
 INSIDE = [
-    ("ia_reach_1.035", {**MANY_UNITS, **both("trim_ia", 1.035)}, ["trim_ia_b5"]),
-    ("ia_width_1.04_narrowed", both("trim_ia", 1.04), ["trim_ia_b5"]),
-    ("default", {}, ["trim_ia_b1", "trim_ib_b1"]),
-    ("no_source_cap_pf", {"target.source_cap_pf": DELETE}, ["trim_ia_b1"]),
-    ("ref_0.5", {"target.ref": 0.5}, ["trim_ia_b1"]),
-    ("ref_1.3", {"target.ref": 1.3}, ["trim_ib_b1"]),
-    ("bits_1", {"target.bits": 1}, ["trim_ia_b1"]),
-    ("rx_kohm_small", {"target.rx_kohm": 0.001}, ["trim_ia_b1"]),
-    ("ia_width_0.8", both("trim_ia", 0.8), ["trim_ia_b1", "trim_ia_b5"]),
-    ("ib_width_0.8", both("trim_ib", 0.8), ["trim_ib_b1", "trim_ib_b5"]),
-    ("ia_width_0.805", both("trim_ia", 0.805), ["trim_ia_b1"]),
-    ("ia_width_100", both("trim_ia", 100), ["trim_ia_b1"]),
-    ("ia_lengths_0.15", {"trim_ia.mirror_l": 0.15, "trim_ia.switch_l": 0.15}, ["trim_ia_b1", "trim_ia_b5"]),
-    ("ib_lengths_0.155", {"trim_ib.mirror_l": 0.155, "trim_ib.switch_l": 0.155}, ["trim_ib_b1", "trim_ib_b5"]),
-    ("ia_mirror_l_4.005", {"trim_ia.mirror_l": 4.005}, ["trim_ia_b1"]),
-    ("ib_lengths_100", {"trim_ib.mirror_l": 100, "trim_ib.switch_l": 100}, ["trim_ib_b1"]),
-    ("ib_inverter_l_0.16", {"trim_ib.inverter_l": 0.16}, ["trim_ib_b1", "trim_ib_b5"]),
-    ("ib_inverter_l_100", {"trim_ib.inverter_l": 100}, ["trim_ib_b1"]),
-    ("ib_inverter_w_0.42", {"trim_ib.inverter_nfet_w": 0.42, "trim_ib.inverter_pfet_w": 0.42}, ["trim_ib_b1"]),
-    ("ib_inverter_w_0.425", {"trim_ib.inverter_nfet_w": 0.425, "trim_ib.inverter_pfet_w": 0.425}, ["trim_ib_b1"]),
-    ("ib_inverter_w_100", {"trim_ib.inverter_nfet_w": 100, "trim_ib.inverter_pfet_w": 100}, ["trim_ib_b1"]),
-    ("ib_inverter_nfet_w_0.6_l_0.2", {"trim_ib.inverter_nfet_w": 0.6, "trim_ib.inverter_l": 0.2}, ["trim_ib_b1"]),
+    ("ia_reach_1.035", both("trim_ia", 1.035), MANY_UNITS, ["trim_ia_b5"]),
+    ("ia_width_1.04_narrowed", both("trim_ia", 1.04), {}, ["trim_ia_b5"]),
+    ("default", {}, {}, ["trim_ia_b1", "trim_ib_b1"]),
+    ("no_source_cap_pf", {"target.source_cap_pf": DELETE}, {}, ["trim_ia_b1"]),
+    ("no_ibias_ua", {"target.ibias_ua": DELETE}, {}, ["trim_ia_b1"]),
+    ("ibias_0.25", {"target.ibias_ua": 0.25}, {}, ["trim_ia_b1"]),
+    ("ibias_10", {"target.ibias_ua": 10}, {}, ["trim_ib_b1"]),
+    ("ref_0.5", {"target.ref": 0.5}, {}, ["trim_ia_b1"]),
+    ("ref_1.3", {"target.ref": 1.3}, {}, ["trim_ib_b1"]),
+    ("bits_1", {"target.bits": 1}, {"trim.ia.bits": 1, "trim.ia.base": 2, "trim.ib.bits": 1, "trim.ib.base": 2},
+     ["trim_ia_b1"]),
+    ("rx_kohm_small", {"target.rx_kohm": 0.001}, {}, ["trim_ia_b1"]),
+    ("ia_width_0.8", both("trim_ia", 0.8), {}, ["trim_ia_b1", "trim_ia_b5"]),
+    ("ib_width_0.8", both("trim_ib", 0.8), {}, ["trim_ib_b1", "trim_ib_b5"]),
+    ("ia_width_0.805", both("trim_ia", 0.805), {}, ["trim_ia_b1"]),
+    ("ia_width_100", both("trim_ia", 100), {}, ["trim_ia_b1"]),
+    ("ia_lengths_0.15", {"trim_ia.mirror_l": 0.15, "trim_ia.switch_l": 0.15}, {}, ["trim_ia_b1", "trim_ia_b5"]),
+    ("ib_lengths_0.155", {"trim_ib.mirror_l": 0.155, "trim_ib.switch_l": 0.155}, {}, ["trim_ib_b1", "trim_ib_b5"]),
+    ("ia_mirror_l_4.005", {"trim_ia.mirror_l": 4.005}, {}, ["trim_ia_b1"]),
+    ("ib_lengths_100", {"trim_ib.mirror_l": 100, "trim_ib.switch_l": 100}, {}, ["trim_ib_b1"]),
+    ("ib_inverter_l_0.16", {"trim_ib.inverter_l": 0.16}, {}, ["trim_ib_b1", "trim_ib_b5"]),
+    ("ib_inverter_l_100", {"trim_ib.inverter_l": 100}, {}, ["trim_ib_b1"]),
+    ("ib_inverter_w_0.42", {"trim_ib.inverter_nfet_w": 0.42, "trim_ib.inverter_pfet_w": 0.42}, {}, ["trim_ib_b1"]),
+    ("ib_inverter_w_0.425", {"trim_ib.inverter_nfet_w": 0.425, "trim_ib.inverter_pfet_w": 0.425}, {}, ["trim_ib_b1"]),
+    ("ib_inverter_w_100", {"trim_ib.inverter_nfet_w": 100, "trim_ib.inverter_pfet_w": 100}, {}, ["trim_ib_b1"]),
+    ("ib_inverter_nfet_w_0.6_l_0.2", {"trim_ib.inverter_nfet_w": 0.6, "trim_ib.inverter_l": 0.2}, {}, ["trim_ib_b1"]),
     ("ib_inverter_w_14.455", {"trim_ib.inverter_nfet_w": 14.455, "trim_ib.inverter_pfet_w": 14.455},
-     ["trim_ib_b1", "trim_ib_b5"]),
-    ("ia_reference_2_base_0.25", {"trim_ia.reference_units": 2, "trim_ia.base_fraction": 0.25}, ["trim_ia_b1", "trim_ia_b5"]),
-    ("ib_reference_64_base_4", {"trim_ib.reference_units": 64, "trim_ib.base_fraction": 4}, ["trim_ib_b5"]),
-    *BENCH_INSIDE,
+     {}, ["trim_ib_b1", "trim_ib_b5"]),
+    ("ia_reference_2_base_8", {}, {"trim.ia.reference_units": 2, "trim.ia.base": 8}, ["trim_ia_b1", "trim_ia_b5"]),
+    ("ib_reference_64_base_128", {}, {"trim.ib.reference_units": 64, "trim.ib.base": 128}, ["trim_ib_b5"]),
 ]
 
 

@@ -161,7 +161,7 @@ def reach(array: TrimArray) -> Reach:
         raise ValueError(
             f"mirror_w = {size.mirror_w:g} um, mirror_l = {size.mirror_l:g} um and switch_l = {size.switch_l:g} um "
             f"give {array.name} slots of {unit.pitch_x / 1000:g} x {unit.pitch_y / 1000:g} um, and "
-            f"reference_units = {array.reference_units} and base_fraction (a base of {array.base_units} units) give it "
+            f"reference_units = {array.reference_units} and a base of {array.base_units} units, both from the design, give it "
             f"{len(array.units)} units, so no grid keeps every diffusion within {nm('LU.2') / 1000:g} um of the "
             f"tap ring (LU.2) and at most {LONGEST_SIDE} times as long as wide") from None
     return limit

@@ -140,23 +140,35 @@ must lie on the 5 nm grid.
 | [target] | vdd | 1.8, the only supply |
 | [target] | ref | 0.5 to 1.3 V |
 | [target] | bits | a whole number from 1 to 5 |
+| [target] | ibias_ua | the reference current sourced into the IBIAS pin, 0.25 to 10 uA (default 1.0) |
 | [trim_ia] | polarity | "n" |
 | [trim_ib] | polarity | "p" |
-| [trim_ia], [trim_ib] | reference_units | an even whole number from 2 to 64 (default 4) |
-| [trim_ia], [trim_ib] | base_fraction | 0.25 to 4 (default 1.0) |
+| [trim_ia], [trim_ib] | reference_units | an even whole number from 2 to 64 (default 4), read by the sizing |
 | [trim_ia], [trim_ib] | mirror_w, switch_w | equal, from 0.8 to 100 um |
 | [trim_ia], [trim_ib] | mirror_l, switch_l | 0.15 to 100 um |
 | [trim_ib] | inverter_nfet_w, inverter_pfet_w | 0.42 to 100 um (defaults 0.42 and 0.84) |
 | [trim_ib] | inverter_l | 0.15 to 100 um in steps of 10 nm (default 0.15) |
-| [trim_ia], [trim_ib] | unit_current_ua | the current of one unit at which the benches run the array, above 0 and up to 100 uA |
-| [trim_ia], [trim_ib] | output_v | the IOUT voltage at which the benches hold the array, between 0 and 1.8 V |
 
-Every key of [target] except source_cap_pf must be given, and so must the polarity and
-the four unit sizes of each array table. The compile checks unit_current_ua and output_v where they are given,
-and the dac bench deck can't be written without them. The least unit width of 0.8 um is set by the unit drawing, which needs
+Every key of [target] except source_cap_pf and ibias_ua must be given, and so must the
+polarity and the four unit sizes of each array table. The base, the LSB and the pin voltage
+of each array are set by the sizing, so a specification that still holds base_fraction,
+unit_current_ua or output_v is refused with a message that the design holds them. The least unit width of 0.8 um is set by the unit drawing, which needs
 room for the source and drain contact stubs and the met1 space between them. The inverter
-gate is centred on its column, so its length is a multiple of 10 nm. The compiler reads
-only the two array tables and builds the arrays of 1 to 5 bits whatever [target] holds.
+gate is centred on its column, so its length is a multiple of 10 nm. The compiler builds
+the arrays of 1 to 5 bits whatever [target] bits holds, but the design must be sized for
+that width.
+
+### The design
+
+The compile takes the base and the reference-unit count of each array from the sized design,
+tables [trim.ia] and [trim.ib] of build/design.toml (keys bits, base and reference_units),
+which `make size` writes. You name another design with `--design`. The arrays of the width
+that the design was sized for get its base. The narrower arrays, which the library still
+holds, scale it by 2^bits/32 for a 5-bit design and round it to an even count of at least 2,
+so a base of 16 gives 2, 2, 4, 8 and 16 units for 1 to 5 bits. A missing design file, a
+design without [trim.ia] or [trim.ib] or one of their three keys, an odd base, and a design
+sized for other bits than [target] bits are refused with exit status 2. Each netlist names
+both the specification and the design in its first line.
 
 ## gm/ID tables
 
@@ -175,7 +187,13 @@ lookup and the plots are described in the study "gm/ID tables of nfet_01v8 and p
 ## Sizing
 
 `make size` runs `rotor-trim size --spec specs/cccta.toml --out build/design.toml`, and
-`make size SPEC=specs/other.toml` sizes another specification. The command sizes
+`make size SPEC=specs/other.toml` sizes another specification. make treats build/design.toml
+as a file that depends on the specification, on the sizing's sources and on the gm/ID
+tables, so `make size` and `make all` size only when one of them changed. `make size` checks
+the tables with the gmid tool first, and `make all` does so only when build/gmid.list, the
+list of the tables that make depends on, is missing. A run of the tool that rebuilds no table
+leaves that list as it was, so it does not size again. To size again regardless, remove
+build/design.toml. The command sizes
 both stages of the fvf topology (nfet class-AB pairs on flipped voltage followers) from the
 targets of the [target] table, derives the two trim ranges, and predicts every figure at
 the five corners of the specification and the four process and temperature crossings. It
@@ -211,9 +229,9 @@ every branch current within 3 % of the prediction, io+ and io- at vz = 0 within 
 the prediction and of zero, every follower loop keeps 45 degrees at 1.5 and 6 pF at X,
 iz/ix -3 dB lies within 15 % of the prediction with iz/ix peaking 1 dB or less at 1.5 pF,
 and the z offset and the spread of io+ and io- over 40 mismatch samples lie within 35 % of
-their predictions. It takes about 45 s on 8 cores. It sizes the design again first, from
-specs/cccta.toml unless you give another specification as for `make size`
-(`make check-prediction SPEC=specs/other.toml`). The check prints the specification named
+their predictions. It takes about 45 s on 8 cores. It sizes the design first when the design
+is out of date, from specs/cccta.toml unless you give another specification as for
+`make size` (`make check-prediction SPEC=specs/other.toml`). The check prints the specification named
 in the design's [source] table, and refuses with exit status 2 a design that names none,
 such as one written before that table existed. You run it at another corner with
 `PYTHONPATH=src .venv/bin/python -m rotor_trim.prediction build/design.toml --corner tt_cold`,
@@ -230,9 +248,10 @@ The dac bench measures the code step and DNL of the block's two trim arrays, tri
 trim_ib_b5 for 5 bits, after extraction. `make` writes its deck to build/benches/dac.sp
 with `python -m rotor_trim.dac deck`, and benches/dac.sp is the committed copy that
 `signoff run` simulates at the five corners and over 40 mismatch samples at tt. The deck
-takes from each array table of specs/cccta.toml the reference current (reference_units
-times unit_current_ua) and the IOUT voltage (output_v), and sweeps all codes of both arrays
-in one ngspice run. After each run, `python -m rotor_trim.dac figures LOG` reads the code
+takes from build/design.toml, or the design named with `--design`, the reference current of
+each array ([bias] ia_reference_ua and ib_reference_ua where the design holds them, or else
+reference_units times lsb_ua of [trim.ia] and [trim.ib]) and its IOUT voltage ([prediction.tt]
+ia_pin_v and ib_pin_v), and sweeps all codes of both arrays in one ngspice run. After each run, `python -m rotor_trim.dac figures LOG` reads the code
 table from the run's output and prints these figures, with a for the IA array and b for the
 IB array:
 

@@ -186,10 +186,9 @@ IA and IB each span 1.84x over the nine points, so the base is 16 units and one 
 up to about 2 % before the cal bench's own trim. With the reference of 4 units of each array,
 the IBIAS current is 1.114 uA and the IB array's reference 2.045 uA.
 
-The trim arrays are still compiled from the sizes in specs/cccta.toml (a base of 32 and 20
-units), not from these figures. The benches run the arrays at these LSBs, which
-specs/cccta.toml repeats as unit_current_ua. Until the compile and the benches read
-build/design.toml, the arrays and the sizing disagree, which signoff/pending lists.
+The compile takes each array's base and reference units from these tables of
+build/design.toml, so both 5-bit arrays are built with a base of 16 units. The 1- to 4-bit
+arrays of the library scale the base by 2^bits/32 to an even count of at least 2 units.
 
 The pfet diode that the IA array output sinks from can't keep that pin at 0.66 V at
 -40 C, where even a weakly inverted pfet needs VSG of 1.135 V or more. The pin sits at
@@ -378,7 +377,7 @@ gives more current.
 | quantity | trim_ia_bN | trim_ib_bN |
 |---|---|---|
 | reference group | 4 units | 4 units |
-| base segment | 2^N units | 0.625 x 2^N units, rounded to an even count |
+| base segment | the design's base at 5 bits, 2^N/32 of it at N bits, rounded to an even count of at least 2 | the same |
 | output at code c | (base + c) units, each IBIAS / 4 | (base + c) units, each IBIAS / 4 |
 | mirror device | W 1 um, L 4 um | W 1 um, L 2 um |
 | switch device | W 1 um, L 0.15 um | W 1 um, L 0.15 um |
@@ -390,25 +389,22 @@ the current at code 0.
 | bits | trim_ia base | trim_ia span | trim_ib base | trim_ib span |
 |---|---|---|---|---|
 | 1 | 2 | 1.500 | 2 | 1.500 |
-| 2 | 4 | 1.750 | 2 | 2.500 |
-| 3 | 8 | 1.875 | 6 | 2.167 |
-| 4 | 16 | 1.938 | 10 | 2.500 |
-| 5 | 32 | 1.969 | 20 | 2.550 |
+| 2 | 2 | 2.500 | 2 | 2.500 |
+| 3 | 4 | 2.750 | 4 | 2.750 |
+| 4 | 8 | 2.875 | 8 | 2.875 |
+| 5 | 16 | 2.938 | 16 | 2.938 |
 
-The IB array has the shorter base because the IB that holds gm spans 1.827x over the five
-corners of the specification (see the study "IB over the process and temperature
-crossings"). With a base of 32 units, codes 3 to 28 would span only 1.714x. With 20 units
-they span 2.087x and the whole code range 2.550x, at the cost of a coarser LSB (4.3 % of IB
-at code 3). The sizing module now derives both bases from the gm/ID tables ("Trim range" above), but the
-compile does not read them yet.
-The 1- and 2-bit arrays span less than IA needs (1.53x over the corners), so they are
+The table holds the present design's base of 16 units for both arrays, which the sizing
+derives from the spread of IA and IB over the nine points ("Trim range" above). A 1-bit
+array would get a single base unit, so it is rounded up to 2. The 1- to 4-bit arrays are
 compiled and signed off as sizes of the array, not as the block's trims.
 
 The nfet unit is 4 um long because a 2 um unit, at 1 uA on W/L 0.5, gave a worst DNL of
 0.525 LSB at tt and -40 C over 40 mismatch samples, above the 0.5 LSB stretch row. The
 pfet unit stays at 2 um.
 
-The unit sizes, the reference count and the base fraction are read from specs/cccta.toml.
+The unit sizes are read from specs/cccta.toml, and the base and the reference count from
+build/design.toml.
 The reference and base counts must be even, because only bit 0 can take the centre slot of
 the placement.
 
@@ -447,7 +443,8 @@ bench" below replace them.
 
 The dac bench of `signoff run` measures the rows trim_step_a, trim_step_b, dnl_a and dnl_b
 on the extracted trim_ia_b5 and trim_ib_b5 (the arrays of [target] bits). `make` writes its
-deck to build/benches/dac.sp from specs/cccta.toml with `python -m rotor_trim.dac deck`, and
+deck to build/benches/dac.sp from specs/cccta.toml and build/design.toml with
+`python -m rotor_trim.dac deck`, and
 benches/dac.sp is the committed copy that signoff simulates. The trim bits of both arrays
 are tied together, so one ngspice run sweeps all 32 codes of both, one operating point a
 code (design review DR12). After each run, `python -m rotor_trim.dac figures` reads the code
@@ -456,9 +453,9 @@ repeated or garbled table.
 
 | condition | trim_ia_b5 | trim_ib_b5 | taken from |
 |---|---|---|---|
-| unit current | 0.2785 uA | 0.511 uA | the sizing's LSB ("Trim range"), as unit_current_ua |
-| reference | 1.114 uA, sourced into IBIAS | 2.044 uA, pulled out of IBIAS | 4 reference units, in the directions of "Trim arrays" |
-| IOUT | held at 0.685 V | held at 0.694 V | the sizing's pin voltages at tt 27 C (ia_pin_v, ib_pin_v), as output_v |
+| unit current | 0.2785 uA | 0.5113 uA | the sizing's LSB ("Trim range") |
+| reference | 1.114 uA, sourced into IBIAS | 2.045 uA, pulled out of IBIAS | the design's [bias] references, or else 4 reference units of the LSB, in the directions of "Trim arrays" |
+| IOUT | held at 0.685 V | held at 0.694 V | the sizing's pin voltages at tt 27 C (ia_pin_v, ib_pin_v) |
 | trim bits | 0 or 1.8 V | 0 or 1.8 V | the supply |
 
 The sizing puts the IA pin at 0.604 to 0.795 V and the IB pin at 0.674 to 0.713 V over the
