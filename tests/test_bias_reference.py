@@ -167,7 +167,7 @@ def test_ibias_range(value, kept):
         assert sizing.read_target(spec)["ibias_ua"] == value
         print(f"IBIAS {value} uA kept")
     else:
-        with pytest.raises(SizingError, match=r"ibias_ua = .* is outside 0.25 to 10 uA") as refused:
+        with pytest.raises(CircuitError, match=r"ibias_ua must be a number from 0.25 to 10 uA") as refused:
             sizing.read_target(spec)
         print(f"refused: {refused.value}")
 

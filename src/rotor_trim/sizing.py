@@ -845,7 +845,6 @@ REFERENCE_L_UM = 4.0
 REFERENCE_DIODE_MOST = 24
 REFERENCE_COPY_MOST = 64
 REFERENCE_PFET_FINGERS = 2
-IBIAS_RANGE_UA = (0.25, 10.0)
 BIT_PINS = {"ia": "TA", "ib": "TB"}
 ARRAY_NETS = {"ia": ("trim_ia", "IAREF", "ba"), "ib": ("trim_ib", "IBREF", "bb")}
 
@@ -1240,9 +1239,6 @@ def read_target(spec: dict) -> dict:
     target = dict(target)
     target.setdefault("source_cap_pf", 2.0)
     target.setdefault("ibias_ua", 1.0)
-    if not IBIAS_RANGE_UA[0] <= target["ibias_ua"] <= IBIAS_RANGE_UA[1]:
-        raise SizingError(f"[target] ibias_ua = {target['ibias_ua']!r} is outside {IBIAS_RANGE_UA[0]:g} to "
-                          f"{IBIAS_RANGE_UA[1]:g} uA, the currents that the IBIAS diode's fingers can carry")
     return target
 
 
