@@ -20,7 +20,7 @@ JOBS :=
 # patched copy of the project.
 ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
-.PHONY: all venv gmid headroom gmid-plots size check-prediction test signoff views clean
+.PHONY: all venv gmid headroom gmid-plots size check-prediction check-block test signoff views clean
 
 all: $(DESIGN) | $(STAMP)
 	$(ROTOR_TRIM) compile --spec $(SPEC) --design $(DESIGN) --out $(BUILD)
@@ -83,8 +83,12 @@ $(DESIGN): $(SPEC) $(SPEC_NAME) $(SIZING_SOURCES) $(GMID_LIST) | $(STAMP)
 check-prediction: $(DESIGN) | $(STAMP)
 	$(ROTOR_TRIM).prediction $(DESIGN) --out $(BUILD)/prediction/tt
 
+# The block netlist, with its real mirrors, arrays and trim inputs, against the same predictions
+check-block: all
+	$(ROTOR_TRIM).opbench check $(DESIGN) --netlist $(BUILD)/netlists/cccta.spice --out $(BUILD)/prediction/block
+
 # Unit tests, layout check and sign-off
-test: all gmid check-prediction
+test: all gmid check-prediction check-block
 	PYTHONPATH=src $(PYTHON) -m pytest tests
 	PYTHONPATH=src $(PYTHON) -m rotor_trim.layout_check $(BUILD)/gds/*.gds
 	@status=0; signoff run $(CONFIG) || status=$$?; \

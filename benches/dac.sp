@@ -8,12 +8,12 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * References: sourced into the nfet array's IBIAS, pulled out of the pfet array's
-IREFA VDD IBA 1.11405u
-IREFB IBB VSS 2.04518u
+IREFA VDD IBA 1.10367u
+IREFB IBB VSS 2.02724u
 
 * Outputs held at the block's pin voltages
-VOUTA OUTA 0 0.685075
-VOUTB OUTB 0 0.693599
+VOUTA OUTA 0 0.68584
+VOUTB OUTB 0 0.69298
 
 * Trim bits, shared by both arrays
 VB0 B0 0 0

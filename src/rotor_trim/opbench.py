@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import loops
 from .gmid.sweep import SweepError, library
-from .prediction import (CURRENT_BAR, LOOPS, RX_GM_BAR, STEP_A, STEP_V, PredictionError, Row, deck as ideal_deck,
+from .prediction import (CURRENT_BAR, LOOPS, RX_GM_BAR, STEP_A, STEP_V, PredictionError, Row, core, deck as ideal_deck,
                          parse as ideal_parse, read_design, relative)
 
 KIT = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
@@ -620,7 +620,8 @@ def check(design_path: Path, netlist: Path, folder: Path) -> int:
 
     # Block with its mirrors and arrays
     print(f"design {design_path}, block {netlist}; simulating at tt 27 C in {folder}", flush=True)
-    out = simulate(check_deck(design, devices, kit, [*cells, netlist]), folder, "block")
+    # Include by absolute path, because ngspice runs in the run folder
+    out = simulate(check_deck(design, devices, kit, [path.resolve() for path in (*cells, netlist)]), folder, "block")
     found, named = read(out, devices, (*CURRENT_VALUES, "rx_ohm", "gm_op_s", "gm_on_s", "done"))
     block = {"rx_kohm": named["rx_ohm"] / 1e3, "gm_op_ma_v": named["gm_op_s"] * 1e3, "gm_on_ma_v": named["gm_on_s"] * 1e3,
              "idd_ua": supply(pin_currents(named)) * 1e6}
@@ -637,7 +638,7 @@ def check(design_path: Path, netlist: Path, folder: Path) -> int:
         raise BenchError(str(error)) from None
     out = simulate(text, folder_ideal, "check")
     try:
-        figures, currents = ideal_parse(out, list(predicted_tt["current_ua"]))
+        figures, currents = ideal_parse(out, [item["name"] for item in core(design)])
     except PredictionError as error:
         raise BenchError(str(error)) from None
     ideal = {"rx_kohm": figures["rx_ohm"] / 1e3, "gm_op_ma_v": figures["gm_op_s"] * 1e3,
