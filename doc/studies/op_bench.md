@@ -1,20 +1,20 @@
 # Op bench against second simulations
 
-Made by `PYTHONPATH=src .venv/bin/python doc/studies/op_bench.py tests/cases/opbench/design.toml --netlist tests/cases/opbench/cells.spice` at commit 71d4865 on 2026-12-25, at tt 27 C and 1.8 V with the design's tt codes (IA 12, IB 12). Each figure of the op bench is set against a simulation that reaches it another way. The runs are in build/studies/op_bench. The design file's first line reads: "Fixture of the op bench tests: build/design.toml of commit 6a99075 with the bias, input and array items of issue 15 added by hand".
+Made by `PYTHONPATH=src .venv/bin/python doc/studies/op_bench.py build/design.toml --netlist build/netlists/cccta.spice` at commit 0bae4a6 on 2026-12-25, at tt 27 C and 1.8 V with the design's tt codes (IA 12, IB 12). Each figure of the op bench is set against a simulation that reaches it another way. The runs are in build/studies/op_bench. The design file's first line reads: "rotor-trim design, written by rotor-trim size from specs/cccta.toml".
 
 ## Supply current
 
-The op bench adds the currents into VDD and IBIAS and every current flowing into a signal or trim pin. The second simulation adds the drain currents of every transistor whose source sits on VSS (175 devices, arrays, trim inputs and switches included) and the currents that leave through Z, OP and ON. They must agree within 0.5 %.
+The op bench adds the currents into VDD and IBIAS and every current flowing into a signal or trim pin. The second simulation adds the drain currents of every transistor whose source sits on VSS (237 devices, arrays, trim inputs and switches included) and the currents that leave through Z, OP and ON. They must agree within 0.5 %.
 
 | figure | uA |
 |---|---:|
-| op.idd_ua | 275.311 |
-| drain currents into VSS | 275.297 |
+| op.idd_ua | 264.229 |
+| drain currents into VSS | 264.197 |
 | leaving through Z | 0.0000 |
-| leaving through OP | 0.0061 |
-| leaving through ON | 0.0061 |
-| sum of the branches | 275.309 |
-| difference | -0.001 % |
+| leaving through OP | 0.0156 |
+| leaving through ON | 0.0156 |
+| sum of the branches | 264.228 |
+| difference | -0.000 % |
 
 ## Saturation margin of one device
 
@@ -22,14 +22,14 @@ The device is x_pd_0 (pfet), the judged device with the largest VGS - VTH. Its m
 
 | quantity | V |
 |---|---:|
-| vgs | 1.1890 |
+| vgs | 1.1829 |
 | vth | 1.0304 |
-| vds | 1.1889 |
-| vdsat (ngspice) | 0.1718 |
-| VGS - VTH | 0.1586 |
-| margin in the op bench | 1.0171 |
+| vds | 1.1828 |
+| vdsat (ngspice) | 0.1673 |
+| VGS - VTH | 0.1525 |
+| margin in the op bench | 1.0155 |
 | VDS - (VGS - VTH) | 1.0303 |
-| vdsat / (VGS - VTH) | 1.083 |
+| vdsat / (VGS - VTH) | 1.097 |
 
 ## Phase margin
 
@@ -37,11 +37,11 @@ The op bench breaks each loop inside the block netlist. The sizing's own deck (r
 
 | loop | op bench (deg at MHz) | sizing deck (deg at MHz) |
 |---|---:|---:|
-| x_y | 59.89 at 64.3 | 59.73 at 62.7 |
-| x_x | 61.75 at 50.3 | 61.61 at 49.1 |
-| g_z | 70.83 at 388.4 | 69.28 at 407.0 |
-| g_ref | 70.83 at 388.4 | 69.28 at 407.0 |
-| least | 59.89 | 59.73 |
+| x_y | 59.91 at 61.8 | 59.73 at 62.3 |
+| x_x | 61.69 at 48.4 | 61.60 at 48.9 |
+| g_z | 70.75 at 383.5 | 69.26 at 405.5 |
+| g_ref | 70.75 at 383.5 | 69.26 at 405.5 |
+| least | 59.91 | 59.73 |
 
 ## Verdict
 
