@@ -274,7 +274,7 @@ def check_target(spec: dict) -> dict:
     _check_whole(target["bits"], "[target] bits", MIN_BITS, MAX_BITS)
     for key, default in OPTIONAL_TARGET_KEYS.items():
         target.setdefault(key, default)
-    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "ibias_ua", "vdd", "ref"):
+    for key in ("rx_kohm", "gm_ma_v", "source_cap_pf", "vdd", "ref"):
         value = target[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise CircuitError(f"[target] {key} must be a positive number, not {value!r}")
