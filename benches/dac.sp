@@ -9,11 +9,11 @@ VSS VSS 0 0
 
 * References: sourced into the nfet array's IBIAS, pulled out of the pfet array's
 IREFA VDD IBA 1.10367u
-IREFB IBB VSS 2.02724u
+IREFB IBB VSS 2.00874u
 
 * Outputs held at the block's pin voltages
 VOUTA OUTA 0 0.68584
-VOUTB OUTB 0 0.69298
+VOUTB OUTB 0 0.6948
 
 * Trim bits, shared by both arrays
 VB0 B0 0 0

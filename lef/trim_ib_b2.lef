@@ -6,14 +6,14 @@ MACRO trim_ib_b2
   CLASS BLOCK ;
   FOREIGN trim_ib_b2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 17.115 BY 28.905 ;
+  SIZE 17.115 BY 35.905 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 13.615 28.305 13.945 28.905 ;
+        RECT 13.615 35.305 13.945 35.905 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b2
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 15.505 28.305 15.835 28.905 ;
+        RECT 15.505 35.305 15.835 35.905 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.245 28.305 14.575 28.905 ;
+        RECT 14.245 35.305 14.575 35.905 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.875 28.305 15.205 28.905 ;
+        RECT 14.875 35.305 15.205 35.905 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.850 28.305 2.180 28.905 ;
+        RECT 1.850 35.305 2.180 35.905 ;
     END
   END B0
   PIN B1
@@ -53,18 +53,18 @@ MACRO trim_ib_b2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.450 28.305 3.780 28.905 ;
+        RECT 3.450 35.305 3.780 35.905 ;
     END
   END B1
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 15.755 27.340 ;
+      RECT 0.210 0.210 15.755 34.340 ;
     LAYER met1 ;
-      RECT 0.165 0.165 15.800 27.425 ;
+      RECT 0.165 0.165 15.800 34.425 ;
     LAYER met2 ;
-      RECT 0.785 1.595 17.115 27.445 ;
+      RECT 0.785 1.595 17.115 34.445 ;
     LAYER met3 ;
-      RECT 1.850 1.570 17.095 28.305 ;
+      RECT 1.850 1.570 17.095 35.305 ;
   END
 END trim_ib_b2
 

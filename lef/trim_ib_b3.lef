@@ -6,14 +6,14 @@ MACRO trim_ib_b3
   CLASS BLOCK ;
   FOREIGN trim_ib_b3 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 22.145 BY 29.325 ;
+  SIZE 22.145 BY 36.325 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 18.015 28.725 18.345 29.325 ;
+        RECT 18.015 35.725 18.345 36.325 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b3
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 19.905 28.725 20.235 29.325 ;
+        RECT 19.905 35.725 20.235 36.325 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 18.645 28.725 18.975 29.325 ;
+        RECT 18.645 35.725 18.975 36.325 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 19.275 28.725 19.605 29.325 ;
+        RECT 19.275 35.725 19.605 36.325 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.850 28.725 2.180 29.325 ;
+        RECT 1.850 35.725 2.180 36.325 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.450 28.725 3.780 29.325 ;
+        RECT 3.450 35.725 3.780 36.325 ;
     END
   END B1
   PIN B2
@@ -61,18 +61,18 @@ MACRO trim_ib_b3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 5.050 28.725 5.380 29.325 ;
+        RECT 5.050 35.725 5.380 36.325 ;
     END
   END B2
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 20.155 27.760 ;
+      RECT 0.210 0.210 20.155 34.760 ;
     LAYER met1 ;
-      RECT 0.165 0.165 20.200 27.845 ;
+      RECT 0.165 0.165 20.200 34.845 ;
     LAYER met2 ;
-      RECT 0.785 1.595 22.145 27.865 ;
+      RECT 0.785 1.595 22.145 34.865 ;
     LAYER met3 ;
-      RECT 1.850 1.570 22.125 28.725 ;
+      RECT 1.850 1.570 22.125 35.725 ;
   END
 END trim_ib_b3
 

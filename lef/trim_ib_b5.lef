@@ -6,14 +6,14 @@ MACRO trim_ib_b5
   CLASS BLOCK ;
   FOREIGN trim_ib_b5 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 36.605 BY 38.165 ;
+  SIZE 36.605 BY 47.965 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 31.215 37.565 31.545 38.165 ;
+        RECT 31.215 47.365 31.545 47.965 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO trim_ib_b5
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 33.105 37.565 33.435 38.165 ;
+        RECT 33.105 47.365 33.435 47.965 ;
     END
   END VSS
   PIN IBIAS
@@ -29,7 +29,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 31.845 37.565 32.175 38.165 ;
+        RECT 31.845 47.365 32.175 47.965 ;
     END
   END IBIAS
   PIN IOUT
@@ -37,7 +37,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 32.475 37.565 32.805 38.165 ;
+        RECT 32.475 47.365 32.805 47.965 ;
     END
   END IOUT
   PIN B0
@@ -45,7 +45,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.850 37.565 2.180 38.165 ;
+        RECT 1.850 47.365 2.180 47.965 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.450 37.565 3.780 38.165 ;
+        RECT 3.450 47.365 3.780 47.965 ;
     END
   END B1
   PIN B2
@@ -61,7 +61,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 5.050 37.565 5.380 38.165 ;
+        RECT 5.050 47.365 5.380 47.965 ;
     END
   END B2
   PIN B3
@@ -69,7 +69,7 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 6.650 37.565 6.980 38.165 ;
+        RECT 6.650 47.365 6.980 47.965 ;
     END
   END B3
   PIN B4
@@ -77,18 +77,18 @@ MACRO trim_ib_b5
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 8.250 37.565 8.580 38.165 ;
+        RECT 8.250 47.365 8.580 47.965 ;
     END
   END B4
   OBS
     LAYER li1 ;
-      RECT 0.210 0.210 33.355 36.600 ;
+      RECT 0.210 0.210 33.355 46.400 ;
     LAYER met1 ;
-      RECT 0.165 0.165 33.400 36.685 ;
+      RECT 0.165 0.165 33.400 46.485 ;
     LAYER met2 ;
-      RECT 0.785 1.595 36.605 36.705 ;
+      RECT 0.785 1.595 36.605 46.505 ;
     LAYER met3 ;
-      RECT 1.850 1.570 36.585 37.565 ;
+      RECT 1.850 1.570 36.585 47.365 ;
   END
 END trim_ib_b5
 

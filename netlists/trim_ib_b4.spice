@@ -1,58 +1,58 @@
 * trim_ib_b4: written by rotor_trim.netlist from specs/cccta.toml and build/design.toml; rebuild with make, do not edit
 .subckt trim_ib_b4 VDD VSS IBIAS IOUT B0 B1 B2 B3
-Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xref0_mirror ref0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xref0_switch IBIAS VSS ref0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xref1_mirror ref1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xref1_mirror ref1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xref1_switch IBIAS VSS ref1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xref2_mirror ref2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xref2_mirror ref2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xref2_switch IBIAS VSS ref2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xref3_mirror ref3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xref3_mirror ref3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xref3_switch IBIAS VSS ref3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase0_mirror base0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase0_mirror base0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase0_switch IOUT VSS base0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase1_mirror base1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase1_mirror base1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase1_switch IOUT VSS base1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase2_mirror base2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase2_mirror base2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase2_switch IOUT VSS base2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase3_mirror base3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase3_mirror base3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase3_switch IOUT VSS base3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase4_mirror base4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase4_mirror base4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase4_switch IOUT VSS base4_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase5_mirror base5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase5_mirror base5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase5_switch IOUT VSS base5_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase6_mirror base6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase6_mirror base6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase6_switch IOUT VSS base6_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xbase7_mirror base7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xbase7_mirror base7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xbase7_switch IOUT VSS base7_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb0_0_mirror b0_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb0_0_switch IOUT B0_N b0_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb1_0_mirror b1_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb1_0_switch IOUT B1_N b1_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb1_1_mirror b1_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb1_1_mirror b1_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb1_1_switch IOUT B1_N b1_1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb2_0_mirror b2_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb2_0_mirror b2_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb2_0_switch IOUT B2_N b2_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb2_1_mirror b2_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb2_1_mirror b2_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb2_1_switch IOUT B2_N b2_1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb2_2_mirror b2_2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb2_2_mirror b2_2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb2_2_switch IOUT B2_N b2_2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb2_3_mirror b2_3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb2_3_mirror b2_3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb2_3_switch IOUT B2_N b2_3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_0_mirror b3_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_0_mirror b3_0_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_0_switch IOUT B3_N b3_0_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_1_mirror b3_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_1_mirror b3_1_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_1_switch IOUT B3_N b3_1_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_2_mirror b3_2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_2_mirror b3_2_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_2_switch IOUT B3_N b3_2_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_3_mirror b3_3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_3_mirror b3_3_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_3_switch IOUT B3_N b3_3_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_4_mirror b3_4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_4_mirror b3_4_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_4_switch IOUT B3_N b3_4_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_5_mirror b3_5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_5_mirror b3_5_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_5_switch IOUT B3_N b3_5_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_6_mirror b3_6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_6_mirror b3_6_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_6_switch IOUT B3_N b3_6_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xb3_7_mirror b3_7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xb3_7_mirror b3_7_mid IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xb3_7_switch IOUT B3_N b3_7_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xinv0_n B0_N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinv0_p B0_N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -62,60 +62,60 @@ Xinv2_n B2_N B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinv2_p B2_N B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xinv3_n B3_N B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinv3_p B3_N B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xdummy0_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy0_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy0_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy1_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy1_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy1_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy2_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy2_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy2_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy3_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy3_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy3_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy4_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy4_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy4_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy5_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy5_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy5_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy6_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy6_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy6_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy7_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy7_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy7_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy8_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy8_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy8_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy9_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy9_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy9_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy10_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy10_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy10_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy11_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy11_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy11_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy12_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy12_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy12_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy13_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy13_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy13_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy14_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy14_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy14_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy15_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy15_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy15_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy16_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy16_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy16_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy17_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy17_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy17_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy18_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy18_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy18_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy19_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy19_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy19_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy20_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy20_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy20_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy21_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy21_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy21_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy22_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy22_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy22_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy23_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy23_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy23_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy24_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy24_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy24_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy25_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy25_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy25_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy26_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy26_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy26_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xdummy27_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+Xdummy27_mirror VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 Xdummy27_switch VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends trim_ib_b4
