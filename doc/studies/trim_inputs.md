@@ -15,5 +15,5 @@ ground through gmin alone. Its voltage is given with the IBIAS current and witho
 | tt_cold | 0.855 | 96.9 | 96.9 | 0.0032 | 0.0000 | 1.800 |
 | tt_hot | 0.927 | 93.0 | 93.0 | 0.0047 | 0.0001 | 1.794 |
 
-Made by `PYTHONPATH=src .venv/bin/python doc/studies/trim_inputs.py` at commit 0bae4a6 on 2026-12-25, with the block netlist and the arrays of build/netlists, the kit's
+Made by `PYTHONPATH=src .venv/bin/python doc/studies/trim_inputs.py` at commit eca52fb with uncommitted changes on 2026-12-25, with the block netlist and the arrays of build/netlists, the kit's
 combined models (sky130.lib.spice) and ngspice, one thread a run.
