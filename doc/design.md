@@ -7,8 +7,8 @@ definition of Section 2 of "New Modern Circuit Block CCTA and Some Its Applicati
 the x stage and the transconductor are nfet class-AB pairs on flipped voltage followers
 (the "fvf" topology). `rotor-trim size` sizes them from the targets in specs/cccta.toml and
 the gm/ID tables. This page describes the parts that are built: the topology and its
-sizing, the device tables that the sizing reads, and the two trim mirror arrays. The CCCTA
-cell itself (its netlist and layout) is not built yet.
+sizing, the device tables that the sizing reads, the two trim mirror arrays and the block
+netlist that `make` writes from the sized design. The layout of the block is not drawn yet.
 
 ## Terminals of the block
 
@@ -18,17 +18,34 @@ Every port current is counted flowing into its terminal.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground |
 | REF | input | the signal reference; every terminal voltage is taken from it |
-| IBIAS | input | reference current, which you source into the pin |
+| IBIAS | input | reference current, 1 uA by default ([target] ibias_ua), which you source into the pin |
 | Y | input | high-impedance voltage input |
 | X | inout | low-impedance current input, vx = vy + Rx ix |
 | Z | output | iz = +ix |
 | OP, ON | output | io+ = +gm vz, io- = -gm vz |
-| TA0..TA4, TB0..TB4 | input | trim codes of IA and IB, static CMOS levels |
+| TA0..TA4, TB0..TB4 | input | trim codes of IA and IB, static CMOS levels, bit 0 first |
 
 IBIAS sinks the reference current into an nfet diode, so you connect a current source from
-the supply to the pin and the pin current is positive. The IB array takes its reference
-from that diode through an nfet mirror. The supply current of the block is the current
-drawn from VDD plus the IBIAS current, so the reference is counted exactly once.
+the supply to the pin and the pin current is positive. Both arrays take their references
+from that diode through mirrors ("Bias from IBIAS"). The supply current of the block is the
+current drawn from VDD, plus the IBIAS current, plus every current that flows into the
+block through a signal or trim pin. A current that leaves the block through a pin is not
+counted.
+
+| pin | figure | value |
+|---|---|---|
+| IBIAS | current | 1 uA by default. The trims reach every point's IA and IB (codes 0 to 31) from 0.835 to 1.371 uA, and keep the 10 % margin of the trim range (codes 3 to 28) from 0.982 to 1.039 uA |
+| IBIAS | pin voltage | 0.417 V (tt 125 C) to 0.562 V (tt -40 C), 0.401 to 0.578 V at the crossings |
+| TA0..TA4, TB0..TB4 | threshold | 0.855 V (tt -40 C) to 0.927 V (tt 125 C) |
+| TA0..TA4, TB0..TB4 | input current | none with the pin low. 93 to 97 nA into the pin at VDD, which the weak pull-down sinks |
+| TA0..TA4, TB0..TB4 | open pin | held low by the pull-down while IBIAS flows (3 to 5 mV against a 10 nA leak from VDD). Without the IBIAS current the pull-down is off and an open pin floats |
+
+You should drive every trim pin. An open pin reads as 0 only while the IBIAS current flows,
+and a floating pin can leave its input inverter at mid-supply, where it draws through
+current. The IBIAS range comes from the sizing (build/design.toml, [bias] ibias_reach_* and
+ibias_margin_*), which scales every point's LSB with IBIAS. The pin figures come from the op
+bench at the five corners and from `PYTHONPATH=src .venv/bin/python doc/studies/trim_inputs.py`
+("Trim inputs" in doc/studies), both at commit eca52fb on 2026-12-25.
 
 Code 0 gives the least current and code 31 the most, in both arrays.
 
@@ -142,31 +159,32 @@ operating point. The nonlinearity is taken from the solved output over vz of -50
 in 21 points.
 
 `rotor-trim size` (or `make size`) prints the design and writes build/design.toml, which holds
-the targets, every device group, the compensation capacitors, the trims and the
-predictions at every corner. The default design at commit 22455a6, where the transconductor
-is the first candidate tried (gm/ID 14 and L = 1 um before trim):
+the targets, every device group, the compensation capacitors, the trims, the reference
+ratios, the trim inputs and arrays of the block, and the predictions at every corner. The
+default design at commit eca52fb (2026-12-25), where the transconductor is the first
+candidate tried (gm/ID 14 and L = 1 um before trim):
 
 | group | fingers x W (um) | L (um) | gm/ID at tt | current at tt (uA) |
 |---|---|---|---|---|
-| x_fy, x_fx (followers) | 2 x 4.0 | 3 | 12.3 | 7.80 |
-| x_ny, x_nx (shunts) | 4 x 4.0 | 0.5 | 15.4 | 39.5, 38.8 |
-| x_ma_x, x_ma_z | 4 x 4.0 each | 3 | 12.3 | 15.9 each |
-| x_mb | 8 x 4.0 | 3 | 12.3 | 31.0 |
-| x_pd (pfet diode) | 14 x 4.0 | 2 | 10.1 | 31.0 |
-| x_px, x_pz (pfet copies) | 7 x 4.12 each | 2 | 10.1 | 15.9 each |
-| g_fp, g_fn (followers) | 1 x 4.0 | 1 | 11.0 | 14.3 |
-| g_np, g_nn (shunts) | 5 x 4.0 | 0.5 | 13.4 | 72.7 |
-| g_mp_out, g_mn_out | 3 x 4.0 | 1 | 11.0 | 44.0 |
-| g_mp_fb, g_mn_fb | 1 x 4.0 | 1 | 11.0 | 14.4 |
-| g_dp, g_dn (pfet diodes) | 8 x 4.0 | 0.5 | 15.4 | 14.4 |
-| g_cp, g_cn (pfet copies) | 25 x 4.0 | 0.5 | 15.5 | 44.0 |
+| x_fy, x_fx (followers) | 2 x 4.0 | 3 | 12.4 | 7.73 |
+| x_ny, x_nx (shunts) | 4 x 4.0 | 0.5 | 15.4 | 39.2, 38.4 |
+| x_ma_x, x_ma_z | 4 x 4.0 each | 3 | 12.3 | 15.7 each |
+| x_mb | 8 x 4.0 | 3 | 12.4 | 30.7 |
+| x_pd (pfet diode) | 14 x 4.0 | 2 | 10.1 | 30.7 |
+| x_px, x_pz (pfet copies) | 7 x 4.12 each | 2 | 10.1 | 15.7 each |
+| g_fp, g_fn (followers) | 1 x 4.0 | 1 | 10.9 | 14.6 |
+| g_np, g_nn (shunts) | 5 x 4.0 | 0.5 | 13.3 | 73.9 |
+| g_mp_out, g_mn_out | 3 x 4.0 | 1 | 10.9 | 44.7 |
+| g_mp_fb, g_mn_fb | 1 x 4.0 | 1 | 10.9 | 14.7 |
+| g_dp, g_dn (pfet diodes) | 8 x 4.0 | 0.5 | 15.4 | 14.7 |
+| g_cp, g_cn (pfet copies) | 25 x 4.0 | 0.5 | 15.4 | 44.7 |
 | x_cy, x_cx (MIM) | 1 x 8.0 x 8.0 | | | |
 
 The bias mirrors that carry the array outputs to the followers are DC devices, written to
 build/design.toml with the rest (groups b_pa to b_nref). The IA array output sinks from a
 pfet diode whose two copies feed the x-stage followers. The IB array output sources into an
 nfet diode, and an nfet copy feeds a pfet diode whose two copies feed the transconductor's
-followers. The reference of the IB array is pulled from the IBIAS diode by an nfet mirror.
+followers. The references of both arrays come from the IBIAS diode ("Bias from IBIAS").
 
 ### Trim range
 
@@ -174,17 +192,18 @@ The IA and IB that hold Rx and gm are found at the five corners and at the four 
 (ss and ff at -40 C and 125 C). The least is lowered by 10 % and the greatest raised by
 10 %, for the loss that extraction and the mirrors' VDS bring. The base is the largest even
 count for which codes 3 to 28 still span that range, and the LSB is the geometric middle
-of the LSBs that fit (design review DR8).
+of the LSBs that fit (design review DR8). The LSB that the block then delivers is set by
+the reference mirrors from IBIAS and moves a little with corner ("Bias from IBIAS"), so each
+point's code is taken from its own LSB.
 
-| trim | base | LSB (uA) | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+| trim | base | LSB at tt (uA) | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| IA | 16 | 0.2785 | 12 | 12 | 12 | 6 | 23 | 6 | 23 | 5 | 22 |
-| IB | 16 | 0.5113 | 12 | 13 | 11 | 6 | 23 | 6 | 23 | 6 | 22 |
+| IA | 16 | 0.2759 | 12 | 13 | 12 | 6 | 22 | 7 | 23 | 6 | 21 |
+| IB | 16 | 0.5022 | 13 | 14 | 11 | 7 | 23 | 7 | 23 | 6 | 22 |
 
 IA and IB each span 1.84x over the nine points, so the base is 16 units and one code is
 1/21 of the current at code 5. Rounding to the nearest code can therefore move Rx or gm by
-up to about 2 % before the cal bench's own trim. With the reference of 4 units of each array,
-the IBIAS current is 1.114 uA and the IB array's reference 2.045 uA.
+up to about 2 % before the cal bench's own trim.
 
 The compile takes each array's base and reference units from these tables of
 build/design.toml, so both 5-bit arrays are built with a base of 16 units. The 1- to 4-bit
@@ -197,29 +216,70 @@ its mirror's output conductance (3.0 to 3.5 % at 0.3 V, "Pin voltages and output
 compliance"), which the 10 % margin of the range absorbs, so the sizing holds that pin at
 0.3 V or more instead. The IB array's pin sits at 0.66 to 0.73 V, below its 1.159 V limit.
 
+### Bias from IBIAS
+
+The IBIAS pin feeds an nfet diode, and copies of that diode set the reference of each trim
+array. The chain is DC only, and every device in it is 4 um wide and 4 um long a finger.
+
+| group | kind | fingers | drain | gate | current at tt (uA) | function |
+|---|---|---|---|---|---|---|
+| b_nd | nfet | 12 | IBIAS | IBIAS | 1.000 | IBIAS diode |
+| b_nref | nfet | 24 | IBREF | IBIAS | 2.009 | pulls the IB array's reference out of its IBIAS port |
+| b_nra | nfet | 13 | bra | IBIAS | 1.103 | pulls the IA reference through b_pra |
+| b_pra | pfet | 2 | bra | bra | 1.103 | pfet diode of the IA reference |
+| b_prc | pfet | 2 | IAREF | bra | 1.104 | sources the IA array's reference into its IBIAS port |
+| pull-down, one a trim pin | nfet | 1 | the pin | IBIAS | 0.095 with the pin at VDD | holds an open trim pin low |
+
+At 1 uA the diode's fingers carry 83 nA each and sit in weak inversion, where a copy's
+current still follows its own drain voltage. The copies' drains sit up to 0.4 V above the
+diode, and at L = 1 um a first try of this chain read 3 to 10 % high over corner. So the
+sizing works out every copy at its own drain voltage from the gm/ID tables, at all nine
+points, with the drains loaded by the arrays' reference units. Each point's LSB is what the
+copy delivers there over the array's 4 reference units. The finger counts are the most
+centred in the code window of "Trim range": for every diode count up to 24 and copy counts
+up to 64, the sizing takes the counts whose worst point lies farthest inside codes 3 to 28
+with the 10 % margin, and the fewest fingers among equals. If no count fits, the base of that
+array is lowered by 2 units, and the sizing is refused at a base of 2. The default design
+keeps a base of 16 with 0.75 codes to spare for IA and 0.80 for IB.
+
+| trim | LSB tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| IA (uA) | 0.2759 | 0.2750 | 0.2768 | 0.2711 | 0.2808 | 0.2701 | 0.2800 | 0.2721 | 0.2815 |
+| IB (uA) | 0.5022 | 0.5006 | 0.5038 | 0.4933 | 0.5110 | 0.4914 | 0.5097 | 0.4952 | 0.5123 |
+
+The LSB rises by 3.5 to 4 % from -40 C to 125 C, because the copies' drains sit higher
+above the diode at 125 C. The needed IA and IB rise faster over temperature, so this helps
+the window. The block prediction check ("Block netlist") finds every reference current
+within 0.6 % of these figures at tt 27 C.
+
+The IA reference needs a pfet to source it, because the IA array's reference units sink
+current, so it passes through b_pra and b_prc. The IB array's reference is pulled straight
+out of its pfet reference units by b_nref.
+
 ### Predictions
 
 The table gives the figures that the sizing predicts at every corner and crossing, at the
-IA and IB of the corner's code. The supply current counts every VDD branch and the IBIAS
-current.
+IA and IB of the corner's code (commit eca52fb, 2026-12-25). The supply current counts
+every VDD branch, the IBIAS current and the pull-downs of the trim pins that the corner's
+codes drive high.
 
 | figure | tt | ss | ff | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| IA (uA) | 7.80 | 7.80 | 7.80 | 6.13 | 10.86 | 6.13 | 10.86 | 5.85 | 10.58 |
-| IB (uA) | 14.32 | 14.83 | 13.81 | 11.25 | 19.94 | 11.25 | 19.94 | 11.25 | 19.43 |
-| Rx (kOhm) | 2.597 | 2.621 | 2.574 | 2.580 | 2.587 | 2.605 | 2.613 | 2.635 | 2.596 |
-| gm (mA/V) | 0.962 | 0.969 | 0.954 | 0.974 | 0.971 | 0.964 | 0.957 | 0.986 | 0.973 |
-| iz/ix at DC | 0.997 | 0.997 | 0.997 | 0.997 | 0.996 | 0.997 | 0.997 | 0.997 | 0.996 |
-| iz/ix -3 dB at 2 pF (MHz) | 34.0 | 33.7 | 34.3 | 33.9 | 34.4 | 33.6 | 34.1 | 33.3 | 34.3 |
-| iz/ix peaking at 2 pF (dB) | 0.52 | 0.52 | 0.51 | 0.56 | 0.47 | 0.55 | 0.48 | 0.56 | 0.47 |
-| nonlinearity io+ (%) | 0.20 | 0.25 | 0.19 | 0.37 | 0.19 | 0.29 | 0.18 | 0.36 | 0.19 |
-| nonlinearity io- (%) | 0.23 | 0.22 | 0.18 | 0.21 | 0.20 | 0.25 | 0.20 | 0.26 | 0.24 |
-| margin x_y / x_x at 2 pF (deg) | 59.7 / 61.6 | 59.7 / 61.5 | 59.8 / 61.7 | 59.3 / 61.3 | 60.2 / 61.7 | 59.3 / 61.3 | 60.3 / 61.6 | 59.4 / 61.3 | 60.3 / 61.9 |
-| margin g_z and g_ref (deg) | 69.3 | 69.8 | 69.1 | 68.9 | 72.4 | 69.0 | 73.9 | 68.9 | 71.2 |
-| z offset 3 sigma (uA) | 0.67 | 0.66 | 0.68 | 0.67 | 0.68 | 0.67 | 0.68 | 0.66 | 0.68 |
-| io+ and io- at vz = 0 (uA) | -0.01 | +0.09 | -0.11 | +1.07 | -1.96 | +1.11 | -1.79 | +1.03 | -2.12 |
-| io+ and io- sigma (uA) | 1.99 | 2.01 | 1.96 | 1.97 | 2.09 | 1.95 | 2.06 | 1.99 | 2.09 |
-| supply current (uA) | 263.3 | 268.8 | 257.8 | 205.0 | 370.1 | 204.5 | 369.1 | 202.4 | 362.0 |
+| IA (uA) | 7.73 | 7.98 | 7.75 | 5.96 | 10.67 | 6.21 | 10.92 | 5.99 | 10.42 |
+| IB (uA) | 14.56 | 15.02 | 13.60 | 11.35 | 19.93 | 11.30 | 19.88 | 10.89 | 19.47 |
+| Rx (kOhm) | 2.611 | 2.588 | 2.583 | 2.624 | 2.612 | 2.582 | 2.606 | 2.596 | 2.618 |
+| gm (mA/V) | 0.971 | 0.976 | 0.946 | 0.980 | 0.971 | 0.967 | 0.955 | 0.966 | 0.974 |
+| iz/ix at DC | 0.997 | 0.997 | 0.997 | 0.997 | 0.996 | 0.997 | 0.996 | 0.997 | 0.996 |
+| iz/ix -3 dB at 2 pF (MHz) | 33.8 | 34.1 | 34.2 | 33.4 | 34.1 | 33.9 | 34.2 | 33.7 | 34.0 |
+| iz/ix peaking at 2 pF (dB) | 0.52 | 0.52 | 0.52 | 0.56 | 0.47 | 0.55 | 0.48 | 0.56 | 0.47 |
+| nonlinearity io+ (%) | 0.21 | 0.24 | 0.17 | 0.35 | 0.19 | 0.29 | 0.17 | 0.35 | 0.19 |
+| nonlinearity io- (%) | 0.22 | 0.23 | 0.19 | 0.20 | 0.20 | 0.25 | 0.21 | 0.29 | 0.24 |
+| margin x_y / x_x at 2 pF (deg) | 59.7 / 61.6 | 59.7 / 61.6 | 59.8 / 61.7 | 59.3 / 61.3 | 60.2 / 61.7 | 59.3 / 61.3 | 60.3 / 61.6 | 59.4 / 61.3 | 60.3 / 61.9 |
+| margin g_z and g_ref (deg) | 69.3 | 69.8 | 69.1 | 68.9 | 72.4 | 69.0 | 73.8 | 68.9 | 71.2 |
+| z offset 3 sigma (uA) | 0.67 | 0.67 | 0.67 | 0.66 | 0.68 | 0.67 | 0.68 | 0.67 | 0.67 |
+| io+ and io- at vz = 0 (uA) | -0.01 | +0.09 | -0.12 | +1.08 | -1.96 | +1.12 | -1.79 | +1.00 | -2.12 |
+| io+ and io- sigma (uA) | 2.01 | 2.03 | 1.95 | 1.98 | 2.09 | 1.96 | 2.06 | 1.95 | 2.09 |
+| supply current (uA) | 268.0 | 275.7 | 257.4 | 206.8 | 370.7 | 208.6 | 371.8 | 202.0 | 363.4 |
 
 The bandwidth takes the x-stage loops' unity-gain frequencies from the sizing's own loop
 runs. The loop margins are those of that run, with the nominal capacitor and 2 pF at X.
@@ -228,15 +288,17 @@ The supply-current row of the specification holds at tt only, where the line ite
 
 | line | uA |
 |---|---|
-| x stage: pfet diode x_pd and copies x_px, x_pz | 62.7 |
-| transconductor: pfet diodes and copies | 116.5 |
-| IA into the two x-stage followers | 15.6 |
-| IB into the two transconductor followers | 28.6 |
-| IA array output, through its pfet diode | 7.8 |
-| IB array output, its nfet diode and the pfet diode it feeds | 28.6 |
+| x stage: pfet diode x_pd and copies x_px, x_pz | 62.1 |
+| transconductor: pfet diodes and copies | 118.8 |
+| IA into the two x-stage followers | 15.5 |
+| IB into the two transconductor followers | 29.1 |
+| IA array output, through its pfet diode | 7.7 |
+| IB array output, its nfet diode and the pfet diode it feeds | 29.1 |
 | IB array reference | 2.0 |
-| IBIAS | 1.1 |
-| total | 263.0 |
+| IA reference, b_pra and b_prc | 2.2 |
+| IBIAS | 1.0 |
+| pull-downs of the 5 trim pins driven high | 0.5 |
+| total | 268.0 |
 
 The pfet copies are balanced at tt 27 C only, so the outputs carry a standing current of
 up to 2.1 uA at the other corners (+1.1 uA at -40 C, -2.0 uA at 125 C). No row of the
@@ -336,6 +398,104 @@ bandwidth search now reads each device's gm, sees Rx twice too high, and refuses
 stage ("no x stage meets both of the sizing's targets"), so the fault stops at
 `make check-prediction` before the check runs.
 
+## Block netlist
+
+`make` writes build/netlists/cccta.spice from build/design.toml with `python -m
+rotor_trim.block`, and netlists/cccta.spice is the committed copy that signoff reads as the
+schematic of cell cccta ([[rebuilt]] holds the two equal). It holds two subcircuits:
+
+| subcircuit | ports | contents |
+|---|---|---|
+| trim_input | VDD VSS BIAS PIN OUT | the pull-down (nfet W 4 um, L 4 um, gate on BIAS) and two inverters (nfet W 0.42 um, pfet W 0.84 um, L 0.15 um) from PIN to OUT |
+| cccta | VDD VSS REF IBIAS Y X Z OP ON TA0..TA4 TB0..TB4 | every device group of the design as repeated kit fingers (223 transistors), the two MIM capacitors, one trim_ia_b5 (IBIAS on IAREF, IOUT on ba) and one trim_ib_b5 (IBIAS on IBREF, IOUT on bb), and one trim_input a trim pin, whose BIAS is IBIAS and whose output drives the array's bit |
+
+The arrays' subcircuits are their own cells' netlists. No element inside cccta is ideal,
+and no instance carries m=. The buffered bit nets are named ta0_buffered and so on, because
+ngspice ignores case and a net ta0 would short the pin TA0 to its own buffer's output. The
+netlister checks the design before it writes, and checks the written text against the
+design after (port order, every group's finger count, W and L, no m=, only kit devices and
+the project's subcircuits). A missing, garbled or incomplete design is refused with exit 2
+and no file written.
+
+### Operating point bench
+
+The op bench of `signoff run` (`python -m rotor_trim.opbench run`, a command bench on cell
+cccta) runs the block at each corner with the design's codes for that corner, Y at REF, X
+open with the specification's 2 pF, and Z, OP and ON held at REF. IBIAS is fed its 1 uA from
+a source of its own, so its current is read. It prints:
+
+| figure | definition |
+|---|---|
+| op.min_sat_margin_mv | least VDS - VDsat over every finger of every device group and the mirror device of every array unit that conducts at the code; switches, inverters, pull-downs and dummies are left out, and the log names the device |
+| op.idd_ua | current into VDD, plus the IBIAS current, plus every current flowing into the block through a signal or trim pin |
+| op.phase_margin_deg | least Tian phase margin of the four follower loops, each broken at its shunt gate on a copy of the netlist, the other loops closed |
+| op.ia_out_v, op.ib_out_v | voltage of each array's IOUT |
+| op.ibref_v | drain of b_nref, the IB array's IBIAS port |
+| op.ia_loss_pct, op.ib_loss_pct | 100 (1 - I(IOUT) / ((base + code) x I(reference) / 4)), with I(IOUT) the current of the array's diode (b_pa, b_nb) and I(reference) that of b_prc or b_nref |
+
+The rows of signoff/cccta.toml that read them, at every corner, are sat_margin (50 mV or
+more), phase_margin (45 degrees or more), ia_out (0.66 V or more), ib_out (1.159 V or less),
+ibref (0.279 V or more), and ia_loss and ib_loss (within 5 %, half of the 10 % that the trim
+range keeps for mirror loss and extraction). Until the block is drawn, signoff holds the
+schematic to them. The run at commit eca52fb (2026-12-25, `signoff run
+signoff/cccta.toml --only spec`) gave:
+
+| figure | tt | ss | ff | tt -40 C | tt 125 C |
+|---|---|---|---|---|---|
+| least saturation margin (mV) | 85.0 | 65.0 | 109.0 | 114.7 | 17.9 |
+| device | g_np_0 | g_np_0 | g_np_0 | g_np_0 | g_np_0 |
+| devices judged | 288 | 290 | 286 | 276 | 308 |
+| supply current (uA) | 268.8 | 275.6 | 259.3 | 207.4 | 376.8 |
+| least phase margin (deg) | 59.9 | 60.8 | 58.2 | 59.5 | 60.4 |
+| IA array output (V) | 0.686 | 0.669 | 0.699 | 0.606 | 0.796 |
+| IB array output (V) | 0.695 | 0.715 | 0.673 | 0.714 | 0.682 |
+| IBREF (V) | 0.600 | 0.585 | 0.615 | 0.521 | 0.723 |
+| IAREF (V) | 0.642 | 0.663 | 0.621 | 0.679 | 0.593 |
+| IA reference (uA) | 1.104 | 1.100 | 1.107 | 1.084 | 1.123 |
+| IB reference (uA) | 2.022 | 2.015 | 2.029 | 1.989 | 2.054 |
+| IA array output error (%) | -0.25 | -0.04 | -0.45 | +0.50 | -1.00 |
+| IB array output error (%) | +0.00 | +0.01 | -0.08 | +0.02 | -0.43 |
+
+Two rows miss on the schematic, and both stand in signoff/pending. The shunt g_np keeps only
+17.9 mV at tt 125 C, the weakness that design review W1 records for the sizing. The IA
+array's output sits at 0.606 V at tt -40 C, because a pfet diode can't hold 0.66 V there
+("Trim range"). Its measured output error there is +0.50 %, inside the ia_loss row and the
+trim range's margin, so the loss is counted. The IB array's output and IBREF keep their
+limits with 0.44 V and 0.24 V to spare, so the arrays have the headroom that "Pin voltages
+and output compliance" asks for, with the one exception above. One corner takes about 25 s
+of one core (11 s for the operating point, the rest for the eight AC runs of the loop gain).
+
+The study "Op bench against second simulations" (`PYTHONPATH=src .venv/bin/python
+doc/studies/op_bench.py build/design.toml`, commit eca52fb, 2026-12-25) holds each kind of
+figure at tt 27 C against a second simulation. op.idd_ua (268.764 uA in that run) equals the
+drain currents of every transistor whose source sits on VSS plus the currents that leave
+through Z, OP and ON within 0.01 %. The margin of x_pd_0 worked out as VDS - (VGS - VTH) from
+its own op-point values agrees in sign, and its VDsat is 1.10 times VGS - VTH. The least
+phase margin (59.9 degrees) lies within 0.2 degrees of the sizing's own loop deck with ideal
+bias sources at 2 pF.
+
+### Block prediction check
+
+`make check-block` (part of `make test`, so of CI) runs the same comparison as the
+prediction check on the block netlist at tt 27 C: the real IBIAS chain, bias mirrors, trim
+arrays and trim inputs in place of the ideal sources, at the tt codes. Each group's current
+is the sum of its fingers' drain currents. It fails unless every group's current (bias groups
+included) and the supply current lie within 3 % of the prediction, and Rx and gm within
+10 %. It also runs the ideal-source deck and prints how far the block moves from it. The run
+at commit eca52fb (2026-12-25) gave:
+
+| figure | predicted | block | moved from the ideal-source deck |
+|---|---|---|---|
+| Rx (kOhm) | 2.611 | 2.602 | +0.02 % |
+| gm of io+ / io- (mA/V) | 0.971 | 0.963 / 0.963 | +0.01 % / 0.00 % |
+| supply current (uA) | 268.0 | 268.8 | |
+| worst x-stage group current | x_mb 30.70 uA | 30.88 uA (+0.6 %) | +0.19 % |
+| worst transconductor group current | g_np 73.93 uA | 74.15 uA (+0.3 %) | +0.31 % |
+| worst bias group current | b_nb 14.56 uA | 14.66 uA (+0.6 %) | |
+
+The real mirrors move the followers' bias by +0.19 % (IA) and +0.31 % (IB) from the ideal
+sources, so every figure of the prediction check holds for the block too.
+
 ## Device tables
 
 The sizing reads gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40, 27
@@ -379,7 +539,7 @@ gives more current.
 | reference group | 4 units | 4 units |
 | base segment | the design's base at 5 bits, 2^N/32 of it at N bits, rounded to an even count of at least 2 | the same |
 | output at code c | (base + c) units, each IBIAS / 4 | (base + c) units, each IBIAS / 4 |
-| mirror device | W 1 um, L 4 um | W 1 um, L 2 um |
+| mirror device | W 1 um, L 4 um | W 1 um, L 4 um |
 | switch device | W 1 um, L 0.15 um | W 1 um, L 0.15 um |
 | inverter | none | nfet W 0.42 um, pfet W 0.84 um, L 0.15 um |
 
@@ -401,7 +561,9 @@ compiled and signed off as sizes of the array, not as the block's trims.
 
 The nfet unit is 4 um long because a 2 um unit, at 1 uA on W/L 0.5, gave a worst DNL of
 0.525 LSB at tt and -40 C over 40 mismatch samples, above the 0.5 LSB stretch row. The
-pfet unit stays at 2 um.
+pfet unit is 4 um long for the same reason: with the 2 um unit and the base of 16 units,
+the trim_step_b row missed at 0.19 LSB in tt sample 28 of the dac bench (commit 5e8f43a,
+2026-12-25), and the 4 um unit gives 0.699 LSB ("Code step bench").
 
 The unit sizes are read from specs/cccta.toml, and the base and the reference count from
 build/design.toml.
@@ -453,9 +615,9 @@ repeated or garbled table.
 
 | condition | trim_ia_b5 | trim_ib_b5 | taken from |
 |---|---|---|---|
-| unit current | 0.2785 uA | 0.5113 uA | the sizing's LSB ("Trim range") |
-| reference | 1.114 uA, sourced into IBIAS | 2.045 uA, pulled out of IBIAS | the design's [bias] references, or else 4 reference units of the LSB, in the directions of "Trim arrays" |
-| IOUT | held at 0.685 V | held at 0.694 V | the sizing's pin voltages at tt 27 C (ia_pin_v, ib_pin_v) |
+| unit current | 0.2759 uA | 0.5022 uA | the sizing's LSB at tt ("Bias from IBIAS") |
+| reference | 1.104 uA, sourced into IBIAS | 2.009 uA, pulled out of IBIAS | the design's [bias] references, in the directions of "Trim arrays" |
+| IOUT | held at 0.686 V | held at 0.695 V | the sizing's pin voltages at tt 27 C (ia_pin_v, ib_pin_v) |
 | trim bits | 0 or 1.8 V | 0 or 1.8 V | the supply |
 
 The sizing puts the IA pin at 0.604 to 0.795 V and the IB pin at 0.674 to 0.713 V over the
@@ -472,6 +634,14 @@ neighbouring codes, and the LSB is the magnitude of the mean step over the 31 st
 | dnl_a_lsb, dnl_b_lsb | the largest of \|step / LSB - 1\| |
 | code0_a_ua, code16_a_ua, code31_a_ua (and _b_) | the delivered current at codes 0, 16 and 31 |
 | span_a, span_b | the code-31 current over the code-0 current |
+
+With the arrays compiled from the design (a base of 16 units in both) and the 4 um pfet
+unit, the run at commit eca52fb (2026-12-25, `signoff run signoff/cccta.toml --only spec`)
+gave a least step of 0.576 LSB for IA (tt sample 34) and 0.699 LSB for IB (tt sample 16)
+over the 40 samples, and a worst DNL of 0.488 and 0.301 LSB, so all four rows are met. At
+the five corners without mismatch the least steps are 0.9995 and 0.9992 LSB. The table
+below is the earlier run on the arrays of the specification (bases 32 and 20, the 2 um pfet
+unit).
 
 The locked rows draw their 40 samples at tt only. signoff/cccta.toml therefore adds four
 rows that hold the same limits at all five corners without mismatch: trim_step_a_corners
@@ -583,10 +753,13 @@ falls with temperature, from 1.28 V at -40 C to 1.16 to 1.18 V at 125 C, and at 
 current is 3.1 to 10.9 % low. At tt and 27 C each pfet output unit drops 0.116 V across its
 switch at 0.9 V, and its mirror's saturation voltage is 0.431 V.
 
-The source that feeds the block's IBIAS pin must work with the pin at 0.79 V, the highest
-V(IBIAS) of trim_ia_b5. The nfet mirror inside the block that pulls the reference out of
-trim_ib_b5 has its drain at that array's V(IBIAS), which falls to 0.279 V at ss and -40 C,
-so that mirror must stay in saturation with 0.279 V across it.
+The nfet mirror inside the block that pulls the reference out of trim_ib_b5 (b_nref) has
+its drain at that array's V(IBIAS), which fell to 0.279 V at ss and -40 C in this study, so
+that mirror must stay in saturation with 0.279 V across it. These figures are for the 2 um
+pfet unit and 16 uA of reference. In the block, at its own currents and with the 4 um unit,
+the op bench measures that drain at 0.521 V or more and the IOUT voltages of both arrays
+("Operating point bench"). The block's IBIAS pin is the diode b_nd, no longer an array's
+reference (0.40 to 0.58 V, "Terminals of the block").
 
 The figures were made by `python3 doc/studies/trim_pins.py` (ngspice 45, sky130A combined
 models, IOUT swept in 2 mV steps) at commit e7cd5bd on 2026-12-24. At tt and 27 C the study
