@@ -11,7 +11,9 @@ topology and the sizing was reviewed before it was built (T1 to T7), and the siz
 tried by its topology study and its tests as it was built (Z1 to Z9). The dac bench was
 tried on the extracted arrays, by its tests and by the mismatch study as it was built
 (D1 to D6). A second simulation of the sized design found F1 to F7, and the
-review of its compensation C1 to C4.
+review of its compensation C1 to C4. The plan of the block netlist, its bias from IBIAS and
+its op bench was reviewed before it was built, and the block was tried as it was built (N1
+to N11).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -1040,10 +1042,10 @@ W4 in their own parts.
      - The transconductor is now the first candidate tried (gm/ID 14 before trim), whose
        shunts are 5 fingers, not 6, so the least saturation margin falls from 34 to 22 mV
        at tt 125 C and from 15 to 2 mV at ss 125 C.
-     - None yet. No row of the specification reads the shunt margin, and the crossings'
-       bench (``make crossings``) is not built.
-     - the sizing's printed margins
-     - open (``unbuilt:fix:g_shunt_margin_hot``)
+     - None yet. The op bench's sat_margin row now reads it on the block netlist: 17.9 mV on
+       g_np_0 at tt 125 C (N11). The crossings' bench (``make crossings``) is not built.
+     - the sizing's printed margins; the op bench
+     - open (``unbuilt:fix:g_shunt_margin_hot``, ``cccta:spec:sat_margin``)
    * - W2
      - low
      - The kit's mismatch is read with every other kit parameter set to 0, so a later kit
@@ -1069,3 +1071,111 @@ W4 in their own parts.
        bench.
      - the prediction check (branch currents within 0.5 %)
      - accepted
+
+Found while building the block netlist
+--------------------------------------
+
+The plan of the block netlist, its bias from IBIAS, its trim inputs and its op bench was
+reviewed by one reviewer with no part in it before it was built (N1 to N4). The reviewer
+ran the planned chain in ngspice at seven points. The rest were found by the workers that
+built the parts and by the first sign-off runs of the block (N5 to N11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - N1
+     - high
+     - The plan fed both array references from an IBIAS diode through copies of 16, 18 and 33
+       4 um by 1 um fingers at 62.5 nA each. In weak inversion the copies, whose drains sit up to
+       0.4 V above the diode, read 2.9 to 10.3 % high over corner (the review's ngspice run),
+       while the LSB window of the base of 16 units is about 3 % wide.
+     - The chain is drawn at L = 4 um, and the sizing works out every copy at its own drain
+       voltage from the tables at all nine points, takes each point's LSB from it and sets each
+       point's code from its own LSB.
+     - ``make check-block`` (every reference within 0.6 %); tests/test_bias_reference.py
+     - fixed
+   * - N2
+     - medium
+     - The plan's rule of the fewest fingers put the IA LSB 0.56 % under the top of its window,
+       and its stated IBIAS range (+-1.5 %) was not the one the ratios give.
+     - The counts are the most centred in the code window, the fewest fingers only breaking a
+       tie. The IBIAS range is worked out from each point's LSB and written to the design.
+     - ``test_choice_centres_both_arrays``, ``test_choice_follows_the_error``, ``test_ibias_reach_by_hand``
+     - fixed
+   * - N3
+     - medium
+     - The plan held the IA array's output at 0.30 V instead of the 0.66 V of the headroom rule,
+       with a loss figure measured at other unit currents.
+     - The ia_out row keeps 0.66 V, and the ia_loss and ib_loss rows measure each array's output
+       against its reference in the block. ia_out misses at tt -40 C (0.606 V) with an output
+       error of +0.50 % there.
+     - the op bench
+     - open (``cccta:spec:ia_out/schematic``)
+   * - N4
+     - low
+     - Scaling the base of 16 by 2^bits/32 gives a 1-bit array a single base unit, which the
+       common-centroid placement refuses.
+     - The base is rounded up to an even count of at least 2.
+     - tests/test_circuit.py
+     - fixed
+   * - N5
+     - medium
+     - Buffered bit nets named ta0 to tb4 are the trim pins TA0 to TB4 to ngspice, which ignores
+       case, so each pin would be shorted to its own buffer's output.
+     - The nets are ta0_buffered and so on, and the netlister refuses a net that differs from a
+       port or another net only in case.
+     - tests/test_block.py
+     - fixed
+   * - N6
+     - high
+     - With the arrays compiled from the design (base 16) and the 2 um pfet unit, trim_step_b
+       missed at 0.19 LSB in tt sample 28 of the dac bench, and dnl_b reached 0.81 LSB.
+     - The pfet unit is 4 um long, as the mismatch study had measured. trim_step_b is 0.699 LSB
+       and dnl_b 0.301 LSB over the 40 samples.
+     - the dac bench (``signoff run``)
+     - fixed
+   * - N7
+     - low
+     - With no IBIAS current the pull-downs are off, so an open trim pin floats and its first
+       inverter can draw through current.
+     - None. The pin table tells you to drive every trim pin; an open pin reads 0 only while
+       IBIAS flows.
+     - doc/studies/trim_inputs.py (1.8 V on an open pin without IBIAS)
+     - accepted
+   * - N8
+     - low
+     - The op bench fails a run on any ngspice line that starts with ``Error:``, even one that
+       does not touch the figures.
+     - None. It fails safe, and the kit printed no such line in the five corners.
+     - tests/test_opbench.py
+     - accepted
+   * - N9
+     - medium
+     - The op bench finds its devices by the schematic's instance names (x<group>_<k> and the
+       array units). An extracted netlist renumbers them, so sat_margin and the loss rows can't be
+       measured on the layout as the bench stands.
+     - None yet. It must be mended when the block is drawn.
+     - the layout of the CCCTA
+     - open (``unbuilt:cell:cccta``)
+   * - N10
+     - low
+     - The netlister's own check builds its expectations from the same design that it writes
+       from, so it catches a writer fault but not a wrong design.
+     - None. The block prediction check simulates the written netlist against the sizing's
+       predictions.
+     - ``make check-block``
+     - accepted
+   * - N11
+     - medium
+     - On the block netlist the least saturation margin is 17.9 mV (g_np_0 at tt 125 C), under
+       the 50 mV of the sat_margin row, as W1 predicted (22 mV).
+     - None yet, see W1.
+     - the op bench
+     - open (``cccta:spec:sat_margin/schematic``)

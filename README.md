@@ -35,15 +35,16 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 
 | target | what it does |
 |---|---|
-| `all` (default) | builds every netlist, GDS and LEF and the dac bench deck into build/ |
+| `all` (default) | sizes the design when it is out of date, then builds every array's netlist, GDS and LEF, the block netlist build/netlists/cccta.spice and the dac bench deck into build/ |
 | `gmid` | rebuilds the gm/ID tables in build/gmid whose deck, generator or kit files changed, with `JOBS=` ngspice processes at a time when given |
 | `headroom` | writes doc/studies/headroom.md from the gm/ID tables |
 | `gmid-plots` | writes the plots of doc/studies/gmid.md from the gm/ID tables |
 | `size` | sizes the CCCTA from specs/cccta.toml, or the file given with `SPEC=`, and the gm/ID tables into build/design.toml, with the compensation chosen on ngspice loop-gain runs (about 2.5 min on 8 cores) |
 | `check-prediction` | `size` with the same `SPEC=`, then holds the predictions to ngspice at tt 27 C: Rx, gm, branch and standing currents, loop margins, iz/ix and 40 mismatch samples |
-| `test` | `all`, `gmid`, `check-prediction`, pytest, the layout check and `signoff run`, then prints signoff/pending |
+| `check-block` | `all`, then holds the block netlist, with its real bias mirrors, arrays and trim inputs, to the same predictions at tt 27 C: every group's current and the supply within 3 %, Rx and gm within 10 % |
+| `test` | `all`, `gmid`, `check-prediction`, `check-block`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
-| `views` | copies the built netlists, LEF and dac bench deck into netlists/, lef/ and benches/ |
+| `views` | copies the built netlists (the arrays and cccta), LEF and dac bench deck into netlists/, lef/ and benches/ |
 | `venv` | makes .venv |
 | `clean` | removes build/ and the Python caches |
 
@@ -242,6 +243,24 @@ and source capacitance, and gear steps into X, are in doc/studies/loops.md, whic
 `PYTHONPATH=src .venv/bin/python doc/studies/loops.py build/design.toml` writes to its
 standard output.
 
+## The block netlist and the op bench
+
+`make` writes the block netlist build/netlists/cccta.spice from build/design.toml with
+`python -m rotor_trim.block DESIGN --out PATH`. It holds the subcircuits trim_input and
+cccta; the arrays are the cells trim_ia_b5 and trim_ib_b5. The command refuses a missing,
+garbled or incomplete design with exit status 2 and writes nothing, and it checks the
+written text against the design before it renames it into place. netlists/cccta.spice is
+the committed copy, which `signoff run` holds equal to the built one.
+
+The op bench (`python -m rotor_trim.opbench run`, a command bench of signoff/cccta.toml)
+runs the block at each corner with the design's codes and prints its least saturation
+margin, supply current, least follower-loop phase margin, the arrays' pin voltages and
+their output error. `make check-block` (`python -m rotor_trim.opbench check DESIGN
+--netlist PATH --out FOLDER`) holds the block to the sizing's predictions at tt 27 C. To see
+the op figures of one corner while you work, run `signoff sim signoff/cccta.toml op
+--corner tt --schematic`. The definitions and the figures of the default design are in the
+design notes, "Block netlist".
+
 ## The dac bench
 
 The dac bench measures the code step and DNL of the block's two trim arrays, trim_ia_b5 and
@@ -282,6 +301,8 @@ figures of one corner while you work, run `signoff sim signoff/cccta.toml dac --
 | src/rotor_trim/loops.py | loop gain (Tian), iz/ix and step decks of the sized stages, and their figures |
 | src/rotor_trim/mismatch.py | threshold mismatch of nfet_01v8 and pfet_01v8 read from the kit's model files |
 | src/rotor_trim/dac.py | the dac bench deck and its figures (code step, DNL, currents) |
+| src/rotor_trim/block.py | the block netlist from the design, and its check |
+| src/rotor_trim/opbench.py | the op bench and the block prediction check |
 | benches/ | testbench decks that `signoff run` simulates, each generated and committed |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |
