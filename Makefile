@@ -20,7 +20,7 @@ JOBS :=
 # patched copy of the project.
 ROTOR_TRIM := PYTHONPATH=src $(PYTHON) -m rotor_trim
 
-.PHONY: all venv gmid headroom gmid-plots size check-prediction check-block test signoff views clean
+.PHONY: all venv gmid headroom gmid-plots size check-prediction check-block test mc signoff views clean
 
 all: $(DESIGN) | $(STAMP)
 	$(ROTOR_TRIM) compile --spec $(SPEC) --design $(DESIGN) --out $(BUILD)
@@ -97,6 +97,11 @@ test: all gmid check-prediction check-block
 
 signoff:
 	signoff run $(CONFIG)
+
+# Z offset, standing currents and supply current over 400 samples at every corner, about an hour.
+# Never part of make test.
+mc: all
+	PYTHONPATH=src $(PYTHON) doc/studies/mc.py
 
 # Committed small views, the block's netlist among them
 views: all
