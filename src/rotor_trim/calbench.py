@@ -55,12 +55,12 @@ def deck(design: dict, header: str, netlist: str, corner: str, vdd: float, sampl
     # Rx and gm from steps about the operating point
     lines += [f"dc iix {-STEP_A} {STEP_A} {STEP_A}", f"let rx = (v(X)[2] - v(X)[0]) / {2 * STEP_A}",
               "echo calbench value rx_ohm $&rx",
-              f"dc vz {ref - STEP_V} {ref + STEP_V} {STEP_V}",
+              f"dc vz {ref - STEP_V:.6g} {ref + STEP_V:.6g} {STEP_V:g}",
               f"let gmop = (i(vop)[0] - i(vop)[2]) / {2 * STEP_V}", f"let gmon = (i(von)[2] - i(von)[0]) / {2 * STEP_V}",
               "echo calbench value gm_op_s $&gmop", "echo calbench value gm_on_s $&gmon"]
 
     # Nonlinearity sweep
-    lines += [f"dc vz {ref - SWEEP_V} {ref + SWEEP_V} {2 * SWEEP_V / (SWEEP_POINTS - 1)}",
+    lines += [f"dc vz {ref - SWEEP_V:.6g} {ref + SWEEP_V:.6g} {2 * SWEEP_V / (SWEEP_POINTS - 1):.6g}",
               f"wrdata {SWEEP_FILE} i(vop) i(von)"]
 
     # iz/ix at the sign frequency and over the band

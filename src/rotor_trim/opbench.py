@@ -495,9 +495,11 @@ def environment() -> dict[str, str]:
         if not os.environ.get(key):
             raise BenchError(f"{key} is not set; signoff runs this bench")
         found[key] = os.environ[key]
+    # Name the files absolutely, because ngspice runs in SIGNOFF_DIR
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(found[key]).is_file():
             raise BenchError(f"{key} names {found[key]}, which is no file")
+        found[key] = str(Path(found[key]).resolve())
     return found
 
 
