@@ -13,7 +13,7 @@ tried on the extracted arrays, by its tests and by the mismatch study as it was 
 (D1 to D6). A second simulation of the sized design found F1 to F7, and the
 review of its compensation C1 to C4. The plan of the block netlist, its bias from IBIAS and
 its op bench was reviewed before it was built, and the block was tried as it was built (N1
-to N11).
+to N11). The cal bench was tried by its first runs (K1 to K8).
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -1179,3 +1179,84 @@ built the parts and by the first sign-off runs of the block (N5 to N11).
      - None yet, see W1.
      - the op bench
      - open (``cccta:spec:sat_margin/schematic``)
+
+Found while building the cal bench
+----------------------------------
+
+The cal bench was built on the block netlist and run at the five corners and over 40
+samples at tt. It changes no part of the circuit, so it had no review before it was built.
+K1 to K8 were found by its first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - K1
+     - medium
+     - A full cal run takes about 11 s of one core. The 40 samples of offset_z, the same 40 for
+       the fault z_mirror_half_offset and the five corners would add about 9 minutes to CI on
+       two cores, against the 60-minute limit.
+     - A sampled run simulates the operating point alone (about 5 s), because the rows that
+       take samples read only the z offset, the standing currents and idd.
+     - ``signoff run`` (offset_z over 40 samples, 0.626 uA both ways)
+     - fixed
+   * - K2
+     - low
+     - The standing currents io+ and io- at vz = 0 are equal in every nominal run, because the
+       transconductor is symmetric with Z at REF. standing_on adds nothing to standing_op
+       without mismatch.
+     - None. Both rows are kept, because they part under mismatch (sigma 2.55 and 2.10 uA).
+     - the cal bench
+     - accepted
+   * - K3
+     - high
+     - io+ and io- at vz = 0 read +1.070 uA at tt -40 C and -1.985 uA at tt 125 C, outside the
+       1 uA of the standing rows. The sizing balances the pfet copies of the transconductor
+       at tt 27 C only, and predicted +1.08 and -1.96 uA.
+     - None yet. The study "Standing output current" traces the copy error and tries sizing
+       variants for the next change of the sizing.
+     - the cal bench
+     - open (``cccta:spec:standing_op/schematic``)
+   * - K4
+     - medium
+     - Over 40 samples at tt, io+ and io- at vz = 0 spread by 2.55 and 2.10 uA sigma, so mean
+       +- 3 sigma reaches -8.06 and +6.36 uA.
+     - None yet. The stretch rows standing_op_mismatch and standing_on_mismatch print it. The
+       prediction check names the single-finger followers g_fp and g_fn as the largest part.
+     - the cal bench (stretch rows)
+     - open (``unbuilt:fix:standing_mismatch``)
+   * - K5
+     - low
+     - The supply current is 376.8 uA at tt 125 C and 275.6 uA at ss. The specification bounds
+       it at tt only (268.8 uA).
+     - None. The design notes give the figure at every corner.
+     - the cal bench
+     - accepted
+   * - K6
+     - low
+     - While the block has no layout, signoff simulates the committed schematic, so a fault in
+       the netlister is seen only when the fault's build rewrites netlists/cccta.spice.
+     - The build of z_mirror_half is ``make views``, which writes the committed netlists from
+       the patched netlister.
+     - the faults check
+     - accepted
+   * - K7
+     - low
+     - The cal bench fails a run on any ngspice line that starts with ``Error:``, as the op
+       bench does (N8).
+     - None. It fails safe.
+     - tests/test_calbench.py
+     - accepted
+   * - K8
+     - low
+     - The -3 dB point is read from the magnitude of iz/ix, so a reversed z output still gives
+       a bandwidth.
+     - None. The izix_sign row fails a reversed or halved z output.
+     - the fault z_mirror_half_sign
+     - accepted

@@ -9,8 +9,9 @@ of the process can be trimmed out. The block is built from nfet_01v8 and pfet_01
 on one 1.8 V supply. Its structure and design equations follow "Simple BiCMOS CCCTA Design
 and Resistorless Analog Function Realization" (Section 3, eq. (1) to (8)), and the block
 definition follows "New Modern Circuit Block CCTA and Some Its Applications" (Section 2).
-Today the tool sizes the block from its targets and compiles the two trim arrays. The
-CCCTA cell itself is not built yet.
+Today the tool sizes the block from its targets, compiles the two trim arrays and writes
+the block's netlist, which its op and cal benches measure against the specification. The
+layout of the CCCTA is not drawn yet.
 
 ## Getting started
 
@@ -44,6 +45,7 @@ sources. The Makefile therefore runs the tool with `PYTHONPATH=src`.
 | `check-block` | `all`, then holds the block netlist, with its real bias mirrors, arrays and trim inputs, to the same predictions at tt 27 C: every group's current and the supply within 3 %, Rx and gm within 10 % |
 | `test` | `all`, `gmid`, `check-prediction`, `check-block`, pytest, the layout check and `signoff run`, then prints signoff/pending |
 | `signoff` | `signoff run signoff/cccta.toml` alone, on what is already built |
+| `mc` | `all`, then the z offset, standing currents and supply current over 400 mismatch samples at every corner into doc/studies/mc.md (outside CI) |
 | `views` | copies the built netlists (the arrays and cccta), LEF and dac bench deck into netlists/, lef/ and benches/ |
 | `venv` | makes .venv |
 | `clean` | removes build/ and the Python caches |
@@ -261,6 +263,21 @@ the op figures of one corner while you work, run `signoff sim signoff/cccta.toml
 --corner tt --schematic`. The definitions and the figures of the default design are in the
 design notes, "Block netlist".
 
+## The cal bench
+
+The cal bench (`python -m rotor_trim.calbench run`, a command bench of signoff/cccta.toml)
+measures every row of the specification on the block at each corner, with the design's
+trim codes for that corner: Rx, gm of io+ and io-, the -3 dB point and nonlinearity of
+iz/ix and io+-, the z offset, the supply current, iz/ix at 10 kHz and the standing output
+currents. The z offset row takes 40 mismatch samples at tt, and a sampled run simulates the
+operating point alone. To see the figures of one corner while you work, run `signoff sim
+signoff/cccta.toml cal --corner tt --schematic --samples 0`. The definitions and the figures
+of the default design are in the design notes, "Cal bench".
+
+`make mc` runs the z offset with 400 samples at each of the five corners through `signoff
+sim` and writes doc/studies/mc.md. It takes about an hour on three cores and is not part of
+`make test`.
+
 ## The dac bench
 
 The dac bench measures the code step and DNL of the block's two trim arrays, trim_ia_b5 and
@@ -303,6 +320,7 @@ figures of one corner while you work, run `signoff sim signoff/cccta.toml dac --
 | src/rotor_trim/dac.py | the dac bench deck and its figures (code step, DNL, currents) |
 | src/rotor_trim/block.py | the block netlist from the design, and its check |
 | src/rotor_trim/opbench.py | the op bench and the block prediction check |
+| src/rotor_trim/calbench.py | the cal bench |
 | benches/ | testbench decks that `signoff run` simulates, each generated and committed |
 | specs/cccta.toml | the targets, which are also the default design |
 | signoff/cccta.toml | the cells, benches, faults and committed views for `signoff run` |

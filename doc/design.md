@@ -496,6 +496,88 @@ at commit eca52fb (2026-12-25) gave:
 The real mirrors move the followers' bias by +0.19 % (IA) and +0.31 % (IB) from the ideal
 sources, so every figure of the prediction check holds for the block too.
 
+### Cal bench
+
+The cal bench of `signoff run` (`python -m rotor_trim.calbench run`, a command bench on
+cell cccta) measures every row of the specification's table on the block. It runs at each
+corner with the design's trim codes for that corner, because the calibration that will
+choose the codes is not built yet. X is fed from a current source with the specification's
+2 pF beside it, Y is tied to REF, and Z, OP and ON are held at REF, as in the op bench. One
+ngspice process on one thread runs the operating point, two DC steps, the vz sweep and two
+AC runs, which takes about 11 s of one core. A mismatch sample runs the operating point
+alone (about 5 s), because the rows that take samples read nothing else.
+
+| figure | definition |
+|---|---|
+| cal.rx_kohm | dvx/dix from ix = -1 uA to +1 uA |
+| cal.gm_op_ma_v, cal.gm_on_ma_v | dio+/dvz and -dio-/dvz from vz = -5 mV to +5 mV |
+| cal.bw_izix_mhz | the -3 dB point of \|iz/ix\| against its level at 1 kHz, from an AC run of 40 points a decade |
+| cal.izix_peaking_db | the most that \|iz/ix\| rises above its level at 1 kHz below the -3 dB point (printed, gates nothing) |
+| cal.nl_op_pct, cal.nl_on_pct | the largest deviation of io+ (io-) from its least-squares line over vz from -50 mV to +50 mV in 101 points, over \|slope\| x 50 mV |
+| cal.iz_offset_ua | iz with ix = 0 |
+| cal.op_standing_ua, cal.on_standing_ua | io+ and io- at vz = 0 with X open |
+| cal.izix_10k | the real part of iz/ix at 10 kHz |
+| cal.idd_ua | current into VDD, plus the IBIAS current, plus every current flowing into the block through a signal or trim pin |
+
+Every port current is counted flowing into its pin, and vz is taken from REF. The locked rows
+read the first eight figures. signoff/cccta.toml adds rows of its own: izix_sign (iz/ix at
+10 kHz from 0.95 to 1.05 at every corner, so that a reversed or halved z output fails),
+standing_op and standing_on (io+ and io- within 1 uA at every corner), and two stretch rows
+that hold the 40-sample mean +- 3 sigma of the same two currents to 1 uA.
+
+Until the block is drawn, signoff holds the schematic to every row. The runs at commit
+aee105b (2026-12-25, `signoff sim signoff/cccta.toml cal --corner tt,ss,ff,tt_cold,tt_hot
+--schematic --samples 0`, then `--corner tt` with the rows' 40 samples) gave:
+
+| figure | limit | tt | ss | ff | tt -40 C | tt 125 C |
+|---|---|---|---|---|---|---|
+| Rx (kOhm) | 2.522 to 2.678 | 2.602 | 2.583 | 2.571 | 2.632 | 2.593 |
+| gm of io+ (mA/V) | 0.9312 to 0.9888 | 0.963 | 0.965 | 0.942 | 0.958 | 0.975 |
+| gm of io- (mA/V) | 0.9312 to 0.9888 | 0.963 | 0.964 | 0.941 | 0.957 | 0.974 |
+| iz/ix -3 dB (MHz) | 10 or more | 35.7 | 35.6 | 36.3 | 35.2 | 35.9 |
+| iz/ix peaking (dB) | | 0.22 | 0.32 | 0.13 | 0.26 | 0.16 |
+| nonlinearity of io+ (%) | 1 or less | 0.224 | 0.244 | 0.199 | 0.351 | 0.195 |
+| nonlinearity of io- (%) | 1 or less | 0.230 | 0.244 | 0.203 | 0.261 | 0.235 |
+| z offset, nominal (uA) | | +0.0004 | +0.0004 | +0.0004 | +0.0007 | -0.0003 |
+| supply current (uA) | 300 or less at tt | 268.8 | 275.6 | 259.3 | 207.4 | 376.8 |
+| iz/ix at 10 kHz | 0.95 to 1.05 | 0.9971 | 0.9971 | 0.9971 | 0.9973 | 0.9964 |
+| io+ and io- at vz = 0 (uA) | -1 to +1 | -0.008 | +0.088 | -0.116 | +1.070 | -1.985 |
+
+Over the 40 samples at tt (seeds 1 to 40), the z offset is -0.37 to +0.61 uA with a sigma of
+0.207 uA, so mean +- 3 sigma is -0.618 to +0.626 uA, inside the offset_z row's 1 uA. The
+standing currents spread far more: io+ has a sigma of 2.55 uA and io- 2.10 uA, so mean +-
+3 sigma reaches -8.06 uA and +6.36 uA. The two stretch rows miss, as the prediction check's
+sigma of io+ and io- (about 2 uA, led by the single-finger followers g_fp and g_fn) said they
+would. The supply current over the samples runs from 258.5 to 288.3 uA.
+
+Every binding row of the table is met on the schematic at every corner. The own rows
+standing_op and standing_on miss at tt -40 C (+1.070 uA) and tt 125 C (-1.985 uA), as
+the sizing's prediction did (+1.08 and -1.96 uA, "Predictions"). The sizing balances the
+pfet copies of the transconductor at tt 27 C only. Both rows stand in signoff/pending and
+in design review K3. At vz = 0 the transconductor is symmetric, so io+ equals io- in
+every nominal run. Note that the supply current at 125 C is 376.8 uA. The specification
+bounds it at tt only.
+
+tests/test_calbench.py holds each kind of figure at tt 27 C against a second simulation or a
+hand figure (commit 52f5810, 2026-12-25). Rx from the DC step (2602.31 Ohm) equals |v(X)|
+of an AC run of 1 A into X at 10 kHz (2602.28 Ohm, real part positive). gm of io+ and io-
+from the DC steps (0.96326 and 0.96254 mA/V) equal the AC currents at 10 kHz for 1 V at vz
+(0.96329 and -0.96258 mA/V, the signs as defined). The -3 dB reading of an RC deck of
+1 kOhm and 5 pF, run with the bench's own sweep, is 31.826 MHz against 31.831 MHz by hand.
+cal.idd_ua (268.764 uA) equals the current into VSS of 237 devices plus the 0.016 uA that
+leaves through the pins. The nonlinearity reading is held to closed forms of a cubic and of
+end bumps, without ngspice. The tests run in CI and take about 50 s.
+
+The fault z_mirror_half (tests/faults/z_mirror_half.patch) halves the width of every finger
+of x_pz, the pfet copy that sources Z, in the netlister. Its build is `make views`, because
+signoff simulates the committed schematic while the block has no layout. In a copy of the
+project at tt, iz/ix at 10 kHz fell to 0.780 and the nominal z offset rose to +6.04 uA. Two
+[[fault]] entries, z_mirror_half_sign and z_mirror_half_offset, expect the izix_sign and
+offset_z rows to fail. The faults check caught both at commit aee105b (2026-12-25, a
+configuration that held the cal bench and these two faults alone, `signoff run --only
+faults`): iz/ix at 10 kHz read 0.772 to 0.790 at the five corners, and the z offset's mean
++- 3 sigma over the 40 samples reached 7.12 uA.
+
 ## Device tables
 
 The sizing reads gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40, 27
