@@ -1219,10 +1219,15 @@ K1 to K8 were found by its first runs.
      - io+ and io- at vz = 0 read +1.070 uA at tt -40 C and -1.985 uA at tt 125 C, outside the
        1 uA of the standing rows. The sizing balances the pfet copies of the transconductor
        at tt 27 C only, and predicted +1.08 and -1.96 uA.
-     - None yet. The study "Standing output current" traces the copy error and tries sizing
-       variants for the next change of the sizing.
+     - None yet. The study "Standing output current" (doc/studies/standing.py, commit 132d036)
+       traces it to the VSG of the pfet diodes g_dp and g_dn, which moves both the pfet copies
+       and the nfet feedback parts off their outputs' VDS. No copy count of the L = 0.5 um
+       mirror keeps both ends within 1 uA (+-1.38 uA at best). The mirror at L = 1 um with
+       16 diode and 49 copy fingers, its count set for the least worst current over the five
+       corners, keeps io+ within +0.866 uA and moves no other row. The sizing does not do this
+       yet, and the crossings and mismatch of that variant were not run.
      - the cal bench
-     - open (``cccta:spec:standing_op/schematic``)
+     - open (``cccta:spec:standing_op/schematic``, ``unbuilt:fix:standing_balance``)
    * - K4
      - medium
      - Over 40 samples at tt, io+ and io- at vz = 0 spread by 2.55 and 2.10 uA sigma, so mean

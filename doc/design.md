@@ -554,7 +554,9 @@ Every binding row of the table is met on the schematic at every corner. The own 
 standing_op and standing_on miss at tt -40 C (+1.070 uA) and tt 125 C (-1.985 uA), as
 the sizing's prediction did (+1.08 and -1.96 uA, "Predictions"). The sizing balances the
 pfet copies of the transconductor at tt 27 C only. Both rows stand in signoff/pending and
-in design review K3. At vz = 0 the transconductor is symmetric, so io+ equals io- in
+in design review K3. The study "Standing output current" (doc/studies/standing.md) traces
+the error to the VSG of the pfet diodes and finds that a mirror at L = 1 um, its copy count
+set over the five corners, keeps io+ within 0.87 uA. At vz = 0 the transconductor is symmetric, so io+ equals io- in
 every nominal run. Note that the supply current at 125 C is 376.8 uA. The specification
 bounds it at tt only.
 
