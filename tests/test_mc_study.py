@@ -213,10 +213,14 @@ def test_pairing_shows_a_reversed_sign_and_a_lost_sample(study):
     assert found["correlation"] == pytest.approx(1.0)
     assert found["slope"] == pytest.approx(1.0)
     assert found["difference"] == 0.0
-    reversed_sign = study.pairing([-value for value in OFFSETS], OFFSETS)
-    assert reversed_sign["slope"] == pytest.approx(-1.0)
-    assert reversed_sign["correlation"] == pytest.approx(-1.0)
-    assert study.pairing([2 * value for value in OFFSETS], OFFSETS)["slope"] == pytest.approx(2.0)
+    with pytest.raises(study.StudyError, match="slope of -1"):
+        study.pairing([-value for value in OFFSETS], OFFSETS)
+    with pytest.raises(study.StudyError, match="slope of 2"):
+        study.pairing([2 * value for value in OFFSETS], OFFSETS)
+    assert study.pairing([1.49 * value for value in OFFSETS], OFFSETS)["slope"] == pytest.approx(1.49)
+    with pytest.raises(study.StudyError, match="slope of 1.51"):
+        study.pairing([1.51 * value for value in OFFSETS], OFFSETS)
+    assert study.pairing([value / 1.49 for value in OFFSETS], OFFSETS)["slope"] == pytest.approx(1 / 1.49)
     with pytest.raises(study.StudyError, match="4 cal bench samples against 5"):
         study.pairing(OFFSETS[:4], OFFSETS)
 

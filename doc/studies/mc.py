@@ -199,6 +199,11 @@ def pairing(bench: list[float], deck: list[float]) -> dict[str, float]:
     if len(bench) != len(deck):
         raise StudyError(f"{len(bench)} cal bench samples against {len(deck)} prediction-deck samples")
     slope = statistics.linear_regression(deck, bench).slope
+
+    # Hold the paired slope to the same factor, because a ratio of sigmas can't see a reversed sign
+    if not 1 / RATIO_BAR < slope < RATIO_BAR:
+        raise StudyError(f"the cal bench's offsets follow the prediction deck's with a slope of {slope:.3g}, "
+                         f"outside a factor of {RATIO_BAR:g} of +1")
     return {"correlation": statistics.correlation(deck, bench), "slope": slope,
             "difference": max(abs(one - other) for one, other in zip(bench, deck))}
 
@@ -320,7 +325,7 @@ def page(found: dict[str, dict[str, Spread]], corners: dict[str, dict], rows: di
         lines += [f"## {corner} ({corners[corner]['process']}, {corners[corner]['temp']:g} C)", "",
                   *table(result, rows), ""]
     lines += ["The standing rows (standing_op_mismatch, standing_on_mismatch) are stretch rows and gate nothing. The "
-              "idd row is judged on the nominal run of each corner, so its limit is given here only for comparison.", ""]
+              "idd row holds at tt only, on the nominal run, so its limit is given here only for comparison.", ""]
 
     # Cross-check
     bench, deck, ratio = check["bench"], check["deck"], check["ratio"]
@@ -342,7 +347,7 @@ def page(found: dict[str, dict[str, Spread]], corners: dict[str, dict], rows: di
               f"Their correlation is {check['correlation']:.4f}, the least-squares slope of the cal bench's offset "
               f"on the prediction deck's is {check['slope']:.3f}, and no pair differs by more than "
               f"{check['difference']:.4f} uA. A z output of the wrong sign would show here as a slope near -1, "
-              "which a ratio of the two sigmas can't show. The slope and the correlation are given, not gated.", "",
+              f"which a ratio of the two sigmas can't show, so the script also fails a slope outside a factor of {RATIO_BAR:g} of +1. The correlation is given, not gated.", "",
               "## Reading the runs", "",
               "The script refuses a corner in which a sample folder is missing or extra, a command.log lacks one of "
               "the four figures, holds a line it can't read or the bench's failure message, or belongs to another "

@@ -63,7 +63,7 @@ The z offset spreads most at tt_hot, where abs(mean) + 3 sigma is 0.652 uA.
 | io- standing | -2.0344 | 2.3644 | -8.4431 | +4.5403 | 9.1277 | standing_on_mismatch | -1 to 1 | no |
 | supply current | +377.7211 | 7.2700 | +354.8860 | +401.6090 | 399.5310 | idd | at most 300 | no |
 
-The standing rows (standing_op_mismatch, standing_on_mismatch) are stretch rows and gate nothing. The idd row is judged on the nominal run of each corner, so its limit is given here only for comparison.
+The standing rows (standing_op_mismatch, standing_on_mismatch) are stretch rows and gate nothing. The idd row holds at tt only, on the nominal run, so its limit is given here only for comparison.
 
 ## Offset spread against the prediction deck
 
@@ -77,7 +77,7 @@ The cal bench's 3 sigma of the z offset over 40 samples at tt (a second signoff 
 
 The cal bench's 3 sigma is 1.002 times the prediction deck's (+0.2 %), inside the factor of 1.5.
 
-The samples of one seed pair up closely in the two runs, although the decks hold different circuits. Their correlation is 0.9997, the least-squares slope of the cal bench's offset on the prediction deck's is 1.002, and no pair differs by more than 0.0135 uA. A z output of the wrong sign would show here as a slope near -1, which a ratio of the two sigmas can't show. The slope and the correlation are given, not gated.
+The samples of one seed pair up closely in the two runs, although the decks hold different circuits. Their correlation is 0.9997, the least-squares slope of the cal bench's offset on the prediction deck's is 1.002, and no pair differs by more than 0.0135 uA. A z output of the wrong sign would show here as a slope near -1, which a ratio of the two sigmas can't show, so the script also fails a slope outside a factor of 1.5 of +1. The correlation is given, not gated.
 
 ## Reading the runs
 
