@@ -275,8 +275,8 @@ signoff/cccta.toml cal --corner tt --schematic --samples 0`. The definitions and
 of the default design are in the design notes, "Cal bench".
 
 `make mc` runs the z offset with 400 samples at each of the five corners through `signoff
-sim` and writes doc/studies/mc.md. It takes about an hour on three cores and is not part of
-`make test`.
+sim`, holds the 40-sample spread at tt against 40 samples of the prediction deck, and writes
+doc/studies/mc.md. It took 89 minutes on three cores and is not part of `make test`.
 
 ## The dac bench
 

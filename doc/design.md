@@ -560,6 +560,14 @@ set over the five corners, keeps io+ within 0.87 uA. At vz = 0 the transconducto
 every nominal run. Note that the supply current at 125 C is 376.8 uA. The specification
 bounds it at tt only.
 
+`make mc` runs the z offset over 400 samples at each of the five corners through `signoff
+sim` (doc/studies/mc.md, `make mc` at commit 52f5810, 2026-12-25, 89 minutes on three
+cores). The mean stays within 0.003 uA of zero and the sigma between 0.208 and 0.217 uA, so
+|mean| + 3 sigma is 0.625 uA at tt -40 C and 0.652 uA at tt 125 C, the worst. The 40-sample
+3 sigma at tt (0.622 uA) is 1.002 times that of 40 samples of the prediction deck with ideal
+bias sources (0.621 uA), and the two runs' offsets agree seed by seed with a slope of 1.002.
+The standing currents spread by 2.17 to 2.44 uA sigma at every corner.
+
 tests/test_calbench.py holds each kind of figure at tt 27 C against a second simulation or a
 hand figure (commit 52f5810, 2026-12-25). Rx from the DC step (2602.31 Ohm) equals |v(X)|
 of an AC run of 1 A into X at 10 kHz (2602.28 Ohm, real part positive). gm of io+ and io-
