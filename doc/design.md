@@ -525,9 +525,11 @@ read the first eight figures. signoff/cccta.toml adds rows of its own: izix_sign
 standing_op and standing_on (io+ and io- within 1 uA at every corner), and two stretch rows
 that hold the 40-sample mean +- 3 sigma of the same two currents to 1 uA.
 
-Until the block is drawn, signoff holds the schematic to every row. The runs at commit
-aee105b (2026-12-25, `signoff sim signoff/cccta.toml cal --corner tt,ss,ff,tt_cold,tt_hot
---schematic --samples 0`, then `--corner tt` with the rows' 40 samples) gave:
+Until the block is drawn, signoff holds the schematic to every row. The sign-off run at
+commit 47ad23b (2026-12-25, `signoff run signoff/cccta.toml --only spec`) gave the figures
+below. The peaking, the nominal z offset and the supply current away from tt, which no row
+reads there, come from `signoff sim signoff/cccta.toml cal --corner tt,ss,ff,tt_cold,tt_hot
+--schematic --samples 0` on the same bench.
 
 | figure | limit | tt | ss | ff | tt -40 C | tt 125 C |
 |---|---|---|---|---|---|---|
@@ -556,8 +558,8 @@ the sizing's prediction did (+1.08 and -1.96 uA, "Predictions"). The sizing bala
 pfet copies of the transconductor at tt 27 C only. Both rows stand in signoff/pending and
 in design review K3. The study "Standing output current" (doc/studies/standing.md) traces
 the error to the VSG of the pfet diodes and finds that a mirror at L = 1 um, its copy count
-set over the five corners, keeps io+ within 0.87 uA. At vz = 0 the transconductor is symmetric, so io+ equals io- in
-every nominal run. Note that the supply current at 125 C is 376.8 uA. The specification
+set over the five corners, keeps io+ within 0.87 uA. At vz = 0 the transconductor is
+symmetric, so io+ equals io- in every nominal run. Note that the supply current at 125 C is 376.8 uA. The specification
 bounds it at tt only.
 
 `make mc` runs the z offset over 400 samples at each of the five corners through `signoff
