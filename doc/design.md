@@ -342,7 +342,8 @@ any of the nine corners, in build/prediction/NAME unless --out is given.
 The compensation search in `make size` and the check's 44 decks lengthen CI. On a clean
 clone at commit b2e4671 (2026-12-24), `bash .ci/run` took 23.5 minutes on 8 cores and
 42 minutes under `taskset -c 0,1`, where the faults check took 1135 s and the spec check
-494 s.
+494 s. With the block netlist, its op bench and check-block (commit 7fc8497, 2026-12-25) it
+took 20.2 minutes on 8 cores and 35.4 minutes on two.
 
 The run at commit 22455a6 (2026-12-24, `PYTHONPATH=src .venv/bin/python -m
 rotor_trim.prediction build/design.toml`) gave:
@@ -579,6 +580,12 @@ from the DC steps (0.96326 and 0.96254 mA/V) equal the AC currents at 10 kHz for
 cal.idd_ua (268.764 uA) equals the current into VSS of 237 devices plus the 0.016 uA that
 leaves through the pins. The nonlinearity reading is held to closed forms of a cubic and of
 end bumps, without ngspice. The tests run in CI and take about 50 s.
+
+The bench, its fault and its tests add about a minute to CI. On a clean clone at commit
+b1b8019 (2026-12-25), `bash .ci/run` took 36.4 minutes under `taskset -c 0,1`, against 35.4
+at commit 7fc8497, with the spec check at 543 s (404 s before) and the faults check at 705 s
+(762 s before). The same commit took 24.4 minutes on six cores (`taskset -c 2-7`, run beside
+the two-core run).
 
 The fault z_mirror_half (tests/faults/z_mirror_half.patch) halves the width of every finger
 of x_pz, the pfet copy that sources Z, in the netlister. Its build is `make views`, because
