@@ -98,7 +98,7 @@ test: all gmid check-prediction check-block
 signoff:
 	signoff run $(CONFIG)
 
-# Z offset, standing currents and supply current over 400 samples at every corner, about an hour.
+# Z offset, standing currents and supply current over 400 samples at every corner, about 90 minutes on three cores.
 # Never part of make test.
 mc: all
 	PYTHONPATH=src $(PYTHON) doc/studies/mc.py

@@ -109,7 +109,7 @@ def test_canned_output_is_read():
 @pytest.mark.parametrize("case, edits, message", [
     ("missing value", {"gm_on_s": []}, "printed no gm_on_s"),
     ("garbled line", {"rx_ohm": ["calbench value rx_ohm"]}, "unparsed line 'calbench value rx_ohm'"),
-    ("non-number", {"rx_ohm": ["calbench value rx_ohm 2.6k"]}, "'calbench value rx_ohm 2.6k', which is not a number"),
+    ("non-number", {"rx_ohm": ["calbench value rx_ohm 2.6k"]}, "'calbench value rx_ohm 2.6k', which holds something other than numbers"),
     ("nan", {"gm_op_s": ["calbench value gm_op_s nan"]}, "'calbench value gm_op_s nan', which is not finite"),
     ("error line", {"izix_im": ["Error: no such vector i(vz)", "calbench value izix_im 0"]},
      "reported 'Error: no such vector i\\(vz\\)'"),

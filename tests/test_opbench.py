@@ -120,6 +120,8 @@ def test_canned_output_is_read():
     ("opbench device a 0.3 0.1 2e-06 0.3\nopbench device b 0.3 0.1 1e-6 0.3\n", "printed no done"),
     ("Error: no such device or model name m.xdut.xb\nopbench device a 0.3 0.1 2e-06 0.3\n"
      "opbench device b 0.3 0.1 1e-6 0.3\nopbench value done 1\n", "ngspice reported"),
+    ("opbench device a 0.3 0.1 2e-06 0.3\nopbench device b 0.3 0.1 1e-6 0.3\nopbench device b 0.3 0.1 1e-6 0.3\n"
+     "opbench value done 1\n", "printed b twice"),
 ])
 def test_missing_or_garbled_output_fails(text, message):
     print(f"canned output that must fail: {message}")

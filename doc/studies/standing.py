@@ -18,9 +18,6 @@ from rotor_trim import block, calbench, loops, opbench
 from rotor_trim.gmid.sweep import library
 from rotor_trim.sizing import CORNERS
 
-CORES = "2,3"
-JOBS = 2
-TIMEOUT_S = 900
 LIMIT_UA = 1.0
 GROUPS = ("g_fp", "g_fn", "g_np", "g_nn", "g_mp_out", "g_mp_fb", "g_mn_out", "g_mn_fb", "g_dp", "g_dn", "g_cp", "g_cn")
 MIRROR = ("g_dp", "g_dn", "g_cp", "g_cn")
@@ -117,26 +114,8 @@ def cells(design: dict, folder: Path, name: str, source: Path) -> tuple[Path, st
     return path, "".join(array.read_text() for array in arrays) + text
 
 
-def ngspice(text: str, folder: Path, name: str) -> str:
-    """One ngspice process on one thread, pinned to the study's cores."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["taskset", "-c", CORES, "ngspice", "-n", "-b", f"{name}.sp"], cwd=folder,
-                                capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"},
-                                timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise StudyError(f"{error.filename} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice did not finish {folder / name}.sp within {TIMEOUT_S} s") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode}; see {folder / name}.log")
-    return result.stdout
-
-
 def cal_point(design: dict, head: Path, netlist: Path, corner: str, folder: Path) -> dict[str, float]:
-    out = ngspice(calbench.deck(design, str(head), str(netlist.resolve()), corner, design["target"]["vdd"]), folder, "cal")
+    out = opbench.simulate(calbench.deck(design, str(head), str(netlist.resolve()), corner, design["target"]["vdd"]), folder, "cal")
     try:
         named = calbench.read(out)
         nl = calbench.nonlinearity(folder / calbench.SWEEP_FILE, design["target"]["ref"])
@@ -160,7 +139,7 @@ def op_point(design: dict, text: str, head: Path, netlist: Path, corner: str, fo
     """Least saturation margin as the op bench judges it, id and VDS of finger 0 of every g_ group, and gm's -3 dB."""
     try:
         devices, _ = opbench.judged(text, design, corner)
-        out = ngspice(op_deck(design, devices, head, netlist, corner), folder, "op")
+        out = opbench.simulate(op_deck(design, devices, head, netlist, corner), folder, "op")
         found, named = opbench.read(out, devices, (*opbench.CURRENT_VALUES, *opbench.PIN_VALUES, "done"))
         least, device, _ = opbench.least_margin(devices, found)
         core = [item for item in devices if item.group in SIGNAL + MIRROR]
@@ -190,7 +169,7 @@ def loop_point(design: dict, head: Path, netlist: Path, corner: str, folder: Pat
         split_cells = folder / "loop_cells.spice"
         folder.mkdir(parents=True, exist_ok=True)
         split_cells.write_text(opbench.loop_netlist(netlist.read_text(), list(nodes.values())))
-        out = ngspice(opbench.loop_deck(design, str(head), str(split_cells), corner, design["target"]["vdd"]), folder, "loop")
+        out = opbench.simulate(opbench.loop_deck(design, str(head), str(split_cells), corner, design["target"]["vdd"]), folder, "loop")
         if "opbench value done 1" not in out:
             raise StudyError(f"the loop deck did not finish; see {folder / 'loop.log'}")
         return {loop: found["margin_deg"] for loop, found in opbench.margins(folder, design).items()}
@@ -367,7 +346,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"unknown variant among {' '.join(arguments.only)}; the variants are "
               f"{' '.join(variant.name for variant in VARIANTS)}", file=sys.stderr)
         return 2
-    print(f"standing current study at {commit()}, {datetime.date.today()}, ngspice on cores {CORES}", flush=True)
+    workers = max(1, len(os.sched_getaffinity(0)))
+    print(f"standing current study at {commit()}, {datetime.date.today()}, {workers} ngspice at a time", flush=True)
 
     # Build every variant's design
     try:
@@ -394,7 +374,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"standing study failed: {error}", file=sys.stderr)
         return 1
 
-    # Run every variant at every corner, two ngspice at a time
+    # Run every variant at every corner, one ngspice a core of this process's affinity
     def task(job):
         name, corner = job
         result = point(designs[name], name, corner[0], heads[corner[0]], *netlists[name], folder)
@@ -404,7 +384,7 @@ def main(argv: list[str] | None = None) -> int:
     jobs = [(variant.name, corner) for variant in chosen for corner in CORNERS]
     every = {variant.name: {} for variant in chosen}
     try:
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             for (name, corner), result in pool.map(task, jobs):
                 every[name][corner[0]] = result
     except (StudyError, block.BlockError, opbench.BenchError) as error:

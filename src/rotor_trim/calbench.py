@@ -3,9 +3,7 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 from . import loops
 from .opbench import (CELL, HELD, TRIM_PINS, BenchError, codes, environment, instance, load_design, simulate, sources,
                       supply)
+from .opbench import read as read_echo
 from .sizing import SizingError, nonlinearity_pct
 
 STEP_A = 1e-6
@@ -21,7 +20,6 @@ STEP_V = 5e-3
 SWEEP_V = 0.05
 SWEEP_POINTS = 101
 SIGN_HZ = 10e3
-LINE = re.compile(r"^calbench\s+value\s+(\w+)\s+(\S+)\s*$")
 PINS = ("VDD", "IBIAS", *HELD, *TRIM_PINS)
 OP_VALUES = ("iz_a", "op_a", "on_a", *(f"current_{pin.lower()}" for pin in PINS), "done")
 VALUES = (*OP_VALUES[:-1], "rx_ohm", "gm_op_s", "gm_on_s", "izix_re", "izix_im", "done")
@@ -75,30 +73,7 @@ def deck(design: dict, header: str, netlist: str, corner: str, vdd: float, sampl
 
 def read(text: str, wanted: tuple[str, ...] = VALUES) -> dict[str, float]:
     """Named values from the deck's echo lines; an error, a garbled line or a missing value fails."""
-    named = {}
-    for line in text.splitlines():
-        stripped = line.strip()
-        if re.match(r"^error\b", stripped, re.IGNORECASE) or "Error:" in stripped:
-            raise BenchError(f"ngspice reported {stripped!r}")
-        if not stripped.lower().startswith("calbench"):
-            continue
-        match = LINE.match(stripped)
-        if not match:
-            raise BenchError(f"unparsed line {stripped!r}")
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"ngspice printed {stripped!r}, which is not a number") from None
-        if not math.isfinite(number):
-            raise BenchError(f"ngspice printed {stripped!r}, which is not finite")
-        if name in named:
-            raise BenchError(f"ngspice printed {name} twice")
-        named[name] = number
-    missing = [name for name in wanted if name not in named]
-    if missing:
-        raise BenchError(f"the simulation printed no {', '.join(missing)}")
-    return named
+    return read_echo(text, [], wanted, prefix="calbench")[1]
 
 
 def nonlinearity(path: Path, ref: float) -> tuple[float, float]:

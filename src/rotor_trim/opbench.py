@@ -27,7 +27,6 @@ HELD = ("REF", "Y", "Z", "OP", "ON")
 TRIM_PINS = PORTS[9:]
 ARRAYS = {"ia": "trim_ia", "ib": "trim_ib"}
 UNIT = re.compile(r"^x(?:(?P<always>ref|base)\d+|b(?P<bit>\d+)_\d+|(?P<dummy>dummy)\d+)_mirror$")
-LINE = re.compile(r"^opbench\s+(\w+)\s+(\S+)((?:\s+\S+)*)\s*$")
 SENSE_TOLERANCE_V = 1e-3
 TIMEOUT_S = 900
 CHECK_CORNER = "tt"
@@ -246,16 +245,18 @@ def margin(label: str, kind: str, vds: float, vdsat: float, across: float) -> fl
     return abs(vds) - abs(vdsat)
 
 
-def read(text: str, devices: list[Device], values: tuple[str, ...]) -> tuple[dict[str, tuple[float, ...]], dict[str, float]]:
-    """Device lines and named values from the deck's echo lines; anything short, garbled or extra fails."""
+def read(text: str, devices: list[Device], values: tuple[str, ...],
+         prefix: str = "opbench") -> tuple[dict[str, tuple[float, ...]], dict[str, float]]:
+    """Device lines and named values from the deck's echo lines; anything short, garbled, repeated or extra fails."""
     found, named = {}, {}
+    line_form = re.compile(rf"^{prefix}\s+(\w+)\s+(\S+)((?:\s+\S+)*)\s*$")
     for line in text.splitlines():
         stripped = line.strip()
         if re.match(r"^error\b", stripped, re.IGNORECASE) or "Error:" in stripped:
             raise BenchError(f"ngspice reported {stripped!r}")
-        if not stripped.lower().startswith("opbench"):
+        if not stripped.lower().startswith(prefix):
             continue
-        match = LINE.match(stripped)
+        match = line_form.match(stripped)
         if not match:
             raise BenchError(f"unparsed line {stripped!r}")
         kind, name, rest = match.groups()
@@ -265,6 +266,8 @@ def read(text: str, devices: list[Device], values: tuple[str, ...]) -> tuple[dic
             raise BenchError(f"ngspice printed {stripped!r}, which holds something other than numbers") from None
         if not all(math.isfinite(number) for number in numbers):
             raise BenchError(f"ngspice printed {stripped!r}, which is not finite")
+        if name in found or name in named:
+            raise BenchError(f"ngspice printed {name} twice")
         if kind == "device" and len(numbers) == 4:
             found[name] = numbers
         elif kind == "value" and len(numbers) == 1:

@@ -133,7 +133,8 @@ sat_margin row stay as they are.
 
 The tables were written from the output of `PDK_ROOT=/opt/pdk PYTHONPATH=src .venv/bin/python
 doc/studies/standing.py` at commit 132d036 on 2026-12-25, which took 16 minutes with ngspice 45
-on two cores. The page is not generated. The script writes each variant's netlist with
+on two cores. The script now runs one ngspice a core of the affinity that it is started
+with (`taskset -c 2,3` for two cores). The page is not generated. The script writes each variant's netlist with
 rotor_trim.block from a changed copy of build/design.toml into build/standing/, beside includes
 of build/netlists/trim_ia_b5.spice and trim_ib_b5.spice, and checks it against the changed
 design. At each corner it runs the cal bench's deck, the op bench's operating point with one AC
