@@ -13,7 +13,8 @@ tried on the extracted arrays, by its tests and by the mismatch study as it was 
 (D1 to D6). A second simulation of the sized design found F1 to F7, and the
 review of its compensation C1 to C4. The plan of the block netlist, its bias from IBIAS and
 its op bench was reviewed before it was built, and the block was tried as it was built (N1
-to N11). The cal bench was tried by its first runs (K1 to K8).
+to N11). The cal bench was tried by its first runs (K1 to K8), and a later report on its
+trim codes added K9.
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -1185,7 +1186,8 @@ Found while building the cal bench
 
 The cal bench was built on the block netlist and run at the five corners and over 40
 samples at tt. It changes no part of the circuit, so it had no review before it was built.
-K1 to K8 were found by its first runs.
+K1 to K8 were found by its first runs. K9 came from a later report of a code pair picked at
+tt 27 C and run at -40 C and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -1265,3 +1267,10 @@ K1 to K8 were found by its first runs.
      - None. The izix_sign row fails a reversed or halved z output.
      - the fault z_mirror_half_sign
      - accepted
+   * - K9
+     - medium
+     - The documents did not say that a code pair picked at one temperature does not hold Rx
+       and gm at another.
+     - The design notes say to pick the codes at the temperature of use.
+     - design notes, "Trim range"
+     - fixed

@@ -23,7 +23,7 @@ Every port current is counted flowing into its terminal.
 | X | inout | low-impedance current input, vx = vy + Rx ix |
 | Z | output | iz = +ix |
 | OP, ON | output | io+ = +gm vz, io- = -gm vz |
-| TA0..TA4, TB0..TB4 | input | trim codes of IA and IB, static CMOS levels, bit 0 first |
+| TA0..TA4, TB0..TB4 | input | trim codes of IA and IB, picked at the temperature of use, static CMOS levels, bit 0 first |
 
 IBIAS sinks the reference current into an nfet diode, so you connect a current source from
 the supply to the pin and the pin current is positive. Both arrays take their references
@@ -200,6 +200,10 @@ point's code is taken from its own LSB.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | IA | 16 | 0.2759 | 12 | 13 | 12 | 6 | 22 | 7 | 23 | 6 | 21 |
 | IB | 16 | 0.5022 | 13 | 14 | 11 | 7 | 23 | 7 | 23 | 6 | 22 |
+
+A code pair holds Rx and gm only at the temperature at which it was picked. At a fixed
+code Rx rises and gm falls as the temperature rises, as the codes above show, so you must
+pick the codes again at the temperature of use.
 
 IA and IB each span 1.84x over the nine points, so the base is 16 units and one code is
 1/21 of the current at code 5. Rounding to the nearest code can therefore move Rx or gm by
