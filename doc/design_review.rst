@@ -317,8 +317,9 @@ measured again by the project's own study.
        where DC gives 191.7 uA). Gear settles to the DC value within 4.5 ns.
      - Transient benches use gear, or are held to the operating point.
      - the dac and cal benches
-     - fixed for the dac bench, which holds every code to its operating point. Open for
-       the cal bench (``unbuilt:rule:gear_transients``)
+     - fixed. The dac bench holds every code to its operating point and the cal bench
+       measures by DC and AC sweeps alone. The one transient deck, the step into X of the
+       loop study, integrates with gear.
 
 The reviewer found these sound: the code direction of both arrays, the match of the pfet
 reference to its outputs (within 0.23 % from 0.3 to 0.9 V at nine process and
