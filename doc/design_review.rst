@@ -14,7 +14,7 @@ tried on the extracted arrays, by its tests and by the mismatch study as it was 
 review of its compensation C1 to C4. The plan of the block netlist, its bias from IBIAS and
 its op bench was reviewed before it was built, and the block was tried as it was built (N1
 to N11). The cal bench was tried by its first runs (K1 to K8), and a later report on its
-trim codes added K9.
+trim codes added K9. A report of DRC on the drawn arrays added E1.
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -1274,4 +1274,38 @@ tt 27 C and run at -40 C and 125 C.
        and gm at another.
      - The design notes say to pick the codes at the temperature of use.
      - design notes, "Trim range"
+     - fixed
+
+Reported DRC on the drawn arrays
+--------------------------------
+
+The report's KLayout run on commit 3165a4e named trim_ia_b1 to trim_ia_b4 under nsd.5a
+and six more failing items. The layout check, run on the arrays of
+the same commit, gives the report's counts and places in those four and finds trim_ia_b5
+under nsd.5a and trim_ib_b1 to trim_ib_b5 under psd.5a. Only the select implant
+enclosure was added to the layout check. Other rules of the rule manual that neither the
+kit's KLayout deck nor Magic's full rules check were not surveyed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - E1
+     - high
+     - An implant over the units that ends level with the source and drain ends of the top
+       and bottom unit rows breaks nsd.5a (nsdm, trim_ia) and psd.5a (psdm, trim_ib), which
+       ask for 0.125 um. The DRC of ``signoff run`` passes it, because neither the kit's
+       KLayout deck nor Magic's full rules check this enclosure away from a butted junction
+       (``cccta:drc:trim_ia_b1/nsd.5a`` to ``cccta:drc:trim_ia_b4/nsd.5a`` in the report).
+     - The implant over the units encloses every unit diffusion by 0.125 um, and the layout
+       check holds every select implant's enclosure of the diffusion and tap under it.
+     - the layout check on every built GDS in ``make test``; the variants
+       ``unit_implant_short`` and ``ring_implant_short`` (0.120 um) and
+       ``test_implant_at_rule_passes`` (0.125 um)
      - fixed

@@ -60,6 +60,8 @@ FAULTS = {
     "drain_on_rail": ["is not a unit", "drain on {rail} (wants IBIAS or IOUT)"],
     "dummy_narrowed": ["left end", "drawn unlike the units", "its diffusion is"],
     "unit_gate_moved": ["drawn unlike the units", "differ in shape or place"],
+    "unit_implant_short": ["less than 0.125 um inside", "sd.5a)"],
+    "ring_implant_short": ["less than 0.125 um inside", "sd.5a)"],
     "garbled": ["unreadable GDS"],
     "truncated": ["unreadable GDS"],
     "missing": ["no such file"],
@@ -150,6 +152,14 @@ def test_variant_fails(cases, clean, variant):
     faults = new_faults(cases[variant], clean)
     print(f"{variant}: {faults}")
     assert holds(faults, names(FAULTS[variant], polarity_of(clean)))
+
+
+@pytest.mark.parametrize("variant", layout_cases.AT_RULE)
+def test_implant_at_rule_passes(clean, tmp_path, variant):
+    path = layout_cases.write_variant(clean, tmp_path, variant, layout_cases.AT_RULE[variant])
+    faults = new_faults(path, clean)
+    print(f"{variant}: {faults or 'pass'}")
+    assert faults == []
 
 
 @pytest.mark.parametrize("variant", GUARD_FAULTS)

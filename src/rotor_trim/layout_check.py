@@ -34,6 +34,10 @@ BIT_LABEL = re.compile(r"B\d+$")
 # Manufacturing grid in nm, the most that a group's centroid may sit off the array centre
 GRID = 5
 
+# Select implant enclosure of diffusion and tap in nm (nsd.5a and psd.5a). Neither the kit's
+# KLayout deck nor Magic's full rules check it away from a butted junction.
+IMPLANT_ENCLOSURE = 125
+
 
 class CheckError(Exception):
     """A cell that can't be checked."""
@@ -616,6 +620,24 @@ def check_guard(array: Array, islands: list[Island]) -> list[str]:
     return faults
 
 
+def check_implants(array: Array) -> list[str]:
+    """Every diffusion and tap under nsdm or psdm lies IMPLANT_ENCLOSURE inside it."""
+    active = (array.region["diff"] + array.region["tap"]).merged()
+    faults = []
+    for implant, rule in (("nsdm", "nsd.5a"), ("psdm", "psd.5a")):
+        region = array.region[implant]
+        markers = region.enclosing_check(active.interacting(region), IMPLANT_ENCLOSURE, False, db.Metrics.Euclidian)
+        if markers.is_empty():
+            continue
+        places = sorted((marker.bbox().center() for marker in markers.each()), key=lambda point: (point.x, point.y))
+        shown = ", ".join(um(array.layout, point) for point in places[:3])
+        more = f" and {len(places) - 3} more" if len(places) > 3 else ""
+        edges = f"{len(places)} edge{'s' if len(places) > 1 else ''}"
+        faults.append(f"diffusion or tap less than {IMPLANT_ENCLOSURE / 1000:g} um inside {implant} ({rule}) "
+                      f"at {edges}: {shown}{more}")
+    return faults
+
+
 def check_gds(path: str | Path, polarity: str | None = None) -> list[str]:
     """Faults of one trim array GDS; an empty list is a pass."""
     try:
@@ -646,6 +668,7 @@ def check_gds(path: str | Path, polarity: str | None = None) -> list[str]:
         if len(island.gates) == 2 and array.wrong_implant(island):
             wanted = "an nfet (under nsdm, outside nwell)" if polarity == "n" else "a pfet (under psdm, inside nwell)"
             faults.append(f"unit at {um(layout, island.box.p1)} is not {wanted}")
+    faults += check_implants(array)
 
     # Find the closed ring whose hole holds the most islands
     tap = array.ring_tap()

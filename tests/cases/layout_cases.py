@@ -455,6 +455,50 @@ def guard_floating(flat: Flat):
     flat.replace("licon", flat.region("licon").not_interacting(db.Region(flat.guard())))
 
 
+def pull_unit_implant(flat: Flat, enclosure: int):
+    """Move the bottom edge of the units' implant to enclosure nm below the lowest unit."""
+    units = db.Region()
+    for island in flat.units():
+        units.insert(island)
+    implant = "nsdm" if not (units & flat.region("nsdm")).is_empty() else "psdm"
+    region = flat.region(implant)
+    piece = region.interacting(units)
+    box, lowest = piece.bbox(), units.bbox().bottom
+    below = db.Region(db.Box(box.left, box.bottom, box.right, lowest - enclosure))
+    strip = db.Region(db.Box(units.bbox().left, lowest - enclosure, units.bbox().right, lowest))
+    flat.replace(implant, region - piece + (piece - below) + strip)
+
+
+def pull_ring_implant(flat: Flat, enclosure: int):
+    """Move the left edge of the ring's implant to enclosure nm outside the ring."""
+    ring = flat.ring()
+    implant = "psdm" if not (db.Region(ring) & flat.region("psdm")).is_empty() else "nsdm"
+    region = flat.region(implant)
+    piece = region.interacting(db.Region(ring))
+    box, edge = piece.bbox(), ring.bbox().left
+    beyond = db.Region(db.Box(box.left, box.bottom, edge - enclosure, box.top))
+    strip = db.Region(db.Box(edge - enclosure, ring.bbox().bottom, edge, ring.bbox().top))
+    flat.replace(implant, region - piece + (piece - beyond) + strip)
+
+
+def unit_implant_short(flat: Flat):
+    """Leave the bottom row's diffusion ends 120 nm inside their implant, 5 nm short of nsd.5a and psd.5a."""
+    pull_unit_implant(flat, 120)
+
+
+def ring_implant_short(flat: Flat):
+    """Leave the left side of the ring 120 nm inside its implant."""
+    pull_ring_implant(flat, 120)
+
+
+def unit_implant_at_rule(flat: Flat):
+    pull_unit_implant(flat, 125)
+
+
+def ring_implant_at_rule(flat: Flat):
+    pull_ring_implant(flat, 125)
+
+
 VARIANTS = {
     "ring_gap": ring_gap, "ring_corner": ring_corner, "wrong_tap": wrong_tap, "no_ring": no_ring,
     "ring_well_flipped": ring_well_flipped, "split_ring": split_ring, "stray_unit": stray_unit,
@@ -469,7 +513,9 @@ VARIANTS = {
     "fill_mirror_gate_gone": fill_mirror_gate_gone, "fill_switch_gate_gone": fill_switch_gate_gone,
     "middle_contacted": middle_contacted, "mirror_gate_open": mirror_gate_open, "drain_on_rail": drain_on_rail,
     "dummy_narrowed": dummy_narrowed, "unit_gate_moved": unit_gate_moved,
+    "unit_implant_short": unit_implant_short, "ring_implant_short": ring_implant_short,
 }
+AT_RULE = {"unit_implant_at_rule": unit_implant_at_rule, "ring_implant_at_rule": ring_implant_at_rule}
 GUARD_VARIANTS = {
     "guard_gap": guard_gap, "guard_ntap": guard_ntap, "guard_in_well": guard_in_well,
     "guard_floating": guard_floating,

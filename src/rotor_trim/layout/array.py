@@ -230,7 +230,10 @@ def draw_array(placement: Placement, layout: db.Layout) -> tuple[db.Cell, list[l
                 canvas.via(guard.right + TAP // 2, y)
 
     # Cover the units with implant, ring them with tap and well, and guard a well with p-tap
-    canvas.box(well_implant, block.left + 200, block.bottom + 200, block.right - 200, block.top - 200)
+    grow = nm("nsd.5a")
+    side = min(200, unit.diff_left - grow)
+    end = min(200, unit.diff_bottom - grow, unit.pitch_y - unit.diff_top - grow)
+    canvas.box(well_implant, block.left + side, block.bottom + end, block.right - side, block.top - end)
     _ring(canvas, inside, tap_implant)
     if array.polarity == "p":
         canvas.box("nwell", well.left, well.bottom, well.right, well.top)

@@ -55,7 +55,7 @@ RULES = {
     "nsdm.2": 0.38,        # nsdm width
     "psdm.1": 0.38,        # psdm spacing
     "psdm.2": 0.38,        # psdm width
-    "nsd.5a": 0.125,       # implant enclosure of diff or tap (magic, across a butted junction)
+    "nsd.5a": 0.125,       # nsdm or psdm enclosure of diff or tap (also psd.5a; magic checks it only at a butted junction)
 
     # poly
     "poly.1a": 0.15,       # poly width

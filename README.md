@@ -24,7 +24,7 @@ make test
 
 `make` builds the netlist, GDS and LEF of every cell of the default design
 (specs/cccta.toml) into build/, with the deck of the dac bench. `make test` builds the same views and the gm/ID tables,
-runs the unit tests with pytest, checks the placement, dummies and tap rings of every
+runs the unit tests with pytest, checks the placement, dummies, tap rings and implant enclosure of every
 built GDS, and runs the sign-off. It then prints the open items and fails when the
 sign-off fails. `make test` needs PDK_ROOT to name the folder that holds sky130A.
 
@@ -310,7 +310,7 @@ figures of one corner while you work, run `signoff sim signoff/cccta.toml dac --
 |---|---|
 | src/rotor_trim/ | the package: circuit data, placement, netlist writer and command line |
 | src/rotor_trim/layout/ | unit devices, tiler and LEF writer for sky130 |
-| src/rotor_trim/layout_check.py | placement, dummies and tap rings read from the GDS |
+| src/rotor_trim/layout_check.py | placement, dummies, tap rings and implant enclosure read from the GDS |
 | src/rotor_trim/gmid/ | gm/ID sweep deck, ngspice runs, tables and lookup |
 | src/rotor_trim/reference.py | the BiCMOS paper's bipolar arithmetic (2VT/IA, IB/2VT, biquad f0, Leq) |
 | src/rotor_trim/sizing.py | targets to bias currents, device groups, trims and predictions |

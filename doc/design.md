@@ -963,7 +963,10 @@ fails an array unless:
 - the units, grouped by the nets of their drain and switch gate, have every group's
   centroid within one 5 nm grid step of the array centre on each axis;
 - the inner ring is a closed tap ring of the right kind on the rail, and in a pfet array a
-  closed p-tap ring on VSS that touches no n-well surrounds the units' well.
+  closed p-tap ring on VSS that touches no n-well surrounds the units' well;
+- every diffusion and tap under nsdm or psdm lies at least 0.125 um inside it (nsd.5a and
+  psd.5a). Neither the kit's KLayout deck nor Magic's full rules check this enclosure away
+  from a butted junction, so the DRC of `signoff run` does not see it.
 
 After extraction with resistance and capacitance, the 3-bit arrays give the same code
 sweep as their schematics to within 3 nA (`python3 doc/studies/extracted_codes.py`,
