@@ -1307,5 +1307,6 @@ kit's KLayout deck nor Magic's full rules check were not surveyed.
        check holds every select implant's enclosure of the diffusion and tap under it.
      - the layout check on every built GDS in ``make test``; the variants
        ``unit_implant_short`` and ``ring_implant_short`` (0.120 um) and
-       ``test_implant_at_rule_passes`` (0.125 um)
+       ``ring_out_of_implant``, ``test_implant_at_rule_passes`` (0.125 um), and the
+       butted-junction cases of tests/test_layout_check.py
      - fixed

@@ -62,6 +62,7 @@ FAULTS = {
     "unit_gate_moved": ["drawn unlike the units", "differ in shape or place"],
     "unit_implant_short": ["less than 0.125 um inside", "sd.5a)"],
     "ring_implant_short": ["less than 0.125 um inside", "sd.5a)"],
+    "ring_out_of_implant": ["less than 0.125 um inside", "sd.5a)"],
     "garbled": ["unreadable GDS"],
     "truncated": ["unreadable GDS"],
     "missing": ["no such file"],
@@ -160,6 +161,39 @@ def test_implant_at_rule_passes(clean, tmp_path, variant):
     faults = new_faults(path, clean)
     print(f"{variant}: {faults or 'pass'}")
     assert faults == []
+
+
+def butted_pair(far: int, tap_far: int = 125, tap_implant: str | None = "psdm") -> list[str]:
+    """An ndiff under nsdm, far nm past its left end, butted on its right by a tap under tap_implant, tap_far nm
+    past the tap's right end."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("butted")
+    shapes = {name: top.shapes(layout.layer(*layout_check.LAYERS[name])) for name in ("diff", "tap", "nsdm", "psdm")}
+    shapes["diff"].insert(db.Box(0, 0, 1000, 500))
+    shapes["tap"].insert(db.Box(1000, 0, 1500, 500))
+    shapes["nsdm"].insert(db.Box(-far, -125, 1000, 625))
+    if tap_implant:
+        shapes[tap_implant].insert(db.Box(1000, -125, 1500 + tap_far, 625))
+    return layout_check.check_implants(layout_check.Array(layout, top, "n"))
+
+
+def test_butted_junction_passes():
+    assert butted_pair(125) == []
+
+
+@pytest.mark.parametrize("far,tap_far,words", [(120, 125, "nsdm (nsd.5a) at 1 edge: (0.000, 0.250) um"),
+                                               (125, 120, "psdm (psd.5a) at 1 edge: (1.500, 0.250) um")])
+def test_butted_junction_far_end_short(far, tap_far, words):
+    faults = butted_pair(far, tap_far)
+    print(faults)
+    assert len(faults) == 1 and words in faults[0]
+
+
+def test_edge_on_no_implant_fails():
+    faults = butted_pair(125, tap_implant=None)
+    print(faults)
+    assert len(faults) == 1 and "nsdm (nsd.5a) at 1 edge: (1.000, 0.250) um" in faults[0]
 
 
 @pytest.mark.parametrize("variant", GUARD_FAULTS)

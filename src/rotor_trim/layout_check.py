@@ -621,15 +621,19 @@ def check_guard(array: Array, islands: list[Island]) -> list[str]:
 
 
 def check_implants(array: Array) -> list[str]:
-    """Every diffusion and tap under nsdm or psdm lies IMPLANT_ENCLOSURE inside it."""
+    """Every diffusion and tap lies IMPLANT_ENCLOSURE inside the select implant over it, except along an edge
+    that butts diffusion or tap under the other implant."""
     active = (array.region["diff"] + array.region["tap"]).merged()
     faults = []
-    for implant, rule in (("nsdm", "nsd.5a"), ("psdm", "psd.5a")):
-        region = array.region[implant]
-        markers = region.enclosing_check(active.interacting(region), IMPLANT_ENCLOSURE, False, db.Metrics.Euclidian)
-        if markers.is_empty():
+    for implant, other, rule in (("nsdm", "psdm", "nsd.5a"), ("psdm", "nsdm", "psd.5a")):
+        # Take the part under the implant, so that one running out of it has an edge on the implant's edge
+        under = active & array.region[implant]
+        markers = array.region[implant].enclosing_check(under, IMPLANT_ENCLOSURE, False, db.Metrics.Euclidian)
+        butted = under.edges() & (active & array.region[other]).edges()
+        short = markers.second_edges() - butted
+        if short.is_empty():
             continue
-        places = sorted((marker.bbox().center() for marker in markers.each()), key=lambda point: (point.x, point.y))
+        places = sorted((edge.bbox().center() for edge in short.each()), key=lambda point: (point.x, point.y))
         shown = ", ".join(um(array.layout, point) for point in places[:3])
         more = f" and {len(places) - 3} more" if len(places) > 3 else ""
         edges = f"{len(places)} edge{'s' if len(places) > 1 else ''}"

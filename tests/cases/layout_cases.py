@@ -470,14 +470,14 @@ def pull_unit_implant(flat: Flat, enclosure: int):
 
 
 def pull_ring_implant(flat: Flat, enclosure: int):
-    """Move the left edge of the ring's implant to enclosure nm outside the ring."""
+    """Move the left edge of the ring's implant to enclosure nm outside the ring, or inside it when negative."""
     ring = flat.ring()
     implant = "psdm" if not (db.Region(ring) & flat.region("psdm")).is_empty() else "nsdm"
     region = flat.region(implant)
     piece = region.interacting(db.Region(ring))
     box, edge = piece.bbox(), ring.bbox().left
     beyond = db.Region(db.Box(box.left, box.bottom, edge - enclosure, box.top))
-    strip = db.Region(db.Box(edge - enclosure, ring.bbox().bottom, edge, ring.bbox().top))
+    strip = db.Region(db.Box(edge - enclosure, ring.bbox().bottom, edge, ring.bbox().top)) if enclosure > 0 else db.Region()
     flat.replace(implant, region - piece + (piece - beyond) + strip)
 
 
@@ -489,6 +489,11 @@ def unit_implant_short(flat: Flat):
 def ring_implant_short(flat: Flat):
     """Leave the left side of the ring 120 nm inside its implant."""
     pull_ring_implant(flat, 120)
+
+
+def ring_out_of_implant(flat: Flat):
+    """Pull the ring's implant 60 nm in from the ring's left edge, so the tap runs out of it."""
+    pull_ring_implant(flat, -60)
 
 
 def unit_implant_at_rule(flat: Flat):
@@ -514,6 +519,7 @@ VARIANTS = {
     "middle_contacted": middle_contacted, "mirror_gate_open": mirror_gate_open, "drain_on_rail": drain_on_rail,
     "dummy_narrowed": dummy_narrowed, "unit_gate_moved": unit_gate_moved,
     "unit_implant_short": unit_implant_short, "ring_implant_short": ring_implant_short,
+    "ring_out_of_implant": ring_out_of_implant,
 }
 AT_RULE = {"unit_implant_at_rule": unit_implant_at_rule, "ring_implant_at_rule": ring_implant_at_rule}
 GUARD_VARIANTS = {
