@@ -230,9 +230,9 @@ def draw_array(placement: Placement, layout: db.Layout) -> tuple[db.Cell, list[l
                 canvas.via(guard.right + TAP // 2, y)
 
     # Cover the units with implant, ring them with tap and well, and guard a well with p-tap
-    grow = nm("nsd.5a")
-    side = min(200, unit.diff_left - grow)
-    end = min(200, unit.diff_bottom - grow, unit.pitch_y - unit.diff_top - grow)
+    enclosure = nm("nsd.5a")
+    side = min(200, unit.diff_left - enclosure)
+    end = min(200, unit.diff_bottom - enclosure, unit.pitch_y - unit.diff_top - enclosure)
     canvas.box(well_implant, block.left + side, block.bottom + end, block.right - side, block.top - end)
     _ring(canvas, inside, tap_implant)
     if array.polarity == "p":

@@ -965,8 +965,9 @@ fails an array unless:
 - the inner ring is a closed tap ring of the right kind on the rail, and in a pfet array a
   closed p-tap ring on VSS that touches no n-well surrounds the units' well;
 - every diffusion and tap under nsdm or psdm lies at least 0.125 um inside it (nsd.5a and
-  psd.5a), except along an edge that butts diffusion or tap under the other implant. Neither the kit's KLayout deck nor Magic's full rules check this enclosure away
-  from a butted junction, so the DRC of `signoff run` does not see it.
+  psd.5a), except along an edge that butts diffusion or tap under the other implant.
+  Neither the kit's KLayout deck nor Magic's full rules check this enclosure away from a
+  butted junction, so the DRC of `signoff run` does not see it.
 
 After extraction with resistance and capacitance, the 3-bit arrays give the same code
 sweep as their schematics to within 3 nA (`python3 doc/studies/extracted_codes.py`,
