@@ -14,7 +14,8 @@ tried on the extracted arrays, by its tests and by the mismatch study as it was 
 review of its compensation C1 to C4. The plan of the block netlist, its bias from IBIAS and
 its op bench was reviewed before it was built, and the block was tried as it was built (N1
 to N11). The cal bench was tried by its first runs (K1 to K8), and a later report on its
-trim codes added K9. A report of DRC on the drawn arrays added E1.
+trim codes added K9. A report of DRC on the drawn arrays added E1, and a report on the
+design notes' area table P1.
 These tables hold every finding with its failing case, the fix, the test or run that
 covers it, and its status. A finding stays open until the part that covers it is built
 and passes, and each open part stands in signoff/pending under the key given.
@@ -1309,4 +1310,25 @@ kit's KLayout deck nor Magic's full rules check were not surveyed.
        ``unit_implant_short`` and ``ring_implant_short`` (0.120 um) and
        ``ring_out_of_implant``, ``test_implant_at_rule_passes`` (0.125 um), and the
        butted-junction cases of tests/test_layout_check.py
+     - fixed
+
+Reported figures of an older drawing
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - P1
+     - low
+     - The area table gave the arrays of commit e7cd5bd; the IB arrays drawn now are up to
+       26 % larger.
+     - The area, placement and slot figures are those of commit 48823bf.
+     - design notes, "Placement" and "Layout"
      - fixed

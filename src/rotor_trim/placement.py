@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from .circuit import TrimArray
 
-# Assumed slot height over width (the nfet slot is drawn at 2.45, the pfet slot at 1.8);
+# Assumed slot height over width (the default slot of both arrays is drawn at 2.45);
 # it only steers the choice of rows
 UNIT_ASPECT = 1.8
 

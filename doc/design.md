@@ -886,18 +886,17 @@ row has a dummy at each end, so every unit sees a neighbour at the same pitch on
 sides. A dummy is a unit whose terminals are all on the rail (VSS for nfet units, VDD for
 pfet units).
 
-| cell | units | rows (with the dummy rows) | slots a row (with the end dummies) | dummies |
+| bits | units | rows (with the dummy rows) | slots a row (with the end dummies) | dummies |
 |---|---|---|---|---|
-| trim_ia_b1 | 7 | 3 | 9 | 20 |
-| trim_ia_b2 | 11 | 5 | 7 | 24 |
-| trim_ia_b3 | 19 | 5 | 9 | 26 |
-| trim_ia_b4 | 35 | 7 | 9 | 28 |
-| trim_ia_b5 | 67 | 9 | 13 | 50 |
-| trim_ib_b1 | 7 | 3 | 9 | 20 |
-| trim_ib_b2 | 9 | 5 | 5 | 16 |
-| trim_ib_b3 | 17 | 5 | 9 | 28 |
-| trim_ib_b4 | 29 | 5 | 13 | 36 |
-| trim_ib_b5 | 55 | 7 | 13 | 36 |
+| 1 | 7 | 3 | 9 | 20 |
+| 2 | 9 | 5 | 5 | 16 |
+| 3 | 15 | 5 | 7 | 20 |
+| 4 | 27 | 5 | 11 | 28 |
+| 5 | 51 | 7 | 13 | 40 |
+
+trim_ia_bN and trim_ib_bN have the same reference and base counts and the same slot, so
+they are placed alike. The grids are those that `make test` printed at commit 48823bf on
+2026-12-26.
 
 The grid is chosen for a near-square array with few fill dummies, counting the dummy rows
 and columns and taking the drawn slot as 1.8 times as tall as it is wide. No grid is more
@@ -907,8 +906,8 @@ The grid must also keep every diffusion within 15 um of the tap ring (rule LU.2 
 kit's Magic deck), which bounds the array in one direction at least. The layout package
 works out the most slots across and down from the slot pitch and the ring's position, and
 the placement takes only grids that are narrow enough either way. With the default sizes
-this is 13 slots across for both arrays, or 5 rows (nfet) or 7 rows (pfet). trim_ia_b5 uses
-all 13 columns and keeps 0.23 um of margin. A specification for which no grid is within
+this is 13 slots across or 5 rows for both arrays. Both 5-bit arrays take 7 rows and all 13
+columns, and keep 0.23 um of margin. A specification for which no grid is within
 reach is refused before any file is written.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
@@ -916,14 +915,15 @@ The netlist and the layout are both written from this placement by `rotor-trim c
 ## Layout
 
 The layout is drawn with klayout.db from the same placement, with rule values taken from
-the PDK's KLayout and Magic decks (src/rotor_trim/layout/rules.py names each rule). Every
-slot is 2.2 um wide and 5.4 um (nfet) or 4.0 um (pfet) tall, and every unit is drawn the
-same way, so the units match. A unit is one vertical diffusion stripe crossed by the mirror
-gate and the switch gate. The mirror gate is contacted on the left, the switch gate on the
-right, and the node between them is left uncontacted except in dummies, where it is tied
-to the rail. When both gates are short, the gate contacts of neighbouring units would come
-closer than npc.2, so the slot is widened until their npc openings keep that spacing (2.28
-um with two 0.15 um gates).
+the PDK's KLayout and Magic decks (src/rotor_trim/layout/rules.py names each rule). The
+slot's height follows the two gate lengths: with the default units every slot of both
+arrays is 2.2 um wide and 5.4 um tall. Every unit is drawn the same way, so the units
+match. A unit is one vertical diffusion stripe crossed by the mirror gate and the switch
+gate. The mirror gate is contacted on the left, the switch gate on the right, and the node
+between them is left uncontacted except in dummies, where it is tied to the rail. When both
+gates are short, the gate contacts of neighbouring units would come closer than npc.2, so
+the slot is widened until their npc openings keep that spacing (2.28 um with two 0.15 um
+gates).
 
 Each row, the dummy rows included, has horizontal met2 tracks for IOUT, IBIAS, every bit
 net and the always-on level, and met1 stubs drop from each unit's contacts to its tracks.
@@ -939,16 +939,16 @@ obstruction over all other metal.
 
 | cell | area (um2) | cell | area (um2) |
 |---|---|---|---|
-| trim_ia_b1 | 473.1 | trim_ib_b1 | 518.0 |
-| trim_ia_b2 | 626.1 | trim_ib_b2 | 494.7 |
-| trim_ia_b3 | 777.0 | trim_ib_b3 | 778.4 |
-| trim_ia_b4 | 1082.4 | trim_ib_b4 | 1070.1 |
-| trim_ia_b5 | 1855.5 | trim_ib_b5 | 1397.0 |
+| trim_ia_b1 | 473.1 | trim_ib_b1 | 624.2 |
+| trim_ia_b2 | 494.0 | trim_ib_b2 | 614.5 |
+| trim_ia_b3 | 645.0 | trim_ib_b3 | 804.4 |
+| trim_ia_b4 | 927.9 | trim_ib_b4 | 1160.2 |
+| trim_ia_b5 | 1467.1 | trim_ib_b5 | 1755.8 |
 
 The areas are the figures of `signoff run signoff/cccta.toml` (`make test` at commit
-e7cd5bd, 2026-12-24), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF
-check. The dummy rows and the guard ring make the arrays 18 to 65 % larger than the first
-drawing.
+48823bf, 2026-12-26), where all ten arrays pass DRC, LVS, parasitic extraction and the LEF
+check; each array's LEF SIZE gives the same area. Of each pair the IB array is the larger:
+its grid is the same, and its n-well, guard ring and inverter strip are added to it.
 
 Extraction sees neither the placement nor the dummies, so `make test` also runs
 `python -m rotor_trim.layout_check` on every built GDS. It reads the drawing alone and
