@@ -907,8 +907,8 @@ kit's Magic deck), which bounds the array in one direction at least. The layout 
 works out the most slots across and down from the slot pitch and the ring's position, and
 the placement takes only grids that are narrow enough either way. With the default sizes
 this is 13 slots across or 5 rows for both arrays. Both 5-bit arrays take 7 rows and all 13
-columns, and keep 0.23 um of margin. A specification for which no grid is within
-reach is refused before any file is written.
+columns. A specification for which no grid is within reach is refused before any file is
+written.
 
 The netlist and the layout are both written from this placement by `rotor-trim compile`.
 
